@@ -1,0 +1,33 @@
+* Dablin core: driver, output cascode and their bias mirrors
+.include driver.spice
+.include cascode.spice
+
+.subckt dablin_core g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss
+Xdriver d1 g1 vss driver
+Xcascode d3 vcas g2 vss cascode
+
+* driver mirror, 1:10 at code 8
+* Base plus bit 3 is 12 um against the driver's 120 um. Each pin that is high adds a diode
+* finger, so a higher code means less stage current (code 0 +30%, code 15 -17%).
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=9.24u l=0.13u ng=3 rfmode=1
+XMT1a vg1 vg1 st1a vss sg13_lv_nmos w=0.345u l=0.13u ng=1 rfmode=1
+XMT1b vg1 vg1 st1b vss sg13_lv_nmos w=0.69u l=0.13u ng=1 rfmode=1
+XMT1c vg1 vg1 st1c vss sg13_lv_nmos w=1.38u l=0.13u ng=1 rfmode=1
+XMT1d vg1 vg1 st1d vss sg13_lv_nmos w=2.76u l=0.13u ng=1 rfmode=1
+* switches at the vss end, 2x the finger so their drop stays under 10 mV
+XMS1a st1a trim_d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS1b st1b trim_d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS1c st1c trim_d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMS1d st1d trim_d3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+
+* output mirror, 1:50 at code 8
+XMB2 vg2 vg2 vss vss sg13_hv_nmos w=6.16u l=0.45u ng=2
+XMT2a vg2 vg2 st2a vss sg13_hv_nmos w=0.23u l=0.45u ng=1
+XMT2b vg2 vg2 st2b vss sg13_hv_nmos w=0.46u l=0.45u ng=1
+XMT2c vg2 vg2 st2c vss sg13_hv_nmos w=0.92u l=0.45u ng=1
+XMT2d vg2 vg2 st2d vss sg13_hv_nmos w=1.84u l=0.45u ng=1
+XMS2a st2a trim_o0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS2b st2b trim_o1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS2c st2c trim_o2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMS2d st2d trim_o3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+.ends

@@ -1,0 +1,65 @@
+* Dablin top level
+.include coil.spice
+.include core.spice
+.include bias_ref.spice
+.include sense.spice
+.include testmux.spice
+.include tac.spice
+
+.subckt dablin rfin rfout vdd12 vdd33 vss trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp
+
+* input match
+* Series L with the gate's shunt C steps 50 ohm up to Rfeed1, Q near 3.
+Xcin rfin nin cap_cmim w=36.6u l=36.6u
+Xlin nin g1 coil l=10.9n
+Xcg1 g1 vss cap_cmim w=11.4u l=11.4u
+Xrfeed1 g1 vg1 vss rppd w=1u l=1.67u
+
+* core
+Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
+
+* interstage
+* L1 tunes the output stage's gate; Rfeed2 with L1's own loss sets the interstage gain G1.
+Xl1 vdd12 d1 coil l=3n
+Xcc d1 g2 cap_cmim w=51.4u l=51.4u
+Xrfeed2 g2 vg2 vss rppd w=2u l=2.06u
+
+* output match
+* The choke and the series C form a high-pass L-match, 50 ohm up to about 90 ohm at the drain.
+Xl3 vdd33 d3 coil l=4.5n
+Xcout d3 rfout cap_cmim w=31.5u l=31.5u
+
+* bias
+Xref1 vg1 vdd33 vss bias_ref n=2
+Xref2 vg2 vdd33 vss bias_ref n=5
+Xcdv1 vg1 vss cap_cmim w=81u l=81u
+Xcdv2 vg2 vss cap_cmim w=81u l=81u
+
+* cascode gate, 0.64 vdd33, Thevenin 17 kohm
+Xrcas1 vdd33 vcas vss rppd w=1u l=104.8u
+Xrcas2 vcas vss vss rppd w=1u l=186.5u
+Xcdcas vcas vss cap_cmim w=115u l=115u
+
+* replica sense and calibration resistor
+Xsense1 vg1 vdd12 vdd33 vs1 vss sense_drv
+Xsense2 vg2 vcas vdd33 vs2 vss sense_out
+Xcal vcal vss sense_cal
+
+* test access
+Xmux vg1 vg2 vs1 vs2 vcas vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd12 vdd33 vss testmux
+Xtac tck tdi trst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd12 vss tac
+
+* supply decoupling
+Xcd12 vdd12 vss cap_cmim w=115u l=115u
+Xcd33a vdd33 vss cap_cmim w=115u l=115u
+Xcd33b vdd33 vss cap_cmim w=115u l=115u
+
+* estimated wire loads
+Xw1 rfin vss cparasitic c=30f
+Xw2 nin vss cparasitic c=20f
+Xw3 g1 vss cparasitic c=30f
+Xw4 d1 vss cparasitic c=40f
+Xw5 g2 vss cparasitic c=40f
+Xw6 d3 vss cparasitic c=50f
+Xw7 rfout vss cparasitic c=30f
+.ends dablin
