@@ -1,0 +1,39 @@
+* Dablin two-tone IMD3, 2.39 and 2.41 GHz, two levels around 2 dBm per output tone
+.include dut.spice
+
+* supplies through 0.2 ohm
+Vsup12 psup12 0 {vdd}
+Rsup12 psup12 vdd12 0.2
+Vsup33 psup33 0 {vdd33}
+Rsup33 psup33 vdd33 0.2
+
+* logic held in reset, tester on tp
+Vtck ptck 0 0
+Rtck ptck tck 50
+Vtdi ptdi 0 0
+Rtdi ptdi tdi 50
+Vtrst ptrst 0 0
+Rtrst ptrst trst_n 50
+Rtester tp 0 10meg
+
+* two-tone generator, 50 ohm
+* lvl is the available power of each tone in dBm. The bench's script sets base from the
+* small-signal gain, and the level steps up by dstep after the first window.
+.param base=-25 tfirst=140n dstep=2
+Vbase lvlbase 0 dc {base}
+Vstep lvlstep 0 pwl(0 0 {tfirst} 0 {tfirst+0.2n} {dstep})
+Blvl lvl 0 V = v(lvlbase) + v(lvlstep)
+Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*(sin(2*3.14159265358979*2.39e9*time) + sin(2*3.14159265358979*2.41e9*time))
+Vac gen_ac gen dc 0 ac 1
+Vgen_i gen_r gen_ac 0
+Rgen gen_r rfin 50
+Rload rfout 0 50
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(lvl) v(rfout)
+tran 5p 262n 0 5p
+write imd3.raw
+.endc
+.end

@@ -1,0 +1,57 @@
+"""IMD3 at 2.00 dBm per output tone: small-signal gain, then one two-tone transient at two levels.
+
+The gain and the transient are two ngspice runs, since the controller's co-simulation can't be
+run a second time within one."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bench.deck import SimulationError, compose, figure, run  # noqa: E402
+from meas import rawfile  # noqa: E402
+from meas.spectrum import MeasurementError  # noqa: E402
+from meas.steps import plateau_windows  # noqa: E402
+from meas.twotone import measure  # noqa: E402
+
+BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "imd3.sp")
+TARGET_DBM = 2.0
+WINDOW = 100e-9  # one period of the 10 MHz grid that holds both tones and both IM3 products
+
+GAIN_CONTROL = """.control
+set num_threads=1
+ac lin 1 2.4e9 2.4e9
+let gain_ss = db(2*v(rfout))
+echo "gain_ss_db = $&gain_ss"
+.endc
+.end
+"""
+
+
+def main():
+    deck = compose(BENCH)
+    gain = figure(run("gain", deck[:deck.lower().index("\n.control")] + "\n" + GAIN_CONTROL), "gain_ss_db")
+    print(f"gain_ss_db = {gain:.4f}")
+
+    # first level 1 dB under the one that the small-signal gain gives
+    base = TARGET_DBM - gain - 1
+    print(f"pin_tone_dbm = {base:.4f}")
+    run("imd3", compose(BENCH, {"base": f"{base:.4f}"}))
+
+    plot = rawfile.read(os.path.join(os.environ["SIGNOFF_DIR"], "imd3.raw"))
+    time = plot.real("time")
+    windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=20e-9)
+    results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM)
+    for number, result in enumerate(results, 1):
+        for name, value in result.items():
+            print(f"{name}_{number} = {value:.4f}")
+    for name, value in summary.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
+        print(f"imd3: {error}", file=sys.stderr)
+        sys.exit(1)

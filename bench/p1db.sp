@@ -1,0 +1,35 @@
+* Dablin output compression point, one transient with a stepped input level
+.include dut.spice
+
+* supplies through 0.2 ohm
+Vsup12 psup12 0 {vdd}
+Rsup12 psup12 vdd12 0.2
+Vsup33 psup33 0 {vdd33}
+Rsup33 psup33 vdd33 0.2
+
+* logic held in reset, tester on tp
+Vtck ptck 0 0
+Rtck ptck tck 50
+Vtdi ptdi 0 0
+Rtdi ptdi tdi 50
+Vtrst ptrst 0 0
+Rtrst ptrst trst_n 50
+Rtester tp 0 10meg
+
+* stepped 2.4 GHz generator, 50 ohm
+* lvl is the available power in dBm, so the post script finds the steps from it.
+.param pstart=-34 pstep=2 tstep=15n nsteps=16
+Blvl lvl 0 V = pstart + pstep*min(floor(time/tstep), nsteps-1)
+Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*sin(2*3.14159265358979*2.4e9*time)
+Vgen_i gen_r gen 0
+Rgen gen_r rfin 50
+Rload rfout 0 50
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.xcore.xcascode.mid)
+tran 5p 240n 0 5p
+write p1db.raw
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Compression point, PAE and device stress from the p1db bench's raw file."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from meas import rawfile  # noqa: E402
+from meas.compression import measure  # noqa: E402
+from meas.spectrum import MeasurementError  # noqa: E402
+from meas.steps import plateau_windows  # noqa: E402
+
+CARRIER = 2.4e9
+WINDOW = 10e-9  # 24 carrier periods at the end of every level step
+
+
+def stress(plot, start, stop):
+    """Peak terminal voltages of the hv cascode and the lv driver within one window."""
+    time = plot.real("time")
+    inside = (time >= start) & (time <= stop)
+    node = {name: plot.real(f"v(xdut.{name})")[inside]
+            for name in ("d1", "g1", "g2", "d3", "vcas", "xcore.xcascode.mid")}
+    mid = node["xcore.xcascode.mid"]
+    return {
+        "hv_vds_max_v": max(np.max(node["d3"] - mid), np.max(mid)),
+        "hv_vgd_max_v": max(np.max(np.abs(node["d3"] - node["vcas"])), np.max(np.abs(mid - node["g2"]))),
+        "hv_vgs_max_v": max(np.max(np.abs(node["vcas"] - mid)), np.max(np.abs(node["g2"]))),
+        "lv_vds_max_v": np.max(node["d1"]),
+        "lv_vgs_max_v": np.max(np.abs(node["g1"])),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd33 = float(os.environ["SIGNOFF_VDD33"])
+    plot = rawfile.read(os.path.join(folder, "p1db.raw"))
+    time = plot.real("time")
+    windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW)
+    supplies = [("i(vsup12)", plot.real("i(vsup12)"), vdd), ("i(vsup33)", plot.real("i(vsup33)"), vdd33)]
+    steps, summary = measure(time, plot.real("v(rfout)"), plot.real("v(rfin)"), plot.real("i(vgen_i)"),
+                             supplies, windows, CARRIER, 50.0)
+    for name, value in summary.items():
+        print(f"{name} = {value:.4f}")
+
+    # stress at P1dB + 3 dB of input, or the top step if the sweep stops short of it
+    target = summary["pin1db_dbm"] + 3
+    chosen = min(range(len(steps)), key=lambda k: abs(steps[k]["pin_dbm"] - target))
+    print(f"stress_pin_dbm = {steps[chosen]['pin_dbm']:.3f}")
+    for name, value in stress(plot, *windows[chosen]).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
+        print(f"p1db_post: {error}", file=sys.stderr)
+        sys.exit(1)

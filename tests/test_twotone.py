@@ -1,0 +1,182 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import synthetic
+from meas import twotone
+from meas.spectrum import MeasurementError
+from tests_common import ROOT, parse_figures
+
+WINDOWS = synthetic.TWO_TONE_WINDOWS
+
+
+def run(levels, f1=synthetic.F1, f2=synthetic.F2, target=2.0, windows=WINDOWS):
+    time, voltage = synthetic.two_tone_stepped(levels, f1=f1, f2=f2)
+    return twotone.measure(time, voltage, windows, f1, f2, synthetic.LOAD, target)
+
+
+# known answers
+
+def test_tones_at_2_dbm_and_im3_at_minus_35_dbc():
+    results, summary = run([(2.0, 2.0, -35.0, -35.0), (5.0, 5.0, -29.0, -29.0)])
+    first = results[0]
+    assert first["tone1_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert first["tone2_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert first["im3_low_dbc"] == pytest.approx(-35.0, abs=0.02)
+    assert first["im3_high_dbc"] == pytest.approx(-35.0, abs=0.02)
+    assert summary["imd3_dbc"] == pytest.approx(-35.0, abs=0.02)
+
+
+def test_second_window_and_interpolation():
+    # IM3 rises 2 dB per dB of tone power, so 2 dBm lies at -33 dBc
+    results, summary = run(synthetic.TWO_TONE_LEVELS)
+    assert results[1]["tone1_dbm"] == pytest.approx(3.0, abs=0.01)
+    assert results[1]["im3_low_dbc"] == pytest.approx(-31.0, abs=0.02)
+    assert summary["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
+    assert summary["im3_high_dbc"] == pytest.approx(-35.0, abs=0.02)
+    assert summary["pout_tone_dbm"] == 2.0
+
+
+def test_worse_sideband_low():
+    results, summary = run([(0.0, 0.0, -33.0, -38.0), (3.0, 3.0, -27.0, -32.0)])
+    assert results[0]["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
+    assert summary["imd3_dbc"] == pytest.approx(-29.0, abs=0.02)
+
+
+def test_worse_sideband_high():
+    results, summary = run([(0.0, 0.0, -38.0, -33.0), (3.0, 3.0, -32.0, -27.0)])
+    assert results[0]["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
+    assert results[0]["im3_low_dbc"] == pytest.approx(-38.0, abs=0.02)
+    assert summary["imd3_dbc"] == pytest.approx(-29.0, abs=0.02)
+
+
+def test_each_sideband_against_its_own_tone():
+    # unequal tones: the sidebands are 2f1-f2 against f1 and 2f2-f1 against f2
+    results, _ = run([(2.0, -1.0, -35.0, -30.0), (5.0, 2.0, -29.0, -24.0)])
+    assert results[0]["tone1_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert results[0]["tone2_dbm"] == pytest.approx(-1.0, abs=0.01)
+    assert results[0]["im3_low_dbc"] == pytest.approx(-35.0, abs=0.02)
+    assert results[0]["im3_high_dbc"] == pytest.approx(-30.0, abs=0.02)
+
+
+def test_swapped_tones():
+    # f1 above f2: tone 1 is the upper tone, and 2f1-f2 is the upper sideband
+    f1, f2 = synthetic.F2, synthetic.F1
+    levels = [(2.0, -1.0, -36.0, -31.0), (5.0, 2.0, -30.0, -25.0)]
+    results, _ = run(levels, f1=f1, f2=f2)
+    assert results[0]["tone1_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert results[0]["tone2_dbm"] == pytest.approx(-1.0, abs=0.01)
+    assert results[0]["im3_high_dbc"] == pytest.approx(-36.0, abs=0.02)
+    assert results[0]["im3_low_dbc"] == pytest.approx(-31.0, abs=0.02)
+    assert results[0]["imd3_dbc"] == pytest.approx(-31.0, abs=0.02)
+
+
+def test_interpolation_extrapolates_a_little_and_no_further():
+    assert twotone.interpolate([0.0, 3.0], [-37.0, -31.0], 4.0) == pytest.approx(-29.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        twotone.interpolate([0.0, 3.0], [-37.0, -31.0], 8.0)
+    with pytest.raises(MeasurementError):
+        twotone.interpolate([1.0, 1.01], [-37.0, -31.0], 1.0)
+    with pytest.raises(MeasurementError):
+        twotone.interpolate([1.0], [-37.0], 1.0)
+
+
+# refused inputs
+
+def test_window_not_coherent_with_spacing():
+    with pytest.raises(MeasurementError, match="not coherent"):
+        run(synthetic.TWO_TONE_LEVELS, windows=[(50e-9, 145e-9), (200e-9, 300e-9)])
+
+
+def test_tone_off_bin():
+    with pytest.raises(MeasurementError, match="not coherent"):
+        run(synthetic.TWO_TONE_LEVELS, f1=2.395e9, f2=2.415e9)
+
+
+def test_sample_rate_too_low():
+    time = np.arange(0, 320e-9, 250e-12)
+    voltage = synthetic.two_tone(time, 2.0, 2.0, -35.0, -35.0)
+    with pytest.raises(MeasurementError, match="sample rate too low"):
+        twotone.measure(time, voltage, WINDOWS, synthetic.F1, synthetic.F2, 50.0, 2.0)
+
+
+@pytest.mark.parametrize("damage", ["empty", "nan", "inf", "short"])
+def test_bad_data(damage):
+    time, voltage = synthetic.two_tone_stepped(synthetic.TWO_TONE_LEVELS)
+    if damage == "empty":
+        time, voltage = time[:0], voltage[:0]
+    elif damage == "nan":
+        voltage[len(voltage) // 3] = np.nan
+    elif damage == "inf":
+        time[5] = np.inf
+    else:
+        voltage = voltage[:-1]
+    with pytest.raises(MeasurementError):
+        twotone.measure(time, voltage, WINDOWS, synthetic.F1, synthetic.F2, 50.0, 2.0)
+
+
+def test_window_outside_data():
+    with pytest.raises(MeasurementError, match="outside the data"):
+        run(synthetic.TWO_TONE_LEVELS, windows=[(50e-9, 150e-9), (300e-9, 400e-9)])
+
+
+# command line
+
+def cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "meas.twotone", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def standard(path, node="rfout"):
+    return cli(path, "--node", node, "--f1", 2.39e9, "--f2", 2.41e9,
+               "--window", 50e-9, 150e-9, "--window", 200e-9, 300e-9,
+               "--target-dbm", 2, "--load", 50)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_cli_prints_every_figure(tmp_path, binary):
+    path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS,
+                                    binary=binary)
+    result = standard(path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    names = [f"{key}_{w}" for w in (1, 2)
+             for key in ("tone1_dbm", "tone2_dbm", "im3_low_dbc", "im3_high_dbc")]
+    names += ["imd3_dbc", "im3_low_dbc", "im3_high_dbc", "pout_tone_dbm"]
+    assert list(figures) == names
+    assert figures["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
+    assert figures["tone2_dbm_2"] == pytest.approx(3.0, abs=0.01)
+    assert figures["pout_tone_dbm"] == 2.0
+
+
+def test_cli_accepts_vector_name(tmp_path):
+    path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS)
+    assert standard(path, node="v(rfout)").returncode == 0
+
+
+def test_cli_fails_on_truncated_file(tmp_path):
+    path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS)
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) * 2 // 3])
+    result = standard(path)
+    assert result.returncode != 0
+    assert "cut off" in result.stderr and result.stdout == ""
+
+
+def test_cli_fails_on_missing_node(tmp_path):
+    path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS)
+    result = standard(path, node="rfin")
+    assert result.returncode != 0 and "no vector" in result.stderr
+
+
+def test_cli_fails_on_missing_file(tmp_path):
+    assert standard(tmp_path / "absent.raw").returncode != 0
+
+
+def test_cli_fails_on_one_window(tmp_path):
+    path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS)
+    result = cli(path, "--node", "rfout", "--f1", 2.39e9, "--f2", 2.41e9,
+                 "--window", 50e-9, 150e-9, "--target-dbm", 2)
+    assert result.returncode != 0 and "two windows" in result.stderr
