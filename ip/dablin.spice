@@ -35,9 +35,9 @@ Xref2 vg2 vdd33 vss bias_ref n=5
 Xcdv1 vg1 vss cap_cmim w=81u l=81u
 Xcdv2 vg2 vss cap_cmim w=81u l=81u
 
-* cascode gate, 0.64 vdd33, Thevenin 17 kohm
-Xrcas1 vdd33 vcas vss rppd w=1u l=104.8u
-Xrcas2 vcas vss vss rppd w=1u l=186.5u
+* cascode gate, 0.70 vdd33, Thevenin 16 kohm
+Xrcas1 vdd33 vcas vss rppd w=1u l=87.3u
+Xrcas2 vcas vss vss rppd w=1u l=204u
 Xcdcas vcas vss cap_cmim w=115u l=115u
 
 * replica sense and calibration resistor
