@@ -16,6 +16,7 @@ from meas.twotone import measure  # noqa: E402
 
 BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "imd3.sp")
 TARGET_DBM = 2.0
+STEP_DB = 2.0  # dstep in the deck
 WINDOW = 100e-9  # one period of the 10 MHz grid that holds both tones and both IM3 products
 
 GAIN_CONTROL = """.control
@@ -41,7 +42,8 @@ def main():
     plot = rawfile.read(os.path.join(os.environ["SIGNOFF_DIR"], "imd3.raw"))
     time = plot.real("time")
     windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=20e-9)
-    results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM)
+    results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM,
+                               input_step_db=STEP_DB)
     for number, result in enumerate(results, 1):
         for name, value in result.items():
             print(f"{name}_{number} = {value:.4f}")

@@ -64,7 +64,11 @@ def interpolate(levels, values, target, reach=3.0):
     return float(y0 + (y1 - y0) * (target - x0) / (x1 - x0))
 
 
-def measure(time, voltage, windows, f1, f2, load, target_dbm):
+def measure(time, voltage, windows, f1, f2, load, target_dbm, input_step_db=None):
+    """Per-window results, and the summary interpolated to target_dbm per output tone.
+
+    With input_step_db (the drive of the second window over the first), the summary also gives
+    the gain change between the windows: positive means the residual cubic is expansive."""
     time, voltage = check_waveform(time, voltage, "output")
     results = [measure_window(time, voltage, start, stop, f1, f2, load)
                for start, stop in windows]
@@ -74,7 +78,13 @@ def measure(time, voltage, windows, f1, f2, load, target_dbm):
         "im3_low_dbc": interpolate(levels, [r["im3_low_dbc"] for r in results], target_dbm),
         "im3_high_dbc": interpolate(levels, [r["im3_high_dbc"] for r in results], target_dbm),
         "pout_tone_dbm": float(target_dbm),
+        "pout_first_dbm": levels[0],
+        "pout_last_dbm": levels[-1],
     }
+    if input_step_db is not None:
+        if len(results) != 2:
+            raise MeasurementError("the gain change needs exactly two windows")
+        summary["gain_change_db"] = (levels[1] - levels[0]) - input_step_db
     return results, summary
 
 

@@ -39,6 +39,27 @@ def test_second_window_and_interpolation():
     assert summary["pout_tone_dbm"] == 2.0
 
 
+def test_gain_change_expansive_and_compressive():
+    # 3 dB more output for a 2.5 dB step is 0.5 dB of expansion; swapped, 0.5 dB of compression
+    time, voltage = synthetic.two_tone_stepped([(0.0, 0.0, -35.0, -35.0), (3.0, 3.0, -29.0, -29.0)])
+    _, summary = twotone.measure(time, voltage, WINDOWS, synthetic.F1, synthetic.F2, synthetic.LOAD,
+                                 2.0, input_step_db=2.5)
+    assert summary["gain_change_db"] == pytest.approx(0.5, abs=0.02)
+    assert summary["pout_first_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert summary["pout_last_dbm"] == pytest.approx(3.0, abs=0.01)
+    time, voltage = synthetic.two_tone_stepped([(3.0, 3.0, -29.0, -29.0), (0.0, 0.0, -35.0, -35.0)])
+    _, summary = twotone.measure(time, voltage, WINDOWS, synthetic.F1, synthetic.F2, synthetic.LOAD,
+                                 2.0, input_step_db=-2.5)
+    assert summary["gain_change_db"] == pytest.approx(-0.5, abs=0.02)
+
+
+def test_gain_change_needs_two_windows():
+    time, voltage = synthetic.two_tone_stepped(synthetic.TWO_TONE_LEVELS)
+    with pytest.raises(MeasurementError):
+        twotone.measure(time, voltage, WINDOWS[:1] * 3, synthetic.F1, synthetic.F2, synthetic.LOAD,
+                        2.0, input_step_db=2.0)
+
+
 def test_worse_sideband_low():
     results, summary = run([(0.0, 0.0, -33.0, -38.0), (3.0, 3.0, -27.0, -32.0)])
     assert results[0]["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
