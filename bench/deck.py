@@ -71,9 +71,10 @@ def compose(bench, params=None):
     return text + "\n"
 
 
-def run(name, text):
-    """Run one deck in the bench's folder; returns ngspice's output, raises on any error."""
-    folder = os.environ["SIGNOFF_DIR"]
+def run(name, text, folder=None):
+    """Run one deck in the bench's folder (or the given one); returns ngspice's output, raises on any error."""
+    folder = folder or os.environ["SIGNOFF_DIR"]
+    os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")

@@ -29,25 +29,34 @@ echo "gain_ss_db = $&gain_ss"
 """
 
 
-def main():
-    deck = compose(BENCH)
-    gain = figure(run("gain", deck[:deck.lower().index("\n.control")] + "\n" + GAIN_CONTROL), "gain_ss_db")
-    print(f"gain_ss_db = {gain:.4f}")
+def imd3(folder=None, params=None):
+    """Figures of one IMD3 measurement, in the order they are printed."""
+    params = dict(params or {})
+    deck = compose(BENCH, params)
+    gain = figure(run("gain", deck[:deck.lower().index("\n.control")] + "\n" + GAIN_CONTROL, folder),
+                  "gain_ss_db")
+    figures = {"gain_ss_db": gain}
 
     # first level 1 dB under the one that the small-signal gain gives
     base = TARGET_DBM - gain - 1
-    print(f"pin_tone_dbm = {base:.4f}")
-    run("imd3", compose(BENCH, {"base": f"{base:.4f}"}))
+    figures["pin_tone_dbm"] = base
+    params["base"] = f"{base:.4f}"
+    run("imd3", compose(BENCH, params), folder)
 
-    plot = rawfile.read(os.path.join(os.environ["SIGNOFF_DIR"], "imd3.raw"))
+    plot = rawfile.read(os.path.join(folder or os.environ["SIGNOFF_DIR"], "imd3.raw"))
     time = plot.real("time")
     windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=20e-9)
     results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM,
                                input_step_db=STEP_DB)
     for number, result in enumerate(results, 1):
         for name, value in result.items():
-            print(f"{name}_{number} = {value:.4f}")
-    for name, value in summary.items():
+            figures[f"{name}_{number}"] = value
+    figures.update(summary)
+    return figures
+
+
+def main():
+    for name, value in imd3().items():
         print(f"{name} = {value:.4f}")
 
 

@@ -10,8 +10,8 @@ vsup12 s12 0 pwl(0 0 10u {vdd})
 rsup12 s12 vdd12 0.2
 
 * References alone, each into a mirror diode like the core's
-xref1 out1 vdd33 0 bias_ref n=3
-xref2 out2 vdd33 0 bias_ref n=5
+xref1 out1 vdd33 0 bias_ref n=1.5
+xref2 out2 vdd33 0 bias_ref n=5.5
 vmeter1 out1 load1 0
 vmeter2 out2 load2 0
 xdiode1 load1 load1 0 0 sg13_lv_nmos w=12u l=0.13u ng=3

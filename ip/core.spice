@@ -9,7 +9,7 @@ Xcascode d3 vcas g2 vss cascode
 * driver mirror, 1:10 at code 8
 * Base plus bit 3 is 12 um against the driver's 120 um. Each pin that is high adds a diode
 * finger, so a higher code means less stage current (code 0 +30%, code 15 -17%).
-XMB1 vg1 vg1 vss vss sg13_lv_nmos w=9.24u l=0.13u ng=3 rfmode=1
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=11.19u l=0.13u ng=3 rfmode=1
 XMT1a vg1 vg1 st1a vss sg13_lv_nmos w=0.345u l=0.13u ng=1 rfmode=1
 XMT1b vg1 vg1 st1b vss sg13_lv_nmos w=0.69u l=0.13u ng=2 rfmode=1
 XMT1c vg1 vg1 st1c vss sg13_lv_nmos w=1.38u l=0.13u ng=4 rfmode=1

@@ -30,7 +30,7 @@ Xl3 vdd33 d3 coil l=4.5n
 Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
 * bias
-Xref1 vg1 vdd33 vss bias_ref n=2
+Xref1 vg1 vdd33 vss bias_ref n=1.5
 Xref2 vg2 vdd33 vss bias_ref n=5.5
 Xcdv1 vg1 vss cap_cmim w=81u l=81u
 Xcdv2 vg2 vss cap_cmim w=81u l=81u

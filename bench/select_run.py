@@ -1,0 +1,56 @@
+"""Shift of gain and stage currents with each wired test-mux channel selected, one run a channel.
+
+Each run holds its own idle reference, so the shift is read within one simulation."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bench.deck import SimulationError, compose, figure, run  # noqa: E402
+from meas import rawfile  # noqa: E402
+from meas.spectrum import MeasurementError, bins, check_waveform, dbm, window_spectrum  # noqa: E402
+
+BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "select.sp")
+CODES = (0, 1, 2, 3, 4, 5, 7)
+CARRIER = 2.4e9
+AVAILABLE_DBM = -30.0
+# 24 periods, 20 ns after the tone starts
+IDLE_WINDOW = (4.021e-6, 4.031e-6)
+SELECTED_WINDOW = (10.021e-6, 10.031e-6)
+
+
+def gain_db(time, out, window):
+    spectrum, _ = window_spectrum(time, out, *window, CARRIER, "output")
+    return dbm(spectrum[bins(CARRIER, window[1] - window[0], "the carrier")], 50.0) - AVAILABLE_DBM
+
+
+def channel(code):
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code{code}")
+    output = run("select", compose(BENCH, {"code": code}), folder)
+    plot = rawfile.read(os.path.join(folder, "select.raw"))
+    time, out = check_waveform(plot.real("time"), plot.real("v(rfout)"), "output")
+    idle, selected = gain_db(time, out, IDLE_WINDOW), gain_db(time, out, SELECTED_WINDOW)
+    return {"gain_idle_db": idle, "s21_shift_db": abs(selected - idle),
+            "iq_shift_pct": max(figure(output, "drv_shift_pct"), figure(output, "out_shift_pct"))}
+
+
+def worst(figures, name):
+    return max(result[name] for result in figures.values())
+
+
+def main():
+    figures = {code: channel(code) for code in CODES}
+    for code, result in figures.items():
+        for name, value in result.items():
+            print(f"{name}_code{code} = {value:.5f}")
+    print(f"s21_shift_db = {worst(figures, 's21_shift_db'):.5f}")
+    print(f"iq_shift_pct = {worst(figures, 'iq_shift_pct'):.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
+        print(f"select: {error}", file=sys.stderr)
+        sys.exit(1)

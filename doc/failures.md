@@ -1,0 +1,58 @@
+# Design failures
+
+Each note gives what failed, why, and what we changed.
+
+## Output stage with 50 fingers needed 1.5 V of Vgs
+The first cascode pair had 50 fingers of 4 um per device. At 21 mA it sat at gm/ID near 1.8 and
+needed about 1.5 V on the gate, leaving no headroom for the mirror. We doubled it to 100 fingers
+(400 um), which brings M2 back to a Vgs near 1 V.
+
+## Driver mirror ratio 14.8 instead of 10
+MB1 runs at about 0.56 V of Vds and the driver at 1.2 V. At L = 0.13 um the drain-induced barrier
+lowering makes the driver carry about 1.5 times the current that the width ratio gives. We kept
+the short diode for matching and set the reference current and the diode width from the simulated
+ratio instead of the drawn one.
+
+## Trim steps of 2.5 LSB from mixed finger widths
+The first trim fingers were single fingers of 0.345, 0.69, 1.38 and 2.76 um. Narrow fingers carry
+less current per micron, so the step from code 7 to code 8 was 2.5 LSB. Every trim finger now has
+the same width and the bits are made of 1, 2, 4 and 8 fingers.
+
+## hv trim fingers under the kit's minimum width
+The output-stage LSB finger was 0.23 um wide, below the 0.3 um minimum of sg13_hv_nmos. The
+fingers are now 0.3 um wide and 0.6 um long, so each counts as about 0.23 um of the 0.45 um base.
+
+## Residual cubic compressive over the whole driver trim range
+With the driver at 2.6 mA, the two-tone bench showed the gain falling between its two levels
+(-0.05 to -0.09 dB) at every driver code, so the output stage's cubic dominated and R8's
+expansive residual could not be chosen. The driver's share goes as 1/(I1 Z1)^2, so we lowered the
+driver's reference (n = 1.5) and widened MB1 to move the null inside the trim range.
+
+## Trim bench stalled on pulse sources
+The first trim bench drove its pins from periodic pulse sources and stopped with 'timestep too
+small' at the second period of the LSB. The same edges written as PWL run cleanly, so every
+logic source in the benches is a PWL.
+
+## Controller co-simulation runs once per ngspice process
+d_cosim can't start Icarus a second time in one ngspice process, so any bench that needs an AC
+point and a transient, or several channels, runs one ngspice process per simulation from a
+Python command bench.
+
+## Icarus misses a reset that is low at time zero
+A reset held low from the start gives Icarus no edge, so the controller's outputs stayed unknown.
+The output bridges map unknown to 0 V, and every bench pulses trst_n before the first word, as the
+tester does.
+
+## Variable and figure names in ngspice control blocks
+ngspice reads a minus sign inside a vector name as subtraction, and a failed measure keeps its old
+value. Figures use underscores only, and each bench prints only measures that it checks.
+
+## Sense replica read low with a pmos diode
+The first replica read-out mirrored the replica's drain through a pmos diode whose share of the
+current was not counted, so vs1 read several percent low. The read-out now runs an equal-density
+pmos pair fed from a replica finger on the same gate.
+
+## Bias reference stalled at start-up
+A start-up transistor that pulled the pmos gate line straight to vss held it there and stopped
+the core at a few hundred mV. It now dumps into the reference resistor, and the start-up node is
+clamped so the hv device never sees more than 3.3 V on its gate.
