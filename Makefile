@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all tac test sizing trim ci clean
+.PHONY: all tac test sizing trim crossings ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -25,6 +25,11 @@ sizing:
 # rewrites ip/trim.spice
 trim: tac
 	TRIM_OUT=$(CURDIR)/ip/trim.spice $(SIGNOFF) sim tools/trim.toml trim --corner tt
+
+# rppd against transistors at tt; the locked corners hold ss with wcs and ff with bcs only
+crossings: tac
+	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_wcs
+	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_bcs
 
 ci:
 	bash .ci/run

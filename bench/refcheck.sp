@@ -1,7 +1,6 @@
 Bias references into their mirror loads, and both replica senses in the whole IP
 
-.param vdd33=3.3
-.include ../ip/dablin.spice
+.include dut.spice
 
 * Supplies
 vsup33 s33 0 pwl(0 0 10u {vdd33})
@@ -19,22 +18,13 @@ xdiode2 load2 load2 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 xdecap1 load1 0 cap_cmim w=115u l=115u
 xdecap2 load2 0 cap_cmim w=115u l=115u
 
-* Whole IP at trim code 8, test access idle, RF ports terminated
-rtd3 vdd12 trim_d3 50
-rtd2 trim_d2 0 50
-rtd1 trim_d1 0 50
-rtd0 trim_d0 0 50
-rto3 vdd12 trim_o3 50
-rto2 trim_o2 0 50
-rto1 trim_o1 0 50
-rto0 trim_o0 0 50
+* Whole IP at its trim, test access idle, RF ports terminated
 rtck tck 0 50
 rtdi tdi 0 50
 rtrst trst_n 0 50
 rtester tp 0 10meg
 rsource rfin 0 50
 rload rfout 0 50
-xdut rfin rfout vdd12 vdd33 0 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp dablin
 
 * Calibration resistor, as the tester reads it through code 7
 ical 0 xdut.vcal 100u

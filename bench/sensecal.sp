@@ -1,12 +1,11 @@
 Dablin calibration read: sense resistor from a forced current, then both stage currents
 .include dut.spice
 
-.param vdd=1.2 vdd33=3.3
 .option method=gear reltol=1e-4
 
-* Stage current over vs/R_cal for each sense block, from its ratios in unit resistors: the
-* replica ratio, rtop over rread and rsense, less the share of rtop that feeds the pmos diode.
-.param ratio1={10*5/(4*3*(1 + 1/6))} ratio2={50*6/(4*2*(1 + 1/8))}
+* Stage current over vs/R_cal for each sense block, from its device and unit counts: the
+* replica ratio times the pmos mirror ratio over the four rsense units.
+.param ratio1={10*1/4} ratio2={50*2/4}
 .csparam ratio1={ratio1} ratio2={ratio2}
 
 * Supplies

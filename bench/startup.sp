@@ -1,7 +1,6 @@
 Start-up of both bias references over supply ramps and orders
 
-.param vdd33=3.3
-.include ../ip/dablin.spice
+.include dut.spice
 
 * Supplies
 * One transient holds every case, since the controller's co-simulation runs once per process.
@@ -12,15 +11,7 @@ rsup33 s33 vdd33 0.2
 vsup12 s12 0 pwl(0u 0 56u 0 57u {vdd} 87u {vdd} 88u 0 138u 0 139u {vdd} 175u {vdd} 176u 0 226u 0 227u {vdd} 263u {vdd} 264u 0 369u 0 419u {vdd} 449u {vdd} 450u 0 500u 0 550u {vdd} 635u {vdd} 636u 0 686u 0 736u {vdd} 821u {vdd} 822u 0 872u 0 873u {vdd} 909u {vdd} 910u 0)
 rsup12 s12 vdd12 0.2
 
-* Trim at code 8, test access idle, RF ports terminated
-rtd3 vdd12 trim_d3 50
-rtd2 trim_d2 0 50
-rtd1 trim_d1 0 50
-rtd0 trim_d0 0 50
-rto3 vdd12 trim_o3 50
-rto2 trim_o2 0 50
-rto1 trim_o1 0 50
-rto0 trim_o0 0 50
+* Test access idle, RF ports terminated
 rtck tck 0 50
 rtdi tdi 0 50
 rtrst trst_n 0 50
@@ -28,7 +19,6 @@ rtester tp 0 10meg
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout vdd12 vdd33 0 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp dablin
 
 * Forced start
 * The last case sinks 50 uA from each reference's pmos gate line for 2 us once both supplies

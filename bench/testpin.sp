@@ -1,7 +1,6 @@
 Dablin test pin: each wired channel through the mux into a 10 Mohm tester
 .include dut.spice
 
-.param vdd=1.2 vdd33=3.3
 .option method=gear reltol=1e-4
 
 * Supplies

@@ -1,33 +1,26 @@
 * Replica current senses and the calibration resistor
 
 .subckt sense_drv vg vdd12 vdd33 vs vss
-* vdd33 is not used here, and stays in the port list for the top level
 
 * replica, 1:10
-xmrep drain vg vss vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+xmrep rdrain vg vss vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
 
-* rtop, unit/5, about 65 mV at 2.5 mA in the driver
-xrtop1 vdd12 drain vss rppd w=2u l=8u
-xrtop2 vdd12 drain vss rppd w=2u l=8u
-xrtop3 vdd12 drain vss rppd w=2u l=8u
-xrtop4 vdd12 drain vss rppd w=2u l=8u
-xrtop5 vdd12 drain vss rppd w=2u l=8u
+* drain held at vdd12
+* The driver's output conductance moves its current by most of a percent per 10 mV of Vds at
+* L 0.13 um, so the replica's drain must sit where the driver's does. xmcas's gate is one
+* Vgs above vdd12 from xmlift, which runs at the same current density, so xmcas's source
+* lands on vdd12 at every corner.
+xmcas casdrain lift rdrain vss sg13_hv_nmos w=16u l=0.45u ng=4
+xmlift lift lift vdd12 vss sg13_hv_nmos w=8u l=0.45u ng=2
 
-* equal-density pair
-* xmeq and xmread run at the same current density, so rread sees the same drop as rtop and
-* passes a fixed share of the replica's current into rsense. The diode's current comes from a
-* replica finger on the same gate, which keeps the densities together over the corners without
-* a loop or an amplifier.
-xmeq bias bias drain vdd12 sg13_lv_pmos w=64u l=0.5u ng=4
-xmsink bias vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+* pmos mirror from vdd33
+* Wide enough that the diode's Vsg stays near 1.2 V at ss_hot, which keeps xmcas saturated
+* with 3.0 V on vdd33.
+xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
+xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=32u l=1u ng=4
+xmout vs casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
-* read-out, unit/3
-xmread vs bias read vdd12 sg13_lv_pmos w=176u l=0.5u ng=11
-xrread1 vdd12 read vss rppd w=2u l=8u
-xrread2 vdd12 read vss rppd w=2u l=8u
-xrread3 vdd12 read vss rppd w=2u l=8u
-
-* rsense, 4 units
+* rsense, 4 units: 0.8 V at 2 mA in the driver
 xrs1 vs rs1 vss rppd w=2u l=8u
 xrs2 rs1 rs2 vss rppd w=2u l=8u
 xrs3 rs2 rs3 vss rppd w=2u l=8u
@@ -39,29 +32,16 @@ xrs4 rs3 vss vss rppd w=2u l=8u
 .subckt sense_out vg vcas vdd33 vs vss
 
 * replica, 1:50
+* M3's copy keeps M2's copy at the stage's Vds, so the replica's drain can sit a pmos Vgs
+* below vdd33.
 xm2rep mid vg vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-xm3rep drain vcas mid vss sg13_hv_nmos w=8u l=0.45u ng=2
+xm3rep rdrain vcas mid vss sg13_hv_nmos w=8u l=0.45u ng=2
 
-* rtop, unit/7, about 50 mV below the output stage's drain at 21 mA
-xrtop1 vdd33 drain vss rppd w=2u l=8u
-xrtop2 vdd33 drain vss rppd w=2u l=8u
-xrtop3 vdd33 drain vss rppd w=2u l=8u
-xrtop4 vdd33 drain vss rppd w=2u l=8u
-xrtop5 vdd33 drain vss rppd w=2u l=8u
-xrtop6 vdd33 drain vss rppd w=2u l=8u
-xrtop7 vdd33 drain vss rppd w=2u l=8u
+* pmos mirror, 2:1
+xmdiode rdrain rdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16
+xmout vs rdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
-* equal-density pair, the diode fed by a cascoded 2 um copy of the replica
-xmeq bias bias drain vdd33 sg13_hv_pmos w=32u l=2u ng=4
-xm3sink bias vcas sinkmid vss sg13_hv_nmos w=2u l=0.45u ng=1
-xm2sink sinkmid vg vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-
-* read-out, unit/2
-xmread vs bias read vdd33 sg13_hv_pmos w=48u l=2u ng=6
-xrread1 vdd33 read vss rppd w=2u l=8u
-xrread2 vdd33 read vss rppd w=2u l=8u
-
-* rsense, 4 units
+* rsense, 4 units: 0.9 V at 21 mA in the stage
 xrs1 vs rs1 vss rppd w=2u l=8u
 xrs2 rs1 rs2 vss rppd w=2u l=8u
 xrs3 rs2 rs3 vss rppd w=2u l=8u
@@ -71,7 +51,7 @@ xrs4 rs3 vss vss rppd w=2u l=8u
 
 
 * Calibration resistor
-* Every rppd in the senses is this unit strip (w 2 um, l 8 um), so vs1 and vs2 scale with its
+* Every rsense is made of this unit strip (w 2 um, l 8 um), so vs1 and vs2 scale with its
 * value, about 1.07 kohm at the typical corner (0.96 kohm bcs, 1.18 kohm wcs at 85 C).
 .subckt sense_cal a vss
 xrcal a vss vss rppd w=2u l=8u

@@ -56,3 +56,14 @@ pmos pair fed from a replica finger on the same gate.
 A start-up transistor that pulled the pmos gate line straight to vss held it there and stopped
 the core at a few hundred mV. It now dumps into the reference resistor, and the start-up node is
 clamped so the hv device never sees more than 3.3 V on its gate.
+
+## Calibrated stage currents off by 10% at the fast corners
+With the tester's calibration through code 7 and code 5, the inferred driver current still read
+9.7% high at ff_hot and the output stage's 5.9% at ff_cold. The replicas' drains sat about 50 mV
+below vdd12 and vdd33, and the read-out copied that small drop through a pmos pair whose Vgs
+offset and current densities drifted with process, so the sense gain was no fixed ratio. Each
+replica now feeds a wide hv pmos mirror into four rsense units. The driver's replica keeps its
+drain at vdd12 through an hv cascode whose gate sits one matched Vgs above vdd12, because the
+thin-oxide device's current moves about 1% per 10 mV of Vds. The output replica needs no such
+help, since its own cascode holds its lower device. The worst calibrated error is now 1.6%
+(ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
