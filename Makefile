@@ -17,7 +17,8 @@ build/tac.vvp: rtl/tac.sv
 test: tac
 	$(PYTHON) -m pytest -q tests
 
-sizing:
+sizing: tac
+	$(SIGNOFF) sim signoff/dablin.toml iq --corner tt --at temp=-40,27,85
 	$(SIGNOFF) sim sizing/gm_sweep.toml gmsweep --corner tt
 	$(PYTHON) -m sizing.gm_tables
 	$(PYTHON) -m sizing.plot_gm

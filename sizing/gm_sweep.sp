@@ -1,16 +1,19 @@
-Dablin gm/ID sweep of the driver and output-stage devices
+Dablin gm/ID sweep of the driver and the output stage, sizes from ip/
 
-* M1 and M2 at their full sizes, so the sweep currents are the stage currents.
-* M2's drain follows vcas (0.65 vdd33) less M3's Vgs, about 1.0 V at 3.3 V.
-.param vds_hv = {0.303*vdd33}
+* The driver's drain sits at vdd behind its coil. The output stage is swept whole, M2 under
+* M3, with the cascode gate at the top level's divider (0.70 vdd33) and the drain at vdd33, so
+* M2 sees the Vds that M3 leaves it.
+.include ../ip/driver.spice
+.include ../ip/cascode.spice
 
 Vd1 d1 0 {vdd}
 Vg1 g1 0 0.5
-XM1 d1 g1 0 0 sg13_lv_nmos w=120u l=0.13u ng=30 rfmode=1
+Xdriver d1 g1 0 driver
 
-Vd2 d2 0 {vds_hv}
+Vd2 d2 0 {vdd33}
+Vcas cas 0 {0.70*vdd33}
 Vg2 g2 0 0.8
-XM2 d2 g2 0 0 sg13_hv_nmos w=200u l=0.45u ng=50
+Xcascode d2 cas g2 0 cascode
 
 * tight tolerances, because gm3 is the third derivative of the solved current
 .option gmin=1e-15 abstol=1e-15 reltol=1e-7 vntol=1e-9

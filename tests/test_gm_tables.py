@@ -32,9 +32,28 @@ def test_taylor_coefficients():
     assert np.allclose(gm3, 1e-3 * (1.5 - 2 * vgs), atol=1e-7)
 
 
+def write_iq(folder, currents=None, skip=None):
+    """iq logs as the bench prints them, 2.5 mA and 21 mA unless told."""
+    for temperature in gm_tables.TEMPERATURES.values():
+        run = folder / f"tt_temp_{float(temperature)}"
+        run.mkdir(parents=True)
+        driver, output = (currents or {}).get(temperature, (2.5, 21.0))
+        lines = ["vg1                 =  5.6e-01 from=  7.0e-06 to=  8.0e-06"]
+        if skip != "output_ma":
+            lines.append(f"output_ma = {output}")
+        lines.append(f"driver_ma = {driver}")
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def run_main(tmp_path):
+    return gm_tables.main(["--run-dir", str(tmp_path), "--iq-dir", str(tmp_path / "iq"),
+                           "--out-dir", str(tmp_path / "out")])
+
+
 def test_tables_and_figures(tmp_path, capsys):
     write_run(tmp_path)
-    assert gm_tables.main(["--run-dir", str(tmp_path), "--out-dir", str(tmp_path / "out")]) == 0
+    write_iq(tmp_path / "iq")
+    assert run_main(tmp_path) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lv_room_gm3_zero1_vgs_v"]) == pytest.approx(0.75, abs=1e-3)
     assert "lv_room_gm3_zero2_vgs_v" not in printed
@@ -50,8 +69,41 @@ def test_tables_and_figures(tmp_path, capsys):
 
 def test_missing_sweep_fails(tmp_path, capsys):
     write_run(tmp_path, skip=("hv", "hot"))
-    assert gm_tables.main(["--run-dir", str(tmp_path), "--out-dir", str(tmp_path / "out")]) != 0
+    write_iq(tmp_path / "iq")
+    assert run_main(tmp_path) != 0
     assert "gm_hv_hot.raw" in capsys.readouterr().err
+
+
+def test_bias_per_temperature(tmp_path, capsys):
+    # unequal currents at each temperature, so a swapped or shared reading shows
+    write_run(tmp_path)
+    write_iq(tmp_path / "iq", {-40: (1.5, 18.0), 27: (2.5, 21.0), 85: (3.5, 24.0)})
+    assert run_main(tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lv_cold_bias_ma"]) == pytest.approx(1.5)
+    assert float(printed["hv_hot_bias_ma"]) == pytest.approx(24.0)
+    assert drain_current(float(printed["lv_hot_bias_vgs_v"]), 4.0) == pytest.approx(3.5e-3, rel=1e-3)
+
+
+def test_missing_stage_current_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    write_iq(tmp_path / "iq", skip="output_ma")
+    assert run_main(tmp_path) != 0
+    assert "output_ma" in capsys.readouterr().err
+
+
+def test_missing_iq_run_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    assert run_main(tmp_path) != 0
+    assert "tt_temp_-40.0/run.log is missing" in capsys.readouterr().err
+
+
+def test_sizes_from_subcircuit(tmp_path):
+    (tmp_path / "driver.spice").write_text(
+        ".subckt driver d g s\nXM1 d g s s sg13_lv_nmos w=96u l=0.15u ng=24 rfmode=1\n.ends\n")
+    assert gm_tables.device_size(tmp_path / "driver.spice", "XM1") == ("sg13_lv_nmos", 96.0, 0.15, 24)
+    with pytest.raises(gm_tables.SizingError, match="no device XM2"):
+        gm_tables.device_size(tmp_path / "driver.spice", "XM2")
 
 
 def test_bias_outside_sweep():
