@@ -40,7 +40,7 @@ xcoil3 coil3 0 coil l=4.5n
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.drain) v(xdut.xsense2.drain) v(coil1) v(coil3)
+save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.xcore.xcascode.mid) v(coil1) v(coil3)
 tran 100n 100u
 
 meas tran iref1 avg i(vmeter1) from=90u to=100u
@@ -50,8 +50,8 @@ meas tran vs2_v avg v(xdut.vs2) from=90u to=100u
 meas tran vcal avg v(xdut.vcal) from=90u to=100u
 let coildrop1 = v(vdd12) - v(xdut.d1)
 let coildrop3 = v(vdd33) - v(xdut.d3)
-let drainstep1 = v(xdut.d1) - v(xdut.xsense1.drain)
-let drainstep2 = v(xdut.d3) - v(xdut.xsense2.drain)
+let drainstep1 = v(xdut.d1) - v(xdut.xsense1.rdrain)
+let drainstep2 = v(xdut.xcore.xcascode.mid) - v(xdut.xsense2.mid)
 meas tran drop1 avg coildrop1 from=90u to=100u
 meas tran drop3 avg coildrop3 from=90u to=100u
 meas tran offset1 avg drainstep1 from=90u to=100u
