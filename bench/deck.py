@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -71,8 +72,49 @@ def compose(bench, params=None):
     return text + "\n"
 
 
+def cpu_seconds(pid):
+    """User plus system CPU time of a running process, from /proc."""
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def simulate(deck, folder, poll=5.0, stalled=12, timeout=1800):
+    """ngspice's exit code and output, or None when it hung.
+
+    ngspice's co-simulation shim now and then deadlocks between its own thread and Icarus's,
+    and the process then sleeps with its CPU time frozen. We take a process whose CPU time has
+    not moved for stalled polls in a row as hung and kill it."""
+    with open(os.path.join(folder, "ngspice.out"), "w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        last, still, waited = -1.0, 0, 0.0
+        while True:
+            try:
+                code = process.wait(timeout=poll)
+                break
+            except subprocess.TimeoutExpired:
+                waited += poll
+            try:
+                used = cpu_seconds(process.pid)
+            except OSError:
+                continue
+            still = still + 1 if used == last else 0
+            last = used
+            if still >= stalled or waited >= timeout:
+                process.kill()
+                process.wait()
+                if waited >= timeout:
+                    raise SimulationError(f"ngspice ran past {timeout} s on {deck}")
+                return None
+        output.seek(0)
+        return code, output.read()
+
+
 def run(name, text, folder=None):
-    """Run one deck in the bench's folder (or the given one); returns ngspice's output, raises on any error."""
+    """Run one deck in the bench's folder (or the given one); returns ngspice's output, raises on any error.
+
+    A run that hangs is started once more; a second hang is an error."""
     folder = folder or os.environ["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -82,15 +124,19 @@ def run(name, text, folder=None):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
-    output = result.stdout + result.stderr
+    result = simulate(deck, folder)
+    if result is None:
+        print(f"{name}: ngspice hung in {folder}, started again", file=sys.stderr)
+        result = simulate(deck, folder)
+        if result is None:
+            raise SimulationError(f"{name}: ngspice hung twice in {folder}")
+    code, output = result
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b|timestep too small|simulation\(s\) aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{name}: ngspice failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+    if code != 0 or errors:
+        raise SimulationError(f"{name}: ngspice failed: " + "; ".join(errors[:3] or [f"exit {code}"]))
     return output
 
 

@@ -1,0 +1,64 @@
+import os
+import stat
+
+import pytest
+
+from bench import deck
+
+FAKE = """#!/bin/sh
+# stands in for ngspice: FAKE_MODE picks what it does
+case "$FAKE_MODE" in
+  hang) exec sleep 30 ;;
+  hang_once) if [ -e hung ]; then echo "x = 1"; exit 0; fi; touch hung; exec sleep 30 ;;
+  error) echo "Error: no such vector"; exit 0 ;;
+  *) echo "x = 1.5"; exit 0 ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    path = binary / "ngspice"
+    path.write_text(FAKE)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    fast = deck.simulate
+
+    def quick(deck_path, folder, poll=0.05, stalled=6, timeout=20):
+        return fast(deck_path, folder, poll, stalled, timeout)
+
+    monkeypatch.setattr(deck, "simulate", quick)
+    return tmp_path
+
+
+def test_clean_run(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "ok")
+    output = deck.run("one", "* title\n.end\n", str(fake_ngspice / "run"))
+    assert deck.figure(output, "x") == 1.5
+
+
+def test_hang_is_started_again(fake_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", "hang_once")
+    output = deck.run("one", "* title\n.end\n", str(fake_ngspice / "run"))
+    assert deck.figure(output, "x") == 1.0
+    assert "hung" in capsys.readouterr().err
+
+
+def test_second_hang_fails(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "hang")
+    with pytest.raises(deck.SimulationError, match="hung twice"):
+        deck.run("one", "* title\n.end\n", str(fake_ngspice / "run"))
+
+
+def test_error_line_fails(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "error")
+    with pytest.raises(deck.SimulationError, match="no such vector"):
+        deck.run("one", "* title\n.end\n", str(fake_ngspice / "run"))
+
+
+def test_missing_figure_fails():
+    with pytest.raises(deck.SimulationError, match="no line 'gain_db = number'"):
+        deck.figure("gain = 3\n", "gain_db")

@@ -67,3 +67,14 @@ drain at vdd12 through an hv cascode whose gate sits one matched Vgs above vdd12
 thin-oxide device's current moves about 1% per 10 mV of Vds. The output replica needs no such
 help, since its own cascode holds its lower device. The worst calibrated error is now 1.6%
 (ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
+
+## ngspice hung in the controller's co-simulation
+One CI run stopped in the select bench: an ngspice process slept with its CPU time frozen until
+signoff's time-out, 30 minutes later. The same deck ran 40 times without a hang afterwards, and
+48 runs of the testpin deck did too. Reading ngspice's d_cosim shim shows the cause we suspect:
+ngspice and Icarus run as two threads that hand control back and forth through condition
+variables waited on without a predicate, so a spurious wake-up can leave both threads waiting.
+The command benches (imd3, select, the trim search) now watch ngspice's CPU time, kill a run
+whose CPU time has not moved for a minute, and start it once more. A second hang fails the
+bench. The plain decks are run by signoff itself and have no such guard, so a hang there still
+fails CI, and the pending list says so.
