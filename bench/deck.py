@@ -72,6 +72,26 @@ def compose(bench, params=None):
     return text + "\n"
 
 
+def local_cosim(text, folder):
+    """The deck with each co-simulation file linked into the run folder and named relative to it.
+
+    Icarus's co-simulation hung at the first step in about one run in four when sim_args held
+    the absolute path of a clone under /tmp, and never with a relative name, as signoff's own
+    plain decks use."""
+    def link(match):
+        path = match.group(1)
+        if not os.path.isabs(path):
+            return match.group(0)
+        if not os.path.exists(path):
+            raise SimulationError(f"co-simulation file {path} is missing; run make tac")
+        local = os.path.join(folder, os.path.basename(path))
+        if os.path.lexists(local):
+            os.remove(local)
+        os.symlink(path, local)
+        return f'sim_args=["./{os.path.basename(path)}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', link, text)
+
+
 def cpu_seconds(pid):
     """User plus system CPU time of a running process, from /proc."""
     with open(f"/proc/{pid}/stat") as handle:
@@ -123,7 +143,7 @@ def run(name, text, folder=None):
         handle.writelines(f"osdi {os.path.join(kit, model)}\n" for model in OSDI)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(text)
+        handle.write(local_cosim(text, folder))
     result = simulate(deck, folder)
     if result is None:
         print(f"{name}: ngspice hung in {folder}, started again", file=sys.stderr)

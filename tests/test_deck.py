@@ -62,3 +62,19 @@ def test_error_line_fails(fake_ngspice, monkeypatch):
 def test_missing_figure_fails():
     with pytest.raises(deck.SimulationError, match="no line 'gain_db = number'"):
         deck.figure("gain = 3\n", "gain_db")
+
+
+def test_cosim_file_is_linked(tmp_path):
+    compiled = tmp_path / "build" / "tac.vvp"
+    compiled.parent.mkdir()
+    compiled.write_text("vvp")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = deck.local_cosim(f'.model a d_cosim simulation="ivlng" sim_args=["{compiled}"]\n', str(folder))
+    assert 'sim_args=["./tac.vvp"]' in text
+    assert os.path.realpath(folder / "tac.vvp") == str(compiled)
+
+
+def test_missing_cosim_file_fails(tmp_path):
+    with pytest.raises(deck.SimulationError, match="make tac"):
+        deck.local_cosim(f'sim_args=["{tmp_path}/build/tac.vvp"]\n', str(tmp_path))

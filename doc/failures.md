@@ -69,12 +69,12 @@ help, since its own cascode holds its lower device. The worst calibrated error i
 (ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
 
 ## ngspice hung in the controller's co-simulation
-One CI run stopped in the select bench: an ngspice process slept with its CPU time frozen until
-signoff's time-out, 30 minutes later. The same deck ran 40 times without a hang afterwards, and
-48 runs of the testpin deck did too. Reading ngspice's d_cosim shim shows the cause we suspect:
-ngspice and Icarus run as two threads that hand control back and forth through condition
-variables waited on without a predicate, so a spurious wake-up can leave both threads waiting.
-The command benches (imd3, select, the trim search) now watch ngspice's CPU time, kill a run
-whose CPU time has not moved for a minute, and start it once more. A second hang fails the
-bench. The plain decks are run by signoff itself and have no such guard, so a hang there still
-fails CI, and the pending list says so.
+Two CI runs from fresh clones under /tmp stopped in the command benches (select, then imd3 at
+four corners): ngspice slept at the first transient step with both of its threads, its own and
+Icarus's, waiting on condition variables. With eight runs side by side, the imd3 deck hung in
+about one run in four while sim_args held the clone's absolute path to tac.vvp, and in none of
+56 runs with a relative name linked into the run folder, which is how signoff runs the plain
+decks, and which never hung. We did not find the cause inside ngspice's Icarus shim. The command
+benches now link the compiled controller into their run folder and name it relative to it. They
+also watch ngspice's CPU time, kill a run whose CPU time has not moved for a minute, and start
+it once more, and a second hang fails the bench.
