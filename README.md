@@ -58,8 +58,8 @@ resistance R. Then the driver current is 2.5 vs1/R and the output-stage current 
 
 ## Results
 
-Figures are from the CI run of commit 6fa944b: `signoff run signoff/dablin.toml` on the
-schematic with estimated wire loads, at the five corners of the specification (tt; ss at 85 and
+Figures are from the CI run of commit 6e1f77e (.ci/run in a fresh clone, 2026-12-22):
+`signoff run signoff/dablin.toml` on the schematic with estimated wire loads, at the five corners of the specification (tt; ss at 85 and
 -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 6 for the driver and 8 for
 the output stage. No figure here comes from an extracted layout or from the model yet.
 
@@ -90,8 +90,8 @@ currents inferred through the calibration read within 1.62% of the true ones (ff
 
 OP1dB misses at ss_hot because the cascode gate, at 0.70 vdd33, leaves M2 too little Vds at its
 current peaks there, and the residual cubic turns compressive. The same run shows device stress
-over the kit's ratings at P1dB + 3 dB (driver drain 2.64 V at ff_hot, M3's |Vgd| 3.92 V at
-ff_cold). Both are the next work on the corners, and signoff/pending lists them.
+over the kit's ratings at P1dB + 3 dB (driver drain 2.53 V at tt and 2.64 V at ff_hot, M3's
+|Vgd| 3.92 V at ff_cold). Both are the next work on the corners, and signoff/pending lists them.
 
 doc/gm_vgs.png shows gm1, gm2 and gm3 against Vgs for both devices at -40, 27 and 85 C, with the
 stage currents of the iq bench marked: the driver sits where gm3 is positive and the output stage
@@ -133,4 +133,23 @@ with the packages in requirements.txt, all of which .ci/run installs or checks.
 
 ## Cost
 
-CI_COST_PLACEHOLDER
+The CI run of commit 6e1f77e took 707 s of wall time on 8 cores: installation and pytest in
+under a minute, and `signoff run` 692 s for 11 benches at five corners plus 10 mismatch samples
+of imd3. report.json gives only the spec check's total, so the time of each run below is read
+from the file times of its run folder (command line written, last file written), with up to
+eight runs side by side.
+
+| Bench | Time of one run |
+|---|---|
+| p1db | 198-294 s |
+| select (seven channels, one ngspice run each) | 201-229 s |
+| imd3 | 148-218 s at the corners, 163-175 s for the mismatch samples |
+| startup | 32-37 s |
+| testpin | 22-25 s |
+| biastrim | 14-23 s |
+| chain | 17-20 s |
+| sensecal | 10-12 s |
+| iq, sparam, coil | 3 s or less |
+
+One imd3 run was aimed at 3 CPU-minutes. Its slowest corner took 3.6 minutes of wall time here,
+while sharing the machine with seven other runs.
