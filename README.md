@@ -59,9 +59,9 @@ resistance R. Then the driver current is 2.5 vs1/R and the output-stage current 
 ## Results
 
 Figures are from the CI run of commit 6e1f77e (.ci/run in a fresh clone, 2026-12-22):
-`signoff run signoff/dablin.toml` on the schematic with estimated wire loads, at the five corners of the specification (tt; ss at 85 and
--40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 6 for the driver and 8 for
-the output stage. No figure here comes from an extracted layout or from the model yet.
+`signoff run signoff/dablin.toml` on the schematic with estimated wire loads, at the five
+corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with
+1.32/3.6 V), trim code 6 for the driver and 8 for the output stage. No figure here comes from an extracted layout or from the model yet.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
