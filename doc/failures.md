@@ -1,6 +1,8 @@
 # Design failures
 
-Each note gives what failed, why, and what we changed.
+Each note gives what failed, why, and what we changed. Every figure is from the schematic, from
+the single-bench runs (signoff sim, tt unless a corner is named) made when the failure was met,
+unless the note names another run.
 
 ## Output stage with 50 fingers needed 1.5 V of Vgs
 The first cascode pair had 50 fingers of 4 um per device. At 21 mA it sat at gm/ID near 1.8 and
@@ -65,8 +67,8 @@ offset and current densities drifted with process, so the sense gain was no fixe
 replica now feeds a wide hv pmos mirror into four rsense units. The driver's replica keeps its
 drain at vdd12 through an hv cascode whose gate sits one matched Vgs above vdd12, because the
 thin-oxide device's current moves about 1% per 10 mV of Vds. The output replica needs no such
-help, since its own cascode holds its lower device. The worst calibrated error is now 1.6%
-(ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
+help, since its own cascode holds its lower device. The worst calibrated error in the CI run of
+commit 6e1f77e is now 1.6% (ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
 
 ## ngspice hung in the controller's co-simulation
 Two CI runs from fresh clones under /tmp stopped in the command benches (select, then imd3 at
