@@ -166,3 +166,14 @@ def figure(output, name):
     if not matches:
         raise SimulationError(f"no line '{name} = number' in ngspice's output")
     return float(matches[-1])
+
+
+def command(name, main):
+    """Run a command bench's main; a failed simulation or measurement exits 1 with its reason."""
+    from meas import rawfile
+    from meas.spectrum import MeasurementError
+    try:
+        main()
+    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

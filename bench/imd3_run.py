@@ -8,9 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, compose, figure, run  # noqa: E402
+from bench.deck import command, compose, figure, run  # noqa: E402
 from meas import rawfile  # noqa: E402
-from meas.spectrum import MeasurementError  # noqa: E402
 from meas.steps import plateau_windows  # noqa: E402
 from meas.twotone import measure  # noqa: E402
 
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
-        print(f"imd3: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("imd3", main)

@@ -7,9 +7,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, compose, figure, run  # noqa: E402
+from bench.deck import command, compose, figure, run  # noqa: E402
 from meas import rawfile  # noqa: E402
-from meas.spectrum import MeasurementError, bins, check_waveform, dbm, window_spectrum  # noqa: E402
+from meas.spectrum import bins, check_waveform, dbm, window_spectrum  # noqa: E402
 
 BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "select.sp")
 CODES = (0, 1, 2, 3, 4, 5, 7)
@@ -49,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
-        print(f"select: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("select", main)

@@ -78,3 +78,13 @@ def test_cosim_file_is_linked(tmp_path):
 def test_missing_cosim_file_fails(tmp_path):
     with pytest.raises(deck.SimulationError, match="make tac"):
         deck.local_cosim(f'sim_args=["{tmp_path}/build/tac.vvp"]\n', str(tmp_path))
+
+
+def test_command_exits_on_failure(capsys):
+    def broken():
+        raise deck.SimulationError("ngspice failed")
+
+    with pytest.raises(SystemExit) as stop:
+        deck.command("bench", broken)
+    assert stop.value.code == 1
+    assert "bench: ngspice failed" in capsys.readouterr().err

@@ -10,9 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError  # noqa: E402
+from bench.deck import command  # noqa: E402
 from bench.imd3_run import imd3  # noqa: E402
-from meas import rawfile  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
 
 OUTPUT_CODE = 8
@@ -75,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
-        print(f"trim_search: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("trim_search", main)
