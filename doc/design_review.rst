@@ -6,7 +6,7 @@ limits and the plan and working concrete cases through them by hand. The table k
 that held, what we changed, and the bench or run that covers it. R11 came from a second reading
 of the plan and was checked by simulation here.
 
-Figures come from the CI run of commit 6e1f77e (``signoff run signoff/dablin.toml``, schematic
+Figures come from the CI run of commit ad61da9 (``signoff run signoff/dablin.toml``, schematic
 with estimated wire loads, five corners, trim code 6/8) unless a row names another run.
 
 .. list-table::
@@ -53,7 +53,7 @@ with estimated wire loads, five corners, trim code 6/8) unless a row names anoth
      - The first cost table left out mismatch samples, fault reruns and the core configuration.
      - high
      - One two-tone transient per imd3 run with two stepped windows; short benches for faults.
-     - The CI run took 707 s of wall time on 8 cores (signoff 692 s), and the README records the
+     - The CI run took 751 s of wall time on 8 cores (signoff 733 s), and the README records the
        time of each bench.
    * - R6
      - Trim switches in the reference legs never turn on (hv leg) or turn off at ss_cold (lv

@@ -58,7 +58,7 @@ resistance R. Then the driver current is 2.5 vs1/R and the output-stage current 
 
 ## Results
 
-Figures are from the CI run of commit 6e1f77e (.ci/run in a fresh clone, 2026-12-22):
+Figures are from the CI run of commit ad61da9 (.ci/run in a fresh clone, 2026-12-22):
 `signoff run signoff/dablin.toml` on the schematic with estimated wire loads, at the five
 corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with
 1.32/3.6 V), trim code 6 for the driver and 8 for the output stage. No figure here comes from an extracted layout or from the model yet.
@@ -133,22 +133,22 @@ with the packages in requirements.txt, all of which .ci/run installs or checks.
 
 ## Cost
 
-The CI run of commit 6e1f77e took 707 s of wall time on 8 cores: installation and pytest in
-under a minute, and `signoff run` 692 s for 11 benches at five corners plus 10 mismatch samples
+The CI run of commit ad61da9 took 751 s of wall time on 8 cores: installation and pytest in
+under a minute, and `signoff run` 733 s for 11 benches at five corners plus 10 mismatch samples
 of imd3. report.json gives only the spec check's total, so the time of each run below is read
 from the file times of its run folder (command line written, last file written), with up to
 eight runs side by side.
 
 | Bench | Time of one run |
 |---|---|
-| p1db | 198-294 s |
-| select (seven channels, one ngspice run each) | 201-229 s |
-| imd3 | 148-218 s at the corners, 163-175 s for the mismatch samples |
-| startup | 32-37 s |
-| testpin | 22-25 s |
-| biastrim | 14-23 s |
-| chain | 17-20 s |
-| sensecal | 10-12 s |
+| p1db | 197-300 s |
+| select (seven channels, one ngspice run each) | 206-243 s |
+| imd3 | 149-215 s at the corners, 171-190 s for the mismatch samples |
+| startup | 33-46 s |
+| testpin | 24-26 s |
+| biastrim | 14-19 s |
+| chain | 18-23 s |
+| sensecal | 11-12 s |
 | iq, sparam, coil | 3 s or less |
 
 One imd3 run was aimed at 3 CPU-minutes. Its slowest corner took 3.6 minutes of wall time here,

@@ -68,7 +68,7 @@ replica now feeds a wide hv pmos mirror into four rsense units. The driver's rep
 drain at vdd12 through an hv cascode whose gate sits one matched Vgs above vdd12, because the
 thin-oxide device's current moves about 1% per 10 mV of Vds. The output replica needs no such
 help, since its own cascode holds its lower device. The worst calibrated error in the CI run of
-commit 6e1f77e is now 1.6% (ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
+commit ad61da9 is now 1.6% (ff_cold, driver), and the sense gains are plain device and unit counts (2.5 and 25).
 
 ## ngspice hung in the controller's co-simulation
 Two CI runs from fresh clones under /tmp stopped in the command benches (select, then imd3 at
