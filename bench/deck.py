@@ -63,7 +63,10 @@ def compose(bench, params=None):
     if any(re.search(r"\bsg13g2_\w+_\d+\b", line) for line in body if line[:1] in "xX"):
         netlist = netlist + [f".include {cells}"]
     title, body = body[0], body[1:]
-    overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
+    # The corner's own .param lines are stated again after the body, so that a deck that sets
+    # vdd or vdd33 can't override the corner (a later .param wins in ngspice).
+    corner = [line for line in header if re.match(r"\s*\.param\s", line, re.IGNORECASE)]
+    overrides = corner + [f".param {name}={value}" for name, value in (params or {}).items()]
     text = "\n".join([title] + header + netlist + body)
     text = text.replace("$ROOT", ROOT)
     if overrides:

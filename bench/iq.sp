@@ -23,7 +23,7 @@ Rload rfout 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(psup12) v(psup33) i(vsup12) i(vsup33) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch v(xdut.d3) v(xdut.vg1) v(xdut.vg2) v(xdut.vcas) v(xdut.xcore.xcascode.mid)
+save v(psup12) v(psup33) i(vsup12) i(vsup33) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch v(xdut.d3) v(xdut.vg1) v(xdut.vg2) v(xdut.vcas) v(xdut.mid)
 tran 10n 8u 0 20n
 meas tran v12 avg v(psup12) from=7u to=8u
 meas tran v33 avg v(psup33) from=7u to=8u
@@ -32,7 +32,7 @@ meas tran i33 avg i(vsup33) from=7u to=8u
 meas tran idrv avg l.xdut.xl1.l1#branch from=7u to=8u
 meas tran iout avg l.xdut.xl3.l1#branch from=7u to=8u
 meas tran vd3 avg v(xdut.d3) from=7u to=8u
-meas tran vmid avg v(xdut.xcore.xcascode.mid) from=7u to=8u
+meas tran vmid avg v(xdut.mid) from=7u to=8u
 meas tran vg1 avg v(xdut.vg1) from=7u to=8u
 meas tran vg2 avg v(xdut.vg2) from=7u to=8u
 meas tran vcas avg v(xdut.vcas) from=7u to=8u

@@ -28,7 +28,7 @@ Rload rfout 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.xcore.xcascode.mid)
+save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xdut.xcore.xcascode.xm2.nsg13_hv_nmos[vdss]
 tran 5p 240n 0 5p
 write p1db.raw
 .endc

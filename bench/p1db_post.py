@@ -14,6 +14,8 @@ from meas.steps import plateau_windows  # noqa: E402
 
 CARRIER = 2.4e9
 WINDOW = 10e-9  # 24 carrier periods at the end of every level step
+ENVELOPE_DBM = 8.0  # two tones of 2 dBm peak at 6 dB over one
+VDSAT = "@n.xdut.xcore.xcascode.xm2.nsg13_hv_nmos[vdss]"
 
 
 def stress(plot, start, stop):
@@ -21,8 +23,8 @@ def stress(plot, start, stop):
     time = plot.real("time")
     inside = (time >= start) & (time <= stop)
     node = {name: plot.real(f"v(xdut.{name})")[inside]
-            for name in ("d1", "g1", "g2", "d3", "vcas", "xcore.xcascode.mid")}
-    mid = node["xcore.xcascode.mid"]
+            for name in ("d1", "g1", "g2", "d3", "vcas", "mid")}
+    mid = node["mid"]
     return {
         "hv_vds_max_v": max(np.max(node["d3"] - mid), np.max(mid)),
         "hv_vgd_max_v": max(np.max(np.abs(node["d3"] - node["vcas"])), np.max(np.abs(mid - node["g2"]))),
@@ -30,6 +32,28 @@ def stress(plot, start, stop):
         "lv_vds_max_v": np.max(node["d1"]),
         "lv_vgs_max_v": np.max(np.abs(node["g1"])),
     }
+
+
+def headroom(plot, start, stop):
+    """Lowest mid node and its lowest margin over M2's instantaneous Vdsat within one window."""
+    time = plot.real("time")
+    inside = (time >= start) & (time <= stop)
+    mid = plot.real("v(xdut.mid)")[inside]
+    vdsat = plot.real(VDSAT)[inside]
+    return {"mid_min_v": np.min(mid), "m2_vdsat_v": vdsat[np.argmin(mid - vdsat)],
+            "m2_margin_v": np.min(mid - vdsat)}
+
+
+def envelope_step(steps):
+    """The lowest step whose output reaches the two-tone test's peak envelope."""
+    reached = [k for k in range(len(steps)) if steps[k]["pout_dbm"] >= ENVELOPE_DBM]
+    if not reached:
+        raise MeasurementError(f"no step reaches {ENVELOPE_DBM} dBm out")
+    return min(reached, key=lambda k: steps[k]["pin_dbm"])
+
+
+def nearest_step(steps, pin_dbm):
+    return min(range(len(steps)), key=lambda k: abs(steps[k]["pin_dbm"] - pin_dbm))
 
 
 def main():
@@ -45,9 +69,16 @@ def main():
     for name, value in summary.items():
         print(f"{name} = {value:.4f}")
 
+    # M2's headroom at P1dB, and at the peak envelope of the two-tone test
+    at_p1db = nearest_step(steps, summary["pin1db_dbm"])
+    for name, value in headroom(plot, *windows[at_p1db]).items():
+        print(f"{name} = {value:.4f}")
+    at_envelope = envelope_step(steps)
+    print(f"envelope_pout_dbm = {steps[at_envelope]['pout_dbm']:.3f}")
+    print(f"m2_margin_envelope_v = {headroom(plot, *windows[at_envelope])['m2_margin_v']:.4f}")
+
     # stress at P1dB + 3 dB of input, or the top step if the sweep stops short of it
-    target = summary["pin1db_dbm"] + 3
-    chosen = min(range(len(steps)), key=lambda k: abs(steps[k]["pin_dbm"] - target))
+    chosen = nearest_step(steps, summary["pin1db_dbm"] + 3)
     print(f"stress_pin_dbm = {steps[chosen]['pin_dbm']:.3f}")
     for name, value in stress(plot, *windows[chosen]).items():
         print(f"{name} = {value:.4f}")

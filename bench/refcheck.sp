@@ -10,7 +10,7 @@ rsup12 s12 vdd12 0.2
 
 * References alone, each into a mirror diode like the core's
 xref1 out1 vdd33 0 bias_ref n=1.5
-xref2 out2 vdd33 0 bias_ref n=5.5
+xref2 out2 vdd33 0 bias_ref n=5
 vmeter1 out1 load1 0
 vmeter2 out2 load2 0
 xdiode1 load1 load1 0 0 sg13_lv_nmos w=12u l=0.13u ng=3
@@ -40,7 +40,7 @@ xcoil3 coil3 0 coil l=4.5n
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.xcore.xcascode.mid) v(coil1) v(coil3)
+save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.mid) v(coil1) v(coil3)
 tran 100n 100u
 
 meas tran iref1 avg i(vmeter1) from=90u to=100u
@@ -51,7 +51,7 @@ meas tran vcal avg v(xdut.vcal) from=90u to=100u
 let coildrop1 = v(vdd12) - v(xdut.d1)
 let coildrop3 = v(vdd33) - v(xdut.d3)
 let drainstep1 = v(xdut.d1) - v(xdut.xsense1.rdrain)
-let drainstep2 = v(xdut.xcore.xcascode.mid) - v(xdut.xsense2.mid)
+let drainstep2 = v(xdut.mid) - v(xdut.xsense2.mid)
 meas tran drop1 avg coildrop1 from=90u to=100u
 meas tran drop3 avg coildrop3 from=90u to=100u
 meas tran offset1 avg drainstep1 from=90u to=100u
@@ -79,5 +79,10 @@ echo "sense1_gain = $&sense1_gain"
 echo "sense2_gain = $&sense2_gain"
 echo "offset1_mv = $&offset1_mv"
 echo "offset2_mv = $&offset2_mv"
+let offset_max_mv = offset1_mv
+if offset2_mv > offset1_mv
+  let offset_max_mv = offset2_mv
+end
+echo "offset_max_mv = $&offset_max_mv"
 .endc
 .end

@@ -2,9 +2,9 @@
 .include driver.spice
 .include cascode.spice
 
-.subckt dablin_core g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss
+.subckt dablin_core g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss
 Xdriver d1 g1 vss driver
-Xcascode d3 vcas g2 vss cascode
+Xcascode d3 vcas mid g2 vss cascode
 
 * driver mirror, 1:10 at code 8
 * Base plus bit 3 is 12 um against the driver's 120 um. Each pin that is high adds a diode

@@ -3,6 +3,7 @@
 .include core.spice
 .include bias_ref.spice
 .include sense.spice
+.include cas_bias.spice
 .include testmux.spice
 .include tac.spice
 
@@ -16,7 +17,7 @@ Xcg1 g1 vss cap_cmim w=11.4u l=11.4u
 Xrfeed1 g1 vg1 vss rppd w=1u l=1.67u
 
 * core
-Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
+Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
 
 * interstage
 * L1 tunes the output stage's gate; Rfeed2 with L1's own loss sets the interstage gain G1.
@@ -31,14 +32,12 @@ Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
 * bias
 Xref1 vg1 vdd33 vss bias_ref n=1.5
-Xref2 vg2 vdd33 vss bias_ref n=5.5
+Xref2 vg2 vdd33 vss bias_ref n=5
 Xcdv1 vg1 vss cap_cmim w=81u l=81u
 Xcdv2 vg2 vss cap_cmim w=81u l=81u
 
-* cascode gate, 0.70 vdd33, Thevenin 16 kohm
-Xrcas1 vdd33 vcas vss rppd w=1u l=87.3u
-Xrcas2 vcas vss vss rppd w=1u l=204u
-Xcdcas vcas vss cap_cmim w=115u l=115u
+* cascode gate
+Xcas vcas vg2 vdd33 vss cas_bias
 
 * replica sense and calibration resistor
 Xsense1 vg1 vdd12 vdd33 vs1 vss sense_drv

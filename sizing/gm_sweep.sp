@@ -13,7 +13,7 @@ Xdriver d1 g1 0 driver
 Vd2 d2 0 {vdd33}
 Vcas cas 0 {0.70*vdd33}
 Vg2 g2 0 0.8
-Xcascode d2 cas g2 0 cascode
+Xcascode d2 cas mid g2 0 cascode
 
 * tight tolerances, because gm3 is the third derivative of the solved current
 .option gmin=1e-15 abstol=1e-15 reltol=1e-7 vntol=1e-9

@@ -88,3 +88,20 @@ def test_command_exits_on_failure(capsys):
         deck.command("bench", broken)
     assert stop.value.code == 1
     assert "bench: ngspice failed" in capsys.readouterr().err
+
+
+def test_corner_supplies_win(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.param vdd=1.08\n.param vdd33=3.0\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt cell a b\n.ends\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\n.param vdd=1.2 vdd33=3.3\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = deck.compose(str(bench), {"code": 6})
+    control = text.index(".control")
+    assert text.rindex(".param vdd=1.08", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
+    assert text.rindex(".param vdd33=3.0", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
+    assert text.rindex(".param code=6", 0, control) > text.rindex(".param vdd33=3.0", 0, control)
