@@ -1,0 +1,72 @@
+"""Device sizes and nets of dablin_core, read from the subcircuits under ip/."""
+from dataclasses import dataclass
+from pathlib import Path
+
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    w: float
+    l: float
+    ng: int
+    rfmode: int = 0
+
+
+def micrometres(text):
+    """A SPICE length in micrometres: 11.19u, 450n or 4e-6."""
+    text = text.lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text) * 1e6
+
+
+def read_subcircuits(paths):
+    """Every .subckt in the files: name -> (ports, instance lines as token lists)."""
+    subcircuits = {}
+    current = None
+    for path in paths:
+        for raw in Path(path).read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            tokens = line.split()
+            keyword = tokens[0].lower()
+            if keyword == ".subckt":
+                current = subcircuits[tokens[1]] = (tokens[2:], [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                current[1].append(tokens)
+    return subcircuits
+
+
+def flatten(subcircuits, top, nets=None):
+    """Transistors of a subcircuit with their nets seen from the top; X dropped from names."""
+    ports, lines = subcircuits[top]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for tokens in lines:
+        positional = [t for t in tokens if "=" not in t]
+        params = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+        model, nodes = positional[-1], [nets.get(n, n) for n in positional[1:-1]]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model][0], nodes))
+            devices += flatten(subcircuits, model, inner)
+        elif model.startswith("sg13_"):
+            devices.append(Device(
+                name=tokens[0][1:], drain=nodes[0], gate=nodes[1], source=nodes[2], model=model,
+                w=micrometres(params["w"]), l=micrometres(params["l"]),
+                ng=int(params.get("ng", 1)), rfmode=int(params.get("rfmode", 0))))
+    return devices
+
+
+def read_core(paths, top="dablin_core"):
+    """Ports of the top cell and its transistors by name."""
+    subcircuits = read_subcircuits(paths)
+    return subcircuits[top][0], {d.name: d for d in flatten(subcircuits, top)}
