@@ -236,7 +236,8 @@ class Stage:
         strip = 0.55 if rf.model == "sg13_hv_nmos" else STRIP
         row = core.device(rf, rf.ng, 0, y_row, gate_height=0.7, strap=True, strip=strip)
         self.grow(row["left"], vss_bottom, row["right"], row["gate"][1])
-        offset = axis + 1.5
+        # Mirror risers come down where the switch risers go up, so the halves stay clear of the switch row.
+        offset = max(axis, axis - self.extent[0], self.extent[2] - axis) + 1.5
         parts = []
         for device, fingers in pairs:
             width = core.width(device, fingers)
