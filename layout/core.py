@@ -24,7 +24,7 @@ GRID = 0.005
 VIA_SIZE, VIA_PITCH, VIA_INSET = 0.19, 0.48, 0.06
 CONT_SIZE, CONT_PITCH = 0.16, 0.36
 GAP = 0.3
-STRIP = 0.26
+STRIP = 0.21
 RISER, RISER_PITCH = 0.3, 0.7
 TRACK, TRACK_PITCH = 0.4, 0.8
 RING = 1.0
@@ -123,11 +123,12 @@ class Core:
         boxes = [p.bounding_box() for p in self.pcell(device, fingers).get_polygons(layer=ACTIV[0], datatype=0)]
         return max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes)
 
-    def device(self, device, fingers, x, y, gate_height=0.26, diode=False, strap=False, strip=STRIP):
+    def device(self, device, fingers, x, y, gate_height=0.26, diode=False, strip=None):
         """Fingers with their active's lower left at (x, y), their strips and their gate bar.
 
-        Even strips are sources and reach down to y - 2 GAP; odd strips are drains and rise to
-        the returned drain_top, onto the gate bar for a diode. A strap adds Metal3 over the bar."""
+        Even strips are sources and reach down to y - 2 GAP; odd strips are drains and rise in
+        Metal2 to the returned drain_top, onto the gate bar for a diode. Sources get Metal2 of
+        the given strip width only where their current needs it."""
         cell = self.pcell(device, fingers)
         self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
         height = snap(device.w / device.ng)
@@ -143,15 +144,18 @@ class Core:
 
         # strips; a short drain strip widens to the minimum Metal1 area
         drain_strip = max(STRIP, math.ceil(0.092 / height / 0.01) * 0.01)
+        width = strip or STRIP
         for i, centre in enumerate(strips):
             left, right = centre - STRIP / 2, centre + STRIP / 2
-            self.vias(1, left, y, right, y + height)
             if i % 2 == 0:
                 self.metal(1, left, y - 2 * GAP, right, y + height)
-                self.metal(2, centre - strip / 2, y - 2 * GAP, centre + strip / 2, y + height)
+                if strip:
+                    self.vias(1, left, y, right, y + height)
+                    self.metal(2, centre - strip / 2, y - 2 * GAP, centre + strip / 2, y + height)
             else:
+                self.vias(1, left, y, right, y + height)
                 self.metal(1, centre - drain_strip / 2, y, centre + drain_strip / 2, y + height)
-                self.metal(2, centre - strip / 2, y, centre + strip / 2, drain_top)
+                self.metal(2, centre - width / 2, y, centre + width / 2, drain_top)
                 if diode:
                     self.vias(1, left, gate[0], right, gate[1])
 
@@ -161,10 +165,6 @@ class Core:
             self.box(CONT, centre - 0.08, y + height + 0.27, centre + 0.08, y + height + 0.43)
         left, right = strips[0] - 0.15, strips[-1] + 0.15
         self.metal(1, left, gate[0], right, gate[1])
-        if strap:
-            for centre in strips[::2]:
-                self.via_stack(1, 3, centre, gate_middle)
-            self.metal(3, left, gate[0], right, gate[1])
         return {"left": left, "right": right, "bottom": y, "top": y + height, "gate": gate,
                 "drain_top": drain_top, "source_bar": y - GAP}
 
@@ -233,8 +233,8 @@ class Stage:
 
         # RF row and mirror halves, the larger fingers nearer the row
         rf = self.rows[0]
-        strip = 0.55 if rf.model == "sg13_hv_nmos" else STRIP
-        row = core.device(rf, rf.ng, 0, y_row, gate_height=0.7, strap=True, strip=strip)
+        strip = 0.3 if rf.model == "sg13_hv_nmos" else None
+        row = core.device(rf, rf.ng, 0, y_row, gate_height=0.7, strip=strip)
         self.grow(row["left"], vss_bottom, row["right"], row["gate"][1])
         # Mirror risers come down where the switch risers go up, so the halves stay clear of the switch row.
         offset = max(axis, axis - self.extent[0], self.extent[2] - axis) + 1.5
@@ -253,18 +253,17 @@ class Stage:
         if len(self.rows) == 1:
             drain = (row["left"], bottom, row["right"], bottom + bus_height(self.current, 2))
             core.stack(2, 3, *drain)
-            pins = {rf.gate: (3, row), rf.drain: (3, drain)}
+            pins = {rf.gate: (1, row), rf.drain: (3, drain)}
         else:
             upper = self.rows[1]
             width = core.width(upper, upper.ng)
             mid_top = bottom + 2.0
-            top_row = core.device(upper, upper.ng, axis - width / 2, mid_top + GAP, gate_height=0.7,
-                                  strap=True, strip=strip)
+            top_row = core.device(upper, upper.ng, axis - width / 2, mid_top + GAP, gate_height=0.7, strip=strip)
             core.stack(1, 3, min(row["left"], top_row["left"]), bottom, max(row["right"], top_row["right"]), mid_top)
             drain_bottom = top_row["gate"][1] + GAP
             drain = (top_row["left"], drain_bottom, top_row["right"], drain_bottom + bus_height(self.current, 3))
             core.stack(2, 4, *drain)
-            pins = {rf.gate: (3, row), upper.gate: (3, top_row), upper.drain: (4, drain)}
+            pins = {rf.gate: (1, row), upper.gate: (1, top_row), upper.drain: (4, drain)}
             self.grow(top_row["left"], top_row["bottom"], top_row["right"], top_row["gate"][1])
         self.grow(*drain)
 

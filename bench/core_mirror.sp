@@ -1,0 +1,42 @@
+* dablin_core mirror ratios at trim code 8, the core alone
+.include ../ip/core.spice
+.param iref1=180u iref2=420u
+
+Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 0 dablin_core
+
+* drains held at their supplies through 0.2 ohm
+Vd1 pd1 0 {vdd}
+Rd1 pd1 d1 0.2
+Vd3 pd3 0 {vdd33}
+Rd3 pd3 d3 0.2
+
+* reference currents into the mirror gates, fed on to the RF gates as the chain's rppd do
+Iref1 0 vg1 {iref1}
+Iref2 0 vg2 {iref2}
+Rfeed1 vg1 g1 500
+Rfeed2 vg2 g2 2k
+
+* cascode gate at 0.70 vdd33 through 16 kohm
+Vcas pcas 0 {0.7*vdd33}
+Rcas pcas vcas 16k
+
+* code 8 on both trims through 50 ohm
+Vhigh phigh 0 {vdd}
+Rtd3 phigh trim_d3 50
+Rto3 phigh trim_o3 50
+Rtd2 trim_d2 0 50
+Rtd1 trim_d1 0 50
+Rtd0 trim_d0 0 50
+Rto2 trim_o2 0 50
+Rto1 trim_o1 0 50
+Rto0 trim_o0 0 50
+
+.control
+set num_threads=1
+op
+let drv = -i(vd1)/@iref1[dc]
+let out = -i(vd3)/@iref2[dc]
+echo "mirror_drv = $&drv"
+echo "mirror_out = $&out"
+.endc
+.end
