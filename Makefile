@@ -1,8 +1,10 @@
 # Dablin build and simulation targets
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all tac test sizing trim crossings ci clean
+.PHONY: all tac test sizing trim crossings layout layout-picture ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -31,6 +33,17 @@ trim: tac
 crossings: tac
 	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_wcs
 	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_bcs
+
+# drawn core; the PCells come from KLayout's Python, the rest from gdstk
+layout: build/gds/dablin_core.gds
+
+build/gds/dablin_core.gds: layout/core.py layout/netlist.py layout/pcell.py ip/core.spice ip/driver.spice ip/cascode.spice
+	$(PYTHON) -m layout.core $@
+
+layout-picture: doc/core_layout.png
+
+doc/core_layout.png: build/gds/dablin_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1200
 
 ci:
 	bash .ci/run

@@ -165,8 +165,7 @@ class Core:
             self.box(CONT, centre - 0.08, y + height + 0.27, centre + 0.08, y + height + 0.43)
         left, right = strips[0] - 0.15, strips[-1] + 0.15
         self.metal(1, left, gate[0], right, gate[1])
-        return {"left": left, "right": right, "bottom": y, "top": y + height, "gate": gate,
-                "drain_top": drain_top, "source_bar": y - GAP}
+        return {"left": left, "right": right, "bottom": y, "gate": gate, "drain_top": drain_top}
 
 
 def bus_height(current_ma, layers):
@@ -189,7 +188,6 @@ class Stage:
         self.current = current_ma
         self.risers = []          # (x, y, net): a Metal2 point to join to the net's track
         self.extent = None
-        self.hv = []
 
     def grow(self, x0, y0, x1, y1):
         e = self.extent or [x0, y0, x1, y1]
@@ -205,11 +203,15 @@ class Stage:
                 pairs.append((device, device.ng // 2))
             if device.ng % 2:
                 odd.append(device)
+        if not pairs or pairs[0][0] is not self.mirror[0]:
+            sys.exit(f"layout: {self.mirror[0].name} needs two fingers or more to sit on both sides of its row")
 
         # switch row, odd fingers on the axis
         y = 0.9 + GAP
+        edge = axis + max([core.width(d, 1) for d in odd], default=0) / 2 + 2 * GAP
+        columns = [edge + RISER_PITCH * k for k in range(len(odd) + 1)]
         for index, device in enumerate(sorted(odd, key=lambda d: d.source != "vss")):
-            part = self.draw_axis(device, axis, y, index, len(odd))
+            part = self.draw_axis(device, axis, y, columns[index], columns[-1])
             y = part["gate"][1] + 1.4
         axis_left = self.extent[0] if self.extent else axis - 1.0
         axis_right = self.extent[2] if self.extent else axis + 1.0
@@ -250,10 +252,11 @@ class Stage:
 
         # drain side: one bus, or the mid bus and a second row under the output bus
         bottom = max(p["gate"][1] for p in parts + [row]) + GAP
+        rows = [row]
         if len(self.rows) == 1:
             drain = (row["left"], bottom, row["right"], bottom + bus_height(self.current, 2))
             core.stack(2, 3, *drain)
-            pins = {rf.gate: (1, row), rf.drain: (3, drain)}
+            pins = {rf.drain: (3, drain)}
         else:
             upper = self.rows[1]
             width = core.width(upper, upper.ng)
@@ -263,26 +266,24 @@ class Stage:
             drain_bottom = top_row["gate"][1] + GAP
             drain = (top_row["left"], drain_bottom, top_row["right"], drain_bottom + bus_height(self.current, 3))
             core.stack(2, 4, *drain)
-            pins = {rf.gate: (1, row), upper.gate: (1, top_row), upper.drain: (4, drain)}
-            self.grow(top_row["left"], top_row["bottom"], top_row["right"], top_row["gate"][1])
+            pins = {upper.drain: (4, drain)}
+            rows.append(top_row)
+        for device, part in zip(self.rows, rows):
+            pins[device.gate] = (1, (part["left"], part["gate"][0], part["left"] + 1.5, part["gate"][1]))
+            self.grow(part["left"], part["bottom"], part["right"], part["gate"][1])
         self.grow(*drain)
 
         # thick oxide over the hv rows and mirror
         if rf.model == "sg13_hv_nmos":
-            core.box(TGO, min(p["left"] for p in parts + [row]) - 1.0, vss_bottom + 0.8,
-                     max(p["right"] for p in parts + [row]) + 1.0, drain[3] + 0.6)
+            core.box(TGO, min(p["left"] for p in parts + rows) - 1.0, vss_bottom + 0.8,
+                     max(p["right"] for p in parts + rows) + 1.0, drain[3] + 0.6)
 
         # tracks, pins and ring
         self.draw_tracks(tracks)
-        for net, (level, part) in pins.items():
-            if len(part) == 4:
-                x0, y0, x1, y1 = part
-            else:
-                x0, (y0, y1), x1 = part["left"], part["gate"], part["left"] + 1.5
+        for net, (level, (x0, y0, x1, y1)) in pins.items():
             core.pin(level, net, x0, y0, min(x1, x0 + 1.5), y1)
-        x0, y0, x1, y1 = self.extent
-        core.pin(2, self.vg, x0, tracks[self.vg] - TRACK / 2, x0 + 1.0, tracks[self.vg] + TRACK / 2)
-        inner = (x0 - 1.0, -0.0, x1 + 1.0, y1 + 1.0)
+        x0, _, x1, y1 = self.extent
+        inner = (x0 - 1.0, 0.0, x1 + 1.0, y1 + 1.0)
         core.ring(*inner)
         for end, edge in ((vss[0], inner[0]), (vss[2], inner[2])):
             core.metal(1, end, vss_bottom, edge, vss_bottom + 1.0)
@@ -309,22 +310,21 @@ class Stage:
         self.grow(min(part["left"], column - 0.15), y - GAP - 0.5, max(part["right"], column + 0.15), part["gate"][1])
         return part
 
-    def draw_axis(self, device, axis, y, index, count):
-        """An odd finger centred on the axis below the tracks."""
+    def draw_axis(self, device, axis, y, source_column, gate_column):
+        """An odd finger centred on the axis below the tracks, its risers in the given columns."""
         core = self.core
         width = core.width(device, 1)
         part = core.device(device, 1, axis - width / 2, y, diode=True)
-        columns = [part["right"] + 2 * GAP + RISER_PITCH * k for k in range(count + 1)]
         gate_middle = sum(part["gate"]) / 2
-        core.metal(1, part["right"], part["gate"][0], columns[-1] + 0.15, part["gate"][1])
-        core.via_stack(1, 2, columns[-1], gate_middle)
-        self.risers.append((columns[-1], gate_middle, device.gate))
+        core.metal(1, part["right"], part["gate"][0], gate_column + 0.15, part["gate"][1])
+        core.via_stack(1, 2, gate_column, gate_middle)
+        self.risers.append((gate_column, gate_middle, device.gate))
         if device.source == "vss":
             core.metal(1, part["left"], -0.1, part["right"], y - GAP)
         else:
-            core.stack(1, 2, part["left"], y - GAP - 0.5, columns[index] + 0.15, y - GAP)
-            self.risers.append((columns[index], y - GAP - 0.25, device.source))
-        self.grow(part["left"], y - GAP - 0.5, columns[-1] + 0.15, part["gate"][1])
+            core.stack(1, 2, part["left"], y - GAP - 0.5, source_column + 0.15, y - GAP)
+            self.risers.append((source_column, y - GAP - 0.25, device.source))
+        self.grow(part["left"], y - GAP - 0.5, gate_column + 0.15, part["gate"][1])
         if device.model == "sg13_hv_nmos":
             core.box(TGO, part["left"] - 0.6, y - 0.7, part["right"] + 0.6, part["gate"][1] + 0.7)
         return part
@@ -350,6 +350,7 @@ class Stage:
             if not any(r[2] == net for r in self.risers):
                 sys.exit(f"layout: nothing reaches the {net} track")
             core.metal(2, min(xs) - 0.5, centre - TRACK / 2, max(xs) + 0.5, centre + TRACK / 2)
+        core.pin(2, self.vg, min(xs) - 0.5, tracks[self.vg] - TRACK / 2, min(xs) + 0.5, tracks[self.vg] + TRACK / 2)
         for x, y, net in self.risers:
             low, high = sorted((y, tracks[net]))
             core.metal(3, x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)

@@ -1,0 +1,37 @@
+import os
+
+import pytest
+
+from layout.netlist import micrometres, read_core
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "core_snippet.spice")
+
+
+def test_units():
+    assert micrometres("11.19u") == pytest.approx(11.19)
+    assert micrometres("450n") == pytest.approx(0.45)
+    assert micrometres("4e-6") == pytest.approx(4.0)
+
+
+def test_ports_and_sizes():
+    ports, devices = read_core([CASE], top="top")
+    assert ports == ["g1", "d1", "vg1", "trim_d0", "vss"]
+    assert sorted(devices) == ["M1", "MB1", "MS1a", "MT1a"]
+    mirror = devices["MB1"]
+    assert (mirror.w, mirror.l, mirror.ng, mirror.rfmode) == pytest.approx((11.19, 0.13, 3, 1))
+    assert devices["MS1a"].ng == 1 and devices["MS1a"].w == pytest.approx(1.0)
+
+
+def test_nets_seen_from_the_top():
+    _, devices = read_core([CASE], top="top")
+    driver = devices["M1"]
+    assert (driver.drain, driver.gate, driver.source) == ("d1", "g1", "vss")
+    assert (driver.w, driver.ng) == pytest.approx((240.0, 60))
+    assert devices["MT1a"].source == devices["MS1a"].drain == "st1a"
+
+
+def test_project_core_parses():
+    root = os.path.dirname(os.path.dirname(__file__))
+    ports, devices = read_core([os.path.join(root, "ip", name) for name in ("core.spice", "driver.spice", "cascode.spice")])
+    assert "vss" in ports and {"M1", "M2", "M3", "MB1", "MB2"} <= set(devices)
+    assert devices["M3"].source == devices["M2"].drain
