@@ -365,7 +365,7 @@ def main(out):
     stages = [Stage(core, devices, ["M1"], DRIVER_MA), Stage(core, devices, ["M2", "M3"], OUTPUT_MA)]
     boxes = [stage.draw() for stage in stages]
 
-    # stages side by side, sharing one side of their rings
+    # stages side by side, rings abutting
     top = core.library.new_cell("dablin_core")
     shift = boxes[0][2] - boxes[1][0]
     for stage, dx in zip(stages, (0, shift)):
