@@ -2,7 +2,7 @@
 .include ../ip/core.spice
 .param iref1=180u iref2=420u
 
-Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 0 dablin_core
+Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 0 dablin_core
 
 * drains held at their supplies through 0.2 ohm
 Vd1 pd1 0 {vdd}

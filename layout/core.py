@@ -262,11 +262,12 @@ class Stage:
             width = core.width(upper, upper.ng)
             mid_top = bottom + 2.0
             top_row = core.device(upper, upper.ng, axis - width / 2, mid_top + GAP, gate_height=0.7, strip=strip)
-            core.stack(1, 3, min(row["left"], top_row["left"]), bottom, max(row["right"], top_row["right"]), mid_top)
+            mid = (min(row["left"], top_row["left"]), bottom, max(row["right"], top_row["right"]), mid_top)
+            core.stack(1, 3, *mid)
             drain_bottom = top_row["gate"][1] + GAP
             drain = (top_row["left"], drain_bottom, top_row["right"], drain_bottom + bus_height(self.current, 3))
             core.stack(2, 4, *drain)
-            pins = {upper.drain: (4, drain)}
+            pins = {upper.drain: (4, drain), rf.drain: (3, mid)}
             rows.append(top_row)
         for device, part in zip(self.rows, rows):
             pins[device.gate] = (1, (part["left"], part["gate"][0], part["left"] + 1.5, part["gate"][1]))
