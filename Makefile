@@ -29,10 +29,11 @@ sizing: tac
 trim: tac
 	TRIM_OUT=$(CURDIR)/ip/trim.spice $(SIGNOFF) sim tools/trim.toml trim --corner tt
 
-# rppd against transistors at tt; the locked corners hold ss with wcs and ff with bcs only
-crossings: tac
-	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_wcs
-	$(SIGNOFF) sim tools/crossings.toml sensecal --corner tt_res_bcs
+# corners outside the locked set, each block's shortest bench (doc/crossings.md)
+CROSSINGS = ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
+crossings: tac layout
+	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck \
+		--corner $(CROSSINGS) -j 4
 
 # drawn core; the PCells come from KLayout's Python, the rest from gdstk
 layout: build/gds/dablin_core.gds

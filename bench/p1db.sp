@@ -25,10 +25,18 @@ Vgen_i gen_r gen 0
 Rgen gen_r rfin 50
 Rload rfout 0 50
 
+* M2's saturation voltage
+* One finger of M2 copied outside the IP, with its terminals following M2's through ideal
+* buffers, so it reads the instantaneous Vdsat the same way on the schematic and on the
+* extracted core, whose fingers are separate devices.
+Eprobe_d probe_d 0 xdut.mid 0 1
+Eprobe_g probe_g 0 xdut.g2 0 1
+XMprobe probe_d probe_g 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xdut.xcore.xcascode.xm2.nsg13_hv_nmos[vdss]
+save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xmprobe.nsg13_hv_nmos[vdss]
 tran 5p 240n 0 5p
 write p1db.raw
 .endc

@@ -15,7 +15,7 @@ from meas.steps import plateau_windows  # noqa: E402
 CARRIER = 2.4e9
 WINDOW = 10e-9  # 24 carrier periods at the end of every level step
 ENVELOPE_DBM = 8.0  # two tones of 2 dBm peak at 6 dB over one
-VDSAT = "@n.xdut.xcore.xcascode.xm2.nsg13_hv_nmos[vdss]"
+VDSAT = "@n.xmprobe.nsg13_hv_nmos[vdss]"
 
 
 def stress(plot, start, stop):
@@ -44,12 +44,20 @@ def headroom(plot, start, stop):
             "m2_margin_v": np.min(mid - vdsat)}
 
 
-def envelope_step(steps):
-    """The lowest step whose output reaches the two-tone test's peak envelope."""
-    reached = [k for k in range(len(steps)) if steps[k]["pout_dbm"] >= ENVELOPE_DBM]
-    if not reached:
-        raise MeasurementError(f"no step reaches {ENVELOPE_DBM} dBm out")
-    return min(reached, key=lambda k: steps[k]["pin_dbm"])
+def envelope_steps(steps):
+    """The two steps whose outputs bracket the two-tone test's peak envelope."""
+    ordered = sorted(range(len(steps)), key=lambda k: steps[k]["pin_dbm"])
+    for below, above in zip(ordered, ordered[1:]):
+        if steps[below]["pout_dbm"] < ENVELOPE_DBM <= steps[above]["pout_dbm"]:
+            return below, above
+    raise MeasurementError(f"no two steps bracket {ENVELOPE_DBM} dBm out")
+
+
+def at_envelope(steps, pair, values):
+    """A figure of the two bracketing steps, interpolated to the peak envelope in output dBm."""
+    low, high = (steps[k]["pout_dbm"] for k in pair)
+    share = (ENVELOPE_DBM - low) / (high - low)
+    return values[0] + share * (values[1] - values[0])
 
 
 def nearest_step(steps, pin_dbm):
@@ -73,9 +81,9 @@ def main():
     at_p1db = nearest_step(steps, summary["pin1db_dbm"])
     for name, value in headroom(plot, *windows[at_p1db]).items():
         print(f"{name} = {value:.4f}")
-    at_envelope = envelope_step(steps)
-    print(f"envelope_pout_dbm = {steps[at_envelope]['pout_dbm']:.3f}")
-    print(f"m2_margin_envelope_v = {headroom(plot, *windows[at_envelope])['m2_margin_v']:.4f}")
+    below, above = envelope_steps(steps)
+    margins = [headroom(plot, *windows[k])["m2_margin_v"] for k in (below, above)]
+    print(f"m2_margin_envelope_v = {at_envelope(steps, (below, above), margins):.4f}")
 
     # stress at P1dB + 3 dB of input, or the top step if the sweep stops short of it
     chosen = nearest_step(steps, summary["pin1db_dbm"] + 3)

@@ -30,6 +30,13 @@ Xrfeed2 g2 vg2 vss rppd w=2u l=2.06u
 Xl3 vdd33 d3 coil l=4.5n
 Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
+* drain snubber
+* The drawn M3 couples its drain to mid through about 120 fF of finger metal, which gives the
+* drain a negative conductance near -2.5 mS above 6 GHz (K < 1 at 10 GHz on the extracted core).
+* 150 ohm behind 150 fF loads d3 with about 4 mS there and costs 0.7 mS at 2.4 GHz.
+Xsnr d3 snub vss rppd w=2u l=1.15u
+Xsnc snub vss cap_cmim w=10u l=10u
+
 * bias
 Xref1 vg1 vdd33 vss bias_ref n=1.5
 Xref2 vg2 vdd33 vss bias_ref n=5
@@ -53,12 +60,14 @@ Xcd12 vdd12 vss cap_cmim w=115u l=115u
 Xcd33a vdd33 vss cap_cmim w=115u l=115u
 Xcd33b vdd33 vss cap_cmim w=115u l=115u
 
-* estimated wire loads
+* wire loads outside the drawn core
+* dablin_core's own wiring comes from its extraction. These are the routes from its pins and
+* the pads to the off-core coils and capacitors.
 Xw1 rfin vss cparasitic c=30f
 Xw2 nin vss cparasitic c=20f
-Xw3 g1 vss cparasitic c=30f
-Xw4 d1 vss cparasitic c=40f
-Xw5 g2 vss cparasitic c=40f
-Xw6 d3 vss cparasitic c=50f
+Xw3 g1 vss cparasitic c=15f
+Xw4 d1 vss cparasitic c=20f
+Xw5 g2 vss cparasitic c=20f
+Xw6 d3 vss cparasitic c=25f
 Xw7 rfout vss cparasitic c=30f
 .ends dablin

@@ -35,7 +35,7 @@ xrs4 rs3 vss vss rppd w=2u l=8u
 * M3's copy keeps M2's copy at the stage's Vds, so the replica's drain can sit a pmos Vgs
 * below vdd33.
 xm2rep mid vg vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-xm3rep rdrain vcas mid vss sg13_hv_nmos w=12u l=0.45u ng=3
+xm3rep rdrain vcas mid vss sg13_hv_nmos w=16u l=0.45u ng=4
 
 * pmos mirror, 2:1
 xmdiode rdrain rdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16

@@ -49,16 +49,25 @@ def test_window_limits_the_search():
     assert figures["mid_min_v"] == pytest.approx(1.0, abs=1e-3)
 
 
-def test_envelope_step_either_order():
-    steps = [{"pin_dbm": -12, "pout_dbm": 7.6}, {"pin_dbm": -10, "pout_dbm": 9.4}, {"pin_dbm": -8, "pout_dbm": 11.0}]
-    assert steps[p1db_post.envelope_step(steps)]["pin_dbm"] == -10
+def test_envelope_steps_either_order():
+    steps = [{"pin_dbm": -12, "pout_dbm": 7.0}, {"pin_dbm": -10, "pout_dbm": 9.0}, {"pin_dbm": -8, "pout_dbm": 11.0}]
+    below, above = p1db_post.envelope_steps(steps)
+    assert (steps[below]["pin_dbm"], steps[above]["pin_dbm"]) == (-12, -10)
     reversed_steps = steps[::-1]
-    assert reversed_steps[p1db_post.envelope_step(reversed_steps)]["pin_dbm"] == -10
+    below, above = p1db_post.envelope_steps(reversed_steps)
+    assert (reversed_steps[below]["pin_dbm"], reversed_steps[above]["pin_dbm"]) == (-12, -10)
+
+
+def test_envelope_interpolates_in_output_power():
+    steps = [{"pin_dbm": -12, "pout_dbm": 7.0}, {"pin_dbm": -10, "pout_dbm": 9.0}]
+    assert p1db_post.at_envelope(steps, (0, 1), [0.3, 0.1]) == pytest.approx(0.2)
+    steps[1]["pout_dbm"] = 11.0
+    assert p1db_post.at_envelope(steps, (0, 1), [0.3, 0.1]) == pytest.approx(0.3 - 0.05)
 
 
 def test_envelope_never_reached():
     with pytest.raises(MeasurementError):
-        p1db_post.envelope_step([{"pin_dbm": -20, "pout_dbm": 1.0}])
+        p1db_post.envelope_steps([{"pin_dbm": -22, "pout_dbm": -1.0}, {"pin_dbm": -20, "pout_dbm": 1.0}])
 
 
 def test_missing_vdsat_fails():
