@@ -80,3 +80,29 @@ decks, and which never hung. We did not find the cause inside ngspice's Icarus s
 benches now link the compiled controller into their run folder and name it relative to it. They
 also watch ngspice's CPU time, kill a run whose CPU time has not moved for a minute, and start
 it once more, and a second hang fails the bench.
+
+## M2 in triode at the current crest (ss_hot)
+With vcas from a divider at 0.70 vdd33 (2.10 V at 3.0 V), M3's Vgs of 1.41 V left M2 a Vds of
+0.69 V. At the current crest mid fell to 0.44 V, M2 left saturation well before the drain reached
+its knee, and the residual cubic turned compressive: OP1dB 9.77 dBm and IMD3 -31.6 dBc at ss_hot
+(CI run of ad61da9). The cascode gate now sits 0.55 V under vdd33 (ip/cas_bias.spice) and M3 is
+800 um wide. In the corner runs of this change (signoff sim p1db and imd3 at five corners,
+schematic, trim code 6/8, cascode bias at vdd33 - 0.6 V with M3 600 um) ss_hot read OP1dB
+12.52 dBm and IMD3 -39.5 dBc with an expansive residual (+0.0054 dB at code 6).
+
+## vcas above the mux's gate rail
+A first cascode bias with a larger offset current put vcas at 2.57 V at ss_hot, about 0.35 V over
+the mux's gate rail. The test-pin error on vcas grew to 12.1 mV (signoff sim testpin, ss_hot),
+because vcas itself drooped by 11.8 mV when selected: tp then forward-biased the tp-side junctions
+of the seven idle channels' pmos gates, whose bodies sit on the rail. Moving channel 4's pmos body
+to vdd33 made it 14.9 mV, which pointed at the idle channels. vcas now follows vdd33 at a fixed
+drop of 0.55 V, so it stays within about 0.2 V of the rail at every corner (error 3.8 mV at
+ff_hot with a 0.6 V drop, 6.3 mV with 0.55 V).
+
+## Negative drain conductance on the extracted core
+With the drawn core in the chain, K fell to -1804 at 10 GHz at tt (signoff sim sparam, extracted
+core, M3 800 um), with |S22| above 1 from 6.6 GHz up. The drawn M3 couples d3 to mid through 124 fF
+of finger metal, which the schematic's device model does not hold. Through M3's gm that coupling
+gives the drain a negative conductance near -2.5 mS above 6 GHz. Taking that one capacitor out of
+the extracted netlist brought K back to 8.4, and an RC snubber at d3 (150 ohm, 150 fF) does the
+same in the circuit: K 6.0 worst (ff_cold), for 0.8 dB of S21 at tt.
