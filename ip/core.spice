@@ -7,21 +7,22 @@ Xdriver d1 g1 vss driver
 Xcascode d3 vcas g2 vss cascode
 
 * driver mirror, 1:10 at code 8
-* Base plus bit 3 is 12 um against the driver's 120 um. Each pin that is high adds a diode
-* finger, so a higher code means less stage current (code 0 +30%, code 15 -17%).
-XMB1 vg1 vg1 vss vss sg13_lv_nmos w=11.19u l=0.13u ng=3 rfmode=1
-XMT1a vg1 vg1 st1a vss sg13_lv_nmos w=0.345u l=0.13u ng=1 rfmode=1
-XMT1b vg1 vg1 st1b vss sg13_lv_nmos w=0.69u l=0.13u ng=2 rfmode=1
-XMT1c vg1 vg1 st1c vss sg13_lv_nmos w=1.38u l=0.13u ng=4 rfmode=1
-XMT1d vg1 vg1 st1d vss sg13_lv_nmos w=2.76u l=0.13u ng=8 rfmode=1
-* Every trim finger has the same width (0.345 um), so the binary weights hold. Narrow
+* Base plus bit 3 counts as 32 um against the driver's 320 um. Each pin that is high adds a
+* diode finger, so a higher code means less stage current (code 0 +30%, code 15 -17%).
+* Eight base fingers, so the layout can split the diode into two halves about M1's centroid.
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=29.84u l=0.13u ng=8 rfmode=1
+XMT1a vg1 vg1 st1a vss sg13_lv_nmos w=0.92u l=0.13u ng=1 rfmode=1
+XMT1b vg1 vg1 st1b vss sg13_lv_nmos w=1.84u l=0.13u ng=2 rfmode=1
+XMT1c vg1 vg1 st1c vss sg13_lv_nmos w=3.68u l=0.13u ng=4 rfmode=1
+XMT1d vg1 vg1 st1d vss sg13_lv_nmos w=7.36u l=0.13u ng=8 rfmode=1
+* Every trim finger has the same width (0.92 um), so the binary weights hold. Narrow
 * fingers carry less current per micron than wide ones, and mixed widths made the
 * code 7 to 8 step 2.5 LSB.
-* switches at the vss end, 2x the finger so their drop stays under 10 mV
-XMS1a st1a trim_d0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMS1b st1b trim_d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMS1c st1c trim_d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMS1d st1d trim_d3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* switches at the vss end, about 3x the finger so their drop stays under 10 mV
+XMS1a st1a trim_d0 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1
+XMS1b st1b trim_d1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+XMS1c st1c trim_d2 vss vss sg13_lv_nmos w=10.8u l=0.13u ng=4
+XMS1d st1d trim_d3 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=8
 
 * output mirror, 1:50 at code 8
 * Trim fingers are at the hv minimum width of 0.3 um and 0.6 um long, so each counts as

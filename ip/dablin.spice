@@ -9,20 +9,29 @@
 .subckt dablin rfin rfout vdd12 vdd33 vss trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp
 
 * input match
-* Series L with the gate's shunt C steps 50 ohm up to Rfeed1, Q near 3.
-Xcin rfin nin cap_cmim w=36.6u l=36.6u
-Xlin nin g1 coil l=10.9n
-Xcg1 g1 vss cap_cmim w=11.4u l=11.4u
-Xrfeed1 g1 vg1 vss rppd w=1u l=1.67u
+* Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 2.5. The driver's own
+* Cgs is all the shunt C that the match needs, so there is no gate capacitor. Rfeed1 stops at
+* 0.87 kohm because K falls below 1 near 1.7 GHz at 1.3 kohm.
+Xcin rfin nin cap_cmim w=80u l=80u
+Xlin nin g1 coil l=9n
+Xrfeed1 g1 vg1 vss rppd w=1u l=3.2u
 
 * core
 Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
 
 * interstage
-* L1 tunes the output stage's gate; Rfeed2 with L1's own loss sets the interstage gain G1.
-Xl1 vdd12 d1 coil l=3n
-Xcc d1 g2 cap_cmim w=51.4u l=51.4u
-Xrfeed2 g2 vg2 vss rppd w=2u l=2.06u
+* A high-pass L-section steps the drain's swing up about 2.9 times to M2's gate (2.5 at the
+* fast corners), which holds d1 within 1.8 V at P1dB + 3 dB. Cs and L2 set the step, Rd2 with
+* M2's gate and L2's own loss sets the interstage gain G1.
+* L1 is small on purpose. A larger coil parks an inductive drain load just below the band,
+* where the driver's Cgd then gives its gate a negative conductance that Rfeed1 can't hold.
+Xl1 vdd12 d1 coil l=1.45n
+Xcs d1 g2 cap_cmim w=38u l=38u
+Xl2 g2 n2 coil l=1.75n
+Xrd2 g2 n2 vss rppd w=2u l=7.3u
+* L2 returns through its own capacitor, so its RF current stays out of the mirror node vg2
+Xc2 n2 vss cap_cmim w=115u l=115u
+Xrfeed2 n2 vg2 vss rppd w=1u l=4u
 
 * output match
 * The choke and the series C form a high-pass L-match, 50 ohm up to about 90 ohm at the drain.
@@ -30,7 +39,7 @@ Xl3 vdd33 d3 coil l=4.5n
 Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
 * bias
-Xref1 vg1 vdd33 vss bias_ref n=1.5
+Xref1 vg1 vdd33 vss bias_ref n=4
 Xref2 vg2 vdd33 vss bias_ref n=5.5
 Xcdv1 vg1 vss cap_cmim w=81u l=81u
 Xcdv2 vg2 vss cap_cmim w=81u l=81u

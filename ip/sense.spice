@@ -2,8 +2,9 @@
 
 .subckt sense_drv vg vdd12 vdd33 vs vss
 
-* replica, 1:10
-xmrep rdrain vg vss vss sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
+* replica, 1:20
+* Four of the driver's 4 um fingers, so its current stays near the first chain's 0.2 mA
+xmrep rdrain vg vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
 
 * drain held at vdd12
 * The driver's output conductance moves its current by most of a percent per 10 mV of Vds at
@@ -20,7 +21,7 @@ xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=32u l=1u ng=4
 xmout vs casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
-* rsense, 4 units: 0.8 V at 2 mA in the driver
+* rsense, 4 units: 1.0 V at 4.8 mA in the driver
 xrs1 vs rs1 vss rppd w=2u l=8u
 xrs2 rs1 rs2 vss rppd w=2u l=8u
 xrs3 rs2 rs3 vss rppd w=2u l=8u
