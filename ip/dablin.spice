@@ -9,26 +9,27 @@
 .subckt dablin rfin rfout vdd12 vdd33 vss trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp
 
 * input match
-* Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 2.5. The driver's own
-* Cgs is all the shunt C that the match needs, so there is no gate capacitor. Rfeed1 stops at
-* 0.87 kohm because K falls below 1 near 1.7 GHz at 1.3 kohm.
-Xcin rfin nin cap_cmim w=80u l=80u
-Xlin nin g1 coil l=9n
-Xrfeed1 g1 vg1 vss rppd w=1u l=3.2u
+* Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 3. The driver's own
+* Cgs is all the shunt C that the match needs, so there is no gate capacitor.
+Xcin rfin nin cap_cmim w=60u l=60u
+Xlin nin g1 coil l=9.25n
+Xrfeed1 g1 vg1 vss rppd w=1u l=6u
 
 * core
 Xcore g1 d1 g2 d3 vcas vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
 
 * interstage
-* A high-pass L-section steps the drain's swing up about 2.9 times to M2's gate (2.5 at the
-* fast corners), which holds d1 within 1.8 V at P1dB + 3 dB. Cs and L2 set the step, Rd2 with
-* M2's gate and L2's own loss sets the interstage gain G1.
-* L1 is small on purpose. A larger coil parks an inductive drain load just below the band,
-* where the driver's Cgd then gives its gate a negative conductance that Rfeed1 can't hold.
-Xl1 vdd12 d1 coil l=1.45n
-Xcs d1 g2 cap_cmim w=38u l=38u
-Xl2 g2 n2 coil l=1.75n
-Xrd2 g2 n2 vss rppd w=2u l=7.3u
+* A high-pass L-section (Cs, L2) steps the drain's swing up to M2's gate, 2.4 at tt and 2.5 at
+* the fast corners, which holds d1 within 1.8 V at P1dB + 3 dB. Rd2 with M2's gate and L2's own
+* loss sets the interstage gain G1.
+* L1 and Cd1 resonate at the drain with a low L/C ratio. A larger L1 leaves the drain load
+* inductive just below the band, where the driver's Cgd turns it into a negative gate
+* conductance, and it lets the second harmonic through Cs to M2's gate.
+Xl1 vdd12 d1 coil l=0.8n
+Xcd1 d1 vss cap_cmim w=57.5u l=57.5u
+Xcs d1 g2 cap_cmim w=39.8u l=39.8u
+Xl2 g2 n2 coil l=1.93n
+Xrd2 g2 n2 vss rppd w=2u l=7u
 * L2 returns through its own capacitor, so its RF current stays out of the mirror node vg2
 Xc2 n2 vss cap_cmim w=115u l=115u
 Xrfeed2 n2 vg2 vss rppd w=1u l=4u
