@@ -80,3 +80,25 @@ decks, and which never hung. We did not find the cause inside ngspice's Icarus s
 benches now link the compiled controller into their run folder and name it relative to it. They
 also watch ngspice's CPU time, kill a run whose CPU time has not moved for a minute, and start
 it once more, and a second hang fails the bench.
+
+## Driver gate conductance negative below the band after the step-up
+The first high-pass step-up (series Cs, shunt L2 at M2's gate) kept a 4.5 nH L1 at the drain.
+In exploratory S-parameter decks of the schematic at tt, |S11| rose to 1.10 near 1 GHz and K
+went negative, and the gate admittance of the 320 um driver with a 1.07 kohm Rfeed1 read
+-1.8 mS at 1.1 GHz. L1 resonated with Cs and the drain capacitance just below the band, and the
+drain load there was inductive and high, while the driver's gm and Cgd had both grown 2.7 times.
+Cutting L1 to 1.45 nH (commit c73e354) brought K back to 6.7 or more, but Rfeed1 had to stay
+below 0.87 kohm and S21 fell to 17.4 dB at ss_hot (sparam, schematic). The drain now has a tank
+of low L/C ratio (L1 0.8 nH, Cd1 5 pF), which keeps the drain load small on both sides of the
+band. With it Rfeed1 went to 1.6 kohm, K is 10.8 or more and S21 19.8 dB at ss_hot (commit
+206f575, sparam at five corners, schematic).
+
+## Residual cubic compressive at every trim code behind the step-up
+With the interstage of commit c73e354, the trim search at tt read IMD3 of -39.5 dBc at every
+driver code from 0 to 14, with the gain falling by 0.114 to 0.130 dB between the two-tone
+windows, so no code was expansive and the trim had almost no grip. The drain impedance was
+20.4 ohm at 4.8 GHz against 9.3 ohm at 2.4 GHz (exploratory AC deck, tt), so the driver's second
+harmonic reached M2's gate through the high-pass section, stepped up like the carrier. We take
+its product with M2's own second-order term to be what swamped the driver's cubic. The drain tank
+of the note above brings the drain to 7.3 ohm at 4.8 GHz. The same search on commit 206f575 reads -49.0 to
+-57.2 dBc, with the gain change crossing zero between codes 8 and 9.
