@@ -1,6 +1,6 @@
 * dablin_core mirror ratios at trim code 8, the core alone
 .include ../ip/core.spice
-.param iref1=180u iref2=420u
+.param iref1=337u iref2=419u
 
 Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 0 dablin_core
 
@@ -16,9 +16,9 @@ Iref2 0 vg2 {iref2}
 Rfeed1 vg1 g1 500
 Rfeed2 vg2 g2 2k
 
-* cascode gate at 0.70 vdd33 through 16 kohm
-Vcas pcas 0 {0.7*vdd33}
-Rcas pcas vcas 16k
+* cascode gate 0.46 V under vdd33 through 7.8 kohm
+Vcas pcas 0 {vdd33 - 0.46}
+Rcas pcas vcas 7.8k
 
 * code 8 on both trims through 50 ohm
 Vhigh phigh 0 {vdd}

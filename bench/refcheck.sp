@@ -9,11 +9,11 @@ vsup12 s12 0 pwl(0 0 10u {vdd})
 rsup12 s12 vdd12 0.2
 
 * References alone, each into a mirror diode like the core's
-xref1 out1 vdd33 0 bias_ref n=1.5
+xref1 out1 vdd33 0 bias_ref n=4
 xref2 out2 vdd33 0 bias_ref n=5
 vmeter1 out1 load1 0
 vmeter2 out2 load2 0
-xdiode1 load1 load1 0 0 sg13_lv_nmos w=12u l=0.13u ng=3
+xdiode1 load1 load1 0 0 sg13_lv_nmos w=29.84u l=0.13u ng=8
 xdiode2 load2 load2 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 xdecap1 load1 0 cap_cmim w=115u l=115u
 xdecap2 load2 0 cap_cmim w=115u l=115u
@@ -33,7 +33,7 @@ ical 0 xdut.vcal 100u
 * Each stage's current is read from the drop across its coil, whose DC resistance is
 * measured on a copy at the same corner.
 itest1 0 coil1 10m
-xcoil1 coil1 0 coil l=3n
+xcoil1 coil1 0 coil l=0.8n
 itest3 0 coil3 10m
 xcoil3 coil3 0 coil l=4.5n
 

@@ -5,7 +5,7 @@ Dablin calibration read: sense resistor from a forced current, then both stage c
 
 * Stage current over vs/R_cal for each sense block, from its device and unit counts: the
 * replica ratio times the pmos mirror ratio over the four rsense units.
-.param ratio1={10*1/4} ratio2={50*2/4}
+.param ratio1={20*1/4} ratio2={50*2/4}
 .csparam ratio1={ratio1} ratio2={ratio2}
 
 * Supplies

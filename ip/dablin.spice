@@ -12,9 +12,11 @@
 * input match
 * Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 3. The driver's own
 * Cgs is all the shunt C that the match needs, so there is no gate capacitor.
-Xcin rfin nin cap_cmim w=60u l=60u
-Xlin nin g1 coil l=9.25n
-Xrfeed1 g1 vg1 vss rppd w=1u l=6u
+Xcin rfin nin cap_cmim w=75u l=75u
+Xlin nin g1 coil l=10.5n
+* Rfeed1 of about 0.5 kohm damps the gate. On the extracted core, whose fingers are simulated
+* one by one with less gate resistance, 1.6 kohm left K at -52 near 1.5 GHz.
+Xrfeed1 g1 vg1 vss rppd w=1u l=1.5u
 
 * core
 Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core

@@ -7,8 +7,11 @@
 * mux sees more than 3.3 V when vdd33 is 3.6 V. Every rail-side body is tied to the rail.
 * Diode: body on its source, so the drop is a plain Vth with no body effect
 xrail_diode vdd33 rail rail vdd33 sg13_hv_pmos w=2u l=1u ng=1
-* Sink: long and narrow for 0.3-1.5 uA, the mux's whole draw on vdd33
-xrail_sink rail vdd12 vss vss sg13_hv_nmos w=0.5u l=10u ng=1
+* Sink: long and narrow for well under 1 uA, the mux's whole draw on vdd33
+* With vcas selected, tp sits above the rail and the idle channels' pmos drains leak into it.
+* The leak can't exceed the sink current, so a weak sink keeps vcas's droop near 2 mV, and the
+* rail, lifted a little by it, still stays under 3.3 V (3.25 V at ff_hot).
+xrail_sink rail vdd12 vss vss sg13_hv_nmos w=0.5u l=50u ng=1
 * Holds the rail while a level shifter flips
 xrail_cap rail vss cap_cmim w=10u l=10u
 

@@ -1,7 +1,7 @@
 Dablin gm/ID sweep of the driver and the output stage, sizes from ip/
 
 * The driver's drain sits at vdd behind its coil. The output stage is swept whole, M2 under
-* M3, with the cascode gate 0.55 V under vdd33 as ip/cas_bias.spice holds it and the drain at vdd33, so
+* M3, with the cascode gate 0.46 V under vdd33 as ip/cas_bias.spice holds it and the drain at vdd33, so
 * M2 sees the Vds that M3 leaves it.
 .include ../ip/driver.spice
 .include ../ip/cascode.spice
@@ -11,7 +11,7 @@ Vg1 g1 0 0.5
 Xdriver d1 g1 0 driver
 
 Vd2 d2 0 {vdd33}
-Vcas cas 0 {vdd33 - 0.55}
+Vcas cas 0 {vdd33 - 0.46}
 Vg2 g2 0 0.8
 Xcascode d2 cas mid g2 0 cascode
 

@@ -23,7 +23,7 @@ DEVICES = {
     "lv": {"stage": "M1 driver", "file": "driver.spice", "device": "XM1", "vector": "vd1#branch",
            "figure": "driver_ma", "bias": "Vds at vdd"},
     "hv": {"stage": "M2 under M3", "file": "cascode.spice", "device": "XM2",
-           "vector": "vd2#branch", "figure": "output_ma", "bias": "vcas 0.55 V under vdd33"},
+           "vector": "vd2#branch", "figure": "output_ma", "bias": "vcas 0.46 V under vdd33"},
 }
 
 # Savitzky-Golay fit over 21 points of 2 mV: wide enough to keep the third derivative clean

@@ -12,22 +12,28 @@ transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC 
 SystemVerilog controller selects the channel over a test clock and data line, so a production
 tester can sort parts and set the trim without RF equipment.
 
-This is the first cut of the whole chain: every analog block is transistors and the controller
-acts in the benches, but the core is not drawn yet and the corners are not closed.
+The driver (320 um, about 4.6 mA) drives M2's gate through a high-pass L-section that steps
+its swing up about 2.4 times, so the thin-oxide drain stays within 1.8 V even 3 dB past
+compression. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
+that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it
+keeps M3's gate-drain voltage near its rating. The driver, the cascode pair and both mirrors
+with their trim fingers form dablin_core, which is drawn by layout/core.py and simulated from its
+extraction in the benches. Everything else (coils, capacitors, references, senses, mux) stays
+schematic.
 
 ## Block diagram
 
 ```
-                 vdd12                          vdd33 (choke L3)
-                   |                               |
-rfin --Cin/Lin--+--L1-d1--Cc--+--[M2 hv CS]-[M3 hv CG]--+--Cout-- rfout (50 ohm)
-  (50 ohm)      |  [M1 lv CS] |              | vcas (0.70 vdd33 divider)
-             Rfeed1         Rfeed2
-                |             |
-             [MB1 1:10]    [MB2 1:50]      dablin_core: M1, M2, M3, MB1, MB2, trim fingers
-                ^ iref1       ^ iref2
-         [bias_ref]       [bias_ref]       trim_d[3:0], trim_o[3:0] -> mirror fingers
-         [sense_drv] vs1  [sense_out] vs2  [sense_cal] vcal
+                 vdd12                                  vdd33 (choke L3)
+                   |                                       |
+rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout (50 ohm)
+  (50 ohm)      |  [M1 lv CS]      L2/Rd2 (step-up)      | vcas    snubber
+             Rfeed1                |                [cas_bias: vdd33 - 0.46 V]
+                |               Rfeed2
+             [MB1 1:10]         [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
+                ^ iref1            ^ iref2
+         [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> mirror fingers
+         [sense_drv] vs1      [sense_out] vs2  [sense_cal] vcal
             vg1, vg2, vs1, vs2, vcas, vss, vcal --> [testmux 8:1, hv TG] --> tp (tester)
                                                   ^ sel[7:0]
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
@@ -45,7 +51,7 @@ rfin --Cin/Lin--+--L1-d1--Cc--+--[M2 hv CS]-[M3 hv CG]--+--Cout-- rfout (50 ohm)
 | trim_d[3:0], trim_o[3:0] | in, static | 1.2 V CMOS | bias trim of the driver and the output stage; a higher code takes current away |
 | tck, tdi | in | 1.2 V CMOS, tck up to 10 MHz | test-access clock and data |
 | trst_n | in | 1.2 V CMOS, active low | test reset; low in mission mode |
-| tp | out | 0 to 2.8 V, DC | test pin, read into 10 Mohm |
+| tp | out | 0 to 3.1 V, DC | test pin, read into 10 Mohm |
 
 The tester pulses trst_n, then clocks one word in on tck's rising edge, MSB first: 0111, an enable
 bit and a 3-bit channel. The channels are vg1 (0), vg2 (1), vs1 (2), vs2 (3), vcas (4), vss (5),
@@ -54,7 +60,7 @@ the mux.
 
 The stage currents are read through the calibration resistor. The tester forces 30 uA into tp
 with code 7 and then code 5 selected, and takes the difference of the two readings as the unit
-resistance R. Then the driver current is 2.5 vs1/R and the output-stage current 25 vs2/R.
+resistance R. Then the driver current is 5 vs1/R and the output-stage current 25 vs2/R.
 
 ## Results
 
