@@ -95,9 +95,12 @@ A first cascode bias with a larger offset current put vcas at 2.57 V at ss_hot, 
 the mux's gate rail. The test-pin error on vcas grew to 12.1 mV (signoff sim testpin, ss_hot),
 because vcas itself drooped by 11.8 mV when selected: tp then forward-biased the tp-side junctions
 of the seven idle channels' pmos gates, whose bodies sit on the rail. Moving channel 4's pmos body
-to vdd33 made it 14.9 mV, which pointed at the idle channels. vcas now follows vdd33 at a fixed
-drop of 0.55 V, so it stays within about 0.2 V of the rail at every corner (error 3.8 mV at
-ff_hot with a 0.6 V drop, 6.3 mV with 0.55 V).
+to vdd33 made it 14.9 mV, which pointed at the idle channels. The leak flows into the rail,
+which only its sink can draw off, so the leak is as large as the sink current (0.3-1.5 uA through
+a 0.5 x 10 um device). A sink five times longer holds the leak, and the droop, to a fifth: with
+vcas at vdd33 - 0.49 V the error at ff_hot fell from 15.6 mV to 2.5 mV (signoff sim testpin,
+extracted core), and the rail, lifted by the weaker sink, reads 3.25 V there, under the 3.3 V
+that the mux's gates may see.
 
 ## Negative drain conductance on the extracted core
 With the drawn core in the chain, K fell to -1804 at 10 GHz at tt (signoff sim sparam, extracted
@@ -128,3 +131,17 @@ harmonic reached M2's gate through the high-pass section, stepped up like the ca
 its product with M2's own second-order term to be what swamped the driver's cubic. The drain tank
 of the note above brings the drain to 7.3 ohm at 4.8 GHz. The same search on commit 206f575 reads -49.0 to
 -57.2 dBc, with the gain change crossing zero between codes 8 and 9.
+
+## Driver gate unstable on the extracted core
+The step-up interstage was tuned on the schematic with Rfeed1 at 1.6 kohm (K at least 11.4).
+With the drawn core, whose fingers are simulated one by one with less gate resistance and with
+9 fF of drain-to-gate wiring, K fell to -52 near 1.5 GHz and S11 to -3.2 dB at tt (signoff sim
+sparam, extracted core). Rfeed1 is back at about 0.5 kohm (R9), and Lin and Cin were retuned to
+10.5 nH and 75 x 75 um: K 6.1 worst (ff_cold) and S11 -9.1 dB worst (ss_cold) in the same run
+at five corners.
+
+## M3's gate-drain voltage against the mux rail
+With vcas at vdd33 - 0.55 V, M3's |Vgd| reached 3.64 V at ff_cold at P1dB + 3 dB (signoff sim
+p1db, extracted core), over the 3.6 V of the stress row. A smaller drop (0.49 V) brought it to
+3.58 V but put vcas 0.2 V over the mux rail at ff_hot, and the test-pin error rose to 15.6 mV.
+With the weaker rail sink of the mux (above) the drop is now 0.46 V.
