@@ -22,14 +22,14 @@ Rto0 pto0 trim_o0 50
 
 * pin and wiring capacitance
 * Without it each trim gate is a femtofarad behind 50 ohm, a node stiff enough to stall the
-* solver during supply ramps.
-Ctd3 trim_d3 0 1p
-Ctd2 trim_d2 0 1p
-Ctd1 trim_d1 0 1p
-Ctd0 trim_d0 0 1p
-Cto3 trim_o3 0 1p
-Cto2 trim_o2 0 1p
-Cto1 trim_o1 0 1p
-Cto0 trim_o0 0 1p
+* solver during supply ramps. 1 pF still stalled startup at ff_cold with wcs passives.
+Ctd3 trim_d3 0 10p
+Ctd2 trim_d2 0 10p
+Ctd1 trim_d1 0 10p
+Ctd0 trim_d0 0 10p
+Cto3 trim_o3 0 10p
+Cto2 trim_o2 0 10p
+Cto1 trim_o1 0 10p
+Cto0 trim_o0 0 10p
 
 Xdut rfin rfout vdd12 vdd33 0 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 tck tdi trst_n tp dablin

@@ -145,3 +145,8 @@ With vcas at vdd33 - 0.55 V, M3's |Vgd| reached 3.64 V at ff_cold at P1dB + 3 dB
 p1db, extracted core), over the 3.6 V of the stress row. A smaller drop (0.49 V) brought it to
 3.58 V but put vcas 0.2 V over the mux rail at ff_hot, and the test-pin error rose to 15.6 mV.
 With the weaker rail sink of the mux (above) the drop is now 0.46 V.
+
+## Start-up bench stalled at a crossing
+At ff_cold with wcs passives (make crossings) the startup bench stopped with 'timestep too small'
+on the trim pin trim_d3, 567 us into its transient, with the pins at 1 pF behind 50 ohm. At 10 pF
+the same run completed and read 100%.
