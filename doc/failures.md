@@ -150,3 +150,12 @@ With the weaker rail sink of the mux (above) the drop is now 0.46 V.
 At ff_cold with wcs passives (make crossings) the startup bench stopped with 'timestep too small'
 on the trim pin trim_d3, 567 us into its transient, with the pins at 1 pF behind 50 ohm. At 10 pF
 the same run completed and read 100%.
+
+## Calibrated stage currents over mismatch (open)
+Row sense_cal_mismatch holds the inferred stage currents within 5% over 10 mismatch samples at
+tt. With the driver replica at 12 um (1:10) the worst sample read 5.48% (signoff run of commit
+a48fc92, extracted core). At 16 um and 1:20 it read 6.63% on the driver and 5.02% on the output
+stage (CI run of commit 6219eb6). The error is the replicas' own Vth mismatch:
+16 x 0.13 um at gm/ID near 11 gives about 3.5% per sigma. Doubling each replica's gate area, at
+about 2 mW more from vdd33 for the output one, is the next attempt, and the row stays pending
+until then.
