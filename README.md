@@ -64,51 +64,77 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit ad61da9 (.ci/run in a fresh clone, 2026-12-22):
-`signoff run signoff/dablin.toml` on the schematic with estimated wire loads, at the five
-corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with
-1.32/3.6 V), trim code 6 for the driver and 8 for the output stage. No figure here comes from an extracted layout or from the model yet.
+Figures are from the CI run of commit 6386662 (.ci/run in a fresh clone, 2026-12-23):
+`signoff run signoff/dablin.toml` at the five corners of the specification (tt; ss at 85 and
+-40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 6 for the driver and 8 for
+the output stage. dablin_core is simulated from its extraction (C only) in every plain bench;
+the rest of the chain is schematic. The two command benches, imd3 and select, run the whole
+schematic with the drawn core's capacitances added as estimated wire loads (bench/core_loads.spice),
+because the specification judges IMD3 on the schematic. No figure comes from the model yet.
+
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| S21 at 2.4 GHz | at least 16 dB | 23.67 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 14.18 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -45.08 dBc | tt | schematic | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -41.37 dBc | tt, seed 5 | schematic | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -8.76 dB | ss_cold | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 5.88 | ff_cold | extracted core | met |
+| Test-pin error | at most 10 mV | 2.57 mV | ff_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0003 dB | ff_cold | schematic | met |
+| Stage-current shift on select | under 1% | 0.0001% | tt | schematic | met |
+| Quiescent power | at most 90 mW (tt) | 83.89 mW | tt | extracted core | met |
+| Start-up of both references | at least 90% | 100% | every corner | extracted core | met |
+| Whole chain from power-up, tt | at least 16 dB | 25.83 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 23.79 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 24.81% | ff_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -45.08 dBc | tt | schematic | met |
+| Model IMD3 against transistors | within 3 dB | | | | not built (pending) |
+| Controller bench, reset test, flow | | | | | not built (pending) |
+
+The project's own rows:
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 18.67 dB | ss_hot | met, schematic |
-| Output P1dB | at least 10 dBm | 9.77 dBm | ss_hot | missed, schematic (pending) |
-| IMD3, 2 dBm per tone | at most -30 dBc | -31.60 dBc | ss_hot | met, schematic |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -40.73 dBc | tt, seed 4 | met, schematic |
-| S11, 2.3-2.5 GHz | at most -8 dB | -9.30 dB | ff_hot | met, schematic |
-| Rollett K, 0.1-10 GHz | above 1 | 11.50 | ff_cold | met, schematic |
-| Test-pin error | at most 10 mV | 3.74 mV | ss_hot | met, schematic |
-| S21 shift on select | under 0.2 dB | 0.0016 dB | ss_hot | met, schematic |
-| Stage-current shift on select | under 1% | 0.014% | ss_hot | met, schematic |
-| Quiescent power | at most 90 mW (tt) | 81.91 mW | tt | met, schematic |
-| Start-up of both references | at least 90% | 100% | every corner | met, schematic |
-| Whole chain from power-up, tt | at least 16 dB | 22.53 dB | tt | met, schematic |
-| Whole chain from power-up | at least 16 dB | 18.64 dB | ss_hot | met, schematic |
-| PAE at P1dB (stretch) | at least 20% | 14.0% | ss_hot | missed, schematic |
-| IMD3 (stretch) | at most -35 dBc | -31.60 dBc | ss_hot | missed, schematic |
-| Model IMD3 against transistors | within 3 dB | | | not built (pending) |
-| Controller bench, reset test, flow | | | | not built (pending) |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 4.03 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.6 V | 3.58 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.51 V | ff_cold | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.71 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.01 V | ss_hot | met |
+| mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.39 V | ss_hot | met |
+| Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
+| Trim steps, driver and output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | met |
+| Calibrated stage currents | at most 5% | 1.27% | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 6.63% | tt, seed 7 | missed (pending) |
+| Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
+| Coil Q, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | met |
 
-The project's own rows hold as well: every coil's Q is 10.0 at 2.4 GHz, the choke's DC resistance
-is 1.35 ohm, every trim step lowers its stage's current (smallest step 0.77 LSB in the driver, 0.67
-LSB in the output stage), the output stage carries at least 19.65 mA (ss_hot), and the stage
-currents inferred through the calibration read within 1.62% of the true ones (ff_cold).
+The stress rows come from p1db, one input step 3 dB past compression. The driver stays under 1.8 V
+because the interstage steps its swing up about 2.4 times to M2's gate; M3's gate-drain voltage is
+set by the cascode gate, which follows vdd33. The imd3 bench also prints the gain change between
+its two windows, the sign of the residual cubic: -0.029 dB at ss_hot, 0.000 at ff_hot and
++0.028 to +0.040 dB at the other corners. The trim search centres that spread (ip/trim.spice).
+The calibrated sense misses over mismatch because the replicas are small (16 x 0.13 um for the
+driver); doc/failures.md has the case.
 
-OP1dB misses at ss_hot because the cascode gate, at 0.70 vdd33, leaves M2 too little Vds at its
-current peaks there, and the residual cubic turns compressive. The same run shows device stress
-over the kit's ratings at P1dB + 3 dB (driver drain 2.53 V at tt and 2.64 V at ff_hot, M3's
-|Vgd| 3.92 V at ff_cold). Both are the next work on the corners, and signoff/pending lists them.
+signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match, and its two
+mirror ratios at code 8 on the extracted core (driver 12.1-15.5, output 47.3-53.2 over the
+corners); a layout fault (a trim source bar left without Metal2) is caught by lvs, and a circuit
+fault (two output trim bits swapped) by the trim_o_steps row of dablin.toml.
+
+![dablin_core](doc/core_layout.png)
 
 doc/gm_vgs.png shows gm1, gm2 and gm3 against Vgs for both devices at -40, 27 and 85 C, with the
 stage currents of the iq bench marked: the driver sits where gm3 is positive and the output stage
-where it is negative. doc/design_review.rst keeps the review of the plan, and doc/failures.md the
-design failures met on the way.
+where it is negative. doc/design_review.rst keeps the review of the plan and of the first chain,
+doc/crossings.md the corner crossings, and doc/failures.md the design failures met on the way.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (it is not
 part of this repository). `signoff run signoff/dablin.toml` simulates every bench at every corner
-and holds each figure to the specification; its last line is the verdict, and only SIGNOFF PASS
+and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn
+core (DRC, LVS, extraction and its own rows); CI runs both. The last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
 CI prints.
 
@@ -120,11 +146,14 @@ CI prints.
 | `make test` | builds the controller and runs the tests of the measurement and sizing code |
 | `make sizing` | iq at tt and three temperatures, the gm sweep, build/sizing tables and doc/gm_vgs.png |
 | `make trim` | the trim search at tt and 27 C; rewrites ip/trim.spice |
-| `make crossings` | sensecal at tt with rppd at its wcs and bcs corners |
+| `make layout` | draws dablin_core into build/gds/dablin_core.gds from the sizes in ip/ |
+| `make layout-picture` | doc/core_layout.png from the drawn core |
+| `make crossings` | the shortest bench of each block at five corner crossings (doc/crossings.md) |
 | `make ci` | the CI script, .ci/run |
 
-The tools needed are ngspice (45), Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT and Python 3
-with the packages in requirements.txt, all of which .ci/run installs or checks.
+The tools needed are ngspice (45), Icarus Verilog, Magic and Netgen (for signoff's LVS and
+extraction), KLayout's Python module (for the kit's PCells), the IHP SG13G2 kit under PDK_ROOT and
+Python 3 with the packages in requirements.txt; .ci/run installs what is missing.
 
 | Folder | Contents |
 |---|---|
@@ -133,29 +162,33 @@ with the packages in requirements.txt, all of which .ci/run installs or checks.
 | bench/ | ngspice decks and the scripts of the command benches |
 | meas/ | raw-file reader, spectra, two-tone and compression measurements |
 | sizing/ | gm/ID sweep and plot |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| layout/ | the core's layout script, its netlist reader and picture |
+| signoff/ | the two configurations, the copy of the locked limits, the pending list |
 | tools/ | trim search and corner crossings |
-| tests/ | pytest tests; tests/cases holds inputs written here |
+| tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
 
 ## Cost
 
-The CI run of commit ad61da9 took 751 s of wall time on 8 cores: installation and pytest in
-under a minute, and `signoff run` 733 s for 11 benches at five corners plus 10 mismatch samples
-of imd3. report.json gives only the spec check's total, so the time of each run below is read
-from the file times of its run folder (command line written, last file written), with up to
-eight runs side by side.
+The CI run of commit 6386662 took 1619 s of wall time on 8 cores: installation, pytest and the
+layout in about a minute, signoff/core.toml (DRC, LVS, extraction, its rows and its fault) in
+under a minute, and `signoff run signoff/dablin.toml` the rest, for 12 benches at five corners,
+10 mismatch samples of imd3 and of sensecal, and the circuit fault (biastrim again at five
+corners, 131 s). report.json gives only the spec check's total, so the time of each run below is
+read from the file times of its run folder, with up to eight runs side by side.
 
 | Bench | Time of one run |
 |---|---|
-| p1db | 197-300 s |
-| select (seven channels, one ngspice run each) | 206-243 s |
-| imd3 | 149-215 s at the corners, 171-190 s for the mismatch samples |
-| startup | 33-46 s |
-| testpin | 24-26 s |
-| biastrim | 14-19 s |
-| chain | 18-23 s |
-| sensecal | 11-12 s |
-| iq, sparam, coil | 3 s or less |
+| p1db (extracted core) | 449-678 s |
+| startup | 234-258 s |
+| select (schematic, one ngspice run a channel) | 233-256 s |
+| imd3 (schematic) | 151-173 s at the corners, 150-165 s for the mismatch samples |
+| testpin | 150-172 s |
+| chain | 118-135 s |
+| biastrim | 118-133 s |
+| sensecal | 82-89 s at the corners, 86-104 s for the mismatch samples |
+| refcheck, iq, sparam, coil | 26 s or less |
 
-One imd3 run was aimed at 3 CPU-minutes. Its slowest corner took 3.6 minutes of wall time here,
-while sharing the machine with seven other runs.
+The extracted core simulates each finger as its own device, which made p1db take
+16 minutes a corner at its first settings. It now steps from -26 dBm in 12 steps at ngspice's
+default tolerance, which moved OP1dB at tt on the extracted core by 0.05 dB against the slower
+settings.
