@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test sizing trim crossings layout layout-picture ci clean
+.PHONY: all tac test logic sizing trim crossings layout layout-picture ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -18,6 +18,9 @@ build/tac.vvp: rtl/tac.sv
 
 test: tac
 	$(PYTHON) -m pytest -q tests
+
+logic:
+	$(PYTHON) bench/logic_run.py
 
 sizing: tac
 	$(SIGNOFF) sim signoff/dablin.toml iq --corner tt --at temp=-40,27,85
