@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test sizing trim crossings layout layout-picture ci clean
+.PHONY: all tac test sizing trim crossings layout layout-picture flow ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -45,6 +45,10 @@ layout-picture: doc/core_layout.png
 
 doc/core_layout.png: build/gds/dablin_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200
+
+# controller through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) bench/flow_run.py
 
 ci:
 	bash .ci/run
