@@ -40,5 +40,6 @@ meas sp s21_peak_db max s21db
 meas sp s21_peak_at max_at s21db
 let s21_peak_freq = s21_peak_at/1e9
 echo "s21_peak_ghz = $&s21_peak_freq"
+write sparam.raw s21db s11db s22db kfactor
 .endc
 .end

@@ -2,23 +2,24 @@
 
 .subckt sense_drv vg vdd12 vdd33 vs vss
 
-* replica, 1:20
-* Four of the driver's 4 um fingers, so its current stays near the first chain's 0.2 mA
-xmrep rdrain vg vss vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1
+* replica, 1:10
+* Eight of the driver's 4 um fingers. Its Vth mismatch sets the calibrated sense's error
+* (6.6% worst of 10 seeds at four fingers), so it is twice as large as the current needs.
+xmrep rdrain vg vss vss sg13_lv_nmos w=32u l=0.13u ng=8 rfmode=1
 
 * drain held at vdd12
 * The driver's output conductance moves its current by most of a percent per 10 mV of Vds at
 * L 0.13 um, so the replica's drain must sit where the driver's does. xmcas's gate is one
 * Vgs above vdd12 from xmlift, which runs at the same current density, so xmcas's source
 * lands on vdd12 at every corner.
-xmcas casdrain lift rdrain vss sg13_hv_nmos w=16u l=0.45u ng=4
-xmlift lift lift vdd12 vss sg13_hv_nmos w=8u l=0.45u ng=2
+xmcas casdrain lift rdrain vss sg13_hv_nmos w=32u l=0.45u ng=8
+xmlift lift lift vdd12 vss sg13_hv_nmos w=16u l=0.45u ng=4
 
-* pmos mirror from vdd33
+* pmos mirror from vdd33, 2:1
 * Wide enough that the diode's Vsg stays near 1.2 V at ss_hot, which keeps xmcas saturated
 * with 3.0 V on vdd33.
-xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
-xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=32u l=1u ng=4
+xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16
+xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 xmout vs casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
 * rsense, 4 units: 1.0 V at 4.6 mA in the driver
@@ -32,14 +33,14 @@ xrs4 rs3 vss vss rppd w=2u l=8u
 
 .subckt sense_out vg vcas vdd33 vs vss
 
-* replica, 1:50
+* replica, 1:25
 * M3's copy keeps M2's copy at the stage's Vds, so the replica's drain can sit a pmos Vgs
-* below vdd33.
-xm2rep mid vg vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-xm3rep rdrain vcas mid vss sg13_hv_nmos w=16u l=0.45u ng=4
+* below vdd33. Twice the area that the current needs, for the same reason as the driver's.
+xm2rep mid vg vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+xm3rep rdrain vcas mid vss sg13_hv_nmos w=32u l=0.45u ng=8
 
-* pmos mirror, 2:1
-xmdiode rdrain rdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16
+* pmos mirror, 4:1
+xmdiode rdrain rdrain vdd33 vdd33 sg13_hv_pmos w=256u l=1u ng=32
 xmout vs rdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
 * rsense, 4 units: 0.9 V at 21 mA in the stage

@@ -1,0 +1,37 @@
+* Dablin single tone at 2.4 GHz in six steps, the model's gain-compression run
+.include dut.spice
+.include core_loads.spice
+
+* supplies through 0.2 ohm
+Vsup12 psup12 0 {vdd}
+Rsup12 psup12 vdd12 0.2
+Vsup33 psup33 0 {vdd33}
+Rsup33 psup33 vdd33 0.2
+
+* logic held in reset, tester on tp
+Vtck ptck 0 0
+Rtck ptck tck 50
+Vtdi ptdi 0 0
+Rtdi ptdi tdi 50
+Vtrst ptrst 0 0
+Rtrst ptrst trst_n 50
+Rtester tp 0 10meg
+
+* generator, 50 ohm
+* lvl is the available power in dBm, held 22 ns a step: 12 ns to settle, then a 10 ns window
+* (24 periods). The model bench sets the levels.
+.param l0=-40 l1=-24 l2=-20 l3=-16 l4=-13 l5=-10
+Vlvl lvl 0 pwl(0 {l0} 22n {l0} 22.2n {l1} 44n {l1} 44.2n {l2} 66n {l2} 66.2n {l3}
++ 88n {l3} 88.2n {l4} 110n {l4} 110.2n {l5})
+Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*sin(2*3.14159265358979*2.4e9*time)
+Rgen gen rfin 50
+Rload rfout 0 50
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.g1) v(xdut.g2) v(rfout)
+tran 5p 132n 0 5p
+write model_tone.raw
+.endc
+.end

@@ -151,7 +151,7 @@ At ff_cold with wcs passives (make crossings) the startup bench stopped with 'ti
 on the trim pin trim_d3, 567 us into its transient, with the pins at 1 pF behind 50 ohm. At 10 pF
 the same run completed and read 100%.
 
-## Calibrated stage currents over mismatch (open)
+## Calibrated stage currents over mismatch
 Row sense_cal_mismatch holds the inferred stage currents within 5% over 10 mismatch samples at
 tt. With the driver replica at 12 um (1:10) the worst sample read 5.48% (signoff run of commit
 a48fc92, extracted core). At 16 um and 1:20 it read 6.63% on the driver and 5.02% on the output
@@ -159,3 +159,30 @@ stage (CI run of commit 6219eb6). The error is the replicas' own Vth mismatch:
 16 x 0.13 um at gm/ID near 11 gives about 3.5% per sigma. Doubling each replica's gate area, at
 about 2 mW more from vdd33 for the output one, is the next attempt, and the row stays pending
 until then.
+
+## Chain model from DC sweeps alone, 9 to 14 dB off
+The first model took each stage's polynomial from its DC sweep and joined the stages with the
+AC run's interstage gain, as planned. At 2 dBm per tone it read -36.1 dBc at tt and -34.9 dBc at
+ss_hot against -45.1 and -47.9 dBc on the transistors, with an expansive residual four times too
+large (gain change +0.18 dB against +0.04 dB at tt). A single-tone run of the chain at three
+levels showed why: from the driver's gate to M2's gate the transistors expand by +0.20 dB at
+-16.3 dBm of drive, where the DC polynomial says +0.31 dB, and the output stage compresses by
+-0.073 dB, where its polynomial says -0.043 dB. The part that a DC sweep cannot see (the gate
+capacitances' dependence on bias, which detunes the interstage, and the drains' swing) is as
+large as the residual that the cancellation leaves. Each stage now carries an odd envelope term
+with complex coefficients, fitted to its gain in a single-tone run at five levels after the
+polynomials have taken their share. The model then read -44.2, -47.1, -45.6, -50.2 and
+-51.4 dBc at tt, ss_hot, ss_cold, ff_cold and ff_hot, within 0.92 dB of the transistors (signoff
+sim of the model bench at five corners, schematic with the core's capacitances).
+
+## Model's AC run at a different bias from its sweeps
+The model's first block deck ran the DC sweeps and the AC run in one ngspice process, with the
+controller replaced by tied select lines. At ss_cold ac's own operating point fell back to a
+transient one and read 23.18 dB of gain where the imd3 bench's AC run of the same chain reads
+20.28 dB, so the model's drive was 2.9 dB off and its envelope fit diverged. The AC run now has
+a deck of its own, with the controller in place as in the imd3 bench, and the model refuses a
+single-tone run whose small-signal gain differs from the AC run's by more than 0.2 dB.
+The third attempt doubled both replicas' gate area (driver replica 32 um at 1:10 behind a 2:1
+pmos mirror, output replica 16/32 um at 1:25 behind 4:1, so the sense gains stay 5 and 25).
+The worst of the same 10 seeds is now 4.81%, on the output stage (signoff sim sensecal at tt
+with 10 samples, extracted core), and quiescent power rose from 83.9 to 86.3 mW at tt.
