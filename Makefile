@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test logic sizing trim crossings model-records layout layout-picture flow ci clean
+.PHONY: all tac test logic sizing trim crossings model-spread model-records layout layout-picture flow ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -37,6 +37,11 @@ CROSSINGS = ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
 crossings: tac layout
 	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck \
 		--corner $(CROSSINGS) -j 4
+
+# the model's corner spread of the residual, which the trim search aims to centre
+model-spread: tac
+	$(SIGNOFF) sim tools/model.toml spread --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
+	$(PYTHON) tools/model_plots.py --spread
 
 # model records at the five corners: doc/records/*.csv, then their plots
 model-records: tac

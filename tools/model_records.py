@@ -97,14 +97,9 @@ def transistor_points(folder, linear_dbm):
         return [row for rows in pool.map(one, TRANSISTOR_OFFSETS_DB) for row in rows]
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    drive_code, output_code = nominal_codes()
-
-    # the model at the target, as the model bench builds it, and a wide one for the power record
+def nominal(folder, drive_code, output_code):
+    """The model at the target, as the model bench builds it, and its record."""
     chain, residual = characterise(os.path.join(folder, "nominal"))
-    envelopes = (chain.driver.envelope.copy(), chain.output.envelope.copy())
     result = chain.two_tone(chain.drive_for(TARGET_DBM))
     first = chain.two_tone(TARGET_DBM - chain.gain() - 1)
     second = chain.two_tone(TARGET_DBM - chain.gain() + 1)
@@ -117,7 +112,21 @@ def main():
           "1 dB under and over the linear one")
     print(f"imd3_model_dbc = {result['imd3_dbc']:.4f}")
     print(f"gain_change_model_db = {change:.4f}")
+    return chain, residual
 
+
+def spread():
+    nominal(os.environ["SIGNOFF_DIR"], *nominal_codes())
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    drive_code, output_code = nominal_codes()
+    chain, residual = nominal(folder, drive_code, output_code)
+    envelopes = (chain.driver.envelope.copy(), chain.output.envelope.copy())
+
+    # a model fitted over a wider swing for the power record
     wide, wide_residual = characterise(os.path.join(folder, "wide"), offsets=WIDE_OFFSETS_DB,
                                        fit_dbm=WIDE_FIT_DBM)
     write("imd3_power", ["pout_tone_dbm", "pin_tone_dbm", "gain_db", "imd3_dbc", "status"],
@@ -142,4 +151,7 @@ def main():
 
 
 if __name__ == "__main__":
-    command("records", main)
+    if sys.argv[1:] == ["--spread"]:
+        command("spread", spread)
+    else:
+        command("records", main)
