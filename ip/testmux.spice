@@ -1,5 +1,20 @@
 * Test mux: eight hv transmission gates onto tp
 
+* One channel: inverter, level shifter onto the rail, transmission gate
+.subckt testmux_channel in tp sel onb rail vdd12 vss
+xinv_n selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv_p selb sel vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
+* The shifter's nmos must win against its pmos with only 1.08 V of gate drive at ss_cold,
+* so its W/L is 35 times the pmos's
+xshift_n1 onb sel vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xshift_n2 on selb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xshift_p1 onb on rail rail sg13_hv_pmos w=0.5u l=2u ng=1
+xshift_p2 on onb rail rail sg13_hv_pmos w=0.5u l=2u ng=1
+* Gate sizes give 1.4 kohm at most over 0-2.4 V, at ss_cold where the rail is lowest
+xgate_n in on tp vss sg13_hv_nmos w=20u l=0.45u ng=4
+xgate_p in onb tp rail sg13_hv_pmos w=40u l=0.45u ng=8
+.ends testmux_channel
+
 .subckt testmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd12 vdd33 vss
 
 * Gate rail
@@ -15,88 +30,15 @@ xrail_sink rail vdd12 vss vss sg13_hv_nmos w=0.5u l=50u ng=1
 * Holds the rail while a level shifter flips
 xrail_cap rail vss cap_cmim w=10u l=10u
 
-* Channel 0
-xinv0_n selb0 sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv0_p selb0 sel0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-* The shifter's nmos must win against its pmos with only 1.08 V of gate drive at ss_cold,
-* so its W/L is 35 times the pmos's
-xshift0_n1 onb0 sel0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift0_n2 on0 selb0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift0_p1 onb0 on0 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift0_p2 on0 onb0 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-* Gate sizes give 1.4 kohm at most over 0-2.4 V, at ss_cold where the rail is lowest
-xgate0_n in0 on0 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate0_p in0 onb0 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 1
-xinv1_n selb1 sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv1_p selb1 sel1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift1_n1 onb1 sel1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift1_n2 on1 selb1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift1_p1 onb1 on1 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift1_p2 on1 onb1 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate1_n in1 on1 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate1_p in1 onb1 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 2
-xinv2_n selb2 sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv2_p selb2 sel2 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift2_n1 onb2 sel2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift2_n2 on2 selb2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift2_p1 onb2 on2 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift2_p2 on2 onb2 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate2_n in2 on2 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate2_p in2 onb2 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 3
-xinv3_n selb3 sel3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv3_p selb3 sel3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift3_n1 onb3 sel3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift3_n2 on3 selb3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift3_p1 onb3 on3 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift3_p2 on3 onb3 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate3_n in3 on3 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate3_p in3 onb3 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 4
-xinv4_n selb4 sel4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv4_p selb4 sel4 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift4_n1 onb4 sel4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift4_n2 on4 selb4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift4_p1 onb4 on4 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift4_p2 on4 onb4 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate4_n in4 on4 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate4_p in4 onb4 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 5
-xinv5_n selb5 sel5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv5_p selb5 sel5 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift5_n1 onb5 sel5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift5_n2 on5 selb5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift5_p1 onb5 on5 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift5_p2 on5 onb5 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate5_n in5 on5 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate5_p in5 onb5 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 6
-xinv6_n selb6 sel6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv6_p selb6 sel6 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift6_n1 onb6 sel6 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift6_n2 on6 selb6 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift6_p1 onb6 on6 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift6_p2 on6 onb6 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate6_n in6 on6 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate6_p in6 onb6 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
-
-* Channel 7
-xinv7_n selb7 sel7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv7_p selb7 sel7 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-xshift7_n1 onb7 sel7 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift7_n2 on7 selb7 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xshift7_p1 onb7 on7 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xshift7_p2 on7 onb7 rail rail sg13_hv_pmos w=0.5u l=2u ng=1
-xgate7_n in7 on7 tp vss sg13_hv_nmos w=20u l=0.45u ng=4
-xgate7_p in7 onb7 tp rail sg13_hv_pmos w=40u l=0.45u ng=8
+* Channels
+xchannel0 in0 tp sel0 onb0 rail vdd12 vss testmux_channel
+xchannel1 in1 tp sel1 onb1 rail vdd12 vss testmux_channel
+xchannel2 in2 tp sel2 onb2 rail vdd12 vss testmux_channel
+xchannel3 in3 tp sel3 onb3 rail vdd12 vss testmux_channel
+xchannel4 in4 tp sel4 onb4 rail vdd12 vss testmux_channel
+xchannel5 in5 tp sel5 onb5 rail vdd12 vss testmux_channel
+xchannel6 in6 tp sel6 onb6 rail vdd12 vss testmux_channel
+xchannel7 in7 tp sel7 onb7 rail vdd12 vss testmux_channel
 
 * Idle pull-down
 * The stack conducts only while every onb is high, that is while no channel is on. It holds tp
