@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test sizing trim crossings layout layout-picture ci clean
+.PHONY: all tac test sizing trim words crossings layout layout-picture ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -28,6 +28,10 @@ sizing: tac
 # rewrites ip/trim.spice
 trim: tac
 	TRIM_OUT=$(CURDIR)/ip/trim.spice $(SIGNOFF) sim tools/trim.toml trim --corner tt
+
+# rewrites the tester's sources included by the plain decks (bench/tester_*.spice)
+words:
+	$(PYTHON) -m bench.tester
 
 # corners outside the locked set, each block's shortest bench (doc/crossings.md)
 CROSSINGS = ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs

@@ -8,20 +8,8 @@ Rsup12 psup12 vdd12 0.2
 Vsup33 psup33 0 pwl(0 0 1u {vdd33})
 Rsup33 psup33 vdd33 0.2
 
-* tester: a reset pulse, then one word 0111 1 code at 10 MHz, 50 ohm, 1 ns edges
-* The script sets code. tdi is the header and enable bits plus each payload bit that is set.
-.param code=0
-.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-Vtrst ptrst 0 pwl(0 0 5u 0 5.001u {vdd})
-Rtrst ptrst trst_n 50
-Vtck ptck 0 pulse(0 {vdd} 5.25u 1n 1n 49n 100n 8)
-Rtck ptck tck 50
-Vhead head 0 pwl(0 0 5.3u 0 5.301u 1 5.7u 1 5.701u 0)
-Vpay2 pay2 0 pwl(0 0 5.7u 0 5.701u 1 5.8u 1 5.801u 0)
-Vpay1 pay1 0 pwl(0 0 5.8u 0 5.801u 1 5.9u 1 5.901u 0)
-Vpay0 pay0 0 pwl(0 0 5.9u 0 5.901u 1 6.0u 1 6.001u 0)
-Btdi ptdi 0 V = {vdd}*(v(head) + {bit2}*v(pay2) + {bit1}*v(pay1) + {bit0}*v(pay0))
-Rtdi ptdi tdi 50
+* tester: the script adds trst_n, low through power-up, and one word 0111 1 code at 10 MHz,
+* 50 ohm, 1 ns edges
 Rtester tp 0 10meg
 
 * -30 dBm at 2.4 GHz, on for 30 ns before and after the word

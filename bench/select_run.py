@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from bench import tester  # noqa: E402
 from bench.deck import command, compose, figure, run  # noqa: E402
 from meas import rawfile  # noqa: E402
 from meas.spectrum import bins, check_waveform, dbm, window_spectrum  # noqa: E402
@@ -25,9 +26,16 @@ def gain_db(time, out, window):
     return dbm(spectrum[bins(CARRIER, window[1] - window[0], "the carrier")], 50.0) - AVAILABLE_DBM
 
 
+def deck(code):
+    """The bench with the tester's sources for one word ahead of its control block."""
+    text = compose(BENCH)
+    control = text.index("\n.control")
+    return text[:control + 1] + tester.sources(tester.select(code)) + text[control + 1:]
+
+
 def channel(code):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code{code}")
-    output = run("select", compose(BENCH, {"code": code}), folder)
+    output = run("select", deck(code), folder)
     plot = rawfile.read(os.path.join(folder, "select.raw"))
     time, out = check_waveform(plot.real("time"), plot.real("v(rfout)"), "output")
     idle, selected = gain_db(time, out, IDLE_WINDOW), gain_db(time, out, SELECTED_WINDOW)
