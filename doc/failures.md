@@ -42,8 +42,9 @@ Python command bench.
 
 ## Icarus misses a reset that is low at time zero
 A reset held low from the start gives Icarus no edge, so the controller's outputs stayed unknown.
-The output bridges map unknown to 0 V, and every bench pulses trst_n before the first word, as the
-tester does.
+The output bridges map unknown to 0 V. The benches that shift words (testpin, sensecal, chain)
+pulse trst_n before the first word, as the tester does. select holds trst_n low through power-up
+and releases it at 5 us, so its controller gets its first edge there and its words follow it.
 
 ## Variable and figure names in ngspice control blocks
 ngspice reads a minus sign inside a vector name as subtraction, and a failed measure keeps its old
