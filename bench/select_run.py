@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import tester  # noqa: E402
-from bench.deck import command, compose, figure, run  # noqa: E402
+from bench.deck import SimulationError, command, compose, figure, run  # noqa: E402
 from meas import rawfile  # noqa: E402
 from meas.spectrum import bins, check_waveform, dbm, window_spectrum  # noqa: E402
 
@@ -27,10 +27,19 @@ def gain_db(time, out, window):
 
 
 def deck(code):
-    """The bench with the tester's sources for one word ahead of its control block."""
+    """The bench with the tester's sources for one word ahead of its control block, and the
+    selected channel's select line read where the stage currents are."""
     text = compose(BENCH)
     control = text.index("\n.control")
-    return text[:control + 1] + tester.sources(tester.select(code)) + text[control + 1:]
+    text = text[:control + 1] + tester.sources(tester.select(code)) + text[control + 1:]
+    check = (f"meas tran sel_idle_v max v(xdut.sel{code}) from=3.5u to=3.9u\n"
+             f"meas tran sel_on_v min v(xdut.sel{code}) from=9.5u to=9.9u\n"
+             f"echo \"sel_idle_v = $&sel_idle_v\"\necho \"sel_on_v = $&sel_on_v\"\n")
+    if text.count("\nsave v(rfout) v(gate) ") != 1:
+        raise SimulationError("select.sp's save line has changed")
+    text = text.replace("\nsave v(rfout) v(gate) ", f"\nsave v(rfout) v(gate) v(xdut.sel{code}) ")
+    end = text.index("\n.endc")
+    return text[:end + 1] + check + text[end + 1:]
 
 
 def channel(code):
@@ -38,6 +47,9 @@ def channel(code):
     output = run("select", deck(code), folder)
     plot = rawfile.read(os.path.join(folder, "select.raw"))
     time, out = check_waveform(plot.real("time"), plot.real("v(rfout)"), "output")
+    # a word that never reached the mux would leave both windows idle and the shifts at zero
+    if figure(output, "sel_on_v") < 0.9 * float(os.environ["SIGNOFF_VDD"]) or figure(output, "sel_idle_v") > 0.1:
+        raise SimulationError(f"code {code}: sel{code} did not go from low to high with the word")
     idle, selected = gain_db(time, out, IDLE_WINDOW), gain_db(time, out, SELECTED_WINDOW)
     return {"gain_idle_db": idle, "s21_shift_db": abs(selected - idle),
             "iq_shift_pct": max(figure(output, "drv_shift_pct"), figure(output, "out_shift_pct"))}

@@ -152,8 +152,11 @@ BENCHES = {"testpin": TESTPIN, "sensecal": SENSECAL, "chain": CHAIN}
 
 
 def select(code):
-    """One word straight after the power-up reset, with no pulse of its own."""
-    return Program(5000, (Frame(word(code), 5250, rest=0),))
+    """One word after a reset pulse of its own.
+
+    The controller's co-simulation misses a reset that is low from time zero, so the release
+    after power-up alone leaves it unknown and no channel is ever selected."""
+    return Program(4500, (Frame(word(code), 5300, reset=5000, width=100, rest=0),))
 
 
 def path(bench):
