@@ -187,3 +187,13 @@ The third attempt doubled both replicas' gate area (driver replica 32 um at 1:10
 pmos mirror, output replica 16/32 um at 1:25 behind 4:1, so the sense gains stay 5 and 25).
 The worst of the same 10 seeds is now 4.81%, on the output stage (signoff sim sensecal at tt
 with 10 samples, extracted core), and quiescent power rose from 83.9 to 86.3 mW at tt.
+
+## select never selected a channel
+The select bench held trst_n low from time zero and released it once before its word. The
+controller's co-simulation sees no edge in a reset that is low from the start (the note above),
+so its frame counter stayed unknown and the word never loaded: sel4 read 75 nV with code 4
+shifted in, and tp stayed idle (signoff sim select at tt, checked with the select lines saved).
+The shifts that the bench printed (7e-05 dB and 5e-05%) were the solver's noise between two idle
+windows. select now pulses trst_n after power-up, as the other benches do, and fails when the
+chosen select line has not gone from low to high with the word. The shifts it reads now are
+0.0017 dB and 0.026% at tt, both on code 1 (vg2).
