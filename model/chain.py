@@ -65,6 +65,7 @@ class Stage:
     """Drain current against gate offset, as a power series about the bias point."""
     coefficients: np.ndarray   # c0 ... cN in A/V^k
     envelope: np.ndarray = None   # b3, b5, ... in 1/V^2, 1/V^4, ...
+    span: float = np.inf       # the gate offsets that the fit covered, +/- V
 
     def __post_init__(self):
         if self.envelope is None:
@@ -91,7 +92,7 @@ class Stage:
         coefficients[:len(series.coef)] = series.coef
         if coefficients[1] <= 0:
             raise ModelError("the stage's transconductance at bias is not positive")
-        return cls(coefficients)
+        return cls(coefficients, span=span)
 
     @property
     def gm(self):
@@ -194,6 +195,11 @@ class Chain:
         """Peak gate offsets of both stages for two tones of this available power."""
         gate1, gate2, _ = self.spectra(available_dbm)
         return np.max(np.abs(gate1)), np.max(np.abs(gate2))
+
+    def within_fit(self, available_dbm):
+        """Whether both gates stay inside the offsets that their polynomials were fitted over."""
+        peak1, peak2 = self.gate_peaks(available_dbm)
+        return peak1 <= self.driver.span and peak2 <= self.output.span
 
     def chain_ratio(self, frequency=2.4e9, small=(1e-3, 2e-3)):
         """Signed a3/a1 of the whole chain at RF, referred to the driver's gate (1/V^2).

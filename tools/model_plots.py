@@ -93,10 +93,13 @@ def main(argv):
 
     figure, (imd3_axis, gain_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner, rows in power.items():
-        rows = good(rows)
+        rows = [row for row in rows if row["imd3_dbc"]]
         x = [number(row, "pout_tone_dbm") for row in rows]
-        imd3_axis.plot(x, [number(row, "imd3_dbc") for row in rows], label=f"model {corner}")
+        line, = imd3_axis.plot(x, [number(row, "imd3_dbc") for row in rows], label=f"model {corner}")
         gain_axis.plot(x, [number(row, "gain_db") for row in rows], label=corner)
+        beyond = [row for row in rows if row["status"] != "ok"]
+        imd3_axis.plot([number(row, "pout_tone_dbm") for row in beyond],
+                       [number(row, "imd3_dbc") for row in beyond], "x", color=line.get_color())
     imd3_axis.plot([number(row, "pout_tone_dbm") for row in transistor],
                    [number(row, "imd3_dbc") for row in transistor], "ko", label="transistors tt")
     imd3_axis.axhline(LIMIT_DBC, color="grey", linestyle="--", linewidth=0.8)
@@ -106,7 +109,8 @@ def main(argv):
     gain_axis.set_xlabel("output power per tone (dBm)")
     gain_axis.set_ylabel("gain, available to load (dB)")
     gain_axis.legend(fontsize=6)
-    figure.suptitle("Two-tone IMD3 and gain from the chain model, 2.39/2.41 GHz", fontsize=9)
+    figure.suptitle("Two-tone IMD3 and gain from the chain model, 2.39/2.41 GHz "
+                    "(x: past the polynomials' span)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(RECORDS, "imd3_power.png"), dpi=110)
 

@@ -28,9 +28,6 @@ TRIM = os.path.join(ROOT, "ip", "trim.spice")
 WORKERS = 3
 
 POWERS_DBM = np.arange(-10.0, 8.01, 1.0)
-# the power record's single-tone steps reach the two-tone peak at +8 dBm per tone
-WIDE_OFFSETS_DB = (-4.0, 2.0, 6.0, 10.0, 14.0)
-WIDE_FIT_DBM = 9.5
 # transistor two-tone runs at tt for the power record: first window's drive under the linear one
 TRANSISTOR_OFFSETS_DB = (-9.0, -3.0, 3.0)
 
@@ -73,8 +70,9 @@ def power_record(chain):
         try:
             drive = chain.drive_for(power)
             result = chain.two_tone(drive)
+            status = "ok" if chain.within_fit(drive) else "beyond the fitted span"
             rows.append([f"{power:.1f}", f"{drive:.3f}", f"{result['tone_dbm'] - drive:.3f}",
-                         f"{result['imd3_dbc']:.2f}", "ok"])
+                         f"{result['imd3_dbc']:.2f}", status])
         except ModelError as error:
             rows.append([f"{power:.1f}", "", "", "", f"failed: {error}"])
     return rows
@@ -140,12 +138,12 @@ def main():
     chain, residual = nominal(folder, drive_code, output_code)
     envelopes = (chain.driver.envelope.copy(), chain.output.envelope.copy())
 
-    # a model fitted over a wider swing for the power record
-    wide, wide_residual = characterise(os.path.join(folder, "wide"), offsets=WIDE_OFFSETS_DB,
-                                       fit_dbm=WIDE_FIT_DBM)
+    # The model fitted at the target carries the power record. One fitted up to 9.5 dBm per tone
+    # read 5 dB less IMD3 than the transistors at -7 dBm, where this one is within 0.3 dB, and
+    # this one still holds 1.3 dB at 7 dBm, past its polynomials' span.
     write("imd3_power", ["pout_tone_dbm", "pin_tone_dbm", "gain_db", "imd3_dbc", "status"],
-          power_record(wide), f"model fitted up to {WIDE_FIT_DBM} dBm per tone, single-tone fit residual "
-          f"{wide_residual:.4f}, trim codes {drive_code}/{output_code}")
+          power_record(chain), f"the model fitted at the target, trim codes {drive_code}/{output_code}; "
+          f"status says where a gate swings past the offsets its polynomial was fitted over")
 
     pairs = [(code, output_code) for code in range(16)] + \
             [(drive_code, code) for code in range(16) if code != output_code]
