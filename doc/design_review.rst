@@ -190,3 +190,31 @@ names another run.
      - Target +0.041 dB from the spread of the code-9 run (-0.032 dB at ss_hot to +0.051 dB at tt);
        code 6 gives +0.040 dB at tt. The CI run reads -0.029 dB at ss_hot, 0.000 at ff_hot, +0.028 at ff_cold, +0.036 at ss_cold
        and +0.040 at tt.
+   * - R22
+     - The controller's bench (every word pair with one to seven lost or extra tck edges) finds
+       frames that select a channel that no word of the frame asked for, for one tck period: a
+       word with one extra edge on bit 1 shifts 0111_1100 in by its eighth edge and selects vcas,
+       and its own last edge idles the mux again. The plan says that a miscounted frame never
+       reads a wrong node.
+     - low
+     - None in the logic. sel is registered, so the wrong channel lasts 100 ns at 10 MHz, and the
+       mux always settles idle or on the channel asked for. The tester reads tp only after the
+       frame is complete, and a frame that went wrong reads the idle level. The datasheet states
+       the rule in that form.
+     - Row logic_bench: 0 failed checks of 10,310,656 against the reference model, which predicts
+       every stray selection (32,270 cases, printed as stray_cases). logic_reset: no unknown sel
+       bit after reset from unknown inputs. The logic fault (header compared one bit short) is
+       caught by logic_bench.
+   * - R23
+     - The chain model as planned (each stage's polynomial from a DC sweep, joined by the AC
+       run's interstage gain) reads -36.1 dBc at tt and -34.9 dBc at ss_hot against -45.1 and
+       -47.9 dBc on the transistors. From gate to gate the transistors expand 0.20 dB at
+       -16.3 dBm of drive where the DC polynomial gives 0.31 dB, and the output stage compresses
+       0.073 dB where its polynomial gives 0.043 dB.
+     - high
+     - The part that only acts at RF (the gate capacitances' bias dependence, which detunes the
+       interstage, and the drains' swing) is as large as the residual that the cancellation
+       leaves. Each stage adds an odd envelope term with complex coefficients, fitted to its
+       gain in a single-tone run of the chain at six levels. The model bench runs the DC sweeps,
+       the AC run, the single-tone run and the imd3 bench's transient at every corner.
+     - Row model_imd3 at five corners (see the README's results).
