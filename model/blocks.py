@@ -108,6 +108,10 @@ def sweep_deck(params):
 
 def sweep(down, up, sense):
     """One stage's sweep from its two halves, in rising order with the bias point once."""
+    # Both halves start at the bias from a reset circuit. An operating point that fell back to a
+    # transient one read 1.2% less driver current at ss_cold, so the two starts must agree.
+    if abs(down.real(sense)[0] - up.real(sense)[0]) > 1e-3 * abs(up.real(sense)[0]):
+        raise SimulationError(f"model blocks: the two halves of the sweep start at different biases ({sense})")
     offset = np.concatenate([down.scale.real[::-1], up.scale.real[1:]])
     current = np.concatenate([down.real(sense)[::-1], up.real(sense)[1:]])
     if len(offset) < 50 or not np.all(np.isfinite(current)) or np.any(np.diff(offset) <= 0):
