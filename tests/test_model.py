@@ -245,3 +245,33 @@ def test_fundamental_refuses_a_window_past_the_run():
     time = np.linspace(0, 10e-9, 10001)
     with pytest.raises(SimulationError):
         fundamental(time, np.sin(time), 5e-9, 15e-9)
+
+
+class HalfSweep:
+    """A stand-in for one DC plot of the sweep deck."""
+
+    def __init__(self, offsets, currents):
+        self.scale = np.asarray(offsets, dtype=float)
+        self._currents = np.asarray(currents, dtype=float)
+
+    def real(self, name):
+        return self._currents
+
+
+def test_sweep_joins_its_halves_in_rising_order():
+    from model.blocks import sweep
+    down = HalfSweep(np.linspace(0, -0.5, 251), 0.005 + 0.05 * np.linspace(0, -0.5, 251))
+    up = HalfSweep(np.linspace(0, 0.5, 251), 0.005 + 0.05 * np.linspace(0, 0.5, 251))
+    joined = sweep(down, up, "i")
+    assert np.all(np.diff(joined.offset) > 0)
+    assert len(joined.offset) == 501
+    assert joined.current[250] == pytest.approx(0.005)
+
+
+def test_sweep_refuses_halves_that_start_at_different_biases():
+    from bench.deck import SimulationError
+    from model.blocks import sweep
+    down = HalfSweep(np.linspace(0, -0.5, 251), 0.00496 + 0.05 * np.linspace(0, -0.5, 251))
+    up = HalfSweep(np.linspace(0, 0.5, 251), 0.005 + 0.05 * np.linspace(0, 0.5, 251))
+    with pytest.raises(SimulationError):
+        sweep(down, up, "i")
