@@ -18,12 +18,12 @@ SMALL_DBM = -40.0
 FIT_DBM = TARGET_DBM + 1.5
 
 
-def characterise(folder, params=None, offsets=TONE_OFFSETS_DB, fit_dbm=FIT_DBM):
+def characterise(folder, params=None):
     """Block runs and fits at this corner: the chain model and its fit residual."""
     sweeps = block_runs.simulate(os.path.join(folder, "blocks"), params)
-    chain = fit_chain(sweeps, fit_dbm)
+    chain = fit_chain(sweeps, FIT_DBM)
     linear = TARGET_DBM - chain.gain()
-    levels = [SMALL_DBM] + [linear + offset for offset in offsets]
+    levels = [SMALL_DBM] + [linear + offset for offset in TONE_OFFSETS_DB]
     tone = block_runs.tone(os.path.join(folder, "tone"), levels, params)
     residual = chain.fit_envelopes(tone.levels, tone.gate1, tone.gate2, tone.out)
     return chain, residual
