@@ -8,8 +8,8 @@ of the plan and was checked by simulation here. R12-R21 came from reading the fi
 netlists and waveforms (its CI run at commit ad61da9, schematic, trim code 8/8 and 6/8), and from
 a second reading of the amended plan.
 
-Figures in the last column come from the CI run of commit 6386662 (``signoff run
-signoff/dablin.toml``, five corners, trim code 6/8; the extracted dablin_core in the plain
+Figures in the last column come from the CI run of commit 85e377c (``signoff run
+signoff/dablin.toml``, five corners, trim code 3/8; the extracted dablin_core in the plain
 benches, the schematic with the core's extracted capacitances in imd3 and select) unless a row
 names another run.
 
@@ -28,7 +28,7 @@ names another run.
      - high
      - One self-biased Vgs/R reference on rppd per stage, no amplifier, with a start-up circuit.
      - Row output_current: 18.92 mA at ss_cold to 23.86 mA at ff_hot (tt 21.44 mA, so -11.7% and
-       +11.3%). Row startup: 100% at every corner. Row op1db: 14.18 dBm worst (ss_hot).
+       +11.3%). Row startup: 100% at every corner. Row op1db: 14.00 dBm worst (ss_hot).
    * - R2
      - A Q = 10 coil as L plus a series R keeps that R at DC, so the choke drops 0.41 V and the
        knee eats the output swing.
@@ -42,25 +42,26 @@ names another run.
      - high
      - MB1 and the driver replica at 1:10 with M1's finger width, the output mirror and its
        replica at 1:50.
-     - Row imd3_mismatch: -41.37 dBc worst of 10 seeds (limit -30). Row sense_cal_mismatch (the
-       calibrated sense over the same kind of seeds): 6.63% worst against 5%, missed and pending.
-       The driver replica is now 1:20 (16 um), which the sense's own mismatch does not allow.
+     - Row imd3_mismatch: -42.52 dBc worst of 10 seeds (limit -30). Row sense_cal_mismatch (the
+       calibrated sense over the same kind of seeds): 4.81% worst against 5%, met at the third
+       attempt with both replicas at twice their former gate area (driver 1:10 at 32 um behind a
+       2:1 pmos mirror, output 1:25 behind 4:1); the two earlier records are in doc/failures.md.
    * - R4
      - 5 mA in 60-120 um puts M1 at gm/ID 6-8.5, where gm3 < 0, the same sign as the output
        stage.
      - high
-     - M1 in moderate inversion. After R20 it is 320 um at about 4.8 mA, the first chain's
-       15 uA/um.
+     - M1 in moderate inversion. After R20 it is 320 um at about 5 mA (trim code 3), near the
+       first chain's 15 uA/um.
      - ``make sizing`` (doc/gm_vgs.png, sizes read from ip/, stage currents from the iq bench
-       at tt, -40/27/85 C): M1 at gm/ID 10.3-12.0 with gm3 positive at all three temperatures,
+       at tt, -40/27/85 C): M1 at gm/ID 10.1-11.9 with gm3 positive at all three temperatures,
        M2 at gm/ID 3.0-3.5 with gm3 negative. The sweep has not been run at the ss and ff
        process corners.
    * - R5
      - The first cost table left out mismatch samples, fault reruns and the core configuration.
      - high
      - One two-tone transient per imd3 run with two stepped windows; short benches for faults.
-     - The CI run took 1619 s of wall time on 8 cores, and the README records the time of each
-       bench. p1db on the extracted core took 16 minutes a corner with its first settings; it now
+     - The CI run took 2344 s of wall time on 8 cores, over the 30-minute aim, and the README
+       records the time of each bench. p1db on the extracted core took 16 minutes a corner with its first settings; it now
        steps from -26 dBm with ngspice's default tolerance (0.05 dB from the slower run at tt).
    * - R6
      - Trim switches in the reference legs never turn on (hv leg) or turn off at ss_cold (lv
@@ -75,23 +76,28 @@ names another run.
      - medium
      - One word per trst_n pulse, header 0111, a ninth edge idles (rtl/tac.sv).
      - testpin: code 6, a word with the enable low and a word with a bad header all leave tp
-       idle (0.0001 mV). chain reads vcas and then idles on code 6. The controller's own bench
-       with lost and extra edges is not built yet (pending as logic-bench).
+       idle (0.0001 mV). chain reads vcas and then idles on code 6. Row logic_bench: no failed
+       check of 10,310,656, over every word pair with one to seven lost or extra edges (R22 has
+       what the bench found on the way).
    * - R8
      - One cubic sets both IMD3 and compression, so a compressive residual at -33 dBc alone holds
        OP1dB near 7.9 dBm.
      - medium
      - The trim search at tt centres the corners' residuals (R21); with M2 kept in saturation
        (R12) the spread is narrow enough that every corner sits near zero.
-     - imd3 prints the gain change between its windows: -0.029 dB (ss_hot), 0.000 (ff_hot),
-       +0.028 (ff_cold), +0.036 (ss_cold), +0.040 (tt). p1db prints the gain at 6 dB back-off
-       against small signal. op1db 14.18 dBm worst, imd3 -45.08 dBc worst.
+     - imd3 prints the gain change between its windows: -0.043 dB (ss_hot), -0.006 (ff_hot),
+       +0.019 (ff_cold), +0.024 (ss_cold), +0.031 (tt). The model bench prints the signed a3/a1
+       at RF, from the chain model: the driver +2.93 to +4.47 1/V^2, the output stage -0.49 to
+       -0.70 1/V^2, and the chain, cross terms included, +1.64 (ss_hot) to +3.13 (tt) 1/V^2 at
+       the driver's gate. That small-signal cubic is expansive at every corner; at ss_hot and
+       ff_hot the fifth-order terms turn the gain change at 2 dBm compressive. p1db prints the
+       gain at 6 dB back-off against small signal. op1db 14.00 dBm worst, imd3 -46.61 dBc worst.
    * - R9
      - The driver's Cgd gives its gate a negative conductance near -1.2 mS at 1.8 GHz, which a
        kohm feed can't cancel, so K < 1.
      - medium
      - Rfeed1 of about 0.5 kohm to the decoupled mirror node.
-     - Row k: least 5.88 at ff_cold on the extracted core. Rfeed1 had been raised to 1.6 kohm
+     - Row k: least 5.69 at ff_cold on the extracted core. Rfeed1 had been raised to 1.6 kohm
        with the new driver and had to come back to 0.5 kohm once the core was extracted
        (doc/failures.md). The driver-only Re(Y) sweep at the gate has not been run.
    * - R10
@@ -108,7 +114,7 @@ names another run.
        the difference as the unit resistance and infers each stage's current through the fixed
        sense gains (5 and 25 since R20). The senses were rebuilt as pmos mirrors into rsense so that
        these gains hold over process.
-     - Row sense_cal: 1.27% worst (ff_cold). ``make crossings`` at tt with rppd at wcs and bcs:
+     - Row sense_cal: 1.21% worst (ff_cold). ``make crossings`` (before the replicas doubled) at tt with rppd at wcs and bcs:
        0.79% and 0.65% (doc/crossings.md).
    * - R12
      - At ss_hot, vcas at 0.70 vdd33 (2.10 V) and M3's Vgs leave M2 a Vds of 0.69 V, mid falls to
@@ -117,7 +123,8 @@ names another run.
      - high
      - The cascode gate comes from ip/cas_bias.spice, 0.46 V under vdd33: at 3.0 V that is M3's
        Vgs plus M2's Vdsat plus the crest drop. M3 is 800 um wide.
-     - Row op1db: 14.18 dBm worst (ss_hot), 15.47 at tt. Row imd3: -45.08 dBc worst (tt), -47.88 at ss_hot. iq prints mid at every corner (1.24 V at ss_hot to 1.91 V at ff_cold).
+     - Row op1db: 14.00 dBm worst (ss_hot), 15.33 at tt. Row imd3: -46.61 dBc worst (tt), -49.11 at
+       ss_hot. iq prints mid at every corner (1.24 V at ss_hot to 1.91 V at ff_cold).
    * - R13
      - At P1dB + 3 dB the driver's drain peaks at 2.18 V (tt) and 2.26 V (ff_hot), over LV-NMOS
        BVDSS; M3's \|Vgd\| reaches 3.65 V at ff_cold.
@@ -125,22 +132,25 @@ names another run.
      - Interstage step-up (R20) and the cascode gate of R18. The plan's stress limits are the
        project's rows stress_hv_vds, stress_hv_vgd, stress_hv_vgs, stress_lv_vds and
        stress_lv_vgs, judged on the extracted core at every corner.
-     - Rows at P1dB + 3 dB on the extracted core, worst of five corners: hv Vds 4.03 V, hv \|Vgd\| 3.58 V, hv \|Vgs\| 2.51 V (all ff_cold), lv Vds 1.71 V (ff_hot), lv \|Vgs\| 1.01 V (ss_hot). All met.
+     - Rows at P1dB + 3 dB on the extracted core, worst of five corners: hv Vds 3.90 V and
+       hv \|Vgd\| 3.39 V (ff_hot), hv \|Vgs\| 2.51 V (ss_hot), lv Vds 1.72 V (ff_hot), lv \|Vgs\|
+       1.01 V (ss_hot). All met.
    * - R14
      - The residual cubic is compressive at every corner, and the trim's generator was not in the
        tree.
      - medium
      - ``make trim`` (tools/trim_search.py through tools/trim.toml) writes ip/trim.spice with every
        code tried; imd3 prints gain_change_db at every corner.
-     - ``make trim`` chose driver code 6 at tt (gain change +0.0401 dB, -45.08 dBc). The CI run reads -0.029 dB at ss_hot, 0.000 at ff_hot, +0.028 at ff_cold, +0.036 at ss_cold
-       and +0.040 at tt.
+     - ``make trim`` chose driver code 3 at tt (gain change +0.0313 dB, -46.61 dBc). The CI run
+       reads -0.043 dB at ss_hot, -0.006 at ff_hot, +0.019 at ff_cold, +0.024 at ss_cold and
+       +0.031 at tt.
    * - R15
      - doc/gm_vgs.png swept M2 at 200 um while ip/ had 400 um.
      - medium
      - The sweep reads its sizes from ip/ and marks the iq bench's currents.
-     - ``make sizing`` after the last sizes: M1 320 um at 4.59-4.94 mA (gm/ID 10.3-12.0, gm3 > 0
-       at -40, 27 and 85 C), M2 400 um under M3 800 um at 21.0-21.4 mA (gm3 < 0). Only the tt
-       process is swept.
+     - ``make sizing`` after the last sizes and trim: M1 320 um at 4.82-5.18 mA (gm/ID 10.1-11.9,
+       gm3 > 0 at -40, 27 and 85 C), M2 400 um under M3 800 um at 21.0-21.4 mA (gm3 < 0). Only
+       the tt process is swept.
    * - R16
      - Benches wired trim code 8 by hand and set vdd and vdd33 themselves.
      - medium
@@ -153,7 +163,9 @@ names another run.
      - low
      - Each has its own row in signoff/dablin.toml (sense_cal, sense_cal_mismatch, sense_drain,
        coil_q_low, coil_q_high, choke_rdc, trim_d_steps, trim_o_steps).
-     - Every bench of signoff/dablin.toml has a row and ran at five corners. sense_cal 1.27% worst, sense_drain 36.1 mV worst (ff_hot), coil rows met, trim rows met; sense_cal_mismatch misses (6.63%) and is pending.
+     - Every bench of signoff/dablin.toml has a row and ran at five corners. sense_cal 1.21%
+       worst, sense_cal_mismatch 4.81%, sense_drain 36.1 mV worst (ff_hot), coil rows met, trim
+       rows met.
    * - R18
      - A vcas that only tracks M3's Vgs falls to 2.1-2.3 V at ff_cold, where the drain's peak then
        puts 3.9-4.1 V across M3's gate oxide.
@@ -161,7 +173,8 @@ names another run.
      - vcas follows vdd33 with a fixed drop, 3.11 V at 3.6 V. It rises above the mux's gate rail
        at the fast corners, so the rail's sink was made five times weaker: the idle channels'
        pmos junctions can then leak no more than the sink draws (doc/failures.md).
-     - Row stress_hv_vgd: 3.58 V worst (ff_cold). Row testpin (vcas is channel 4): 2.57 mV worst (ff_hot).
+     - Row stress_hv_vgd: 3.39 V worst (ff_hot). Row testpin (vcas is channel 4): 2.57 mV worst
+       (ff_hot).
    * - R19
      - mid falls 0.25 V at the current crest whatever vcas is, so a 0.3 V rest offset leaves
        0.05 V at P1dB.
@@ -170,26 +183,31 @@ names another run.
        under M2's instantaneous Vdsat at ss_hot: there the drain is at its knee as well, and
        holding 0.1 V at P1dB would move the compression into M3 for about 2 dB less OP1dB. The
        project's row m2_headroom holds 0.1 V at the two-tone test's peak envelope (8 dBm out)
-       instead, and OP1dB at ss_hot is 14.18 dBm.
+       instead, and OP1dB at ss_hot is 14.00 dBm.
      - p1db prints mid's minimum, M2's instantaneous Vdsat (a copied finger outside the IP) and
-       the margin at P1dB and at the envelope. Row m2_headroom: 0.39 V worst (ss_hot). At P1dB itself the margin is -0.31 V at ss_hot, +0.01 V at ff_hot, +0.08 V at tt, +0.12 V at ss_cold and +0.56 V at ff_cold, so the plan's 0.1 V at P1dB holds at two corners only.
+       the margin at P1dB and at the envelope. Row m2_headroom: 0.39 V worst (ss_hot). At P1dB
+       itself the margin is -0.08 V at ss_hot, +0.05 V at tt, +0.10 V at ss_cold, +0.35 V at
+       ff_hot and +0.53 V at ff_cold, so the plan's 0.1 V at P1dB holds at three corners.
    * - R20
      - A 0.6 V driver swing at 1.32 V peaks at 1.92 V, and cutting the driver's load alone costs
        5.8 dB of S21.
      - high
      - A high-pass L-section (Cs 2.4 pF, L2 1.93 nH) steps the swing up about 2.4 times to M2's
-       gate; M1 is 320 um at about 4.6 mA with its 1:10 mirror and a 1:20 replica; L1 0.8 nH with
+       gate; M1 is 320 um at about 5 mA with its 1:10 mirror and a 1:10 replica; L1 0.8 nH with
        5 pF at the drain. On the extracted core Rfeed1 went back to 0.5 kohm and the input match
        was retuned.
-     - Row stress_lv_vds: 1.71 V worst (ff_hot). Rows s21 23.67 dB worst (ss_hot), s11 -8.76 dB worst (ss_cold), k 5.88 worst (ff_cold), pq 83.89 mW at tt.
+     - Row stress_lv_vds: 1.72 V worst (ff_hot). Rows s21 23.96 dB worst (ss_hot), s11 -8.35 dB
+       worst (ss_cold), k 5.69 worst (ff_cold), pq 86.76 mW at tt.
    * - R21
      - No code makes the residual expansive at every corner with the first chain's spread.
      - medium
-     - The trim search aims at the gain change at tt that centres the corner spread, read from the
-       last corner run and written in ip/trim.spice with that run; tools/trim_spread.toml holds it.
-     - Target +0.041 dB from the spread of the code-9 run (-0.032 dB at ss_hot to +0.051 dB at tt);
-       code 6 gives +0.040 dB at tt. The CI run reads -0.029 dB at ss_hot, 0.000 at ff_hot, +0.028 at ff_cold, +0.036 at ss_cold
-       and +0.040 at tt.
+     - The trim search aims at the gain change at tt that centres the corner spread. The spread
+       comes from the chain model at five corners (``make model-spread``, tools/trim_spread.toml)
+       and is written in ip/trim.spice with the run that made it.
+     - Target +0.031 dB from the model's spread at code 6 (-0.021 dB at ss_hot to +0.041 dB at
+       tt, model run at commit e87a18b); code 3 gives +0.0313 dB at tt. The CI run reads -0.043 dB
+       at ss_hot, -0.006 at ff_hot, +0.019 at ff_cold, +0.024 at ss_cold and +0.031 at tt, and
+       the model's spread at code 3 puts the next target at +0.033 dB, between codes 3 and 4.
    * - R22
      - The controller's bench (every word pair with one to seven lost or extra tck edges) finds
        frames that select a channel that no word of the frame asked for, for one tck period: a

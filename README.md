@@ -12,7 +12,7 @@ transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC 
 SystemVerilog controller selects the channel over a test clock and data line, so a production
 tester can sort parts and set the trim without RF equipment.
 
-The driver (320 um, about 4.6 mA) drives M2's gate through a high-pass L-section that steps
+The driver (320 um, about 5 mA at trim code 3) drives M2's gate through a high-pass L-section that steps
 its swing up about 2.4 times, so the thin-oxide drain stays within 1.8 V even 3 dB past
 compression. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
 that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it
@@ -55,8 +55,9 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
 
 The tester pulses trst_n, then clocks one word in on tck's rising edge, MSB first: 0111, an enable
 bit and a 3-bit channel. The channels are vg1 (0), vg2 (1), vs1 (2), vs2 (3), vcas (4), vss (5),
-reserved (6) and the calibration resistor (7). Any other word, a ninth edge or a lost edge idles
-the mux.
+reserved (6) and the calibration resistor (7). Any other word and any edge after the eighth idle
+the mux, so a frame that lost or gained edges settles idle or on its own channel. On the way it
+can pass another channel for one tck period, so the tester reads tp only after the frame.
 
 The stage currents are read through the calibration resistor. The tester forces 30 uA into tp
 with code 7 and then code 5 selected, and takes the difference of the two readings as the unit
@@ -64,63 +65,84 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 6386662 (.ci/run in a fresh clone, 2026-12-23):
+Figures are from the CI run of commit 85e377c (.ci/run in a fresh clone, 2026-12-23):
 `signoff run signoff/dablin.toml` at the five corners of the specification (tt; ss at 85 and
--40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 6 for the driver and 8 for
+-40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 3 for the driver and 8 for
 the output stage. dablin_core is simulated from its extraction (C only) in every plain bench;
-the rest of the chain is schematic. The two command benches, imd3 and select, run the whole
+the rest of the chain is schematic. The command benches imd3, select and model run the whole
 schematic with the drawn core's capacitances added as estimated wire loads (bench/core_loads.spice),
-because the specification judges IMD3 on the schematic. No figure comes from the model yet.
+because the specification judges IMD3 on the schematic. The only figure that comes from the model
+is the model's own agreement with the transistors. doc/datasheet.md has the same tables with the
+curves and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 23.67 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 14.18 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -45.08 dBc | tt | schematic | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -41.37 dBc | tt, seed 5 | schematic | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -8.76 dB | ss_cold | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 5.88 | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 23.96 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 14.00 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -46.61 dBc | tt | schematic | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -42.52 dBc | tt, seed 5 | schematic | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -8.35 dB | ss_cold | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 5.69 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.57 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0003 dB | ff_cold | schematic | met |
-| Stage-current shift on select | under 1% | 0.0001% | tt | schematic | met |
-| Quiescent power | at most 90 mW (tt) | 83.89 mW | tt | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0017 dB | tt | schematic | met |
+| Stage-current shift on select | under 1% | 0.031% | ss_hot | schematic | met |
+| Quiescent power | at most 90 mW (tt) | 86.76 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100% | every corner | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 25.83 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 23.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 24.81% | ff_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -45.08 dBc | tt | schematic | met |
-| Model IMD3 against transistors | within 3 dB | | | | not built (pending) |
-| Controller bench, reset test, flow | | | | | not built (pending) |
+| Whole chain from power-up, tt | at least 16 dB | 26.13 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 24.07 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 23.56% | ff_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -46.61 dBc | tt | schematic | met |
+| Model IMD3 against transistors | within 3 dB | 0.83 dB | tt | model against schematic | met |
+| Controller bench, failed checks | 0 | 0 of 10,310,656 | | Icarus | met |
+| Controller reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| Controller flow violations | 0 | 0 | | stock OpenROAD flow | met |
+| Controller setup / hold slack, 5% derate | at least 0 ns | 48.51 / 0.098 ns | slow / fast | OpenSTA on the routed netlist | met |
 
 The project's own rows:
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 4.03 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.6 V | 3.58 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.51 V | ff_cold | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.71 V | ff_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.90 V | ff_hot | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.6 V | 3.39 V | ff_hot | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.51 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.72 V | ff_hot | met |
 | Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.01 V | ss_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.39 V | ss_hot | met |
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
 | Trim steps, driver and output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.27% | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 6.63% | tt, seed 7 | missed (pending) |
+| Calibrated stage currents | at most 5% | 1.21% | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.81% | tt, seed 2 | met |
 | Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
 | Coil Q, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | met |
 
-The stress rows come from p1db, one input step 3 dB past compression. The driver stays under 1.8 V
-because the interstage steps its swing up about 2.4 times to M2's gate; M3's gate-drain voltage is
-set by the cascode gate, which follows vdd33. The imd3 bench also prints the gain change between
-its two windows, the sign of the residual cubic: -0.029 dB at ss_hot, 0.000 at ff_hot and
-+0.028 to +0.040 dB at the other corners. The trim search centres that spread (ip/trim.spice).
-The calibrated sense misses over mismatch because the replicas are small (16 x 0.13 um for the
-driver); doc/failures.md has the case.
+The stress rows come from p1db, one input step 3 dB past compression (extracted core). The imd3
+bench also prints the gain change between its two windows, the sign of the residual cubic:
+-0.043 dB at ss_hot, -0.006 at ff_hot and +0.019 to +0.031 dB at the other corners. The trim
+search centres the spread that the model gives (ip/trim.spice). The calibrated sense met its
+mismatch row at the third attempt, with both replicas at twice their former gate area
+(doc/failures.md).
+
+The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.24-0.83 dB of the transistors at
+the five corners: -45.78/-46.61 dBc at tt, -48.87/-49.11 at ss_hot, -48.24/-47.97 at ss_cold,
+-53.17/-52.78 at ff_cold and -52.93/-52.45 at ff_hot (model/transistors). Each stage is a
+seventh-order polynomial from a DC sweep of its gate with the real bias network, the stages are
+joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds an odd envelope
+term with complex coefficients, fitted to a single-tone run, for what acts only at RF. From DC
+sweeps alone the model read 9 to 14 dB too much IMD3 (doc/failures.md). At tt its block runs took
+91 s and the transistors' two-tone run 172 s, and a prediction takes 0.01 s of CPU; the long
+records in doc/records (`make model-records`) are the model's.
+
+The controller's bench (bench/tac_bench.sv) holds rtl/tac.sv to a reference model written from
+the protocol over every word, every word pair with one to seven lost or extra tck edges, short
+and long frames and a reset at every bit; its reset test starts from unknown inputs. The stock
+OpenROAD flow (flow/) routes it on a 100 x 100 um die with 71 cells (doc/tac_layout.png).
 
 signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match, and its two
-mirror ratios at code 8 on the extracted core (driver 12.1-15.5, output 47.3-53.2 over the
-corners); a layout fault (a trim source bar left without Metal2) is caught by lvs, and a circuit
-fault (two output trim bits swapped) by the trim_o_steps row of dablin.toml.
+mirror ratios at code 8 on the extracted core (driver 12.08-15.54, output 47.67-53.51 over the
+corners). The planted faults are each caught: a layout fault (a trim source bar left without
+Metal2) by lvs in core.toml; in dablin.toml a circuit fault (two output trim bits swapped) by
+trim_o_steps, a circuit fault that moves the model's interstage gain (the coupling capacitor Cs at a tenth
+of its size) by s21, and a logic fault (the header compared one bit short) by logic_bench.
 
 ![dablin_core](doc/core_layout.png)
 
@@ -178,26 +200,33 @@ from Debian and PyPI.
 
 ## Cost
 
-The CI run of commit 6386662 took 1619 s of wall time on 8 cores: installation, pytest and the
-layout in about a minute, signoff/core.toml (DRC, LVS, extraction, its rows and its fault) in
-under a minute, and `signoff run signoff/dablin.toml` the rest, for 12 benches at five corners,
-10 mismatch samples of imd3 and of sensecal, and the circuit fault (biastrim again at five
-corners, 131 s). report.json gives only the spec check's total, so the time of each run below is
-read from the file times of its run folder, with up to eight runs side by side.
+The CI run of commit 85e377c took 2344 s of wall time on 8 cores, over the 30-minute aim:
+installation, pytest and the layout in about a minute and a half, signoff/core.toml (DRC, LVS,
+extraction, its rows and its fault) in under a minute, the spec check of signoff/dablin.toml
+1914 s (13 benches at five corners, 10 mismatch samples of imd3 and of sensecal, and the
+controller's bench and flow once) and its three faults 378 s, run side by side (biastrim again at
+five corners after `make layout` for the trim fault, sparam for the interstage fault, the
+controller's bench for the logic fault). report.json gives only each check's total, so the time of
+each run below is read from the file times of its run folder, with up to eight runs side by side.
 
 | Bench | Time of one run |
 |---|---|
-| p1db (extracted core) | 449-678 s |
-| startup | 234-258 s |
-| select (schematic, one ngspice run a channel) | 233-256 s |
-| imd3 (schematic) | 151-173 s at the corners, 150-165 s for the mismatch samples |
-| testpin | 150-172 s |
-| chain | 118-135 s |
-| biastrim | 118-133 s |
-| sensecal | 82-89 s at the corners, 86-104 s for the mismatch samples |
-| refcheck, iq, sparam, coil | 26 s or less |
+| p1db (extracted core) | 611-862 s |
+| select (schematic, one ngspice run a channel) | 285-315 s |
+| startup | 282-301 s |
+| model (schematic: sweeps, AC, single tone, then the imd3 transient) | 257-285 s |
+| imd3 (schematic) | 212-238 s at the corners, 172-230 s for the mismatch samples |
+| testpin | 166-189 s |
+| chain | 140-155 s |
+| biastrim | 117-149 s |
+| sensecal | 100-109 s at the corners, 80-105 s for the mismatch samples |
+| flow (once) | 51 s |
+| logic (once) | 38 s |
+| refcheck, iq, sparam, coil | 23 s or less |
 
-The extracted core simulates each finger as its own device, which made p1db take
+The CI run before it (commit e70473f) took 2953 s, because its interstage fault was the driver
+drawn at a quarter of its width, caught by imd3 at 339-496 s a corner. The fault is now aimed
+at the sparam bench. The extracted core simulates each finger as its own device, which made p1db take
 16 minutes a corner at its first settings. It now steps from -26 dBm in 12 steps at ngspice's
 default tolerance, which moved OP1dB at tt on the extracted core by 0.05 dB against the slower
 settings.
