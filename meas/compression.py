@@ -43,6 +43,11 @@ def measure_step(time, out, vin, iin, supplies, start, stop, frequency, load):
     return {"pin_dbm": pin, "pout_dbm": pout, "gain_db": pout - pin, "pdc_mw": pdc * 1e3}
 
 
+def pae_pct(pout_dbm, pin_dbm, pdc_mw):
+    """Power-added efficiency in percent, from output and input power in dBm and DC power in mW."""
+    return 100 * (10 ** (np.asarray(pout_dbm) / 10) - 10 ** (np.asarray(pin_dbm) / 10)) / np.asarray(pdc_mw)
+
+
 def crossing(x, y, level):
     """x where y first falls to level, linear between steps."""
     for index in range(1, len(y)):
@@ -72,7 +77,7 @@ def summarize(steps):
     op1db = pin1db + gain_ss - 1
 
     # PAE in mW, linear between the steps around Pin1dB
-    pae = 100 * (10 ** (pout / 10) - 10 ** (pin / 10)) / pdc
+    pae = pae_pct(pout, pin, pdc)
     pae_1db = float(np.interp(pin1db, pin, pae))
 
     # gain 6 dB below OP1dB, taken before the compression point

@@ -180,3 +180,10 @@ def test_cli_fails_on_missing_supply(raw_cubic):
 @pytest.mark.parametrize("supply", ["i(vdd12)", "i(vdd12):", "i(vdd12):volts", ":1.2"])
 def test_cli_fails_on_bad_supply_argument(raw_cubic, supply):
     assert cli(raw_cubic, supplies=(supply,)).returncode != 0
+
+
+def test_pae_of_a_known_stage():
+    from meas.compression import pae_pct
+    # 10 dBm out, 0 dBm in, 30 mW from the supplies: (10 - 1) / 30
+    assert pae_pct(10.0, 0.0, 30.0) == pytest.approx(30.0)
+    assert pae_pct(0.0, 10.0, 30.0) == pytest.approx(-30.0)

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench.p1db_post import CARRIER, WINDOW  # noqa: E402
 from meas import rawfile  # noqa: E402
-from meas.compression import measure_step  # noqa: E402
+from meas.compression import measure_step, pae_pct  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
 from meas.steps import plateau_windows  # noqa: E402
 
@@ -60,8 +60,7 @@ def compression(spec, run):
         steps.sort(key=lambda step: step["pin_dbm"])
         pin = [step["pin_dbm"] for step in steps]
         pout = [step["pout_dbm"] for step in steps]
-        pae = [100 * (10 ** (step["pout_dbm"] / 10) - 10 ** (step["pin_dbm"] / 10)) / step["pdc_mw"]
-               for step in steps]
+        pae = [pae_pct(step["pout_dbm"], step["pin_dbm"], step["pdc_mw"]) for step in steps]
         pout_axis.plot(pin, pout, marker=".", label=corner)
         pae_axis.plot(pin, pae, marker=".", label=corner)
     pout_axis.set_xlabel("input power delivered (dBm)")
