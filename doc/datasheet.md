@@ -26,11 +26,13 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
 
+The stage currents below are the iq bench's at tt (extracted core, CI run of 85e377c).
+
 | Block | Devices | Function |
 |---|---|---|
-| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, about 5.0 mA at code 3 | common source, gm3 > 0 (moderate inversion) |
+| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 5.03 mA at code 3 | common source, gm3 > 0 (moderate inversion) |
 | Interstage | L1 0.8 nH with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
-| Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, about 21 mA | cascode, gm3 < 0 |
+| Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
 | Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each | gate biases vg1, vg2 |
 | Cascode gate | rppd drop from vdd33 that tracks the stage's current density | vcas = vdd33 - 0.46 V |
 | Senses | a replica of each stage (1:10 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
@@ -217,7 +219,7 @@ channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 1
 | 4 | vcas, the cascode gate | under 20 kohm | cascode bias |
 | 5 | vss at the core | | the tester's zero |
 | 6 | reserved | | idles the mux |
-| 7 | rcal, one sense unit (rppd) to vss | about 1.07 kohm | calibration |
+| 7 | rcal, one sense unit (rppd) to vss | 1.07 kohm at tt (sensecal, extracted core, CI run of 85e377c) | calibration |
 
 ### Protocol
 
