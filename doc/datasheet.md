@@ -188,8 +188,8 @@ swing). The model bench fits it at every corner and compares it with the imd3 be
 run in the same folder. It sets the trim search's target and carries the long records above.
 
 One run of each at tt in the CI run of commit 85e377c: the block runs and fits took 91 s of
-wall time, the transistor two-tone run 172 s, and the model's prediction 0.01 s of CPU. A power
-sweep of 19 points takes the model well under a second after its block runs, where the
+wall time, the transistor two-tone run 172 s, and the model's prediction 0.01 s of CPU. At that
+rate a 19-point power sweep costs the model about 0.2 s once its block runs are done, where the
 transistors need one two-tone transient for every two points.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
