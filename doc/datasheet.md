@@ -259,8 +259,8 @@ tester measures the unit resistance itself:
 
 The trim pins are static. The codes set at tt and 27 C (driver 3, output stage 8) are
 the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
-current is the nominal current at that code; the model's records below compare that code with the
-code of lowest IMD3 at each corner.
+current is the nominal current at that code; the trim table under the curves compares that code
+with the code of lowest IMD3 at each corner.
 
 ## Controller
 
