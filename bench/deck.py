@@ -48,15 +48,27 @@ def drop_subcircuits(lines, names):
     return kept
 
 
-def compose(bench, params=None):
-    """Deck text for bench (a path) at the corner signoff set in the environment."""
+CORE_LOADS = os.path.join(ROOT, "bench", "core_loads.spice")
+
+
+def compose(bench, params=None, schematic=False):
+    """Deck text for bench (a path) at the corner signoff set in the environment.
+
+    With schematic set, the cells come from ip/ in place of signoff's netlist, and the drawn
+    core's estimated wire loads are added."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read().splitlines()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        netlist = handle.read().splitlines()
+    netlist = []
+    if not schematic:
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read().splitlines()
     supplied = {line.split()[1].lower() for line in netlist
                 if line.lower().startswith(".subckt") and len(line.split()) > 1}
     body = drop_subcircuits(inline(bench), supplied)
+    if schematic:
+        loads = inline(CORE_LOADS)
+        control = next((i for i, line in enumerate(body) if line.lower().startswith(".control")), len(body))
+        body = body[:control] + loads + body[control:]
     # kit standard cells, which signoff adds to plain decks itself
     cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                          "sg13g2_stdcell.spice")

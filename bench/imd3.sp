@@ -1,6 +1,5 @@
 * Dablin two-tone IMD3, 2.39 and 2.41 GHz, two levels around 2 dBm per output tone
 .include dut.spice
-.include core_loads.spice
 
 * supplies through 0.2 ohm
 Vsup12 psup12 0 {vdd}

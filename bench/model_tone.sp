@@ -1,6 +1,5 @@
 * Dablin single tone at 2.4 GHz in six steps, the model's gain-compression run
 .include dut.spice
-.include core_loads.spice
 
 * supplies through 0.2 ohm
 Vsup12 psup12 0 {vdd}

@@ -1,6 +1,5 @@
 * Dablin channel select: gain and stage currents idle, then with one channel selected
 .include dut.spice
-.include core_loads.spice
 
 * supplies ramped through 0.2 ohm
 Vsup12 psup12 0 pwl(0 0 1u {vdd})

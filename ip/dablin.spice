@@ -13,13 +13,23 @@
 * Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 3. The driver's own
 * Cgs is all the shunt C that the match needs, so there is no gate capacitor.
 Xcin rfin nin cap_cmim w=75u l=75u
-Xlin nin g1 coil l=10.5n
+Xlin nin g1in coil l=10.5n
 * Rfeed1 of about 0.5 kohm damps the gate. On the extracted core, whose fingers are simulated
 * one by one with less gate resistance, 1.6 kohm left K at -52 near 1.5 GHz.
-Xrfeed1 g1 vg1 vss rppd w=1u l=1.5u
+Xrfeed1 g1in vg1 vss rppd w=1u l=1.5u
 
 * core
 Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0 vss dablin_core
+
+* gate straps of the drawn core
+* Each RF row's gates hang on a Metal1 bar 0.7 um wide, fed at its left end, with one poly
+* contact a finger (layout/core.py). The C-only extraction holds no wire resistance, so the bars
+* are written here, outside the core, for the schematic and the extraction alike. A bar loaded
+* evenly along its length acts as a third of its resistance: 0.11 ohm/sq over 41.1, 83.3 and
+* 166.3 um gives 6.5, 13.1 and 26.1 ohm, so 2.15, 4.36 and 8.71 ohm.
+Xstrap1 g1in g1 Rparasitic r=2.15
+Xstrap2 g2in g2 Rparasitic r=4.36
+Xstrap3 vcasin vcas Rparasitic r=8.71
 
 * interstage
 * A high-pass L-section (Cs, L2) steps the drain's swing up to M2's gate, 2.4 at tt and 2.5 at
@@ -30,9 +40,9 @@ Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_
 * conductance, and it lets the second harmonic through Cs to M2's gate.
 Xl1 vdd12 d1 coil l=0.8n
 Xcd1 d1 vss cap_cmim w=57.5u l=57.5u
-Xcs d1 g2 cap_cmim w=39.8u l=39.8u
-Xl2 g2 n2 coil l=1.93n
-Xrd2 g2 n2 vss rppd w=2u l=7u
+Xcs d1 g2in cap_cmim w=39.8u l=39.8u
+Xl2 g2in n2 coil l=1.93n
+Xrd2 g2in n2 vss rppd w=2u l=7u
 * L2 returns through its own capacitor, so its RF current stays out of the mirror node vg2
 Xc2 n2 vss cap_cmim w=115u l=115u
 Xrfeed2 n2 vg2 vss rppd w=1u l=4u
@@ -56,15 +66,15 @@ Xcdv1 vg1 vss cap_cmim w=81u l=81u
 Xcdv2 vg2 vss cap_cmim w=81u l=81u
 
 * cascode gate
-Xcas vcas vg2 vdd33 vss cas_bias
+Xcas vcasin vg2 vdd33 vss cas_bias
 
 * replica sense and calibration resistor
 Xsense1 vg1 vdd12 vdd33 vs1 vss sense_drv
-Xsense2 vg2 vcas vdd33 vs2 vss sense_out
+Xsense2 vg2 vcasin vdd33 vs2 vss sense_out
 Xcal vcal vss sense_cal
 
 * test access
-Xmux vg1 vg2 vs1 vs2 vcas vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd12 vdd33 vss testmux
+Xmux vg1 vg2 vs1 vs2 vcasin vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd12 vdd33 vss testmux
 Xtac tck tdi trst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd12 vss tac
 
 * supply decoupling
@@ -77,9 +87,9 @@ Xcd33b vdd33 vss cap_cmim w=115u l=115u
 * the pads to the off-core coils and capacitors.
 Xw1 rfin vss cparasitic c=30f
 Xw2 nin vss cparasitic c=20f
-Xw3 g1 vss cparasitic c=15f
+Xw3 g1in vss cparasitic c=15f
 Xw4 d1 vss cparasitic c=20f
-Xw5 g2 vss cparasitic c=20f
+Xw5 g2in vss cparasitic c=20f
 Xw6 d3 vss cparasitic c=25f
 Xw7 rfout vss cparasitic c=30f
 .ends dablin

@@ -1,4 +1,5 @@
 """Device sizes and nets of dablin_core, read from the subcircuits under ip/."""
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,7 +67,27 @@ def flatten(subcircuits, top, nets=None):
     return devices
 
 
+def merge_fingers(devices):
+    """Devices by name, with the fingers of a row (M1_0, M1_1, ...) joined into one device.
+
+    The fingers of a row must share their nets, model, length and finger width."""
+    merged = {}
+    for device in devices:
+        name = re.sub(r"_\d+$", "", device.name)
+        row = merged.get(name)
+        if row is None:
+            merged[name] = Device(**{**vars(device), "name": name})
+            continue
+        same = (row.drain, row.gate, row.source, row.model, row.rfmode) == \
+            (device.drain, device.gate, device.source, device.model, device.rfmode)
+        if not same or abs(row.l - device.l) > 1e-6 or abs(row.w / row.ng - device.w / device.ng) > 1e-6:
+            raise ValueError(f"{device.name} differs from the other fingers of {name}")
+        row.w += device.w
+        row.ng += device.ng
+    return merged
+
+
 def read_core(paths, top="dablin_core"):
     """Ports of the top cell and its transistors by name."""
     subcircuits = read_subcircuits(paths)
-    return subcircuits[top][0], {d.name: d for d in flatten(subcircuits, top)}
+    return subcircuits[top][0], merge_fingers(flatten(subcircuits, top))

@@ -105,3 +105,29 @@ def test_corner_supplies_win(tmp_path, monkeypatch):
     assert text.rindex(".param vdd=1.08", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
     assert text.rindex(".param vdd33=3.0", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
     assert text.rindex(".param code=6", 0, control) > text.rindex(".param vdd33=3.0", 0, control)
+
+
+def views(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt core a b\nX0 a b extracted\n.ends\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\n.subckt core a b\nX0 a b drawn\n.ends\nXdut a b core\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return str(bench)
+
+
+def test_extracted_view_replaces_the_bench_cell(tmp_path, monkeypatch):
+    text = deck.compose(views(tmp_path, monkeypatch))
+    assert "X0 a b extracted" in text and "X0 a b drawn" not in text
+    assert "cparasitic" not in text
+
+
+def test_schematic_view_keeps_the_bench_cell_and_adds_loads(tmp_path, monkeypatch):
+    text = deck.compose(views(tmp_path, monkeypatch), schematic=True)
+    assert "X0 a b drawn" in text and "extracted" not in text
+    loads = text.index("cparasitic")
+    assert text.index("Xdut a b core") < loads < text.index(".control")

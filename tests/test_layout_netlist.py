@@ -35,3 +35,26 @@ def test_project_core_parses():
     ports, devices = read_core([os.path.join(root, "ip", name) for name in ("core.spice", "driver.spice", "cascode.spice")])
     assert "vss" in ports and {"M1", "M2", "M3", "MB1", "MB2"} <= set(devices)
     assert devices["M3"].source == devices["M2"].drain
+
+
+FINGERS = os.path.join(os.path.dirname(__file__), "cases", "core_fingers.spice")
+
+
+def test_fingers_join_into_their_row():
+    _, devices = read_core([FINGERS], top="top")
+    assert sorted(devices) == ["M1", "MB1"]
+    row = devices["M1"]
+    assert (row.w, row.ng, row.drain, row.gate, row.source) == pytest.approx((24.0, 6, "d1", "g1", "vss"))
+    assert (devices["MB1"].w, devices["MB1"].ng) == pytest.approx((8.0, 2))
+
+
+def test_finger_on_other_nets_fails():
+    with pytest.raises(ValueError, match="differs from the other fingers of M1"):
+        read_core([FINGERS], top="odd")
+
+
+def test_project_rows_have_their_finger_counts():
+    root = os.path.dirname(os.path.dirname(__file__))
+    _, devices = read_core([os.path.join(root, "ip", name) for name in ("core.spice", "driver.spice", "cascode.spice")])
+    assert [devices[name].ng for name in ("M1", "M2", "M3")] == [80, 100, 200]
+    assert [devices[name].w for name in ("M1", "M2", "M3")] == pytest.approx([320.0, 400.0, 800.0])
