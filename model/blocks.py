@@ -32,7 +32,7 @@ IDLE = "\n".join(f"Rsel{k} sel{k} vss 500" for k in range(8))
 # Each bias feed gets a 0 V source in series at its mirror end and each drain choke one at its
 # supply end, so the DC sweep moves one gate about its own bias with the real mirrors.
 EDITS = (
-    (r"^(Xrfeed1 g1 )vg1( .*)$", r"\1vg1s\2\nVsweep1 vg1s vg1 dc 0"),
+    (r"^(Xrfeed1 g1in )vg1( .*)$", r"\1vg1s\2\nVsweep1 vg1s vg1 dc 0"),
     (r"^(Xrfeed2 n2 )vg2( .*)$", r"\1vg2s\2\nVsweep2 vg2s vg2 dc 0"),
     (r"^(Xl1 vdd12 )d1( .*)$", r"\1d1s\2\nVdrain1 d1s d1 dc 0"),
     (r"^(Xl3 vdd33 )d3( .*)$", r"\1d3s\2\nVdrain3 d3s d3 dc 0"),
