@@ -13,7 +13,7 @@
 * Series L with the gate's shunt C steps 50 ohm up to the gate, Q near 3. The driver's own
 * Cgs is all the shunt C that the match needs, so there is no gate capacitor.
 Xcin rfin nin cap_cmim w=75u l=75u
-Xlin nin g1in coil l=10.5n
+Xlin nin g1in coil l=9.8n
 * Rfeed1 of about 0.5 kohm damps the gate. On the extracted core, whose fingers are simulated
 * one by one with less gate resistance, 1.6 kohm left K at -52 near 1.5 GHz.
 Xrfeed1 g1in vg1 vss rppd w=1u l=1.5u
