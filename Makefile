@@ -37,10 +37,10 @@ words:
 	$(PYTHON) -m bench.tester
 
 # corners outside the locked set, each block's shortest bench (doc/crossings.md)
-CROSSINGS = ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
+CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
 crossings: tac layout
-	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck \
-		--corner $(CROSSINGS) -j 4
+	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
+		--corner $(CROSSINGS) -j 8
 
 # the model's corner spread of the residual, which the trim search aims to centre
 model-spread: tac

@@ -64,6 +64,22 @@ def nearest_step(steps, pin_dbm):
     return min(range(len(steps)), key=lambda k: abs(steps[k]["pin_dbm"] - pin_dbm))
 
 
+def input_steps(steps, pin_dbm):
+    """The two steps whose input levels bracket pin_dbm."""
+    ordered = sorted(range(len(steps)), key=lambda k: steps[k]["pin_dbm"])
+    for below, above in zip(ordered, ordered[1:]):
+        if steps[below]["pin_dbm"] <= pin_dbm <= steps[above]["pin_dbm"]:
+            return below, above
+    raise MeasurementError(f"no two steps bracket {pin_dbm:.2f} dBm in")
+
+
+def at_input(steps, pair, pin_dbm, values):
+    """A figure of the two bracketing steps, interpolated to pin_dbm in input dBm."""
+    low, high = (steps[k]["pin_dbm"] for k in pair)
+    share = (pin_dbm - low) / (high - low)
+    return values[0] + share * (values[1] - values[0])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -85,11 +101,13 @@ def main():
     margins = [headroom(plot, *windows[k])["m2_margin_v"] for k in (below, above)]
     print(f"m2_margin_envelope_v = {at_envelope(steps, (below, above), margins):.4f}")
 
-    # stress at P1dB + 3 dB of input, or the top step if the sweep stops short of it
-    chosen = nearest_step(steps, summary["pin1db_dbm"] + 3)
-    print(f"stress_pin_dbm = {steps[chosen]['pin_dbm']:.3f}")
-    for name, value in stress(plot, *windows[chosen]).items():
-        print(f"{name} = {value:.4f}")
+    # stress at P1dB + 3 dB of input, between the two steps that bracket it
+    target = summary["pin1db_dbm"] + 3
+    pair = input_steps(steps, target)
+    peaks = [stress(plot, *windows[k]) for k in pair]
+    print(f"stress_pin_dbm = {target:.3f}")
+    for name in peaks[0]:
+        print(f"{name} = {at_input(steps, pair, target, [peak[name] for peak in peaks]):.4f}")
 
 
 if __name__ == "__main__":

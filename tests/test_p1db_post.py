@@ -75,3 +75,23 @@ def test_missing_vdsat_fails():
     del plot.vectors[p1db_post.VDSAT]
     with pytest.raises(KeyError):
         p1db_post.headroom(plot, 0, 2e-9)
+
+
+def test_input_steps_either_order():
+    steps = [{"pin_dbm": -10}, {"pin_dbm": -8}, {"pin_dbm": -6}]
+    below, above = p1db_post.input_steps(steps, -6.5)
+    assert (steps[below]["pin_dbm"], steps[above]["pin_dbm"]) == (-8, -6)
+    reversed_steps = steps[::-1]
+    below, above = p1db_post.input_steps(reversed_steps, -9.0)
+    assert (reversed_steps[below]["pin_dbm"], reversed_steps[above]["pin_dbm"]) == (-10, -8)
+
+
+def test_stress_interpolates_in_input_power():
+    steps = [{"pin_dbm": -8}, {"pin_dbm": -6}]
+    assert p1db_post.at_input(steps, (0, 1), -7.5, [3.0, 3.4]) == pytest.approx(3.1)
+    assert p1db_post.at_input(steps, (1, 0), -7.5, [3.4, 3.0]) == pytest.approx(3.1)
+
+
+def test_stress_past_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="bracket"):
+        p1db_post.input_steps([{"pin_dbm": -8}, {"pin_dbm": -6}], -5.0)
