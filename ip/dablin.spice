@@ -52,6 +52,12 @@ Xrfeed2 n2 vg2 vss rppd w=1u l=4u
 Xl3 vdd33 d3 coil l=4.5n
 Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
+* cascode gate follows the drain
+* A fixed vcas leaves M3's gate-drain voltage at the whole drain swing, 3.25 V at ff_cold at
+* P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF lets the gate follow part of the
+* swing, which takes about 0.35 V off that peak and costs about 0.8 dB of gain.
+Xcf d3 vcasin cap_cmim w=11.5u l=11.5u
+
 * drain snubber
 * The drawn M3 couples its drain to mid through about 120 fF of finger metal, which gives the
 * drain a negative conductance near -2.5 mS above 6 GHz (K < 1 at 10 GHz on the extracted core).
