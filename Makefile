@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test logic sizing trim words crossings model-spread model-records layout layout-picture flow ci clean
+.PHONY: all tac test logic sizing trim words imd3-schematic crossings model-spread model-records layout layout-picture flow ci clean
 
 all: tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -35,6 +35,10 @@ trim: tac
 # rewrites the tester's sources included by the plain decks (bench/tester_*.spice)
 words:
 	$(PYTHON) -m bench.tester
+
+# IMD3 at tt on the core's schematic with its estimated wire loads, beside the extraction's
+imd3-schematic: tac
+	$(SIGNOFF) sim tools/views.toml imd3_schematic --corner tt
 
 # corners outside the locked set, each block's shortest bench (doc/crossings.md)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs

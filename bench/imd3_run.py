@@ -28,10 +28,10 @@ echo "gain_ss_db = $&gain_ss"
 """
 
 
-def imd3(folder=None, params=None):
+def imd3(folder=None, params=None, schematic=False):
     """Figures of one IMD3 measurement, in the order they are printed."""
     params = dict(params or {})
-    deck = compose(BENCH, params)
+    deck = compose(BENCH, params, schematic)
     gain = figure(run("gain", deck[:deck.lower().index("\n.control")] + "\n" + GAIN_CONTROL, folder),
                   "gain_ss_db")
     figures = {"gain_ss_db": gain}
@@ -40,7 +40,7 @@ def imd3(folder=None, params=None):
     base = TARGET_DBM - gain - 1
     figures["pin_tone_dbm"] = base
     params["base"] = f"{base:.4f}"
-    run("imd3", compose(BENCH, params), folder)
+    run("imd3", compose(BENCH, params, schematic), folder)
 
     plot = rawfile.read(os.path.join(folder or os.environ["SIGNOFF_DIR"], "imd3.raw"))
     time = plot.real("time")
@@ -55,7 +55,8 @@ def imd3(folder=None, params=None):
 
 
 def main():
-    for name, value in imd3().items():
+    # --schematic: the core's schematic with its estimated wire loads, for the record of the two views
+    for name, value in imd3(schematic=sys.argv[1:] == ["--schematic"]).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -157,7 +157,7 @@ def main():
     if corner == "tt":
         points = transistor_points(folder, TARGET_DBM - chain.gain())
         write("imd3_power_transistor", ["pout_tone_dbm", "imd3_dbc"], points,
-              "transistor two-tone runs of the imd3 bench's chain, schematic with the core's capacitances")
+              "transistor two-tone runs of the imd3 bench's chain on the extracted core")
     failed = sum(row[-1] != "ok" for row in rows)
     print(f"trim_points_failed = {failed}")
 
