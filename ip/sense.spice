@@ -22,7 +22,7 @@ xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16
 xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 xmout vs casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 
-* rsense, 4 units: 1.0 V at 4.6 mA in the driver
+* rsense, 4 units: about 1 V at the driver's 5 mA
 xrs1 vs rs1 vss rppd w=2u l=8u
 xrs2 rs1 rs2 vss rppd w=2u l=8u
 xrs3 rs2 rs3 vss rppd w=2u l=8u

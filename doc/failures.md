@@ -197,3 +197,28 @@ The shifts that the bench printed (7e-05 dB and 5e-05%) were the solver's noise 
 windows. select now pulses trst_n after power-up, as the other benches do, and fails when the
 chosen select line has not gone from low to high with the word. The shifts it reads now are
 0.0017 dB and 0.026% at tt, both on code 1 (vg2).
+
+## Schematic and extraction 6 dB apart
+At tt the schematic read S21 20.04 dB and S11 -7.48 dB with its gain peak at 1.7 GHz, the
+extracted core 26.04 dB and -13.2 dB, and the IMD3 rows, the model and the trim search stood on
+the schematic while S21, S11, K and P1dB stood on the extraction. Two things differed. The kit's
+PSP model adds a gate-resistance offset RGO once per instance (40 ohm for sg13_lv_nmos with
+rfmode=1, 35 ohm for sg13_hv_nmos, with a sheet term of 3 and 20 ohm/sq, in the kit's MOS
+parameter files) and does not share it among fingers. The schematic wrote M1, M2 and M3 as one
+instance of 80, 100 and 200 fingers, so each carried the whole offset, while Magic extracts every
+drawn finger as its own instance, so the extraction carried a 80th to a 200th of it. The schematic
+also ran with pre_layout=1, whose overlap, charge-length and fringe terms estimate the layout's
+capacitance on top of the estimated wire loads, which were already the extraction's. Neither view
+held the drawn gate straps' resistance.
+
+Both views now carry the same circuit. The schematic writes every RF finger as its own instance,
+in groups of ten, with the junction areas that Magic reads (0.76 um2 and 4.38 um a side) and
+pre_layout=0, because the drawn core's capacitances come in as the estimated wire loads. The gate
+straps are Metal1 bars 0.7 um wide fed at one end, with one poly contact a finger. At 110 mohm/sq
+(kit process specification, section 2.13) they are 6.5, 13.1 and 26.1 ohm over 41.1, 83.3 and
+166.3 um, and a bar loaded evenly along its length acts as a third of that, so the top level puts
+2.15, 4.36 and 8.71 ohm of the kit's Rparasitic between each core pin and its net, for both views.
+signoff's RC extraction (parasitics = "rc") gave each gate net a single node with no resistance
+while it split the drain and source buses into about 5,600 resistors, so it was not used. The
+views bench now reads S21 within 0.006 dB and S11 within 0.07 dB, and each stage's Y-parameters
+within 1% (signoff sim views, tt).
