@@ -15,18 +15,15 @@ xgate_n in on tp vss sg13_hv_nmos w=20u l=0.45u ng=4
 xgate_p in onb tp rail sg13_hv_pmos w=40u l=0.45u ng=8
 .ends testmux_channel
 
-.subckt testmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd12 vdd33 vss
+.subckt testmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vcas vdd12 vss
 
 * Gate rail
-* The rail sits one pmos diode below vdd33 (2.2-3.0 V over the corners), so no hv gate in the
-* mux sees more than 3.3 V when vdd33 is 3.6 V. Every rail-side body is tied to the rail.
-* Diode: body on its source, so the drop is a plain Vth with no body effect
-xrail_diode vdd33 rail rail vdd33 sg13_hv_pmos w=2u l=1u ng=1
-* Sink: long and narrow for well under 1 uA, the mux's whole draw on vdd33
-* With vcas selected, tp sits above the rail and the idle channels' pmos drains leak into it.
-* The leak can't exceed the sink current, so a weak sink keeps vcas's droop near 2 mV, and the
-* rail, lifted a little by it, still stays under 3.3 V (3.27 V at ff_hot).
-xrail_sink rail vdd12 vss vss sg13_hv_nmos w=0.5u l=50u ng=1
+* The rail is taken from the cascode gate bias, the highest voltage the mux passes. Its drop
+* below vdd33 is set by the bias reference and an rppd, not by vdd12, so the rail stays under
+* 3.3 V at 3.6 V, and with vcas selected no idle channel's pmos sees its drain above its gate or
+* body. Every rail-side body is tied to the rail.
+* Feed: the rail draws only leakage, so 5 kohm costs well under a millivolt
+xrail_feed vcas rail vss rppd w=1u l=20u
 * Holds the rail while a level shifter flips
 xrail_cap rail vss cap_cmim w=10u l=10u
 
