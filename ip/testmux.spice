@@ -18,11 +18,11 @@ xgate_p in onb tp rail sg13_hv_pmos w=40u l=0.45u ng=8
 .subckt testmux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vcas vdd12 vss
 
 * Gate rail
-* The rail is taken from the cascode gate bias, the highest voltage the mux passes. Its drop
-* below vdd33 is set by the bias reference and an rppd, not by vdd12, so the rail stays under
-* 3.3 V at 3.6 V, and with vcas selected no idle channel's pmos sees its drain above its gate or
-* body. Every rail-side body is tied to the rail.
-* Feed: the rail draws only leakage, so 5 kohm costs well under a millivolt
+* The rail is the cascode gate bias, the highest voltage that the mux passes. Its drop below
+* vdd33 comes from the bias reference through an rppd and does not move with vdd12, so the rail
+* is about 3.13 V at 3.6 V. With vcas on tp, no idle channel's pmos then has its drain above its
+* gate or its body. Every rail-side body is tied to the rail.
+* Leakage alone flows in the feed, a few nA, so 5 kohm drops a few tens of uV
 xrail_feed vcas rail vss rppd w=1u l=20u
 * Holds the rail while a level shifter flips
 xrail_cap rail vss cap_cmim w=10u l=10u
