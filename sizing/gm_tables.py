@@ -8,6 +8,7 @@ import sys
 import numpy as np
 from scipy.signal import savgol_filter
 
+from layout.netlist import flatten, merge_fingers, read_subcircuits
 from meas import rawfile
 
 RUN_DIR = "build/signoff/gm_sweep.sim.gmsweep/spec/gmsweep/tt"
@@ -20,9 +21,9 @@ TEMPERATURES = {"cold": -40, "room": 27, "hot": 85}
 # The sweep deck instantiates these subcircuits from ip/; each device's size is read from there.
 # The stage currents are the ones that the iq bench prints at tt and each temperature.
 DEVICES = {
-    "lv": {"stage": "M1 driver", "file": "driver.spice", "device": "XM1", "vector": "vd1#branch",
+    "lv": {"stage": "M1 driver", "file": "driver.spice", "subcircuit": "driver", "device": "M1", "vector": "vd1#branch",
            "figure": "driver_ma", "bias": "Vds at vdd"},
-    "hv": {"stage": "M2 under M3", "file": "cascode.spice", "device": "XM2",
+    "hv": {"stage": "M2 under M3", "file": "cascode.spice", "subcircuit": "cascode", "device": "M2",
            "vector": "vd2#branch", "figure": "output_ma", "bias": "vcas 0.46 V under vdd33"},
 }
 
@@ -36,25 +37,25 @@ class SizingError(RuntimeError):
     pass
 
 
-def device_size(path, name):
-    """Model, W (um), L (um) and fingers of one device line of a subcircuit file."""
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == name.lower():
-                values = dict(word.split("=", 1) for word in words if "=" in word)
-                model = next(word for word in words[1:] if "=" not in word and word.startswith("sg13"))
-                try:
-                    return (model, float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
-                            int(values["ng"]))
-                except (KeyError, ValueError) as error:
-                    raise SizingError(f"{path}: {name} has no plain w, l and ng") from error
-    raise SizingError(f"{path}: no device {name}")
+def device_size(path, subcircuit, name):
+    """Model, W (um), L (um) and fingers of one device of a subcircuit, its fingers joined."""
+    try:
+        subcircuits = read_subcircuits([path])
+        if subcircuit not in subcircuits:
+            raise SizingError(f"{path}: no subcircuit {subcircuit}")
+        devices = merge_fingers(flatten(subcircuits, subcircuit))
+    except (KeyError, ValueError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    if name not in devices:
+        raise SizingError(f"{path}: no device {name}")
+    device = devices[name]
+    return device.model, device.w, device.l, device.ng
 
 
 def label(device, ip_dir=IP_DIR):
     info = DEVICES[device]
-    model, width, length, fingers = device_size(os.path.join(ip_dir, info["file"]), info["device"])
+    model, width, length, fingers = device_size(os.path.join(ip_dir, info["file"]), info["subcircuit"],
+                                                info["device"])
     return (f"{info['stage']}: {model}, {fingers} x {width / fingers:g} um, L {length:g} um",
             width)
 

@@ -101,9 +101,18 @@ def test_missing_iq_run_fails(tmp_path, capsys):
 def test_sizes_from_subcircuit(tmp_path):
     (tmp_path / "driver.spice").write_text(
         ".subckt driver d g s\nXM1 d g s s sg13_lv_nmos w=96u l=0.15u ng=24 rfmode=1\n.ends\n")
-    assert gm_tables.device_size(tmp_path / "driver.spice", "XM1") == ("sg13_lv_nmos", 96.0, 0.15, 24)
-    with pytest.raises(gm_tables.SizingError, match="no device XM2"):
-        gm_tables.device_size(tmp_path / "driver.spice", "XM2")
+    assert gm_tables.device_size(tmp_path / "driver.spice", "driver", "M1") == ("sg13_lv_nmos", 96.0, 0.15, 24)
+    with pytest.raises(gm_tables.SizingError, match="no device M2"):
+        gm_tables.device_size(tmp_path / "driver.spice", "driver", "M2")
+
+
+def test_sizes_of_a_row_written_finger_by_finger(tmp_path):
+    (tmp_path / "driver.spice").write_text(
+        ".subckt ten d g s\n" + "".join(f"XM1_{k} d g s s sg13_lv_nmos w=4u l=0.13u ng=1\n" for k in range(10))
+        + ".ends\n.subckt driver d g s\nXa d g s ten\nXb d g s ten\n.ends\n")
+    assert gm_tables.device_size(tmp_path / "driver.spice", "driver", "M1") == ("sg13_lv_nmos", 80.0, 0.13, 20)
+    with pytest.raises(gm_tables.SizingError, match="no subcircuit cascode"):
+        gm_tables.device_size(tmp_path / "driver.spice", "cascode", "M2")
 
 
 def test_bias_outside_sweep():

@@ -222,3 +222,12 @@ signoff's RC extraction (parasitics = "rc") gave each gate net a single node wit
 while it split the drain and source buses into about 5,600 resistors, so it was not used. The
 views bench now reads S21 within 0.006 dB and S11 within 0.07 dB, and each stage's Y-parameters
 within 1% (signoff sim views, tt).
+
+## Test-mux gate rail over the hv gate rating
+The mux's gate rail sat one hv pmos diode below vdd33, with a sink gated from vdd12, so the
+diode's drop fell with vdd12. It read 3.27 V at ff_hot and 3.37 V there with vdd12 at 1.08 V
+(testpin), over the 3.3 V that the kit's process specification (sections 2.4 and 2.5) allows on
+an hv gate. The rail is now fed from the cascode gate bias through a 5 kohm rppd, so it sits at
+vcas (3.13 V at 3.6 V) whatever vdd12 is, and tp can't rise above the idle channels' pmos gates
+and bodies when vcas is selected. testpin reads a rail of 3.18 V and an error of 2.19 mV at worst
+(ff_hot, with vdd12 at 1.32 and at 1.08 V).
