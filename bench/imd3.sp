@@ -19,7 +19,7 @@ Rtester tp 0 10meg
 * two-tone generator, 50 ohm
 * lvl is the available power of each tone in dBm. The bench's script sets base from the
 * small-signal gain, and the level steps up by dstep after the first window.
-.param base=-25 tfirst=140n dstep=2
+.param base=-25 tfirst=120n dstep=2
 Vbase lvlbase 0 dc {base}
 Vstep lvlstep 0 pwl(0 0 {tfirst} 0 {tfirst+0.2n} {dstep})
 Blvl lvl 0 V = v(lvlbase) + v(lvlstep)
@@ -31,9 +31,11 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
+* Nothing is kept before 9 ns: the first window opens at 20 ns, and the script asks for 10 ns of
+* plateau ahead of each window
 option method=gear reltol=1e-4
 save v(lvl) v(rfout)
-tran 5p 262n 0 5p
+tran 5p 231.2n 9n 5p
 write imd3.raw
 .endc
 .end

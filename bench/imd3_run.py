@@ -44,7 +44,7 @@ def imd3(folder=None, params=None):
 
     plot = rawfile.read(os.path.join(folder or os.environ["SIGNOFF_DIR"], "imd3.raw"))
     time = plot.real("time")
-    windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=20e-9)
+    windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=10e-9)
     results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM,
                                input_step_db=STEP_DB)
     for number, result in enumerate(results, 1):
