@@ -11,8 +11,9 @@ Rsup33 psup33 vdd33 0.2
 * 50 ohm, 1 ns edges
 Rtester tp 0 10meg
 
-* -30 dBm at 2.4 GHz, on for 30 ns before and after the word
-Vgate gate 0 pwl(0 0 4u 0 4.001u 1 4.031u 1 4.032u 0 10u 0 10.001u 1 10.031u 1 10.032u 0)
+* -30 dBm at 2.4 GHz, on for 22 ns before and after the word
+* Nearly all of the run's time points fall inside the tones, so they are kept short.
+Vgate gate 0 pwl(0 0 3u 0 3.001u 1 3.022u 1 3.023u 0 7u 0 7.001u 1)
 Bgen gen 0 V = v(gate)*2*sqrt(2*50*1e-6)*sin(2*3.14159265358979*2.4e9*time)
 Rgen gen rfin 50
 Rload rfout 0 50
@@ -21,11 +22,11 @@ Rload rfout 0 50
 set num_threads=1
 option method=gear reltol=1e-4
 save v(rfout) v(gate) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch
-tran 20p 10.035u 0 20n
-meas tran idrv_idle avg l.xdut.xl1.l1#branch from=3.5u to=3.9u
-meas tran iout_idle avg l.xdut.xl3.l1#branch from=3.5u to=3.9u
-meas tran idrv_sel avg l.xdut.xl1.l1#branch from=9.5u to=9.9u
-meas tran iout_sel avg l.xdut.xl3.l1#branch from=9.5u to=9.9u
+tran 20p 7.0225u 0 20n
+meas tran idrv_idle avg l.xdut.xl1.l1#branch from=2.5u to=2.9u
+meas tran iout_idle avg l.xdut.xl3.l1#branch from=2.5u to=2.9u
+meas tran idrv_sel avg l.xdut.xl1.l1#branch from=6.5u to=6.9u
+meas tran iout_sel avg l.xdut.xl3.l1#branch from=6.5u to=6.9u
 let drv_shift_pct = 100*abs(idrv_sel/idrv_idle - 1)
 let out_shift_pct = 100*abs(iout_sel/iout_idle - 1)
 echo "drv_shift_pct = $&drv_shift_pct"

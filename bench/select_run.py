@@ -16,9 +16,9 @@ BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "select.sp")
 CODES = (0, 1, 2, 3, 4, 5, 7)
 CARRIER = 2.4e9
 AVAILABLE_DBM = -30.0
-# 24 periods, 20 ns after the tone starts
-IDLE_WINDOW = (4.021e-6, 4.031e-6)
-SELECTED_WINDOW = (10.021e-6, 10.031e-6)
+# 24 periods, 11 ns after the tone is fully on
+IDLE_WINDOW = (3.012e-6, 3.022e-6)
+SELECTED_WINDOW = (7.012e-6, 7.022e-6)
 
 
 def gain_db(time, out, window):
@@ -32,8 +32,8 @@ def deck(code):
     text = compose(BENCH)
     control = text.index("\n.control")
     text = text[:control + 1] + tester.sources(tester.select(code)) + text[control + 1:]
-    check = (f"meas tran sel_idle_v max v(xdut.sel{code}) from=3.5u to=3.9u\n"
-             f"meas tran sel_on_v min v(xdut.sel{code}) from=9.5u to=9.9u\n"
+    check = (f"meas tran sel_idle_v max v(xdut.sel{code}) from=2.5u to=2.9u\n"
+             f"meas tran sel_on_v min v(xdut.sel{code}) from=6.5u to=6.9u\n"
              f"echo \"sel_idle_v = $&sel_idle_v\"\necho \"sel_on_v = $&sel_on_v\"\n")
     if text.count("\nsave v(rfout) v(gate) ") != 1:
         raise SimulationError("select.sp's save line has changed")

@@ -156,7 +156,7 @@ def select(code):
 
     The controller's co-simulation misses a reset that is low from time zero, so the release
     after power-up alone leaves it unknown and no channel is ever selected."""
-    return Program(4500, (Frame(word(code), 5300, reset=5000, width=100, rest=0),))
+    return Program(3500, (Frame(word(code), 4300, reset=4000, width=100, rest=0),))
 
 
 def path(bench):

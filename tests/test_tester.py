@@ -82,13 +82,13 @@ def test_one_ns_edges():
 
 def test_select_rests_low():
     points = tester.tdi(tester.select(7))
-    assert points[-2:] == [(6050, 1), (6051, 0)]
+    assert points[-2:] == [(5050, 1), (5051, 0)]
 
 
 def test_select_pulses_reset_after_power_up():
     # released after power-up, then pulsed low, since a reset low from time zero is missed
     points = tester.trst(tester.select(4))
-    assert points == [(0, 0), (4500, 0), (4501, 1), (5000, 1), (5001, 0), (5100, 0), (5101, 1)]
+    assert points == [(0, 0), (3500, 0), (3501, 1), (4000, 1), (4001, 0), (4100, 0), (4101, 1)]
 
 
 # Word lists
