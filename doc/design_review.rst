@@ -236,3 +236,57 @@ names another run.
        gain in a single-tone run of the chain at six levels. The model bench runs the DC sweeps,
        the AC run, the single-tone run and the imd3 bench's transient at every corner.
      - Row model_imd3 at five corners (see the README's results).
+   * - R24
+     - The same chain in two views: at tt the schematic reads S21 20.04 dB and S11 -7.48 dB with
+       its gain peak at 1.7 GHz, the extracted core 26.04 and -13.2 dB. The kit's PSP model adds
+       its gate-resistance offset once per instance, and the schematic wrote each RF device as
+       one instance of 80 to 200 fingers while Magic extracts every finger; the schematic's
+       pre_layout=1 also counted the layout's capacitance twice. imd3, model, select, the trim
+       search and the records ran the schematic.
+     - high
+     - The schematic writes every RF finger as its own instance with the extracted junction
+       areas and pre_layout=0, and the drawn gate straps (2.15, 4.36 and 8.71 ohm, a third of
+       each Metal1 bar) stand beside the core for both views. imd3, model and select run the
+       extracted core; the trim search and the model's spread were made again on it.
+     - Rows views_s21 and views_s11 (bench views, which also prints each stage's Y-parameters
+       in both views), tt. doc/failures.md has the before and after.
+   * - R25
+     - hv \|Vgd\| was held to 3.6 V, a figure the kit does not give (hv VGS at most 3.3 V). M3
+       read 3.39 V at ff_hot at P1dB + 3 dB, and the mux's gate rail 3.37 V at ff_hot with
+       vdd12 at 1.08 V.
+     - high
+     - M3's gate follows part of the drain swing through 0.2 pF into a 5 pF vcas decoupling;
+       the mux rail is fed from vcas through 5 kohm in place of a diode below vdd33. The stress
+       figure is now read at exactly P1dB + 3 dB, between the two input steps that bracket it,
+       where it was read at the nearest step (up to 1.5 dB off).
+     - Rows stress_hv_vgd and stress_hv_vgs at 3.3 V, mux_rail and mux_rail_low_vdd, at every
+       corner; p1db at the crossings (doc/crossings.md).
+   * - R26
+     - Crossings ran only the short benches, at an older trim, and p1db and imd3 never ran at
+       a crossing. At ss, -40 C and 1.32/3.6 V the driver drain peaked at 1.83 V.
+     - medium
+     - p1db and imd3 join the crossing set, with ss at -40 C and 1.32/3.6 V added to its corners.
+     - make crossings at the final design (doc/crossings.md).
+   * - R27
+     - The model's envelope terms are fitted to a single-tone run of the same chain that it is
+       compared with, so model_imd3 is an in-sample residual.
+     - medium
+     - Open: each stage's terms from runs of that stage alone, and a check at points not fitted on.
+     - Pending (signoff/pending).
+   * - R28
+     - The datasheet's DC trim holds the driver current and not the cancellation; the RF-best
+       driver code sits at the end of the range at four of five corners.
+     - medium
+     - Open: a centred range and a tester's rule aimed at the cancellation.
+     - Pending (signoff/pending).
+   * - R29
+     - Quiescent power follows 1/rppd, about 99 mW at tt with rppd at bcs.
+     - medium
+     - Open: the tester sets the output code from the calibration resistor's reading.
+     - Pending (signoff/pending).
+   * - R30
+     - S11 had 0.35 dB of margin at ss_cold; the calibrated sense reads 4.81% against 5%.
+     - low
+     - Lin from 10.5 to 9.8 nH centres the input match over the cap corners. The sense is left as
+       it is.
+     - Row s11 at five corners, sparam at the crossings.
