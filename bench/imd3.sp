@@ -33,7 +33,9 @@ Rload rfout 0 50
 set num_threads=1
 * Nothing is kept before 9 ns: the first window opens at 20 ns, and the script asks for 10 ns of
 * plateau ahead of each window
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver, gives the same time points on the extracted core with
+* v(rfout) within 1 uV of its own solver's (tt, 30 ns of this run) in three quarters of the time
+option method=gear reltol=1e-4 klu
 save v(lvl) v(rfout)
 tran 5p 231.2n 9n 5p
 write imd3.raw

@@ -13,7 +13,9 @@ from model.chain import ModelError, fit_chain  # noqa: E402
 
 # single-tone levels above the one that gives the target linearly; the two-tone peak is +6 dB
 TONE_OFFSETS_DB = (-6.0, -2.0, 2.0, 5.0, 8.0)
-SMALL_DBM = -40.0
+# the small-signal level sits at least 10 dB under the lowest of them at every corner: the
+# extracted core's 27 dB of gain at the cold corners puts that one near -31 dBm
+SMALL_DBM = -50.0
 # the stages are fitted over the gate swings of the transistor run's upper window
 FIT_DBM = TARGET_DBM + 1.5
 

@@ -20,7 +20,9 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver, gives the same time points on the extracted core with
+* v(rfout) within 1 uV of its own solver's (tt, 30 ns of this run) in three quarters of the time
+option method=gear reltol=1e-4 klu
 save v(rfout) v(gate) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch
 tran 20p 7.0225u 0 20n
 meas tran idrv_idle avg l.xdut.xl1.l1#branch from=2.5u to=2.9u

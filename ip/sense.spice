@@ -3,9 +3,19 @@
 .subckt sense_drv vg vdd12 vdd33 vs vss
 
 * replica, 1:10
-* Eight of the driver's 4 um fingers. Its Vth mismatch sets the calibrated sense's error
-* (6.6% worst of 10 seeds at four fingers), so it is twice as large as the current needs.
-xmrep rdrain vg vss vss sg13_lv_nmos w=32u l=0.13u ng=8 rfmode=1
+* Eight of the driver's 4 um fingers, written one instance a finger as the driver is, so
+* each finger draws its own length and Vth: the kit draws a length offset (2 nm) once per
+* instance, 1.5% of the current at l 0.13 um, which eight fingers average down. Its mismatch
+* sets the calibrated sense's error (6.6% worst of 10 seeds at four fingers), so it is twice
+* as large as the current needs.
+xmrep_1 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_2 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_3 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_4 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_5 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_6 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_7 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_8 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * drain held at vdd12
 * The driver's output conductance moves its current by most of a percent per 10 mV of Vds at
@@ -36,8 +46,19 @@ xrs4 rs3 vss vss rppd w=2u l=8u
 * replica, 1:25
 * M3's copy keeps M2's copy at the stage's Vds, so the replica's drain can sit a pmos Vgs
 * below vdd33. Twice the area that the current needs, for the same reason as the driver's.
-xm2rep mid vg vss vss sg13_hv_nmos w=16u l=0.45u ng=4
-xm3rep rdrain vcas mid vss sg13_hv_nmos w=32u l=0.45u ng=8
+* One instance a finger, as in the stage.
+xm2rep_1 mid vg vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm2rep_2 mid vg vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm2rep_3 mid vg vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm2rep_4 mid vg vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_1 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_2 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_3 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_4 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_5 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_6 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_7 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
+xm3rep_8 rdrain vcas mid vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * pmos mirror, 4:1
 xmdiode rdrain rdrain vdd33 vdd33 sg13_hv_pmos w=256u l=1u ng=32

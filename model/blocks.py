@@ -39,6 +39,7 @@ EDITS = (
     (r"^Xtac tck tdi trst_n (sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7) vdd12 vss tac$", IDLE),
 )
 
+# KLU is ngspice's other sparse solver (see bench/imd3.sp).
 # Each sweep starts at the bias and runs outward, one half at a time, and each half starts from
 # a reset circuit. At ff_cold an operating point that began from the last point of the sweep
 # before it did not converge.
@@ -46,6 +47,7 @@ SWEEPS = f"""
 .control
 set num_threads=1
 set appendwrite
+option klu
 dc v.xdut.vsweep1 0 {-DRIVER_SPAN} {-SWEEP_STEP}
 write sweeps.raw i(v.xdut.vdrain1)
 reset
@@ -67,6 +69,7 @@ write sweeps.raw i(v.xdut.vdrain3)
 AC = f"""
 .control
 set num_threads=1
+option klu
 ac lin {GRID_POINTS} {GRID_HZ} {GRID_POINTS * GRID_HZ}
 write ac.raw v(xdut.g1) v(xdut.g2) v(rfout)
 .endc

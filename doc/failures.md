@@ -160,6 +160,22 @@ stage (CI run of commit 6219eb6). The error is the replicas' own Vth mismatch:
 16 x 0.13 um at gm/ID near 11 gives about 3.5% per sigma. Doubling each replica's gate area, at
 about 2 mW more from vdd33 for the output one, is the next attempt, and the row stays pending
 until then.
+The third attempt doubled both replicas' gate area (driver replica 32 um at 1:10 behind a 2:1
+pmos mirror, output replica 16/32 um at 1:25 behind 4:1, so the sense gains stay 5 and 25).
+The worst of the same 10 seeds is now 4.81%, on the output stage (signoff sim sensecal at tt
+with 10 samples, extracted core), and quiescent power rose from 83.9 to 86.3 mW at tt.
+
+The CI run of 3f4c426 read 6.44% on the driver at sample 10 with the replicas unchanged: the
+gate straps, the cascode's feedback capacitor and the mux's rail resistor added devices ahead of
+the senses, so each sample drew other numbers. Over those 10 samples the driver's signed error
+spread by 2.5% (one sigma), more than the 2.1% that its Vth mismatch gives (3.9 mV um over
+32 x 0.13 um at gm/ID near 11). The kit also draws a length offset of 2 nm once per instance,
+1.5% of the current at l 0.13 um, and the replica was one instance of eight fingers while the
+driver's 80 fingers, each its own instance, average theirs away. Both replicas are now written
+one instance a finger, as drawn stages are: the same seeds read 4.95% worst (driver, sample 4)
+and a spread of 2.2% (signoff sim sensecal with 10 samples, tt, extracted core). The row is met
+with 1% of margin at one sample; a replica twice as large again would cost about 2.5 mW at tt,
+where quiescent power reads 86.76 mW of 90.
 
 ## Chain model from DC sweeps alone, 9 to 14 dB off
 The first model took each stage's polynomial from its DC sweep and joined the stages with the
@@ -183,10 +199,6 @@ transient one and read 23.18 dB of gain where the imd3 bench's AC run of the sam
 20.28 dB, so the model's drive was 2.9 dB off and its envelope fit diverged. The AC run now has
 a deck of its own, with the controller in place as in the imd3 bench, and the model refuses a
 single-tone run whose small-signal gain differs from the AC run's by more than 0.2 dB.
-The third attempt doubled both replicas' gate area (driver replica 32 um at 1:10 behind a 2:1
-pmos mirror, output replica 16/32 um at 1:25 behind 4:1, so the sense gains stay 5 and 25).
-The worst of the same 10 seeds is now 4.81%, on the output stage (signoff sim sensecal at tt
-with 10 samples, extracted core), and quiescent power rose from 83.9 to 86.3 mW at tt.
 
 ## select never selected a channel
 The select bench held trst_n low from time zero and released it once before its word. The
@@ -231,3 +243,39 @@ an hv gate. The rail is now fed from the cascode gate bias through a 5 kohm rppd
 vcas (3.13 V at 3.6 V) whatever vdd12 is, and tp can't rise above the idle channels' pmos gates
 and bodies when vcas is selected. testpin reads a rail of 3.18 V and an error of 2.19 mV at worst
 (ff_hot, with vdd12 at 1.32 and at 1.08 V).
+
+## M3's gate-drain voltage over the kit's hv rating
+The kit's process specification (sections 2.4 and 2.5) allows 3.3 V between an hv gate and its
+other terminals, and M3's |Vgd| read 3.39 V at ff_hot at P1dB + 3 dB (p1db, extracted core), with
+vcas held still by its decoupling while the drain swung. A cascode gate that follows part of the
+drain swing lowers the peak: 0.2 pF of MIM from d3 to the vcas pin, into a vcas decoupling cut
+from a larger MIM to 5 pF (57.7 um a side), gives the gate about 4% of the drain swing. The same
+run now reads 3.06 V worst (ff_cold) and the stress row holds 3.3 V (signoff sim p1db, five
+corners, extracted core); S21 reads 22.67-27.42 dB and K at least 3.1 in the sparam run at the
+same five corners.
+
+## Stress read at the nearest step
+p1db first took the device peaks from the input step nearest to P1dB + 3 dB, so the figure moved
+by up to a step's worth (1 dB of drive) with the corner's P1dB. bench/p1db_post.py now reads each
+peak at every step and interpolates it at exactly P1dB + 3 dB of input; its tests hold a ramp
+with a known answer and peaks given in either order.
+
+## S11 margin at ss_cold
+S11 read -8.35 dB at ss_cold in the CI run of 85e377c, 0.35 dB inside its limit. With the gate
+straps in place Lin went from 10.5 to 9.8 nH, which moves the match's centre up: S11 now reads
+-10.74 dB worst at the five corners (ss_cold) and -10.1 dB at the crossing ff_cold_wcs (signoff
+sim sparam, extracted core).
+
+## Cost of the drawn core in the two-tone benches
+Once imd3, model and select ran the extracted core (380 single-finger PSP instances in place of
+three), the CI run of 3f4c426 lost one imd3 mismatch sample and three of the model's five corners
+to the 30-minute limit of a run. One imd3 run at tt takes about 14 minutes alone on this machine
+with ngspice's own sparse solver; KLU, its other solver, gives the same time points with v(rfout)
+within 1 uV in three quarters of the time (30 ns of the tt run, both solvers). The two-tone
+benches now use KLU, and the imd3 and model benches state the minutes that they need.
+
+## Fault patch stale after a rename
+The gate straps renamed the net between Cs and L2 to g2in, and the planted fault that shrinks Cs
+(tests/faults/cs_decimal.patch) no longer applied: signoff's faults check failed on the patch
+(CI run of 3f4c426). The patch is now made against the current top level.
+
