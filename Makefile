@@ -36,9 +36,9 @@ trim: tac
 words:
 	$(PYTHON) -m bench.tester
 
-# IMD3 at tt on the core's schematic with its estimated wire loads, beside the extraction's
+# IMD3 at tt on the core's schematic with its estimated wire loads and on its extraction, side by side
 imd3-schematic: tac
-	$(SIGNOFF) sim tools/views.toml imd3_schematic --corner tt
+	$(SIGNOFF) sim tools/views.toml imd3_views --corner tt
 
 # corners outside the locked set, each block's shortest bench (doc/crossings.md)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs

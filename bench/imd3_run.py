@@ -5,6 +5,7 @@ run a second time within one."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -54,9 +55,24 @@ def imd3(folder=None, params=None, schematic=False):
     return figures
 
 
+def views():
+    """Both views at the same corner, side by side in their own folders: the core's schematic with
+    its estimated wire loads, and signoff's netlist of the core."""
+    root = os.environ["SIGNOFF_DIR"]
+    with ThreadPoolExecutor(2) as pool:
+        schematic = pool.submit(imd3, os.path.join(root, "schematic"), None, True)
+        extracted = pool.submit(imd3, os.path.join(root, "extracted"), None, False)
+        schematic, extracted = schematic.result(), extracted.result()
+    return {"imd3_schematic_dbc": schematic["imd3_dbc"], "imd3_extracted_dbc": extracted["imd3_dbc"],
+            "gain_ss_schematic_db": schematic["gain_ss_db"], "gain_ss_extracted_db": extracted["gain_ss_db"],
+            "imd3_diff_db": abs(schematic["imd3_dbc"] - extracted["imd3_dbc"])}
+
+
 def main():
-    # --schematic: the core's schematic with its estimated wire loads, for the record of the two views
-    for name, value in imd3(schematic=sys.argv[1:] == ["--schematic"]).items():
+    # --views: the same measurement on the core's schematic (with its estimated wire loads) and on
+    # signoff's netlist of the core, for the record of the two views
+    figures = views() if sys.argv[1:] == ["--views"] else imd3()
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
 

@@ -287,6 +287,8 @@ names another run.
    * - R30
      - S11 had 0.35 dB of margin at ss_cold; the calibrated sense reads 4.81% against 5%.
      - low
-     - Lin from 10.5 to 9.8 nH centres the input match over the cap corners. The sense is left as
-       it is.
-     - Row s11 at five corners, sparam at the crossings.
+     - Lin from 10.5 to 9.8 nH centres the input match over the cap corners. The sense then read
+       6.44% in CI at one seed, once other devices changed the draws; both replicas are now
+       written one instance a finger, as the stages are, so the kit's once-per-instance length
+       draw averages over their fingers (4.95% worst of the same 10 seeds, doc/failures.md).
+     - Row s11 at five corners, sparam at the crossings; row sense_cal_mismatch.
