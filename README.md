@@ -12,7 +12,7 @@ transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC 
 SystemVerilog controller selects the channel over a test clock and data line, so a production
 tester can sort parts and set the trim without RF equipment.
 
-The driver (320 um, about 5 mA at trim code 3) drives M2's gate through a high-pass L-section that steps
+The driver (320 um, about 5.1 mA at trim code 2) drives M2's gate through a high-pass L-section that steps
 its swing up about 2.4 times, so the thin-oxide drain stays within 1.8 V even 3 dB past
 compression. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
 that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it
@@ -65,84 +65,104 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 85e377c (.ci/run in a fresh clone, 2026-12-23):
-`signoff run signoff/dablin.toml` at the five corners of the specification (tt; ss at 85 and
--40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 3 for the driver and 8 for
-the output stage. dablin_core is simulated from its extraction (C only) in every plain bench;
-the rest of the chain is schematic. The command benches imd3, select and model run the whole
-schematic with the drawn core's capacitances added as estimated wire loads (bench/core_loads.spice),
-because the specification judges IMD3 on the schematic. The only figure that comes from the model
-is the model's own agreement with the transistors. doc/datasheet.md has the same tables with the
-curves and the per-corner figures.
+Figures are from the CI run of commit e1972a7 (.ci/run in a fresh clone with an empty HOME,
+2026-12-23): `signoff run signoff/dablin.toml` at the five corners of the specification (tt; ss
+at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 2 for the driver
+and 8 for the output stage. Every bench runs one circuit: dablin_core from its extraction (C
+only), with the drawn gate straps' resistance beside it and the rest of the chain as schematic.
+That run ended SIGNOFF FAIL on one row, the model's agreement at ss_hot, which is now in
+signoff/pending; every other row was met. The only figure that comes from the model is the
+model's own agreement with the transistors. doc/datasheet.md has the same tables with the curves
+and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 23.96 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 14.00 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -46.61 dBc | tt | schematic | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -42.52 dBc | tt, seed 5 | schematic | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -8.35 dB | ss_cold | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 5.69 | ff_cold | extracted core | met |
-| Test-pin error | at most 10 mV | 2.57 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0017 dB | tt | schematic | met |
-| Stage-current shift on select | under 1% | 0.031% | ss_hot | schematic | met |
-| Quiescent power | at most 90 mW (tt) | 86.76 mW | tt | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 22.78 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 13.05 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -45.76 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -45.51 dBc | tt, seed 5 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.56 dB | ss_cold | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.09 | ff_cold | extracted core | met |
+| Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0068 dB | ff_cold | extracted core | met |
+| Stage-current shift on select | under 1% | 0.031% | ss_hot | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 86.91 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100% | every corner | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 26.13 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 24.07 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 23.56% | ff_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -46.61 dBc | tt | schematic | met |
-| Model IMD3 against transistors | within 3 dB | 0.83 dB | tt | model against schematic | met |
+| Whole chain from power-up, tt | at least 16 dB | 25.13 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 22.86 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 21.07% | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -45.76 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 5.14 dB | ss_hot | model against extracted core | **unmet**, pending |
 | Controller bench, failed checks | 0 | 0 of 10,310,656 | | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | | Icarus | met |
 | Controller flow violations | 0 | 0 | | stock OpenROAD flow | met |
 | Controller setup / hold slack, 5% derate | at least 0 ns | 48.51 / 0.098 ns | slow / fast | OpenSTA on the routed netlist | met |
 
-The project's own rows:
+The project's own rows (same run):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.90 V | ff_hot | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.6 V | 3.39 V | ff_hot | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.51 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.72 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.01 V | ss_hot | met |
-| mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.39 V | ss_hot | met |
+| Schematic against extraction, S21 / S11 at tt | within 0.5 / 1 dB | 0.006 / 0.093 dB | tt | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.80 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.03 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.45 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.746 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | met |
+| mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
+| Test mux's gate rail | at most 3.3 V | 3.24 V | ff_hot, also with vdd12 at 1.08 V | met |
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
 | Trim steps, driver and output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.21% | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.81% | tt, seed 2 | met |
+| Calibrated stage currents | at most 5% | 1.20% | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.95% | tt, seed 4 | met |
 | Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
 | Coil Q, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | met |
 
-The stress rows come from p1db, one input step 3 dB past compression (extracted core). The imd3
-bench also prints the gain change between its two windows, the sign of the residual cubic:
--0.043 dB at ss_hot, -0.006 at ff_hot and +0.019 to +0.031 dB at the other corners. The trim
-search centres the spread that the model gives (ip/trim.spice). The calibrated sense met its
-mismatch row at the third attempt, with both replicas at twice their former gate area
-(doc/failures.md).
+The stress rows come from p1db, each device's peak interpolated at exactly P1dB + 3 dB of input
+between the two steps that bracket it (extracted core); the hv gate limit of 3.3 V is the kit's
+(process specification, sections 2.4 and 2.5). The imd3 bench also prints the gain change
+between its two windows, the sign of the residual cubic: -0.039 dB at ss_hot, +0.003 to
++0.026 dB at the other corners. The calibrated sense meets its mismatch row with 0.05% to spare
+at one seed (doc/failures.md). The corner crossings outside the locked set (doc/crossings.md)
+put the driver's drain peak at 1.85 V (ff_cold with wcs passives) and 1.81 V (ss at -40 C with
+1.32/3.6 V), over the 1.8 V row; they and the other open items are in signoff/pending.
 
-The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.24-0.83 dB of the transistors at
-the five corners: -45.78/-46.61 dBc at tt, -48.87/-49.11 at ss_hot, -48.24/-47.97 at ss_cold,
--53.17/-52.78 at ff_cold and -52.93/-52.45 at ff_hot (model/transistors). Each stage is a
-seventh-order polynomial from a DC sweep of its gate with the real bias network, the stages are
-joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds an odd envelope
-term with complex coefficients, fitted to a single-tone run, for what acts only at RF. From DC
-sweeps alone the model read 9 to 14 dB too much IMD3 (doc/failures.md). At tt its block runs took
-91 s and the transistors' two-tone run 172 s, and a prediction takes 0.01 s of CPU; the long
-records in doc/records (`make model-records`) are the model's.
+One circuit. The schematic writes every RF finger as its own instance, as the layout connects it,
+so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm
+for sg13_hv_nmos) comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers
+in both views, and the drawn Metal1 gate straps add 2.15, 4.36 and 8.71 ohm beside the core in
+both views (doc/failures.md). The views bench reads S21 25.072/25.066 dB and S11 -14.06/-14.09 dB
+(schematic/extraction) at tt in the same run, and `make imd3-schematic` read IMD3 -46.63 dBc on
+the schematic against -46.61 dBc on the extraction (signoff sim tools/views.toml imd3_views, tt,
+at commit e29528d).
+
+The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.41-1.35 dB of the transistors
+at four corners and 5.14 dB off at ss_hot (model/transistors): -46.20/-46.61 dBc at tt,
+-54.45/-49.31 at ss_hot, -46.37/-45.76 at ss_cold, -52.24/-51.79 at ff_cold and -53.45/-54.80
+at ff_hot. At ss_hot its single-tone fit leaves a residual of 0.0023, three to ten times the
+other corners'. Each stage is a seventh-order polynomial from a DC sweep of its gate with the
+real bias network, the stages are joined by the chain's AC transfer functions on a 10 MHz grid,
+and each stage adds an odd envelope term with complex coefficients, fitted to a single-tone run,
+for what acts only at RF. From DC sweeps alone the model read 9 to 14 dB too much IMD3
+(doc/failures.md). At ss_hot its block runs took 669 s and the transistors' two-tone run 969 s
+of wall time with eight runs side by side, and a prediction takes 0.01 s of CPU. The long records
+in doc/records were made on the schematic before this change (`make model-records`, pending).
+
+The trim search (`make trim`, extracted core, tt) aims the driver code at the gain change that
+centres the model's corner spread: +0.0265 dB, met by code 2 (+0.0263 dB, IMD3 -46.61 dBc);
+ip/trim.spice lists every code tried.
 
 The controller's bench (bench/tac_bench.sv) holds rtl/tac.sv to a reference model written from
 the protocol over every word, every word pair with one to seven lost or extra tck edges, short
 and long frames and a reset at every bit; its reset test starts from unknown inputs. The stock
 OpenROAD flow (flow/) routes it on a 100 x 100 um die with 71 cells (doc/tac_layout.png).
 
-signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match, and its two
-mirror ratios at code 8 on the extracted core (driver 12.08-15.54, output 47.67-53.51 over the
-corners). The planted faults are each caught: a layout fault (a trim source bar left without
-Metal2) by lvs in core.toml; in dablin.toml a circuit fault (two output trim bits swapped) by
-trim_o_steps, a circuit fault that moves the model's interstage gain (the coupling capacitor Cs at a tenth
-of its size) by s21, and a logic fault (the header compared one bit short) by logic_bench.
+signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match (398 devices and
+17 ports), and its two mirror ratios at code 8 on the extracted core (driver 12.08-15.54, output
+47.67-53.51 over the corners). The planted faults are each caught: a layout fault (a trim source
+bar left without Metal2) by lvs in core.toml; in dablin.toml a circuit fault (two output trim
+bits swapped) by trim_o_steps, a circuit fault that moves the model's interstage gain (the
+coupling capacitor Cs at a tenth of its size, S21 6.76 dB at ss_hot) by s21, and a logic fault
+(the header compared one bit short) by logic_bench.
 
 ![dablin_core](doc/core_layout.png)
 
@@ -175,7 +195,8 @@ CI prints.
 | `make words` | rewrites the tester's word files bench/tester_*.spice from bench/tester.py |
 | `make layout` | draws dablin_core into build/gds/dablin_core.gds from the sizes in ip/ |
 | `make layout-picture` | doc/core_layout.png from the drawn core |
-| `make crossings` | the shortest bench of each block at five corner crossings (doc/crossings.md) |
+| `make crossings` | the shortest bench of each block, p1db and imd3 at six corner crossings (doc/crossings.md) |
+| `make imd3-schematic` | imd3 at tt on the core's schematic and on its extraction, side by side |
 | `make ci` | the CI script, .ci/run |
 
 The tools needed are ngspice (45), Icarus Verilog, Magic and Netgen (for signoff's LVS and
@@ -200,33 +221,28 @@ from Debian and PyPI.
 
 ## Cost
 
-The CI run of commit 85e377c took 2344 s of wall time on 8 cores, over the 30-minute aim:
-installation, pytest and the layout in about a minute and a half, signoff/core.toml (DRC, LVS,
-extraction, its rows and its fault) in under a minute, the spec check of signoff/dablin.toml
-1914 s (13 benches at five corners, 10 mismatch samples of imd3 and of sensecal, and the
-controller's bench and flow once) and its three faults 378 s, run side by side (biastrim again at
-five corners after `make layout` for the trim fault, sparam for the interstage fault, the
-controller's bench for the logic fault). report.json gives only each check's total, so the time of
-each run below is read from the file times of its run folder, with up to eight runs side by side.
+The CI run of commit e1972a7 took 5948 s of wall time on 8 cores, with two runs of the corner
+crossings beside it for most of that time: installation, pytest and the layout in about two
+minutes, signoff/core.toml in under a minute, the spec check of signoff/dablin.toml 5525 s and
+its three faults 390 s. Once imd3, model and select ran the extracted core (380 single-finger
+PSP instances where the schematic had three), their runs grew five- to sixfold, and the CI run
+of 3f4c426 lost four runs to the 30-minute limit of a run; those benches now use ngspice's KLU
+solver and state their minutes (doc/failures.md). report.json gives only each check's total, so
+the time of each run below is read from the file times of its run folder, with up to eight runs
+side by side.
 
 | Bench | Time of one run |
 |---|---|
-| p1db (extracted core) | 611-862 s |
-| select (schematic, one ngspice run a channel) | 285-315 s |
-| startup | 282-301 s |
-| model (schematic: sweeps, AC, single tone, then the imd3 transient) | 257-285 s |
-| imd3 (schematic) | 212-238 s at the corners, 172-230 s for the mismatch samples |
-| testpin | 166-189 s |
-| chain | 140-155 s |
-| biastrim | 117-149 s |
-| sensecal | 100-109 s at the corners, 80-105 s for the mismatch samples |
-| flow (once) | 51 s |
-| logic (once) | 38 s |
-| refcheck, iq, sparam, coil | 23 s or less |
+| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1497-1639 s |
+| select (extracted core, one ngspice run a channel) | 1418-1584 s |
+| p1db (extracted core) | 686-1120 s |
+| imd3 (extracted core) | 963-1045 s at the corners, 882-1167 s for the mismatch samples |
+| startup | 400-460 s |
+| testpin | 198-267 s |
+| biastrim | 196-248 s |
+| chain | 201-233 s |
+| sensecal | 139-166 s at the corners, 117-147 s for the mismatch samples |
+| logic (once), flow (once), views (tt) | 63, 60 and 47 s |
+| iq, refcheck, sparam, coil | 47 s or less |
 
-The CI run before it (commit e70473f) took 2953 s, because its interstage fault was the driver
-drawn at a quarter of its width, caught by imd3 at 339-496 s a corner. The fault is now aimed
-at the sparam bench. The extracted core simulates each finger as its own device, which made p1db take
-16 minutes a corner at its first settings. It now steps from -26 dBm in 12 steps at ngspice's
-default tolerance, which moved OP1dB at tt on the extracted core by 0.05 dB against the slower
-settings.
+On the drawn core the two-tone runs set the wall time.

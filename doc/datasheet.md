@@ -1,8 +1,8 @@
 # Dablin datasheet
 
 Dablin is a 2.4 GHz linear power-amplifier driver for a low-power transceiver, on IHP SG13G2. It
-takes a 50 ohm source and drives 50 ohm through an off-core L-match with about 20 dB of gain, and
-holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
+takes a 50 ohm source and drives 50 ohm through an off-core L-match with 22.8 to 27.5 dB of gain at 2.4 GHz over the five corners (extracted core, CI run of
+e1972a7), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
 thick-oxide cascode output stage are biased so that their third-order transconductances have
 opposite signs, and the driver's third-order current, amplified by the output stage, cancels the
 output stage's own. A DC test pin, steered by a small test-access controller, lets a production
@@ -26,11 +26,11 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
 
-The stage currents below are the iq bench's at tt (extracted core, CI run of 85e377c).
+The stage currents below are the iq bench's at tt (extracted core, CI run of e1972a7).
 
 | Block | Devices | Function |
 |---|---|---|
-| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 5.03 mA at code 3 | common source, gm3 > 0 (moderate inversion) |
+| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 5.11 mA at code 2 | common source, gm3 > 0 (moderate inversion) |
 | Interstage | L1 0.8 nH with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
 | Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each | gate biases vg1, vg2 |
@@ -66,7 +66,7 @@ core, as do the matching capacitors.
 | Temperature | -40 to 85 C |
 | Source and load | 50 ohm |
 | Carrier | 2.3 to 2.5 GHz |
-| Trim | set once at tt and 27 C: driver code 3, output-stage code 8 |
+| Trim | set once at tt and 27 C: driver code 2, output-stage code 8 |
 | Test clock | up to 10 MHz, 1 ns edges through 50 ohm in the benches |
 
 The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0 V, 85 and
@@ -74,31 +74,29 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit 85e377c (`signoff run signoff/dablin.toml` and
-`signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 3/8. The
-source says what was simulated. "Extracted core" means dablin_core from its C-only extraction
-with the rest of the chain as schematic, and "schematic" means the whole chain as schematic with
-the drawn core's extracted capacitances added as wire loads (bench/core_loads.spice), which is
-where the specification judges IMD3. No figure in this table comes from the model, except the
-model's own agreement.
+The figures below come from the CI run of commit e1972a7 (`signoff run signoff/dablin.toml` and
+`signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 2/8. Every
+bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
+resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
+in this table comes from the model, except the model's own agreement.
 
 | Characteristic | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 23.96 dB | ss_hot | extracted core |
-| Output P1dB at 2.4 GHz | at least 10 dBm | 14.00 dBm | ss_hot | extracted core |
-| IMD3, 2 dBm per tone, 2.39/2.41 GHz | at most -30 dBc | -46.61 dBc | tt | schematic |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -42.52 dBc | tt, seed 5 | schematic |
-| S11, 2.3-2.5 GHz | at most -8 dB | -8.35 dB | ss_cold | extracted core |
-| Rollett K, 0.1-10 GHz | above 1 | 5.69 | ff_cold | extracted core |
-| Test-pin error, 10 Mohm load, untrimmed | at most 10 mV | 2.57 mV | ff_hot | extracted core |
-| S21 shift with any channel selected | under 0.2 dB | 0.0017 dB | tt | schematic |
-| Stage-current shift with any channel selected | under 1% | 0.031% | ss_hot | schematic |
-| Quiescent power | at most 90 mW (tt) | 86.76 mW | tt | extracted core |
+| S21 at 2.4 GHz | at least 16 dB | 22.78 dB | ss_hot | extracted core |
+| Output P1dB at 2.4 GHz | at least 10 dBm | 13.05 dBm | ss_hot | extracted core |
+| IMD3, 2 dBm per tone, 2.39/2.41 GHz | at most -30 dBc | -45.76 dBc | ss_cold | extracted core |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -45.51 dBc | tt, seed 5 | extracted core |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.56 dB | ss_cold | extracted core |
+| Rollett K, 0.1-10 GHz | above 1 | 3.09 | ff_cold | extracted core |
+| Test-pin error, 10 Mohm load, untrimmed | at most 10 mV | 2.19 mV | ff_hot | extracted core |
+| S21 shift with any channel selected | under 0.2 dB | 0.0068 dB | ff_cold | extracted core |
+| Stage-current shift with any channel selected | under 1% | 0.031% | ss_hot | extracted core |
+| Quiescent power | at most 90 mW (tt) | 86.91 mW | tt | extracted core |
 | Start-up of both references, every ramp and order | at least 90% | 100% | every corner | extracted core |
-| Whole IP from power-up with the controller acting, gain | at least 16 dB | 26.13 dB (tt), 24.07 dB | ss_hot | extracted core |
-| PAE at P1dB (stretch) | at least 20% | 23.56% | ff_hot | extracted core |
-| IMD3 (stretch) | at most -35 dBc | -46.61 dBc | tt | schematic |
-| Model IMD3 against the transistors, same corner | within 3 dB | 0.83 dB | tt | model against schematic |
+| Whole IP from power-up with the controller acting, gain | at least 16 dB | 25.13 dB (tt), 22.86 dB | ss_hot | extracted core |
+| PAE at P1dB (stretch) | at least 20% | 21.07% | ss_hot | extracted core |
+| IMD3 (stretch) | at most -35 dBc | -45.76 dBc | ss_cold | extracted core |
+| Model IMD3 against the transistors, same corner | within 3 dB | 5.14 dB, unmet (pending) | ss_hot | model against extracted core |
 | Controller bench, failed checks | 0 | 0 | | Icarus |
 | Controller reset test, unknown outputs | 0 | 0 | | Icarus |
 | Controller flow violations | 0 | 0 | | stock OpenROAD flow |
@@ -108,49 +106,62 @@ The project's own rows:
 
 | Characteristic | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Peak hv Vds, M2 and M3, at P1dB + 3 dB | at most 4.8 V | 3.90 V | ff_hot | extracted core |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.6 V | 3.39 V | ff_hot | extracted core |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.51 V | ss_hot | extracted core |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.72 V | ff_hot | extracted core |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.01 V | ss_hot | extracted core |
-| mid over M2's Vdsat at the two-tone peak envelope (8 dBm) | at least 0.1 V | 0.39 V | ss_hot | extracted core |
+| S21 / S11 of the core's schematic against its extraction | within 0.5 / 1 dB | 0.006 / 0.093 dB | tt | both views |
+| Peak hv Vds, M2 and M3, at P1dB + 3 dB | at most 4.8 V | 3.80 V | ff_cold | extracted core |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.03 V | ff_cold | extracted core |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.45 V | ss_hot | extracted core |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.746 V | ff_hot | extracted core |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | extracted core |
+| mid over M2's Vdsat at the two-tone peak envelope (8 dBm) | at least 0.1 V | 0.28 V | ss_hot | extracted core |
+| Test mux's gate rail, also with vdd12 at 1.08 V | at most 3.3 V | 3.24 V | ff_hot | extracted core |
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | extracted core |
 | Trim steps, driver / output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | extracted core |
-| Stage currents inferred through the calibration | at most 5% | 1.21% | ff_cold | extracted core |
-| The same over 10 mismatch seeds | at most 5% | 4.81% | tt, seed 2 | extracted core |
+| Stage currents inferred through the calibration | at most 5% | 1.20% | ff_cold | extracted core |
+| The same over 10 mismatch seeds | at most 5% | 4.95% | tt, seed 4 | extracted core |
 | Replica drain against its stage's drain | at most 100 mV | 36.1 mV | ff_hot | extracted core |
 | Coil Q at 2.4 GHz, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | coil model |
 | Drawn core: DRC, LVS, mirror ratios at code 8 | 0, match, windows | 0, match, 12.08-15.54 and 47.67-53.51 | | extracted core alone |
 
 Per corner, from the same run:
 
-| Corner | S21 (dB) | OP1dB (dBm) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
-|---|---|---|---|---|---|---|
-| tt | 26.04 | 15.33 | -46.61 | +0.0313 | -45.78 | 0.83 |
-| ss_hot | 23.96 | 14.00 | -49.11 | -0.0432 | -48.87 | 0.24 |
-| ss_cold | 27.19 | 14.57 | -47.97 | +0.0241 | -48.24 | 0.27 |
-| ff_cold | 28.30 | 14.91 | -52.78 | +0.0186 | -53.17 | 0.39 |
-| ff_hot | 25.41 | 15.05 | -52.45 | -0.0055 | -52.93 | 0.48 |
+| Corner | S21 (dB) | S11 worst (dB) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.07 | -14.09 | 14.89 | 25.13 | -46.61 | +0.0263 | -46.20 | 0.41 |
+| ss_hot | 22.78 | -11.84 | 13.05 | 21.07 | -49.31 | -0.0389 | -54.45 | 5.14 |
+| ss_cold | 26.27 | -10.56 | 14.09 | 25.99 | -45.76 | +0.0029 | -46.37 | 0.61 |
+| ff_cold | 27.52 | -13.87 | 14.99 | 23.60 | -51.79 | +0.0199 | -52.24 | 0.44 |
+| ff_hot | 24.41 | -13.72 | 14.86 | 21.94 | -54.80 | +0.0052 | -53.45 | 1.35 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
+
+S21 is not centred on the band: it peaks at 1.7-1.8 GHz at tt, ff_cold and ff_hot, by up to
+3.9 dB over its 2.4 GHz value (31.44 against 27.52 dB at ff_cold), and at 2.5 GHz at the slow
+corners (same run). K stays at least 3.09 over 0.1-10 GHz; the peaking is on the pending list.
+
+The same circuit at six corner crossings outside the locked set is in doc/crossings.md: there
+the driver's drain peaks at 1.85 V (ff at -40 C, 1.32/3.6 V, wcs passives) and 1.81 V (ss at
+-40 C, 1.32/3.6 V), over the 1.8 V row, and PAE reads 17.97% at ss at 85 C with bcs passives.
 
 ## Curves
 
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit 85e377c).
+extracted core, CI run of commit e1972a7). The two humps of S21 (1.7-1.8 GHz and 2.5 GHz) are the
+gain peak that the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
 Output power and PAE against the input power delivered, single tone at 2.4 GHz, from the p1db
-bench's stepped transient (extracted core, CI run of commit 85e377c). P1dB lies between 14.0 dBm
-(ss_hot) and 15.3 dBm out.
+bench's stepped transient (extracted core, CI run of commit e1972a7). P1dB lies between 13.05 dBm
+(ss_hot) and 14.99 dBm out.
 
 ![IMD3 and gain against output power](records/imd3_power.png)
 
-IMD3 and gain against output power per tone from the chain model at the five corners, with the
+This record and the next were made before the benches moved to the extracted core, on the
+schematic with trim codes 3/8, and are not yet made again (`make model-records`, on the pending
+list). IMD3 and gain against output power per tone from the chain model at the five corners, with the
 transistor points at tt (six windows of the imd3 bench's transient, schematic) beside them
 (`make model-records` at commit c39bb1d). From -7 to 1 dBm the model is within 0.3 dB of the
 transistor windows beside it, near 5 dBm it reads 3.0 dB less IMD3, and near 7 dBm, where the
@@ -167,7 +178,8 @@ every corner. At ss_cold five of the 31 code points did not converge in DC (driv
 output codes 0, 5, 12 and 14 with driver code 3) and are in the record as failed.
 
 A tester that trims by DC moves the driver code until the inferred driver current equals its tt
-value at code 3 (5.04 mA). The model compares that code with the code of lowest IMD3:
+value at code 3 (5.04 mA). The model compares that code with the code of lowest IMD3 (same
+records, schematic, before the retune to code 2):
 
 | Corner | Lowest-IMD3 driver code | its IMD3 (dBc) | DC-trim code | its IMD3 (dBc) |
 |---|---|---|---|---|
@@ -187,23 +199,26 @@ six levels, for what acts only at RF (the gate capacitances' bias dependence and
 swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
 run in the same folder. It sets the trim search's target and carries the long records above.
 
-One run of each at tt in the CI run of commit 85e377c: the block runs and fits took 91 s of
-wall time, the transistor two-tone run 172 s, and the model's prediction 0.01 s of CPU. At that
-rate a 19-point power sweep costs the model about 0.2 s once its block runs are done, where the
-transistors need one two-tone transient for every two points.
+One run of each at tt in the CI run of commit e1972a7 (extracted core, up to eight runs side
+by side): the block runs and fits took 623 s of wall time, the transistor two-tone run 945 s, and
+the model's prediction 0.01 s of CPU. At that rate a 19-point power sweep costs the model about
+0.2 s once its block runs are done, where the transistors need one two-tone transient for every
+two points. At ss_hot the model reads 5.14 dB off the transistors, over the row's 3 dB; its
+single-tone fit leaves a residual of 0.0023 there against 0.0002-0.0007 at the other corners.
+The row is on the pending list.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
 driver's gate, in 1/V^2 (model bench, same run). The chain's small-signal cubic is expansive at
-every corner; at ss_hot and ff_hot the fifth-order terms turn the gain change at 2 dBm
-compressive, which the trim's centring of the spread allows for.
+every corner; at ss_hot the fifth-order terms turn the gain change at 2 dBm compressive, which
+the trim's centring of the spread allows for.
 
 | Corner | Driver | Output stage | Interstage gain (V/V) | Chain | Model gain change (dB) |
 |---|---|---|---|---|---|
-| tt | +4.34 | -0.56 | 1.72 | +3.13 | +0.0311 |
-| ss_hot | +2.93 | -0.63 | 1.60 | +1.64 | -0.0345 |
-| ss_cold | +4.47 | -0.70 | 1.80 | +2.65 | +0.0211 |
-| ff_cold | +3.97 | -0.66 | 1.88 | +2.28 | +0.0143 |
-| ff_hot | +2.98 | -0.49 | 1.73 | +1.97 | -0.0056 |
+| tt | +4.69 | -0.51 | 1.92 | +3.21 | +0.0282 |
+| ss_hot | +2.89 | -0.54 | 1.80 | +1.43 | -0.0271 |
+| ss_cold | +4.94 | -0.70 | 2.08 | +2.39 | +0.0031 |
+| ff_cold | +4.65 | -0.61 | 2.11 | +2.41 | +0.0173 |
+| ff_hot | +3.21 | -0.40 | 1.91 | +2.08 | +0.0059 |
 
 ## Test access
 
@@ -219,7 +234,7 @@ channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 1
 | 4 | vcas, the cascode gate | under 20 kohm | cascode bias |
 | 5 | vss at the core | | the tester's zero |
 | 6 | reserved | | idles the mux |
-| 7 | rcal, one sense unit (rppd) to vss | 1.07 kohm at tt (sensecal, extracted core, CI run of 85e377c) | calibration |
+| 7 | rcal, one sense unit (rppd) to vss | 1.07 kohm at tt (sensecal, extracted core, CI run of e1972a7) | calibration |
 
 ### Protocol
 
@@ -257,8 +272,8 @@ tester measures the unit resistance itself:
 3. Select code 2 and code 3 with no current forced and read vs1 and vs2.
 4. The driver current is 5 vs1 / R and the output stage's is 25 vs2 / R.
 
-The trim pins are static. The codes set at tt and 27 C (driver 3, output stage 8) are
-the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
+The trim pins are static. The codes set at tt and 27 C (driver 2, output stage 8, chosen by the
+trim search on the extracted core) are the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
 current is the nominal current at that code; the trim table under the curves compares that code
 with the code of lowest IMD3 at each corner.
 
@@ -270,10 +285,10 @@ sg13g2_buf_1 at each select output. Its own verification runs once, at no analog
 
 | Check | Figure | Source |
 |---|---|---|
-| Self-checking bench against a reference model written from the protocol (bench/tac_bench.sv): every word, every word pair with 1-7 lost or extra tck edges with and without a reset between, short and long frames, trst_n at every bit of a frame | 0 failed checks of 10,310,656 | Icarus, CI run of commit 85e377c |
-| Reset test (bench/tac_reset.sv): every input unknown, trst_n low, then released | 0 unknown sel bits | Icarus, CI run of commit 85e377c |
-| Stock OpenROAD flow on ihp-sg13g2 (flow/), routed | 0 routing, antenna and placement violations | CI run of commit 85e377c |
-| Setup and recovery slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate, tck 100 ns | 48.51 ns | OpenSTA on the routed netlist with the flow's SPEF, CI run of commit 85e377c |
+| Self-checking bench against a reference model written from the protocol (bench/tac_bench.sv): every word, every word pair with 1-7 lost or extra tck edges with and without a reset between, short and long frames, trst_n at every bit of a frame | 0 failed checks of 10,310,656 | Icarus, CI run of commit e1972a7 |
+| Reset test (bench/tac_reset.sv): every input unknown, trst_n low, then released | 0 unknown sel bits | Icarus, CI run of commit e1972a7 |
+| Stock OpenROAD flow on ihp-sg13g2 (flow/), routed | 0 routing, antenna and placement violations | CI run of commit e1972a7 |
+| Setup and recovery slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate, tck 100 ns | 48.51 ns | OpenSTA on the routed netlist with the flow's SPEF, CI run of commit e1972a7 |
 | Hold and removal slack, same corners | 0.098 ns | same |
 
 The routed block is 100 x 100 um with a 59.5 x 60.5 um core, 71 cells (18 flip-flops) and fill
@@ -287,7 +302,23 @@ sel[6] has no flip-flop, since code 6 is reserved, and is driven by a tie cell.
 layout/core.py draws dablin_core (the driver, the cascode pair and both mirrors with their trim
 fingers) with gdstk from the kit's PCells. Each mirror is split into two halves about its RF
 device's centroid. signoff/core.toml holds the drawn core to zero DRC errors, an LVS match and
-its two mirror ratios on the extracted netlist (driver 12.08-15.54 in a window of 10.9-17.1, output 47.67-53.51 in 42.6-58.5, CI run of commit 85e377c). The coils, matching capacitors,
+its two mirror ratios on the extracted netlist (driver 12.08-15.54 in a window of 10.9-17.1, output 47.67-53.51 in 42.6-58.5, CI run of commit e1972a7). The coils, matching capacitors,
 references, senses and mux stay schematic.
+
+Each RF finger (4 um, one gate contact) is its own instance in both views, so the kit's PSP
+gate-resistance offset, given once per instance (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm
+for sg13_hv_nmos), comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers.
+The fingers hang off Metal1 gate straps 0.7 um wide, fed at one end: 41.1, 83.3 and 166.3 um at
+110 mohm/sq (the kit's process specification, section 2.13), which a bar loaded evenly along its
+length presents as a third of its end-to-end resistance, 2.15, 4.36 and 8.71 ohm. The top level
+(ip/dablin.spice) puts those resistances between each core pin and its net for both views,
+because the C-only extraction holds none and signoff's RC extraction gave the gate nets no
+resistance.
+
+| Device | Fingers (instances) | Per-instance offset | Offsets in parallel | Strap | Source |
+|---|---|---|---|---|---|
+| M1 (driver) | 80 | 40 ohm | 0.5 ohm | 2.15 ohm | same in schematic and extraction |
+| M2 | 100 | 35 ohm | 0.35 ohm | 4.36 ohm | same in schematic and extraction |
+| M3 (cascode gate) | 200 | 35 ohm | 0.18 ohm | 8.71 ohm | same in schematic and extraction |
 
 ![dablin_core](core_layout.png)
