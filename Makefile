@@ -40,11 +40,12 @@ words:
 imd3-schematic: tac
 	$(SIGNOFF) sim tools/views.toml imd3_views --corner tt
 
-# corners outside the locked set, each block's shortest bench (doc/crossings.md)
+# corners outside the locked set, each block's shortest bench with p1db and imd3, without the
+# mismatch samples that the rows hold at the locked corners (doc/crossings.md)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
 crossings: tac layout
 	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
-		--corner $(CROSSINGS) -j 8
+		--corner $(CROSSINGS) --samples 0 -j 8
 
 # the model's corner spread of the residual, which the trim search aims to centre
 model-spread: tac

@@ -266,7 +266,9 @@ names another run.
        a crossing. At ss, -40 C and 1.32/3.6 V the driver drain peaked at 1.83 V.
      - medium
      - p1db and imd3 join the crossing set, with ss at -40 C and 1.32/3.6 V added to its corners.
-     - make crossings at the final design (doc/crossings.md).
+       At the design of e1972a7 the driver's drain still peaks at 1.852 V (ff_cold_wcs) and
+       1.807 V (ss_cold_high), and PAE reads 17.97% at ss_hot_bcs; all three are open.
+     - make crossings at e1972a7 (doc/crossings.md); the misses in signoff/pending.
    * - R27
      - The model's envelope terms are fitted to a single-tone run of the same chain that it is
        compared with, so model_imd3 is an in-sample residual.
