@@ -71,7 +71,8 @@ at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 
 and 8 for the output stage. Every bench runs one circuit: dablin_core from its extraction (C
 only), with the drawn gate straps' resistance beside it and the rest of the chain as schematic.
 That run ended SIGNOFF FAIL on one row, the model's agreement at ss_hot, which is now in
-signoff/pending; every other row was met. The only figure that comes from the model is the
+signoff/pending; every other row was met. The CI run of 6f4bbbf, with that row on the list,
+ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dablin.toml (exit 0, 5028 s). The only figure that comes from the model is the
 model's own agreement with the transistors. doc/datasheet.md has the same tables with the curves
 and the per-corner figures.
 
