@@ -28,8 +28,7 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-* KLU, ngspice's other sparse solver, gives the same time points on the extracted core with
-* v(rfout) within 1 uV of its own solver's (tt, 30 ns of this run) in three quarters of the time
+* KLU, ngspice's other sparse solver (see bench/imd3.sp for what it was checked against)
 option method=gear reltol=1e-4 klu
 save v(xdut.g1) v(xdut.g2) v(rfout)
 tran 5p 132n 0 5p

@@ -20,8 +20,7 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-* KLU, ngspice's other sparse solver, gives the same time points on the extracted core with
-* v(rfout) within 1 uV of its own solver's (tt, 30 ns of this run) in three quarters of the time
+* KLU, ngspice's other sparse solver (see bench/imd3.sp for what it was checked against)
 option method=gear reltol=1e-4 klu
 save v(rfout) v(gate) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch
 tran 20p 7.0225u 0 20n
