@@ -40,7 +40,7 @@ xcoil3 coil3 0 coil l=4.5n
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.mid) v(coil1) v(coil3)
+save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(xdut.vdd12d) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.mid) v(coil1) v(coil3)
 tran 100n 100u
 
 meas tran iref1 avg i(vmeter1) from=90u to=100u
@@ -48,7 +48,7 @@ meas tran iref2 avg i(vmeter2) from=90u to=100u
 meas tran vs1_v avg v(xdut.vs1) from=90u to=100u
 meas tran vs2_v avg v(xdut.vs2) from=90u to=100u
 meas tran vcal avg v(xdut.vcal) from=90u to=100u
-let coildrop1 = v(vdd12) - v(xdut.d1)
+let coildrop1 = v(xdut.vdd12d) - v(xdut.d1)
 let coildrop3 = v(vdd33) - v(xdut.d3)
 let drainstep1 = v(xdut.d1) - v(xdut.xsense1.rdrain)
 let drainstep2 = v(xdut.mid) - v(xdut.xsense2.mid)

@@ -24,6 +24,9 @@ ctester tp 0 10p
 .control
 set num_threads=1
 save v(tp) v(xdut.vg1) v(xdut.vg2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcas) v(xdut.vcal) v(xdut.sel6) v(xdut.xmux.rail)
+* Every channel's two gate nodes: an hv gate over vss may hold 3.3 V, edges included. With a
+* 1 ns step in place of 20 ns the highest of them read the same to 0.1 mV (ff, 85 C, 1.08/3.6 V).
+save v(xdut.xmux.xchannel0.on) v(xdut.xmux.onb0) v(xdut.xmux.xchannel1.on) v(xdut.xmux.onb1) v(xdut.xmux.xchannel2.on) v(xdut.xmux.onb2) v(xdut.xmux.xchannel3.on) v(xdut.xmux.onb3) v(xdut.xmux.xchannel4.on) v(xdut.xmux.onb4) v(xdut.xmux.xchannel5.on) v(xdut.xmux.onb5) v(xdut.xmux.xchannel6.on) v(xdut.xmux.onb6) v(xdut.xmux.xchannel7.on) v(xdut.xmux.onb7)
 tran 10n 100u 0 20n
 
 * Nodes with the mux idle
@@ -47,6 +50,22 @@ meas tran tp_noenable avg v(tp) from=9.05e-05 to=9.15e-05
 meas tran tp_header avg v(tp) from=9.85e-05 to=9.95e-05
 meas tran sel6_max_v max v(xdut.sel6) from=5u to=100u
 meas tran gate_rail_v max v(xdut.xmux.rail) from=5u to=100u
+meas tran on0_max max v(xdut.xmux.xchannel0.on) from=5u to=100u
+meas tran onb0_max max v(xdut.xmux.onb0) from=5u to=100u
+meas tran on1_max max v(xdut.xmux.xchannel1.on) from=5u to=100u
+meas tran onb1_max max v(xdut.xmux.onb1) from=5u to=100u
+meas tran on2_max max v(xdut.xmux.xchannel2.on) from=5u to=100u
+meas tran onb2_max max v(xdut.xmux.onb2) from=5u to=100u
+meas tran on3_max max v(xdut.xmux.xchannel3.on) from=5u to=100u
+meas tran onb3_max max v(xdut.xmux.onb3) from=5u to=100u
+meas tran on4_max max v(xdut.xmux.xchannel4.on) from=5u to=100u
+meas tran onb4_max max v(xdut.xmux.onb4) from=5u to=100u
+meas tran on5_max max v(xdut.xmux.xchannel5.on) from=5u to=100u
+meas tran onb5_max max v(xdut.xmux.onb5) from=5u to=100u
+meas tran on6_max max v(xdut.xmux.xchannel6.on) from=5u to=100u
+meas tran onb6_max max v(xdut.xmux.onb6) from=5u to=100u
+meas tran on7_max max v(xdut.xmux.xchannel7.on) from=5u to=100u
+meas tran onb7_max max v(xdut.xmux.onb7) from=5u to=100u
 
 * Errors
 let err_vg1_mv = 1000*abs(tp_vg1 - node_vg1)
@@ -67,6 +86,23 @@ let idle_code6_mv = 1000*abs(tp_code6)
 let idle_noenable_mv = 1000*abs(tp_noenable)
 let idle_header_mv = 1000*abs(tp_header)
 print err_vg1_mv err_vg2_mv err_vs1_mv err_vs2_mv err_vcas_mv err_vss_mv err_vcal_mv error_mv
-print idle_code6_mv idle_noenable_mv idle_header_mv sel6_max_v gate_rail_v
+* Highest gate of any channel's transmission gate, edges included
+let mux_gate_max_v = on0_max
+let mux_gate_max_v = (mux_gate_max_v + onb0_max + abs(mux_gate_max_v - onb0_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on1_max + abs(mux_gate_max_v - on1_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb1_max + abs(mux_gate_max_v - onb1_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on2_max + abs(mux_gate_max_v - on2_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb2_max + abs(mux_gate_max_v - onb2_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on3_max + abs(mux_gate_max_v - on3_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb3_max + abs(mux_gate_max_v - onb3_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on4_max + abs(mux_gate_max_v - on4_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb4_max + abs(mux_gate_max_v - onb4_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on5_max + abs(mux_gate_max_v - on5_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb5_max + abs(mux_gate_max_v - onb5_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on6_max + abs(mux_gate_max_v - on6_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb6_max + abs(mux_gate_max_v - onb6_max))/2
+let mux_gate_max_v = (mux_gate_max_v + on7_max + abs(mux_gate_max_v - on7_max))/2
+let mux_gate_max_v = (mux_gate_max_v + onb7_max + abs(mux_gate_max_v - onb7_max))/2
+print idle_code6_mv idle_noenable_mv idle_header_mv sel6_max_v gate_rail_v mux_gate_max_v
 .endc
 .end

@@ -38,7 +38,20 @@ Xstrap3 vcasin vcas Rparasitic r=8.71
 * L1 and Cd1 resonate at the drain with a low L/C ratio. A larger L1 leaves the drain load
 * inductive just below the band, where the driver's Cgd turns it into a negative gate
 * conductance, and it lets the second harmonic through Cs to M2's gate.
-Xl1 vdd12 d1 coil l=0.8n
+* driver drain feed
+* Fed straight from vdd12, the drain peaked at 1.85 V 3 dB past compression at 1.32 V and cold
+* gm. Rdd1 (about 9 ohm) drops 45 mV at the driver's quiescent 5 mA, and more as the driver's
+* average current grows with drive past compression. It is rppd like the bias references'
+* resistors, so its quiescent drop, their Vgs/R times R, holds its size over rppd's spread.
+Xrdd1 vdd12 vdd12d vss rppd w=20u l=0.5u
+* L1 returns its RF current through Cdd1 (80 pF, four 20 pF plates, 0.8 ohm at 2.4 GHz), not
+* through Rdd1. Cdd1's reactance in series takes 0.055 nH off L1's, so L1 is 0.855 nH for the
+* 0.8 nH that the drain's tank was tuned with against a stiff supply.
+Xcdd1a vdd12d vss cap_cmim w=115u l=115u
+Xcdd1b vdd12d vss cap_cmim w=115u l=115u
+Xcdd1c vdd12d vss cap_cmim w=115u l=115u
+Xcdd1d vdd12d vss cap_cmim w=115u l=115u
+Xl1 vdd12d d1 coil l=0.855n
 Xcd1 d1 vss cap_cmim w=57.5u l=57.5u
 Xcs d1 g2in cap_cmim w=39.8u l=39.8u
 Xl2 g2in n2 coil l=1.93n
@@ -75,7 +88,7 @@ Xcdv2 vg2 vss cap_cmim w=81u l=81u
 Xcas vcasin vg2 vdd33 vss cas_bias
 
 * replica sense and calibration resistor
-Xsense1 vg1 vdd12 vdd33 vs1 vss sense_drv
+Xsense1 vg1 vdd12d vdd33 vs1 vss sense_drv
 Xsense2 vg2 vcasin vdd33 vs2 vss sense_out
 Xcal vcal vss sense_cal
 

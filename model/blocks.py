@@ -34,7 +34,7 @@ IDLE = "\n".join(f"Rsel{k} sel{k} vss 500" for k in range(8))
 EDITS = (
     (r"^(Xrfeed1 g1in )vg1( .*)$", r"\1vg1s\2\nVsweep1 vg1s vg1 dc 0"),
     (r"^(Xrfeed2 n2 )vg2( .*)$", r"\1vg2s\2\nVsweep2 vg2s vg2 dc 0"),
-    (r"^(Xl1 vdd12 )d1( .*)$", r"\1d1s\2\nVdrain1 d1s d1 dc 0"),
+    (r"^(Xl1 vdd12d )d1( .*)$", r"\1d1s\2\nVdrain1 d1s d1 dc 0"),
     (r"^(Xl3 vdd33 )d3( .*)$", r"\1d3s\2\nVdrain3 d3s d3 dc 0"),
     (r"^Xtac tck tdi trst_n (sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7) vdd12 vss tac$", IDLE),
 )

@@ -20,12 +20,15 @@ mix there with the tones into 2f1 - f2 and 2f2 - f1. The stages are evaluated in
 A DC sweep leaves out what acts only at RF: the gate capacitances' bias dependence, which
 detunes the interstage, and the drains' swing. Each stage therefore adds an odd envelope term
 
-    e(t) = Re{ (b3 |u|^2 + b5 |u|^4 + ...) u },
+    e(t) = Re{ (b3 |u|^2 + b5 |u|^4 + b7 |u|^6) u },
 
 where u is the analytic in-band part of its gate voltage and the b are complex (gain and phase
 change with amplitude). A single tone of amplitude A sees the stage's gain scaled by
-1 + b3 A^2 + b5 A^4, so the b are fitted to each stage's gain at 2.4 GHz in a single-tone run
-of the chain at several levels, after the polynomials have taken their share.
+1 + b3 A^2 + b5 A^4 + b7 A^6, so the b are fitted to each stage's gain at 2.4 GHz in a
+single-tone run of the chain at five levels above a small one, after the polynomials have taken
+their share. Three terms, not two: at ss_hot on the extracted core b3 and b5 left a fit residual
+of 0.0023 and the model 5.1 dB off the transistors; with b7 the residual is 0.00015 (CI run of
+e1972a7, refitted from its raw files).
 """
 
 from dataclasses import dataclass
@@ -42,7 +45,7 @@ F2_HZ = 2.41e9
 ORDER = 7
 MIN_POINTS = 20
 BAND_HZ = (1.2e9, 3.6e9)   # the in-band part that the envelope term acts on
-ENVELOPE_TERMS = 2          # b3 and b5
+ENVELOPE_TERMS = 3          # b3, b5 and b7
 SMALL_SIGNAL_DB = 0.2       # small-tone gain of the single-tone run against the AC run
 
 
@@ -64,7 +67,7 @@ def analytic(v):
 class Stage:
     """Drain current against gate offset, as a power series about the bias point."""
     coefficients: np.ndarray   # c0 ... cN in A/V^k
-    envelope: np.ndarray = None   # b3, b5, ... in 1/V^2, 1/V^4, ...
+    envelope: np.ndarray = None   # b3, b5, b7 in 1/V^2, 1/V^4, 1/V^6
     span: float = np.inf       # the gate offsets that the fit covered, +/- V
 
     def __post_init__(self):

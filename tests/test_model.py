@@ -179,8 +179,8 @@ def single_tone_run(chain, levels):
 
 def test_envelope_fit_recovers_known_terms_in_both_stages():
     truth = flat_chain(cubic(1.5), cubic(-0.4), h_v=2.0, h_out=3.0)
-    truth.driver.envelope = np.array([-0.9 + 0.3j, 4.0 - 1.0j])
-    truth.output.envelope = np.array([-0.2 - 0.1j, 0.5 + 0.2j])
+    truth.driver.envelope = np.array([-0.9 + 0.3j, 4.0 - 1.0j, -20.0 + 6.0j])
+    truth.output.envelope = np.array([-0.2 - 0.1j, 0.5 + 0.2j, -1.5 + 0.5j])
     levels = [level_for(1e-3)] + [level_for(a) for a in (0.02, 0.04, 0.06, 0.08, 0.1)]
     gate1, gate2, out = single_tone_run(truth, levels)
 
@@ -196,7 +196,7 @@ def test_envelope_term_acts_on_imd3_as_a_cubic_would():
     a3, amplitude = 0.8, 0.05
     polynomial = flat_chain(cubic(a3), linear())
     envelope = flat_chain(cubic(0.0), linear())
-    envelope.driver.envelope = np.array([0.75 * a3, 0.0])
+    envelope.driver.envelope = np.array([0.75 * a3, 0.0, 0.0])
     level = level_for(amplitude)
     assert envelope.two_tone(level)["imd3_dbc"] == pytest.approx(
         polynomial.two_tone(level)["imd3_dbc"], abs=0.1)
