@@ -42,7 +42,7 @@ imd3-schematic: tac
 
 # corners outside the locked set, each block's shortest bench with p1db and imd3, without the
 # mismatch samples that the rows hold at the locked corners (doc/crossings.md)
-CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,tt_res_wcs,tt_res_bcs
+CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
 crossings: tac layout
 	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
 		--corner $(CROSSINGS) --samples 0 -j 8

@@ -18,7 +18,9 @@ Rtester tp 0 10meg
 
 * stepped 2.4 GHz generator, 50 ohm
 * lvl is the available power in dBm, so the post script finds the steps from it.
-.param pstart=-26 pstep=2 tstep=15n nsteps=12
+* Thirteen steps reach -2 dBm: with trim code 14 and rppd at wcs (tt) the chain expands before
+* it compresses, and P1dB + 3 dB of input lay at -3.9 dBm, past twelve steps' -4 dBm.
+.param pstart=-26 pstep=2 tstep=15n nsteps=13
 Blvl lvl 0 V = pstart + pstep*min(floor(time/tstep), nsteps-1)
 Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*sin(2*3.14159265358979*2.4e9*time)
 Vgen_i gen_r gen 0
@@ -37,7 +39,7 @@ XMprobe probe_d probe_g 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 set num_threads=1
 option method=gear
 save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xmprobe.nsg13_hv_nmos[vdss]
-tran 10p 180n 0 10p
+tran 10p 195n 0 10p
 write p1db.raw
 .endc
 .end

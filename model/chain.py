@@ -28,7 +28,9 @@ change with amplitude). A single tone of amplitude A sees the stage's gain scale
 single-tone run of the chain at five levels above a small one, after the polynomials have taken
 their share. Three terms, not two: at ss_hot on the extracted core b3 and b5 left a fit residual
 of 0.0023 and the model 5.1 dB off the transistors; with b7 the residual is 0.00015 (CI run of
-e1972a7, refitted from its raw files).
+e1972a7, refitted from its raw files). Where the chain sits near an IMD3 null (ss_hot at trim
+code 14) the fitted terms still leave the model 11.7 dB off: a single-tone fit of the whole
+chain does not settle the two-tone figure there (doc/failures.md).
 """
 
 from dataclasses import dataclass

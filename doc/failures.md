@@ -279,3 +279,57 @@ The gate straps renamed the net between Cs and L2 to g2in, and the planted fault
 (tests/faults/cs_decimal.patch) no longer applied: signoff's faults check failed on the patch
 (CI run of 3f4c426). The patch is now made against the current top level.
 
+
+## Driver drain over 1.8 V at the cold high-supply crossings
+With its choke fed straight from vdd12, the driver's drain sat at 1.32 V at the high supply and
+peaked at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high) 3 dB past compression, over the 1.8 V
+of row stress_lv_vds (crossings run of e1972a7). The feed now drops part of that:
+
+- First try: 20 ohm of rppd from vdd12 with 20 pF under the choke. S21 fell 3 dB at ss_cold_high
+  (p1db's small-signal gain 24.1 dB against 27.2 dB): 20 pF at 2.4 GHz reads 3.3 ohm of
+  reactance in series with L1's 12 ohm, 0.22 nH off the 0.8 nH that the drain's tank was tuned
+  with against a stiff supply.
+- Second: 80 pF (four 20 pF plates) and L1 0.855 nH, which gives the drain the same reactance
+  at 2.4 GHz. The peak fell to 1.40 V at ss_cold_high and 1.42 V at ff_cold_wcs, but OP1dB fell
+  by 0.8-1.0 dB: the driver's average current grows with drive past compression, so 20 ohm
+  pulls the drain's centre down by a further 0.2-0.3 V and the driver reaches its knee. p1db at
+  ff_hot did not finish within its 30 minutes (seven runs side by side).
+- Kept: 9 ohm (rppd w=20 um, l=0.5 um) with the same 80 pF and L1. Quiescent drop about 45 mV.
+  p1db reads lv Vds 1.582 V and OP1dB 14.54 dBm at ss_cold_high, 1.603 V and 14.98 dBm at
+  ff_cold_wcs (signoff sim p1db at each crossing, extracted core, trim code 2/8); S21 at tt
+  24.89 dB against 25.07 dB before (sparam, 80 pF and L1 0.855 nH). imd3 at tt reads -49.82 dBc
+  at code 2 (gain change +0.014 dB). The driver replica's drain follows the same node, so the
+  sense still reads the driver at its own Vds.
+
+## Chain model 5 dB off at ss_hot on the extracted core
+Once the model ran the extracted core, it read IMD3 5.14 dB off the transistors at ss_hot
+(-54.45 against -49.31 dBc, limit 3 dB) and 0.41-1.35 dB at the other corners (CI run of
+e1972a7). Its single-tone fit left a residual of 0.0023 at ss_hot, three to ten times the other
+corners': two envelope terms (b3, b5) could not follow the stages' gain over the five fitted
+levels there.
+
+- Attempt 1 (CI run of e1972a7): b3 and b5, as built: 5.14 dB.
+- Attempt 2: a third term, b7 (kept in model/chain.py). Refitted from the raw files of the same
+  CI run, the residual at ss_hot falls to 0.00015 and the model reads -50.83 dBc (1.52 dB off);
+  the other corners read 0.44-2.01 dB off (ff_hot the largest). At a3e2e0e (the driver drain's
+  9 ohm feed, trim code 14/8 from the spread of the b7 model) signoff sim of the model bench
+  reads 0.65 dB at ff_hot but 11.68 dB at ss_hot: -64.45 against -52.78 dBc, residual 0.0009.
+  The model puts a near-null of IMD3 (gain change -0.012 dB) where the transistors read
+  +0.013 dB.
+- Attempt 3: a fourth term, b9, refitted offline from the raw files of that ss_hot run:
+  -55.13 dBc (2.35 dB off), residual 0.00009. With two, three and four terms the same run gives
+  -49.80, -64.44 and -55.13 dBc: near the null the single-tone fit does not settle the two-tone
+  IMD3, and a fourth term that lands within 3 dB is a fit to the outcome, not a model. b9 also
+  moves the trim target (+0.0361 dB in place of +0.0407 dB, code 12 in place of 14). Not kept.
+
+The row stays pending at 11.68 dB (signoff/pending). What the envelope terms lack is a source
+that does not depend on the chain they are compared with: the next step builds each stage's
+terms from runs of that stage alone (model-from-blocks).
+
+## Mux gate over 3.3 V while a word loaded
+A testpin run made while the mux's rail was reworked (before e1972a7; its deck was not kept)
+showed channel 4's transmission-gate nmos gate at 3.37 V for a few ns as a word loaded. testpin
+now saves both gate nodes of every channel and prints the highest of them. At ff, 85 C and
+1.08/3.6 V the highest reads 3.252 V (channel 1), with the deck's 20 ns largest step and with
+1 ns alike, so the earlier peak is not seen on the present mux. Rows mux_gate and
+mux_gate_low_vdd hold it at 3.3 V at every corner.
