@@ -278,6 +278,9 @@ benches now use KLU, and the imd3 and model benches state the minutes that they 
 The gate straps renamed the net between Cs and L2 to g2in, and the planted fault that shrinks Cs
 (tests/faults/cs_decimal.patch) no longer applied: signoff's faults check failed on the patch
 (CI run of 3f4c426). The patch is now made against the current top level.
+The driver drain's feed (4cc5f4f) changed the lines above Cs and the patch's context with them;
+`git apply --check` on every patch under tests/faults found it before CI, and the patch was
+made again.
 
 
 ## Driver drain over 1.8 V at the cold high-supply crossings
