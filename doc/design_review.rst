@@ -259,16 +259,24 @@ names another run.
        the mux rail is fed from vcas through 5 kohm in place of a diode below vdd33. The stress
        figure is now read at exactly P1dB + 3 dB, between the two input steps that bracket it,
        where it was read at the nearest step (up to 1.5 dB off).
-     - Rows stress_hv_vgd and stress_hv_vgs at 3.3 V, mux_rail and mux_rail_low_vdd, at every
-       corner; p1db at the crossings (doc/crossings.md).
+       testpin saves every channel's two gate nodes and prints the highest (3.252 V at ff, 85 C,
+       1.08/3.6 V, the same with a 1 ns step); the 3.37 V seen during the rail's rework is not
+       seen on the present mux.
+     - Rows stress_hv_vgd and stress_hv_vgs at 3.3 V, mux_rail, mux_rail_low_vdd, mux_gate and
+       mux_gate_low_vdd, at every corner; p1db and testpin at the crossings (doc/crossings.md).
    * - R26
      - Crossings ran only the short benches, at an older trim, and p1db and imd3 never ran at
        a crossing. At ss, -40 C and 1.32/3.6 V the driver drain peaked at 1.83 V.
      - medium
-     - p1db and imd3 join the crossing set, with ss at -40 C and 1.32/3.6 V added to its corners.
-       At the design of e1972a7 the driver's drain still peaks at 1.852 V (ff_cold_wcs) and
-       1.807 V (ss_cold_high), and PAE reads 17.97% at ss_hot_bcs; all three are open.
-     - make crossings at e1972a7 (doc/crossings.md); the misses in signoff/pending.
+     - p1db and imd3 join the crossing set, with ss at -40 C and 1.32/3.6 V added to its corners,
+       and ff at 85 C with the supplies apart (1.08/3.6 V). At e1972a7 the driver's drain peaked
+       at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high). Its feed now drops about 45 mV
+       through 9 ohm of rppd, with its own 80 pF return under L1 (L1 0.855 nH), and more as the
+       driver's average current grows past compression: 1.714 V worst at the crossings (ff_cold_wcs).
+       PAE at ss_hot_bcs reads 19.9975% against the stretch row's 20% and stays open.
+     - make crossings on the tree of a3e2e0e, the circuit and trim of the final commit, with p1db
+       again at two crossings on the deck of 836f2a2 (doc/crossings.md); the misses in
+       signoff/pending.
    * - R27
      - The model's envelope terms are fitted to a single-tone run of the same chain that it is
        compared with, so model_imd3 is an in-sample residual.

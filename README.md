@@ -12,9 +12,11 @@ transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC 
 SystemVerilog controller selects the channel over a test clock and data line, so a production
 tester can sort parts and set the trim without RF equipment.
 
-The driver (320 um, about 5.1 mA at trim code 2) drives M2's gate through a high-pass L-section that steps
-its swing up about 2.4 times, so the thin-oxide drain stays within 1.8 V even 3 dB past
-compression. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
+The driver (320 um, about DRVMA mA at trim code 14) drives M2's gate through a high-pass L-section
+that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 9 ohm of rppd with
+its own 80 pF return (ip/dablin.spice), a drop of about 45 mV at rest that grows with the driver's
+average current past compression, so the thin-oxide drain stays within 1.8 V 3 dB past
+compression at 1.32 V and cold, the crossings included. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
 that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it
 keeps M3's gate-drain voltage near its rating. The driver, the cascode pair and both mirrors
 with their trim fingers form dablin_core, which is drawn by layout/core.py and simulated from its
@@ -24,7 +26,7 @@ schematic.
 ## Block diagram
 
 ```
-                 vdd12                                  vdd33 (choke L3)
+       vdd12 -Rdd1-+- Cdd1 (80 pF)                      vdd33 (choke L3)
                    |                                       |
 rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout (50 ohm)
   (50 ohm)      |  [M1 lv CS]      L2/Rd2 (step-up)      | vcas    snubber
