@@ -2,12 +2,12 @@
 
 .subckt sense_drv vg vdd12 vdd33 vs vss
 
-* replica, 1:10
-* Eight of the driver's 4 um fingers, written one instance a finger as the driver is, so
+* replica, 1:5
+* Sixteen of the driver's 4 um fingers, written one instance a finger as the driver is, so
 * each finger draws its own length and Vth: the kit draws a length offset (2 nm) once per
-* instance, 1.5% of the current at l 0.13 um, which eight fingers average down. Its mismatch
-* sets the calibrated sense's error (6.6% worst of 10 seeds at four fingers), so it is twice
-* as large as the current needs.
+* instance, 1.5% of the current at l 0.13 um, which the fingers average down. Its mismatch
+* sets the calibrated sense's error: 6.6% worst of 10 seeds at four fingers, 4.95% at eight,
+* and 5.98% at eight once five more devices in the IP moved the draws (doc/failures.md).
 xmrep_1 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xmrep_2 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xmrep_3 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
@@ -16,19 +16,28 @@ xmrep_5 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xmrep_6 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xmrep_7 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xmrep_8 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_9 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_10 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_11 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_12 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_13 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_14 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_15 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmrep_16 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * drain held at vdd12
 * The driver's output conductance moves its current by most of a percent per 10 mV of Vds at
 * L 0.13 um, so the replica's drain must sit where the driver's does. xmcas's gate is one
 * Vgs above vdd12 from xmlift, which runs at the same current density, so xmcas's source
 * lands on vdd12 at every corner.
-xmcas casdrain lift rdrain vss sg13_hv_nmos w=32u l=0.45u ng=8
+xmcas casdrain lift rdrain vss sg13_hv_nmos w=64u l=0.45u ng=16
 xmlift lift lift vdd12 vss sg13_hv_nmos w=16u l=0.45u ng=4
 
-* pmos mirror from vdd33, 2:1
+* pmos mirror from vdd33, 4:1
 * Wide enough that the diode's Vsg stays near 1.2 V at ss_hot, which keeps xmcas saturated
-* with 3.0 V on vdd33.
-xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=128u l=1u ng=16
+* with 3.0 V on vdd33; twice the width for the replica's twice the current, so the lift
+* feed and the output keep the current density and the currents that they had at 1:10.
+xmdiode casdrain casdrain vdd33 vdd33 sg13_hv_pmos w=256u l=1u ng=32
 xmlfeed lift casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 xmout vs casdrain vdd33 vdd33 sg13_hv_pmos w=64u l=1u ng=8
 

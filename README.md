@@ -12,7 +12,7 @@ transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC 
 SystemVerilog controller selects the channel over a test clock and data line, so a production
 tester can sort parts and set the trim without RF equipment.
 
-The driver (320 um, about DRVMA mA at trim code 14) drives M2's gate through a high-pass L-section
+The driver (320 um, about 4.2 mA at trim code 14) drives M2's gate through a high-pass L-section
 that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 9 ohm of rppd with
 its own 80 pF return (ip/dablin.spice), a drop of about 45 mV at rest that grows with the driver's
 average current past compression, so the thin-oxide drain stays within 1.8 V 3 dB past
@@ -67,58 +67,66 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit e1972a7 (.ci/run in a fresh clone with an empty HOME,
-2026-12-23): `signoff run signoff/dablin.toml` at the five corners of the specification (tt; ss
-at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 2 for the driver
-and 8 for the output stage. Every bench runs one circuit: dablin_core from its extraction (C
-only), with the drawn gate straps' resistance beside it and the rest of the chain as schematic.
-That run ended SIGNOFF FAIL on one row, the model's agreement at ss_hot, which is now in
-signoff/pending; every other row was met. The CI run of 6f4bbbf, with that row on the list,
-ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dablin.toml (exit 0, 5028 s). The only figure that comes from the model is the
-model's own agreement with the transistors. doc/datasheet.md has the same tables with the curves
-and the per-corner figures.
+Figures are from the CI run of commit 9255417 (.ci/run in a fresh clone with an empty HOME,
+2026-12-24, 5269 s): `signoff run signoff/dablin.toml` at the five corners of the specification
+(tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 14 for
+the driver and 8 for the output stage. Every bench runs one circuit: dablin_core from its
+extraction (C only), with the drawn gate straps' resistance beside it and the rest of the chain
+as schematic. signoff/core.toml ended SIGNOFF PASS; signoff/dablin.toml ended SIGNOFF FAIL on one
+row, the calibrated sense over mismatch seeds (5.98% at seed 2), with the model's row pending;
+every other row was met. The replica of the driver has since been doubled for that row: 4.22%
+worst of the same 10 seeds, and quiescent power 86.69 mW at tt (signoff sim sensecal and iq at
+tt, doc/failures.md); the whole of CI has not yet run on it. The only figure that comes from the
+model is the model's own agreement with the transistors. doc/datasheet.md has the same tables
+with the curves and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 22.78 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 13.05 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -45.76 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -45.51 dBc | tt, seed 5 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.56 dB | ss_cold | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 3.09 | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.67 dBc | tt, seed 5 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.93 dB | ss_hot | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0068 dB | ff_cold | extracted core | met |
-| Stage-current shift on select | under 1% | 0.031% | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 86.91 mW | tt | extracted core | met |
-| Start-up of both references | at least 90% | 100% | every corner | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 25.13 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 22.86 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 21.07% | ss_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -45.76 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 5.14 dB | ss_hot | model against extracted core | **unmet**, pending |
-| Controller bench, failed checks | 0 | 0 of 10,310,656 | | Icarus | met |
-| Controller reset test, unknown outputs | 0 | 0 | | Icarus | met |
-| Controller flow violations | 0 | 0 | | stock OpenROAD flow | met |
+| S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
+| Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 85.30 mW | tt | extracted core | met |
+| Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
+| Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.54 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 11.68 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
+| Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
+| Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
 | Controller setup / hold slack, 5% derate | at least 0 ns | 48.51 / 0.098 ns | slow / fast | OpenSTA on the routed netlist | met |
 
 The project's own rows (same run):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Schematic against extraction, S21 / S11 at tt | within 0.5 / 1 dB | 0.006 / 0.093 dB | tt | met |
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.80 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.03 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.45 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.746 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.88 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.16 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.54 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.575 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.06 V | ss_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
-| Test mux's gate rail | at most 3.3 V | 3.24 V | ff_hot, also with vdd12 at 1.08 V | met |
+| Test mux's gate rail | at most 3.3 V | 3.240 V | ff_hot | met |
+| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.240 V | ff_hot vdd=1.08 | met |
+| Test mux's transmission-gate gates | at most 3.3 V | 3.252 V | ff_hot | met |
+| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.252 V | ff_hot vdd=1.08 | met |
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
-| Trim steps, driver and output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.20% | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.95% | tt, seed 4 | met |
+| Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
+| Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
+| Calibrated stage currents | at most 5% | 1.50 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 5.98 % | tt, seed 2 | **unmet**, pending |
 | Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
-| Coil Q, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | met |
+| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
+| Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
+| Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
 The stress rows come from p1db, each device's peak interpolated at exactly P1dB + 3 dB of input
 between the two steps that bracket it (extracted core); the hv gate limit of 3.3 V is the kit's

@@ -36,7 +36,7 @@ The stage currents below are the iq bench's at tt (extracted core, CI run of e19
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
 | Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each | gate biases vg1, vg2 |
 | Cascode gate | rppd drop from vdd33 that tracks the stage's current density | vcas = vdd33 - 0.46 V |
-| Senses | a replica of each stage (1:10 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
+| Senses | a replica of each stage (1:5 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
 | Test mux | eight sg13_hv transmission gates with level shifters, idle pull-down | one DC node onto tp |
 | Controller | rtl/tac.sv, 71 cells (18 flip-flops) after the stock OpenROAD flow | one word per reset selects a channel |
 

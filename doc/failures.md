@@ -336,3 +336,23 @@ now saves both gate nodes of every channel and prints the highest of them. At ff
 1.08/3.6 V the highest reads 3.252 V (channel 1), with the deck's 20 ns largest step and with
 1 ns alike, so the earlier peak is not seen on the present mux. Rows mux_gate and
 mux_gate_low_vdd hold it at 3.3 V at every corner.
+
+## Trim centred on the model's spread, which is wrong at ss_hot
+The trim search aims the driver code at the gain change at tt that centres the model's corner
+spread. At 4cc5f4f the model put ss_hot 0.081 dB more compressive than tt (model-spread at code
+2), and the search chose code 14 for a target of +0.0407 dB. On the transistors at code 14 (CI
+run of 9255417) the gain changes are +0.041 (tt), +0.013 (ss_hot), +0.020 (ss_cold), +0.040
+(ff_cold) and +0.011 dB (ff_hot): all expansive, ss_hot only 0.028 dB under tt, so the spread is
+not centred, and IMD3 is worst at ss_cold, -43.25 dBc, where code 2 on the circuit before the
+drain feed read -45.76 dBc. The model's ss_hot error (signoff/pending, dablin:spec:model_imd3)
+carries straight into the trim. The tester's rule built on a model from the blocks alone is the
+remedy that comes next (signoff/pending, model-from-blocks and trim-rule).
+
+## Calibrated sense over the seeds, again
+The CI run of 9255417 read sense_cal_mismatch 5.98% at tt seed 2 (driver side; limit 5%): the
+drain feed's five new devices moved the fixed-seed draws, and the 0.05% margin of eight replica
+fingers did not survive it (5.54% at trim code 2 on the same circuit, signoff sim sensecal at
+tt). The driver's replica is now sixteen fingers (1:5), with xmcas and the pmos diode twice as
+wide so that the lift feed and the output keep their currents: 4.22% worst of the 10 seeds
+(seed 3), sense_cal 0.91% and the replica drain 34.2 mV at tt (signoff sim sensecal and
+refcheck at tt, on the commit after 10cb820). The whole of CI has not run on it.
