@@ -131,35 +131,36 @@ The project's own rows (same run):
 The stress rows come from p1db, each device's peak interpolated at exactly P1dB + 3 dB of input
 between the two steps that bracket it (extracted core); the hv gate limit of 3.3 V is the kit's
 (process specification, sections 2.4 and 2.5). The imd3 bench also prints the gain change
-between its two windows, the sign of the residual cubic: -0.039 dB at ss_hot, +0.003 to
-+0.026 dB at the other corners. The calibrated sense meets its mismatch row with 0.05% to spare
-at one seed (doc/failures.md). The corner crossings outside the locked set (doc/crossings.md)
-put the driver's drain peak at 1.85 V (ff_cold with wcs passives) and 1.81 V (ss at -40 C with
-1.32/3.6 V), over the 1.8 V row; they and the other open items are in signoff/pending.
+between its two windows, the sign of the residual cubic: +0.011 to +0.041 dB at the five
+corners, all expansive, because the trim aims at a spread that the model has wrong at ss_hot
+(doc/failures.md). The corner crossings (doc/crossings.md, seven corners, the final circuit and
+trim) put the driver's drain at 1.714 V at worst and every stress figure within its row; PAE at
+ss_hot_bcs reads 19.9975% against the stretch row's 20%, and stays on the list with the other
+open items in signoff/pending.
 
 One circuit. The schematic writes every RF finger as its own instance, as the layout connects it,
 so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm
 for sg13_hv_nmos) comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers
 in both views, and the drawn Metal1 gate straps add 2.15, 4.36 and 8.71 ohm beside the core in
-both views (doc/failures.md). The views bench reads S21 25.072/25.066 dB and S11 -14.06/-14.09 dB
-(schematic/extraction) at tt in the same run, and `make imd3-schematic` read IMD3 -46.63 dBc on
-the schematic against -46.61 dBc on the extraction (signoff sim tools/views.toml imd3_views, tt,
-at commit e29528d).
+both views (doc/failures.md). The views bench reads S21 23.888/23.883 dB and S11 -12.76/-12.79 dB
+(schematic/extraction) at tt in the CI run. `make imd3-schematic` read IMD3
+-46.63 dBc on the schematic against -46.61 dBc on the extraction at commit e29528d, before the
+drain feed and trim code 14; it was not run again.
 
-The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.41-1.35 dB of the transistors
-at four corners and 5.14 dB off at ss_hot (model/transistors): -46.20/-46.61 dBc at tt,
--54.45/-49.31 at ss_hot, -46.37/-45.76 at ss_cold, -52.24/-51.79 at ff_cold and -53.45/-54.80
-at ff_hot. At ss_hot its single-tone fit leaves a residual of 0.0023, three to ten times the
-other corners'. Each stage is a seventh-order polynomial from a DC sweep of its gate with the
-real bias network, the stages are joined by the chain's AC transfer functions on a 10 MHz grid,
-and each stage adds an odd envelope term with complex coefficients, fitted to a single-tone run,
-for what acts only at RF. From DC sweeps alone the model read 9 to 14 dB too much IMD3
-(doc/failures.md). At ss_hot its block runs took 669 s and the transistors' two-tone run 969 s
-of wall time with eight runs side by side, and a prediction takes 0.01 s of CPU. The long records
-in doc/records were made on the schematic before this change (`make model-records`, pending).
+The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.40-0.82 dB of the transistors
+at four corners and 11.68 dB off at ss_hot (model/transistors, CI run of 9255417): -45.07/-45.51
+dBc at tt, -64.45/-52.78 at ss_hot, -42.43/-43.25 at ss_cold, -45.95/-46.35 at ff_cold and
+-53.72/-54.38 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
+not have; three attempts at its envelope terms are in doc/failures.md, and the row is pending.
+Each stage is a seventh-order polynomial from a DC sweep of its gate with the real bias network,
+the stages are joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds
+an odd envelope term (b3, b5, b7) with complex coefficients, fitted to a single-tone run of the
+chain, for what acts only at RF. From DC sweeps alone the model read 9 to 14 dB too much IMD3
+(doc/failures.md). The long records in doc/records were made on the schematic before this change
+(`make model-records`, pending).
 
 The trim search (`make trim`, extracted core, tt) aims the driver code at the gain change that
-centres the model's corner spread: +0.0265 dB, met by code 2 (+0.0263 dB, IMD3 -46.61 dBc);
+centres the model's corner spread: +0.0407 dB, met by code 14 (+0.0408 dB, IMD3 -45.51 dBc);
 ip/trim.spice lists every code tried.
 
 The controller's bench (bench/tac_bench.sv) holds rtl/tac.sv to a reference model written from
@@ -172,7 +173,7 @@ signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match (3
 47.67-53.51 over the corners). The planted faults are each caught: a layout fault (a trim source
 bar left without Metal2) by lvs in core.toml; in dablin.toml a circuit fault (two output trim
 bits swapped) by trim_o_steps, a circuit fault that moves the model's interstage gain (the
-coupling capacitor Cs at a tenth of its size, S21 6.76 dB at ss_hot) by s21, and a logic fault
+coupling capacitor Cs at a tenth of its size, S21 6.76 dB at ss_hot in the CI run of e1972a7) by s21, and a logic fault
 (the header compared one bit short) by logic_bench.
 
 ![dablin_core](doc/core_layout.png)
@@ -232,28 +233,25 @@ from Debian and PyPI.
 
 ## Cost
 
-The CI run of commit e1972a7 took 5948 s of wall time on 8 cores, with two runs of the corner
-crossings beside it for most of that time: installation, pytest and the layout in about two
-minutes, signoff/core.toml in under a minute, the spec check of signoff/dablin.toml 5525 s and
-its three faults 390 s. Once imd3, model and select ran the extracted core (380 single-finger
-PSP instances where the schematic had three), their runs grew five- to sixfold, and the CI run
-of 3f4c426 lost four runs to the 30-minute limit of a run; those benches now use ngspice's KLU
-solver and state their minutes (doc/failures.md). report.json gives only each check's total, so
-the time of each run below is read from the file times of its run folder, with up to eight runs
-side by side.
+The CI run of commit 9255417 took 5269 s of wall time on 8 cores, with single p1db runs of the
+corner crossings beside it for its first 40 minutes: installation, pytest and the layout in
+about two minutes, signoff/core.toml in under a minute, and the spec check of
+signoff/dablin.toml 4670 s and its three faults 548 s. report.json gives only each check's total, so the time of each run
+below is read from the file times of its run folder, with up to eight runs side by side. p1db
+now steps to -2 dBm (thirteen steps), a twelfth longer than before.
 
 | Bench | Time of one run |
 |---|---|
-| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1497-1639 s |
-| select (extracted core, one ngspice run a channel) | 1418-1584 s |
-| p1db (extracted core) | 686-1120 s |
-| imd3 (extracted core) | 963-1045 s at the corners, 882-1167 s for the mismatch samples |
-| startup | 400-460 s |
-| testpin | 198-267 s |
-| biastrim | 196-248 s |
-| chain | 201-233 s |
-| sensecal | 139-166 s at the corners, 117-147 s for the mismatch samples |
-| logic (once), flow (once), views (tt) | 63, 60 and 47 s |
-| iq, refcheck, sparam, coil | 47 s or less |
+| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1127-1302 s |
+| select (extracted core, one ngspice run a channel) | 1038-1100 s |
+| p1db (extracted core) | 905-1375 s |
+| imd3 (extracted core) | 872-1101 s at the corners, 785-997 s for the mismatch samples |
+| startup | 194-238 s |
+| testpin | 160-197 s |
+| biastrim | 138-156 s |
+| chain | 118-166 s |
+| sensecal | 76-95 s at the corners, 70-80 s for the mismatch samples |
+| views (tt) | 43 s |
+| iq, refcheck, sparam, coil | 28 s or less |
 
 On the drawn core the two-tone runs set the wall time.

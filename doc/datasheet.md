@@ -1,8 +1,8 @@
 # Dablin datasheet
 
 Dablin is a 2.4 GHz linear power-amplifier driver for a low-power transceiver, on IHP SG13G2. It
-takes a 50 ohm source and drives 50 ohm through an off-core L-match with 22.8 to 27.5 dB of gain at 2.4 GHz over the five corners (extracted core, CI run of
-e1972a7), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
+takes a 50 ohm source and drives 50 ohm through an off-core L-match with 21.7 to 26.3 dB of gain at 2.4 GHz over the five corners (extracted core, CI run of
+9255417), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
 thick-oxide cascode output stage are biased so that their third-order transconductances have
 opposite signs, and the driver's third-order current, amplified by the output stage, cancels the
 output stage's own. A DC test pin, steered by a small test-access controller, lets a production
@@ -26,11 +26,11 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
 
-The stage currents below are the iq bench's at tt (extracted core, CI run of e1972a7).
+The stage currents below are the iq bench's at tt (extracted core, CI run of 9255417).
 
 | Block | Devices | Function |
 |---|---|---|
-| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 5.11 mA at code 2 | common source, gm3 > 0 (moderate inversion) |
+| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.21 mA at code 14 | common source, gm3 > 0 (moderate inversion) |
 | Driver drain feed | Rdd1 9 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 45 mV of drop at rest, more past compression; keeps the driver's drain within 1.8 V at 1.32 V and cold |
 | Interstage | L1 0.855 nH (0.8 nH with Cdd1 in series) with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
@@ -67,7 +67,7 @@ core, as do the matching capacitors.
 | Temperature | -40 to 85 C |
 | Source and load | 50 ohm |
 | Carrier | 2.3 to 2.5 GHz |
-| Trim | set once at tt and 27 C: driver code 2, output-stage code 8 |
+| Trim | set once at tt and 27 C: driver code 14, output-stage code 8 |
 | Test clock | up to 10 MHz, 1 ns edges through 50 ohm in the benches |
 
 The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0 V, 85 and
@@ -75,88 +75,97 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit e1972a7 (`signoff run signoff/dablin.toml` and
-`signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 2/8. Every
+The figures below come from the CI run of commit 9255417 (`signoff run signoff/dablin.toml` and
+`signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 14/8. Every
 bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
 resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
-in this table comes from the model, except the model's own agreement.
+in this table comes from the model, except the model's own agreement. That run ended SIGNOFF
+FAIL on the calibrated sense over mismatch seeds (5.98%); the driver's replica was doubled after
+it (4.22% at tt in signoff sim sensecal, not yet in a whole CI run).
 
-| Characteristic | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 22.78 dB | ss_hot | extracted core |
-| Output P1dB at 2.4 GHz | at least 10 dBm | 13.05 dBm | ss_hot | extracted core |
-| IMD3, 2 dBm per tone, 2.39/2.41 GHz | at most -30 dBc | -45.76 dBc | ss_cold | extracted core |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -45.51 dBc | tt, seed 5 | extracted core |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.56 dB | ss_cold | extracted core |
-| Rollett K, 0.1-10 GHz | above 1 | 3.09 | ff_cold | extracted core |
-| Test-pin error, 10 Mohm load, untrimmed | at most 10 mV | 2.19 mV | ff_hot | extracted core |
-| S21 shift with any channel selected | under 0.2 dB | 0.0068 dB | ff_cold | extracted core |
-| Stage-current shift with any channel selected | under 1% | 0.031% | ss_hot | extracted core |
-| Quiescent power | at most 90 mW (tt) | 86.91 mW | tt | extracted core |
-| Start-up of both references, every ramp and order | at least 90% | 100% | every corner | extracted core |
-| Whole IP from power-up with the controller acting, gain | at least 16 dB | 25.13 dB (tt), 22.86 dB | ss_hot | extracted core |
-| PAE at P1dB (stretch) | at least 20% | 21.07% | ss_hot | extracted core |
-| IMD3 (stretch) | at most -35 dBc | -45.76 dBc | ss_cold | extracted core |
-| Model IMD3 against the transistors, same corner | within 3 dB | 5.14 dB, unmet (pending) | ss_hot | model against extracted core |
-| Controller bench, failed checks | 0 | 0 | | Icarus |
-| Controller reset test, unknown outputs | 0 | 0 | | Icarus |
-| Controller flow violations | 0 | 0 | | stock OpenROAD flow |
-| Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 48.51 / 0.098 ns | | OpenSTA, routed |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.67 dBc | tt, seed 5 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.93 dB | ss_hot | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
+| Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
+| Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 85.30 mW | tt | extracted core | met |
+| Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
+| Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.54 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 11.68 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
+| Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
+| Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
+| Controller setup / hold slack, 5% derate | at least 0 ns | 48.51 / 0.098 ns | slow / fast | OpenSTA on the routed netlist | met |
 
 The project's own rows:
 
-| Characteristic | Limit | Worst | Corner | Source |
+| Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| S21 / S11 of the core's schematic against its extraction | within 0.5 / 1 dB | 0.006 / 0.093 dB | tt | both views |
-| Peak hv Vds, M2 and M3, at P1dB + 3 dB | at most 4.8 V | 3.80 V | ff_cold | extracted core |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.03 V | ff_cold | extracted core |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.45 V | ss_hot | extracted core |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.746 V | ff_hot | extracted core |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | extracted core |
-| mid over M2's Vdsat at the two-tone peak envelope (8 dBm) | at least 0.1 V | 0.28 V | ss_hot | extracted core |
-| Test mux's gate rail, also with vdd12 at 1.08 V | at most 3.3 V | 3.24 V | ff_hot | extracted core |
-| Output-stage current | at least 18 mA | 18.92 mA | ss_cold | extracted core |
-| Trim steps, driver / output stage | at least 0.25 LSB | 0.77 / 0.67 LSB | ff_cold / ss_cold | extracted core |
-| Stage currents inferred through the calibration | at most 5% | 1.20% | ff_cold | extracted core |
-| The same over 10 mismatch seeds | at most 5% | 4.95% | tt, seed 4 | extracted core |
-| Replica drain against its stage's drain | at most 100 mV | 36.1 mV | ff_hot | extracted core |
-| Coil Q at 2.4 GHz, choke DC resistance | 9.5-10.5, at most 2.5 ohm | 10.0, 1.35 ohm | every corner | coil model |
-| Drawn core: DRC, LVS, mirror ratios at code 8 | 0, match, windows | 0, match, 12.08-15.54 and 47.67-53.51 | | extracted core alone |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.88 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.16 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.54 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.575 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.06 V | ss_hot | met |
+| mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
+| Test mux's gate rail | at most 3.3 V | 3.240 V | ff_hot | met |
+| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.240 V | ff_hot vdd=1.08 | met |
+| Test mux's transmission-gate gates | at most 3.3 V | 3.252 V | ff_hot | met |
+| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.252 V | ff_hot vdd=1.08 | met |
+| Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
+| Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
+| Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
+| Calibrated stage currents | at most 5% | 1.50 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 5.98 % | tt, seed 2 | **unmet**, pending |
+| Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
+| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
+| Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
+| Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
+| Drawn core: DRC, LVS, mirror ratios at code 8 | 0, match, windows | 0, match | | met |
 
 Per corner, from the same run:
 
-| Corner | S21 (dB) | S11 worst (dB) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 25.07 | -14.09 | 14.89 | 25.13 | -46.61 | +0.0263 | -46.20 | 0.41 |
-| ss_hot | 22.78 | -11.84 | 13.05 | 21.07 | -49.31 | -0.0389 | -54.45 | 5.14 |
-| ss_cold | 26.27 | -10.56 | 14.09 | 25.99 | -45.76 | +0.0029 | -46.37 | 0.61 |
-| ff_cold | 27.52 | -13.87 | 14.99 | 23.60 | -51.79 | +0.0199 | -52.24 | 0.44 |
-| ff_hot | 24.41 | -13.72 | 14.86 | 21.94 | -54.80 | +0.0052 | -53.45 | 1.35 |
+| Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.87 | -45.51 | +0.0408 | -45.07 | 0.44 |
+| ss_hot | 21.69 | -10.93 | 22.82 at 2.5 | 13.46 | 22.54 | -52.78 | +0.0130 | -64.45 | 11.68 |
+| ss_cold | 25.18 | -12.35 | 26.19 at 1.7 | 14.61 | 28.04 | -43.25 | +0.0195 | -42.43 | 0.82 |
+| ff_cold | 26.26 | -16.06 | 29.09 at 1.9 | 15.57 | 25.91 | -46.35 | +0.0398 | -45.95 | 0.40 |
+| ff_hot | 23.21 | -12.50 | 26.20 at 1.9 | 15.30 | 23.60 | -54.38 | +0.0112 | -53.72 | 0.65 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
 
-S21 is not centred on the band: it peaks at 1.7-1.8 GHz at tt, ff_cold and ff_hot, by up to
-3.9 dB over its 2.4 GHz value (31.44 against 27.52 dB at ff_cold), and at 2.5 GHz at the slow
-corners (same run). K stays at least 3.09 over 0.1-10 GHz; the peaking is on the pending list.
+S21 is not centred on the band: it peaks at 1.7-1.9 GHz at four corners, by up to 2.83 dB over
+its 2.4 GHz value (29.09 against 26.26 dB at ff_cold), and at 2.5 GHz at ss_hot (same run). K
+stays at least 3.39 over 0.1-10 GHz; the peaking is on the pending list.
 
-The same circuit at six corner crossings outside the locked set is in doc/crossings.md: there
-the driver's drain peaks at 1.85 V (ff at -40 C, 1.32/3.6 V, wcs passives) and 1.81 V (ss at
--40 C, 1.32/3.6 V), over the 1.8 V row, and PAE reads 17.97% at ss at 85 C with bcs passives.
+The same circuit at seven corner crossings outside the locked set is in doc/crossings.md: every
+stress figure holds its row there (driver drain 1.714 V at worst), and PAE reads 19.9975% at ss
+at 85 C with bcs passives, under the stretch row's 20%.
 
 ## Curves
 
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit e1972a7). The two humps of S21 (1.7-1.8 GHz and 2.5 GHz) are the
+extracted core, CI run of commit 9255417). The two humps of S21 (1.7-1.9 GHz and 2.5 GHz) are the
 gain peak that the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
 Output power and PAE against the input power delivered, single tone at 2.4 GHz, from the p1db
-bench's stepped transient (extracted core, CI run of commit e1972a7). P1dB lies between 13.05 dBm
-(ss_hot) and 14.99 dBm out.
+bench's stepped transient (extracted core, CI run of commit 9255417). P1dB lies between 13.46 dBm
+(ss_hot) and 15.57 dBm out.
 
 ![IMD3 and gain against output power](records/imd3_power.png)
 
@@ -200,13 +209,15 @@ six levels, for what acts only at RF (the gate capacitances' bias dependence and
 swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
 run in the same folder. It sets the trim search's target and carries the long records above.
 
-One run of each at tt in the CI run of commit e1972a7 (extracted core, up to eight runs side
-by side): the block runs and fits took 623 s of wall time, the transistor two-tone run 945 s, and
-the model's prediction 0.01 s of CPU. At that rate a 19-point power sweep costs the model about
-0.2 s once its block runs are done, where the transistors need one two-tone transient for every
-two points. At ss_hot the model reads 5.14 dB off the transistors, over the row's 3 dB; its
-single-tone fit leaves a residual of 0.0023 there against 0.0002-0.0007 at the other corners.
-The row is on the pending list.
+In the CI run of commit 9255417 (extracted core, up to eight runs side by side) one model run,
+block runs and fits with the transistors' two-tone run beside them, took 1127-1302 s of wall time,
+and the model's prediction takes 0.01 s of CPU. At that rate a 19-point power sweep costs the
+model about 0.2 s once its block runs are done, where the transistors need one two-tone transient
+for every two points. At ss_hot the model reads 11.68 dB off the transistors, over the row's
+3 dB: it places a near-null of IMD3 (-64.45 dBc) where the transistors read -52.78 dBc, with a
+single-tone fit residual of 0.0009 against 0.0001-0.0003 at the other corners. The envelope has
+three terms (b3, b5, b7) since this run's commit; three attempts are in doc/failures.md, and the
+row is on the pending list.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
 driver's gate, in 1/V^2 (model bench, same run). The chain's small-signal cubic is expansive at
