@@ -270,7 +270,7 @@ names another run.
      - medium
      - p1db and imd3 join the crossing set, with ss at -40 C and 1.32/3.6 V added to its corners,
        and ff at 85 C with the supplies apart (1.08/3.6 V). At e1972a7 the driver's drain peaked
-       at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high). Its feed now drops about 45 mV
+       at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high). Its feed now drops about 40 mV
        through 9 ohm of rppd, with its own 80 pF return under L1 (L1 0.855 nH), and more as the
        driver's average current grows past compression: 1.714 V worst at the crossings (ff_cold_wcs).
        PAE at ss_hot_bcs reads 19.9975% against the stretch row's 20% and stays open.

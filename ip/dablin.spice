@@ -40,7 +40,7 @@ Xstrap3 vcasin vcas Rparasitic r=8.71
 * conductance, and it lets the second harmonic through Cs to M2's gate.
 * driver drain feed
 * Fed straight from vdd12, the drain peaked at 1.85 V 3 dB past compression at 1.32 V and cold
-* gm. Rdd1 (about 9 ohm) drops 45 mV at the driver's quiescent 5 mA, and more as the driver's
+* gm. Rdd1 (about 9 ohm) drops about 40 mV at the driver's 4.2 mA at rest, and more as its
 * average current grows with drive past compression. It is rppd like the bias references'
 * resistors, so its quiescent drop, their Vgs/R times R, holds its size over rppd's spread.
 Xrdd1 vdd12 vdd12d vss rppd w=20u l=0.5u

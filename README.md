@@ -14,7 +14,7 @@ tester can sort parts and set the trim without RF equipment.
 
 The driver (320 um, about 4.2 mA at trim code 14) drives M2's gate through a high-pass L-section
 that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 9 ohm of rppd with
-its own 80 pF return (ip/dablin.spice), a drop of about 45 mV at rest that grows with the driver's
+its own 80 pF return (ip/dablin.spice), a drop of about 40 mV at rest that grows with the driver's
 average current past compression, so the thin-oxide drain stays within 1.8 V 3 dB past
 compression at 1.32 V and cold, the crossings included. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
 that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it

@@ -31,7 +31,7 @@ The stage currents below are the iq bench's at tt (extracted core, CI run of 925
 | Block | Devices | Function |
 |---|---|---|
 | Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.21 mA at code 14 | common source, gm3 > 0 (moderate inversion) |
-| Driver drain feed | Rdd1 9 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 45 mV of drop at rest, more past compression; keeps the driver's drain within 1.8 V at 1.32 V and cold |
+| Driver drain feed | Rdd1 9 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 40 mV of drop at rest (4.2 mA at code 14), more past compression; keeps the driver's drain within 1.8 V at 1.32 V and cold |
 | Interstage | L1 0.855 nH (0.8 nH with Cdd1 in series) with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
 | Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each | gate biases vg1, vg2 |

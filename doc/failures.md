@@ -297,7 +297,7 @@ of row stress_lv_vds (crossings run of e1972a7). The feed now drops part of that
   by 0.8-1.0 dB: the driver's average current grows with drive past compression, so 20 ohm
   pulls the drain's centre down by a further 0.2-0.3 V and the driver reaches its knee. p1db at
   ff_hot did not finish within its 30 minutes (seven runs side by side).
-- Kept: 9 ohm (rppd w=20 um, l=0.5 um) with the same 80 pF and L1. Quiescent drop about 45 mV.
+- Kept: 9 ohm (rppd w=20 um, l=0.5 um) with the same 80 pF and L1. Quiescent drop about 45 mV at code 2 (5 mA), about 40 mV at code 14.
   p1db reads lv Vds 1.582 V and OP1dB 14.54 dBm at ss_cold_high, 1.603 V and 14.98 dBm at
   ff_cold_wcs (signoff sim p1db at each crossing, extracted core, trim code 2/8); S21 at tt
   24.89 dB against 25.07 dB before (sparam, 80 pF and L1 0.855 nH). imd3 at tt reads -49.82 dBc
