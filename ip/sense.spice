@@ -32,6 +32,10 @@ xmrep_16 rdrain vg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * lands on vdd12 at every corner.
 xmcas casdrain lift rdrain vss sg13_hv_nmos w=64u l=0.45u ng=16
 xmlift lift lift vdd12 vss sg13_hv_nmos w=16u l=0.45u ng=4
+* Start-up: the loop xmcas, xmdiode, xmlfeed, xmlift feeds itself, and with lift low it also
+* holds a state of no current, which the operating point fell into at ss_cold (doc/failures.md).
+* About 3 uA from vdd33 keeps lift up; it is 1.5% of xmlift's 0.2 mA, a fraction of a mV of Vgs.
+xrsu vdd33 lift vss rhigh w=0.5u l=100u
 
 * pmos mirror from vdd33, 4:1
 * Wide enough that the diode's Vsg stays near 1.2 V at ss_hot, which keeps xmcas saturated

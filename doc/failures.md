@@ -356,3 +356,18 @@ tt). The driver's replica is now sixteen fingers (1:5), with xmcas and the pmos 
 wide so that the lift feed and the output keep their currents: 4.22% worst of the 10 seeds
 (seed 3), sense_cal 0.91% and the replica drain 34.2 mV at tt (signoff sim sensecal and
 refcheck at tt, on the commit after 10cb820). The whole of CI has not run on it.
+
+## Operating point lost at ss_cold: the lift loop had no start-up
+The CI run of 751b181 failed at ss_cold: the imd3 bench's operating point fell back to a
+transient one and that failed (timestep too small), the model's block deck ran past its 30
+minutes, and the cs_decimal fault's sparam run at ss_cold gave no value. At ss_cold (1.08/3.0 V,
+-40 C) ngspice's dynamic and true gmin stepping and its source stepping all failed on the sparam
+deck (singular matrix at the sense resistors' internal nodes), and only the transient fallback
+found the point, in 54 s; with ngspice's default gmin the fallback failed too. Removing the
+driver's sense, or the mux channel that reads vs1, let the operating point converge directly.
+The driver's sense holds a loop that feeds itself (xmcas, the pmos diode, the lift feed, xmlift),
+which also has a state of no current with lift low; with sixteen replica fingers it took the
+solver there at ss_cold. An rhigh strip (w 0.5 um, l 100 um, about 3 uA) from vdd33 to lift
+now starts it: sparam converges without stepping at all five corners (signoff sim sparam, five
+corners, all with no gmin or source stepping), and the operating point at ss_cold is the one
+that the transient fallback had found (vs1 0.825 V, lift 2.164 V).
