@@ -371,3 +371,17 @@ solver there at ss_cold. An rhigh strip (w 0.5 um, l 100 um, about 3 uA) from vd
 now starts it: sparam converges without stepping at all five corners (signoff sim sparam, five
 corners, all with no gmin or source stepping), and the operating point at ss_cold is the one
 that the transient fallback had found (vs1 0.825 V, lift 2.164 V).
+
+## Calibrated sense near its limit once more
+The start-up strip above is one more device with a mismatch draw, and it moved the draws after
+it: sense_cal_mismatch read 4.82% at tt seed 2 (limit 5%; 4.22% worst before it; signoff sim
+sensecal at tt with its 10 samples, sigma of the driver side 1.46%). Seed 2's run was repeated
+outside signoff with the kit's per-instance mismatch switched off (mm_ok=0) on one group of
+devices at a time: the driver's replica off gave 0.93%; the lift pair, the pmos mirror, or the
+sense and calibration resistors off gave 4.19%, 5.12% and 4.23%. Switching a group off also
+moves the draws of the devices after it, so these are not exact shares, but the replica's
+sixteen fingers carry most of the error. Its sigma falls as one over the root of its area, and
+its area is its current: 32 fingers would add about 2.8 mW from vdd33 and leave quiescent power
+within 0.5 mW of its 90 mW at tt. The row is met at 4.82% and the design is left as it is; the
+margin comes back with a replica that draws current only while the tester reads it, which
+belongs with the tester's trim work.
