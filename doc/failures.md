@@ -385,3 +385,15 @@ its area is its current: 32 fingers would add about 2.8 mW from vdd33 and leave 
 within 0.5 mW of its 90 mW at tt. The row is met at 4.82% and the design is left as it is; the
 margin comes back with a replica that draws current only while the tester reads it, which
 belongs with the tester's trim work.
+
+## Operating point at ss_cold with a mismatch draw
+With the start-up in place, the imd3 bench's AC deck still lost its operating point at ss_cold
+in each of its mismatch samples (signoff sim imd3 at ss_cold, samples that CI does not run): the
+gmin and source stepping failed, the transient fallback with them, and the controller's bridge
+output read NaN. Removing the mux, the controller or either sense let it converge, and so did
+1e12 ohm from each trim finger's switch node to ground alone: at code 14/8 four of the eight
+trim fingers sit between an off switch and their mirror's gate, held only by subthreshold
+leakage, which at -40 C on ss leaves the node all but floating. A shunt of 1e12 ohm on every node
+(ngspice's rshunt, in the [spice] options of every configuration) converges it; S21 and S11 at
+tt are unchanged to the printed digits (23.883 dB, -12.787 dB, signoff sim sparam at tt), and the
+cs_decimal fault's sparam at ss_cold and tt now converges and reads S21 8.80 and 10.41 dB.
