@@ -143,9 +143,9 @@ so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with r
 for sg13_hv_nmos) comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers
 in both views, and the drawn Metal1 gate straps add 2.15, 4.36 and 8.71 ohm beside the core in
 both views (doc/failures.md). The views bench reads S21 23.888/23.883 dB and S11 -12.76/-12.79 dB
-(schematic/extraction) at tt in the CI run. `make imd3-schematic` read IMD3
--46.63 dBc on the schematic against -46.61 dBc on the extraction at commit e29528d, before the
-drain feed and trim code 14; it was not run again.
+(schematic/extraction) at tt in the CI run. `make imd3-schematic` (tt, trim code 14/8, on the
+commit that added the sense's start-up) read IMD3 -45.556 dBc on the schematic against
+-45.527 dBc on the extraction, 0.029 dB apart, with small-signal gains of 23.889 and 23.883 dB.
 
 The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.40-0.82 dB of the transistors
 at four corners and 11.68 dB off at ss_hot (model/transistors, CI run of 9255417): -45.07/-45.51
