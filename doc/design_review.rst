@@ -273,10 +273,9 @@ names another run.
        at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high). Its feed now drops about 40 mV
        through 9 ohm of rppd, with its own 80 pF return under L1 (L1 0.855 nH), and more as the
        driver's average current grows past compression: 1.714 V worst at the crossings (ff_cold_wcs).
-       PAE at ss_hot_bcs reads 19.9975% against the stretch row's 20% and stays open.
-     - make crossings on the tree of a3e2e0e, the circuit and trim of the final commit, with p1db
-       again at two crossings on the deck of 836f2a2 (doc/crossings.md); the misses in
-       signoff/pending.
+       PAE at ss_hot_bcs reads 19.74% against the stretch row's 20% and stays open.
+     - make crossings on commit 9287dc1, the circuit and trim of the final commit, with p1db at
+       ss_cold_high again on 4301b47 (doc/crossings.md); the misses in signoff/pending.
    * - R27
      - The model's envelope terms are fitted to a single-tone run of the same chain that it is
        compared with, so model_imd3 is an in-sample residual.

@@ -134,9 +134,9 @@ between the two steps that bracket it (extracted core); the hv gate limit of 3.3
 between its two windows, the sign of the residual cubic: +0.011 to +0.041 dB at the five
 corners, all expansive, because the trim aims at a spread that the model has wrong at ss_hot
 (doc/failures.md). The corner crossings (doc/crossings.md, seven corners, the final circuit and
-trim) put the driver's drain at 1.714 V at worst and every stress figure within its row; PAE at
-ss_hot_bcs reads 19.9975% against the stretch row's 20%, and stays on the list with the other
-open items in signoff/pending.
+trim, `make crossings` on commit 9287dc1) put the driver's drain at 1.714 V at worst and every
+stress figure within its row; PAE at ss_hot_bcs reads 19.74% against the stretch row's 20%, and
+stays on the list with the other open items in signoff/pending.
 
 One circuit. The schematic writes every RF finger as its own instance, as the layout connects it,
 so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm

@@ -20,57 +20,57 @@ Slow and cold at low supply is the locked corner ss_cold, so CI holds it already
 
 ## Figures
 
-From signoff sim of tools/crossings.toml on the tree of commit a3e2e0e (extracted dablin_core
-with the gate straps, the rest schematic, the driver drain's 9 ohm feed, trim code 14/8), the
-circuit and trim of the final commit: `make crossings` at the six corners of its list then, and
-the same nine benches at ff_hot_split in a run of their own. p1db's twelve input steps ended at
--4 dBm, short of P1dB + 3 dB at tt_res_wcs and ff_hot_split, where the chain at code 14 expands
-before it compresses; p1db at those two ran again with the thirteen steps of commit 836f2a2,
-and their p1db figures come from that run. All runs without the mismatch samples. Rows that
-the specification holds at every corner are judged against their limits here too; a figure
-past its limit is in bold.
+From `make crossings` on commit 9287dc1 (extracted dablin_core with the gate straps, the rest
+schematic, the driver drain's 9 ohm feed, the sixteen-finger driver replica with its start-up,
+trim code 14/8), the circuit and trim of the final commit, all without the mismatch samples.
+p1db at ss_cold_high ran past its 30 minutes in that run, with other simulations beside it on
+the machine, and its figures come from a run of its own (signoff sim p1db at ss_cold_high on commit
+4301b47, which adds ngspice's 1e12 ohm node shunt and changes no circuit). Rows that the
+specification holds at every corner are judged against their limits here too; a figure past
+its limit is in bold.
 
 | Bench (block) | Figure | Limit | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs | ff_hot_split | tt_res_wcs | tt_res_bcs |
 |---|---|---|---|---|---|---|---|---|---|
 | sparam (chain) | S21 at 2.4 GHz, dB | at least 16 | 25.98 | 22.25 | 21.73 | 26.35 | 22.58 | 23.24 | 24.56 |
-| sparam (chain) | S11 worst, 2.3-2.5 GHz, dB | at most -8 | -12.53 | -12.77 | -12.03 | -11.64 | -12.75 | -11.76 | -13.88 |
-| sparam (chain) | K least, 0.1-10 GHz | above 1 | 4.98 | 4.98 | 5.59 | 4.64 | 4.89 | 5.10 | 4.76 |
+| sparam (chain) | S11 worst, 2.3-2.5 GHz, dB | at most -8 | -12.53 | -12.77 | -12.02 | -11.64 | -12.74 | -11.76 | -13.87 |
+| sparam (chain) | K least, 0.1-10 GHz | above 1 | 4.98 | 4.98 | 5.59 | 4.64 | 4.89 | 5.09 | 4.76 |
 | sparam (chain) | S21 peak, dB at GHz |  | 26.99 at 1.7 | 25.19 at 1.9 | 24.82 at 1.9 | 27.24 at 1.7 | 25.56 at 1.9 | 25.38 at 1.8 | 26.70 at 1.8 |
 | p1db (chain) | OP1dB, dBm | at least 10 | 15.68 | 13.88 | 13.22 | 16.50 | 15.72 | 15.59 | 15.14 |
-| p1db (chain) | PAE at P1dB, % | at least 20 (stretch) | 26.83 | 23.13 | **19.998** | 29.69 | 25.71 | 27.82 | 25.45 |
+| p1db (chain) | PAE at P1dB, % | at least 20 (stretch) | 26.57 | 22.85 | **19.74** | 29.43 | 25.43 | 27.57 | 25.16 |
 | p1db (stress) | driver Vds peak, V | at most 1.8 | 1.654 | 1.313 | 1.284 | 1.714 | 1.347 | 1.514 | 1.487 |
 | p1db (stress) | driver \|Vgs\| peak, V | at most 1.32 | 1.032 | 0.885 | 0.998 | 0.938 | 0.963 | 1.057 | 0.947 |
 | p1db (stress) | hv Vds peak, V | at most 4.8 | 3.752 | 3.352 | 3.445 | 3.804 | 3.859 | 3.618 | 3.636 |
-| p1db (stress) | hv \|Vgd\| peak, V | at most 3.3 | 2.915 | 2.532 | 2.453 | 3.152 | 3.037 | 2.822 | 2.779 |
+| p1db (stress) | hv \|Vgd\| peak, V | at most 3.3 | 2.915 | 2.531 | 2.453 | 3.152 | 3.037 | 2.822 | 2.779 |
 | p1db (stress) | hv \|Vgs\| peak, V | at most 3.3 | 2.476 | 2.240 | 2.401 | 2.409 | 2.448 | 2.620 | 2.365 |
 | p1db (headroom) | mid over M2's Vdsat at the envelope, V | at least 0.1 | 1.055 | 0.426 | 0.196 | 1.249 | 0.927 | 0.764 | 0.696 |
-| imd3 (chain) | IMD3 at 2 dBm per tone, dBc | at most -30 (-35 stretch) | -44.06 | -52.99 | -46.56 | -45.14 | -47.77 | -43.71 | -47.28 |
-| imd3 (chain) | gain change, dB |  | +0.0166 | +0.0082 | -0.0478 | +0.0393 | +0.0389 | +0.0683 | +0.0285 |
+| imd3 (chain) | IMD3 at 2 dBm per tone, dBc | at most -30 (-35 stretch) | -44.07 | -53.00 | -46.54 | -45.14 | -47.79 | -43.73 | -47.30 |
+| imd3 (chain) | gain change, dB |  | +0.0166 | +0.0082 | -0.0479 | +0.0393 | +0.0388 | +0.0683 | +0.0285 |
 | iq (bias references) | driver current, mA |  | 3.898 | 4.458 | 4.630 | 3.766 | 4.477 | 3.826 | 4.693 |
 | iq (bias references) | output-stage current, mA | at least 18 | 19.85 | 22.82 | 24.94 | 18.52 | 23.89 | 19.07 | 24.42 |
-| iq (bias references) | quiescent power, mW | 90 at tt only | 86.31 | 82.47 | 89.86 | 80.63 | 102.21 | 76.00 | 97.02 |
+| iq (bias references) | quiescent power, mW | 90 at tt only | 87.73 | 83.83 | 91.26 | 82.00 | 103.86 | 77.27 | 98.58 |
 | startup (bias references) | start-up, % of forced | at least 90 | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
 | biastrim (mirrors) | smallest driver step, LSB | at least 0.25 | 0.78 | 0.77 | 0.78 | 0.77 | 0.77 | 0.78 | 0.78 |
 | biastrim (mirrors) | smallest output step, LSB | at least 0.25 | 0.67 | 0.70 | 0.70 | 0.69 | 0.69 | 0.69 | 0.69 |
-| sensecal (senses) | calibrated current error, % | at most 5 | 1.14 | 0.72 | 0.17 | 1.65 | 1.89 | 0.98 | 0.84 |
+| sensecal (senses) | calibrated current error, % | at most 5 | 1.19 | 0.86 | 0.20 | 1.71 | 2.10 | 1.06 | 0.93 |
 | refcheck (senses) | replica drain offset, mV | at most 100 | 34.5 | 34.9 | 37.9 | 31.6 | 36.2 | 32.9 | 35.9 |
-| testpin (mux, controller) | worst channel error, mV | at most 10 | 2.55 | 1.81 | 1.78 | 2.53 | 2.18 | 2.37 | 1.95 |
+| testpin (mux, controller) | worst channel error, mV | at most 10 | 2.55 | 1.81 | 1.78 | 2.53 | 2.19 | 2.37 | 1.95 |
 | testpin (mux) | gate rail, V | at most 3.3 | 3.205 | 2.665 | 2.648 | 3.208 | 3.240 | 2.943 | 2.932 |
-| testpin (mux) | highest transmission-gate gate, V | at most 3.3 | 3.213 | 2.682 | 2.673 | 3.213 | 3.252 | 2.953 | 2.945 |
+| testpin (mux) | highest transmission-gate gate, V | at most 3.3 | 3.213 | 2.681 | 2.673 | 3.213 | 3.252 | 2.953 | 2.945 |
 
 One figure misses at the crossings, and it is on the pending list:
 
-- PAE at P1dB reads 19.9975% at ss_hot_bcs (stretch row, at least 20%): slow transistors at
-  85 C compress first (OP1dB 13.22 dBm) while bcs rppd raises both references' currents. It
-  read 17.97% at e1972a7.
+- PAE at P1dB reads 19.74% at ss_hot_bcs (stretch row, at least 20%): slow transistors at 85 C
+  compress first (OP1dB 13.22 dBm) while bcs rppd raises both references' currents. It read
+  19.9975% before the driver replica doubled, which added about 1.4 mW of DC power, and 17.97%
+  at e1972a7. Both senses draw about 7.7 mW at all times; a sense that draws only while the
+  tester reads it would return that power (doc/failures.md).
 
 The driver's drain, which peaked at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high) at
-e1972a7, now reads 1.714 V at worst (ff_cold_wcs): its feed drops through 9 ohm of rppd, and
-more as the driver's average current grows past compression (doc/failures.md). S21 still peaks
-below the band at every crossing, 0.9-3.1 dB over its 2.4 GHz value (signoff/pending,
-gain-peak).
+e1972a7, reads 1.714 V at worst (ff_cold_wcs): its feed drops through 9 ohm of rppd, and more as
+the driver's average current grows past compression (doc/failures.md). S21 still peaks below
+the band at every crossing, 0.9-3.1 dB over its 2.4 GHz value (signoff/pending, gain-peak).
 
-Quiescent power reads 97.02 mW at tt_res_bcs and 102.21 mW at ff_hot_split. The specification
+Quiescent power reads 98.58 mW at tt_res_bcs and 103.86 mW at ff_hot_split. The specification
 sets the 90 mW limit at the typical corner; with rppd 10% low both Vgs/R references run about
 15% high. A tester's output-stage code set from the calibration resistor's reading is the open
 remedy (signoff/pending, trim-rule).
