@@ -300,4 +300,8 @@ names another run.
        6.44% in CI at one seed, once other devices changed the draws; both replicas are now
        written one instance a finger, as the stages are, so the kit's once-per-instance length
        draw averages over their fingers (4.95% worst of the same 10 seeds, doc/failures.md).
+       Five more devices moved the draws again (5.98% at seed 2 in the CI run of 9255417); the
+       driver's replica is now sixteen fingers, 1:5 (4.22%), and the lift loop's start-up moved
+       the draws once more (4.82% at seed 2, signoff sim sensecal at tt). The replica's area
+       carries most of the error; more area costs quiescent power (doc/failures.md).
      - Row s11 at five corners, sparam at the crossings; row sense_cal_mismatch.
