@@ -67,37 +67,36 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 9255417 (.ci/run in a fresh clone with an empty HOME,
-2026-12-24, 5269 s): `signoff run signoff/dablin.toml` at the five corners of the specification
+Figures are from the CI run of commit 30c56d0 (.ci/run in a fresh clone with an empty HOME,
+2026-12-24, exit 0): `signoff run signoff/dablin.toml` at the five corners of the specification
 (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 14 for
 the driver and 8 for the output stage. Every bench runs one circuit: dablin_core from its
 extraction (C only), with the drawn gate straps' resistance beside it and the rest of the chain
-as schematic. signoff/core.toml ended SIGNOFF PASS; signoff/dablin.toml ended SIGNOFF FAIL on one
-row, the calibrated sense over mismatch seeds (5.98% at seed 2), with the model's row pending;
-every other row was met. The replica of the driver has since been doubled for that row: 4.22%
-worst of the same 10 seeds, and quiescent power 86.69 mW at tt (signoff sim sensecal and iq at
-tt, doc/failures.md); the whole of CI has not yet run on it. The only figure that comes from the
-model is the model's own agreement with the transistors. doc/datasheet.md has the same tables
-with the curves and the per-corner figures.
+as schematic. signoff/core.toml ended SIGNOFF PASS; signoff/dablin.toml ended SIGNOFF OPEN, 39 of
+40 rows met and the model's row pending. That run carried a 1e12 ohm node shunt in ngspice's
+options, since taken out because it slowed the controller's benches (doc/failures.md); the
+circuit is the same, and S21 and S11 at tt read the same without it. The only figure that comes
+from the model is the model's own agreement with the transistors. doc/datasheet.md has the same
+tables with the curves and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
 | Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
 | IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.67 dBc | tt, seed 5 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.93 dB | ss_hot | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.69 dBc | tt, seed 5 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.92 dB | ss_hot | extracted core | met |
 | Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
 | S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 85.30 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 86.70 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
 | Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
 | Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.54 % | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.29 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.68 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Model IMD3 against transistors | within 3 dB | 11.75 dB | ss_hot | model against extracted core | **unmet**, pending |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -120,8 +119,8 @@ The project's own rows (same run):
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
 | Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.50 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 5.98 % | tt, seed 2 | **unmet**, pending |
+| Calibrated stage currents | at most 5% | 1.58 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.82 % | tt, seed 2 | met |
 | Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
 | Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
 | Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
@@ -147,10 +146,10 @@ both views (doc/failures.md). The views bench reads S21 23.888/23.883 dB and S11
 commit that added the sense's start-up) read IMD3 -45.556 dBc on the schematic against
 -45.527 dBc on the extraction, 0.029 dB apart, with small-signal gains of 23.889 and 23.883 dB.
 
-The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.40-0.82 dB of the transistors
-at four corners and 11.68 dB off at ss_hot (model/transistors, CI run of 9255417): -45.07/-45.51
-dBc at tt, -64.45/-52.78 at ss_hot, -42.43/-43.25 at ss_cold, -45.95/-46.35 at ff_cold and
--53.72/-54.38 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
+The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.41-0.81 dB of the transistors
+at four corners and 11.75 dB off at ss_hot (model/transistors, CI run of 30c56d0): -45.08/-45.53
+dBc at tt, -64.52/-52.77 at ss_hot, -42.44/-43.25 at ss_cold, -45.95/-46.36 at ff_cold and
+-53.72/-54.42 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
 not have; three attempts at its envelope terms are in doc/failures.md, and the row is pending.
 Each stage is a seventh-order polynomial from a DC sweep of its gate with the real bias network,
 the stages are joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds
@@ -233,25 +232,28 @@ from Debian and PyPI.
 
 ## Cost
 
-The CI run of commit 9255417 took 5269 s of wall time on 8 cores, with single p1db runs of the
-corner crossings beside it for its first 40 minutes: installation, pytest and the layout in
-about two minutes, signoff/core.toml in under a minute, and the spec check of
-signoff/dablin.toml 4670 s and its three faults 548 s. report.json gives only each check's total, so the time of each run
-below is read from the file times of its run folder, with up to eight runs side by side. p1db
-now steps to -2 dBm (thirteen steps), a twelfth longer than before.
+The CI run of commit 30c56d0 took about two hours of wall time on 8 cores (exit 0): installation,
+pytest and the layout in about three minutes, signoff/core.toml in under a minute, the spec check
+of signoff/dablin.toml 6344 s, and its three faults 1141 s with three more simulations beside
+them. That is over the 75 minutes that the project aims at, and near CI's limit of 120. That run carried ngspice's
+node shunt (rshunt), which made the benches that run the controller's co-simulation about 1.7
+times as slow (startup at tt alone 615 s against 351 s without it); it has been taken out, and
+the CI time without it has not been measured in a whole run. report.json gives only each check's
+total, so the time of each run below is read from the file times of its run folder in that CI
+run, with up to eight runs side by side; 47,600 s of runs on 8 cores is 99 minutes, so the
+machine's cores, not one long run, set the wall time.
 
-| Bench | Time of one run |
+| Bench | Time of one run (CI run of 30c56d0, with the shunt) |
 |---|---|
-| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1127-1302 s |
-| select (extracted core, one ngspice run a channel) | 1038-1100 s |
-| p1db (extracted core) | 905-1375 s |
-| imd3 (extracted core) | 872-1101 s at the corners, 785-997 s for the mismatch samples |
-| startup | 194-238 s |
-| testpin | 160-197 s |
-| biastrim | 138-156 s |
-| chain | 118-166 s |
-| sensecal | 76-95 s at the corners, 70-80 s for the mismatch samples |
-| views (tt) | 43 s |
-| iq, refcheck, sparam, coil | 28 s or less |
+| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1646-1867 s |
+| select (extracted core, one ngspice run a channel) | 1426-1662 s |
+| p1db (extracted core) | 723-1130 s |
+| imd3 (extracted core) | 756-906 s at the corners, 861-950 s for the mismatch samples |
+| startup | 706-842 s |
+| biastrim | 369-556 s |
+| testpin | 324-430 s |
+| chain | 229-280 s |
+| sensecal | 193-256 s |
+| views (tt) | 217 s |
+| iq, refcheck, sparam, coil | 58 s or less |
 
-On the drawn core the two-tone runs set the wall time.

@@ -2,7 +2,7 @@
 
 Dablin is a 2.4 GHz linear power-amplifier driver for a low-power transceiver, on IHP SG13G2. It
 takes a 50 ohm source and drives 50 ohm through an off-core L-match with 21.7 to 26.3 dB of gain at 2.4 GHz over the five corners (extracted core, CI run of
-9255417), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
+30c56d0), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
 thick-oxide cascode output stage are biased so that their third-order transconductances have
 opposite signs, and the driver's third-order current, amplified by the output stage, cancels the
 output stage's own. A DC test pin, steered by a small test-access controller, lets a production
@@ -26,7 +26,7 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
 
-The stage currents below are the iq bench's at tt (extracted core, CI run of 9255417).
+The stage currents below are the iq bench's at tt (extracted core, CI run of 30c56d0).
 
 | Block | Devices | Function |
 |---|---|---|
@@ -75,32 +75,32 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit 9255417 (`signoff run signoff/dablin.toml` and
+The figures below come from the CI run of commit 30c56d0 (`signoff run signoff/dablin.toml` and
 `signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 14/8. Every
 bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
 resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
 in this table comes from the model, except the model's own agreement. That run ended SIGNOFF
-FAIL on the calibrated sense over mismatch seeds (5.98%); the driver's replica was doubled after
-it (4.22% at tt in signoff sim sensecal, not yet in a whole CI run).
+OPEN, with the model's row the only one unmet, and carried a 1e12 ohm node shunt in ngspice's
+options that has since been taken out (doc/failures.md); the circuit is the same.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
 | Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
 | IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.67 dBc | tt, seed 5 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.93 dB | ss_hot | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.69 dBc | tt, seed 5 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.92 dB | ss_hot | extracted core | met |
 | Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
 | S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 85.30 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 86.70 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
 | Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
 | Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.54 % | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.29 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.68 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Model IMD3 against transistors | within 3 dB | 11.75 dB | ss_hot | model against extracted core | **unmet**, pending |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -123,8 +123,8 @@ The project's own rows:
 | Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
 | Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.50 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 5.98 % | tt, seed 2 | **unmet**, pending |
+| Calibrated stage currents | at most 5% | 1.58 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.82 % | tt, seed 2 | met |
 | Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
 | Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
 | Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
@@ -136,11 +136,11 @@ Per corner, from the same run:
 
 | Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.87 | -45.51 | +0.0408 | -45.07 | 0.44 |
-| ss_hot | 21.69 | -10.93 | 22.82 at 2.5 | 13.46 | 22.54 | -52.78 | +0.0130 | -64.45 | 11.68 |
-| ss_cold | 25.18 | -12.35 | 26.19 at 1.7 | 14.61 | 28.04 | -43.25 | +0.0195 | -42.43 | 0.82 |
-| ff_cold | 26.26 | -16.06 | 29.09 at 1.9 | 15.57 | 25.91 | -46.35 | +0.0398 | -45.95 | 0.40 |
-| ff_hot | 23.21 | -12.50 | 26.20 at 1.9 | 15.30 | 23.60 | -54.38 | +0.0112 | -53.72 | 0.65 |
+| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.59 | -45.53 | +0.0408 | -45.08 | 0.45 |
+| ss_hot | 21.69 | -10.92 | 22.82 at 2.5 | 13.46 | 22.29 | -52.77 | +0.0130 | -64.52 | 11.75 |
+| ss_cold | 25.18 | -12.35 | 26.19 at 1.7 | 14.61 | 27.77 | -43.25 | +0.0195 | -42.44 | 0.81 |
+| ff_cold | 26.26 | -16.06 | 29.09 at 1.9 | 15.57 | 25.61 | -46.36 | +0.0398 | -45.95 | 0.41 |
+| ff_hot | 23.22 | -12.50 | 26.20 at 1.9 | 15.30 | 23.31 | -54.42 | +0.0112 | -53.72 | 0.70 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
@@ -150,7 +150,7 @@ its 2.4 GHz value (29.09 against 26.26 dB at ff_cold), and at 2.5 GHz at ss_hot 
 stays at least 3.39 over 0.1-10 GHz; the peaking is on the pending list.
 
 The same circuit at seven corner crossings outside the locked set is in doc/crossings.md: every
-stress figure holds its row there (driver drain 1.714 V at worst), and PAE reads 19.9975% at ss
+stress figure holds its row there (driver drain 1.714 V at worst), and PAE reads 19.74% at ss
 at 85 C with bcs passives, under the stretch row's 20%.
 
 ## Curves
@@ -158,13 +158,13 @@ at 85 C with bcs passives, under the stretch row's 20%.
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit 9255417). The two humps of S21 (1.7-1.9 GHz and 2.5 GHz) are the
+extracted core, CI run of commit 30c56d0). The two humps of S21 (1.7-1.9 GHz and 2.5 GHz) are the
 gain peak that the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
 Output power and PAE against the input power delivered, single tone at 2.4 GHz, from the p1db
-bench's stepped transient (extracted core, CI run of commit 9255417). P1dB lies between 13.46 dBm
+bench's stepped transient (extracted core, CI run of commit 30c56d0). P1dB lies between 13.46 dBm
 (ss_hot) and 15.57 dBm out.
 
 ![IMD3 and gain against output power](records/imd3_power.png)
@@ -209,14 +209,14 @@ six levels, for what acts only at RF (the gate capacitances' bias dependence and
 swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
 run in the same folder. It sets the trim search's target and carries the long records above.
 
-In the CI run of commit 9255417 (extracted core, up to eight runs side by side) one model run,
-block runs and fits with the transistors' two-tone run beside them, took 1127-1302 s of wall time,
-and the model's prediction takes 0.01 s of CPU. At that rate a 19-point power sweep costs the
+In the CI run of commit 30c56d0 (extracted core, up to eight runs side by side) one model run
+took 1646-1867 s of wall time: 724-828 s for the block runs and fits, 921-1085 s for the
+transistors' two-tone run, and 0.02 s of CPU for the model's prediction. At that rate a 19-point power sweep costs the
 model about 0.2 s once its block runs are done, where the transistors need one two-tone transient
-for every two points. At ss_hot the model reads 11.68 dB off the transistors, over the row's
-3 dB: it places a near-null of IMD3 (-64.45 dBc) where the transistors read -52.78 dBc, with a
+for every two points. At ss_hot the model reads 11.75 dB off the transistors, over the row's
+3 dB: it places a near-null of IMD3 (-64.52 dBc) where the transistors read -52.77 dBc, with a
 single-tone fit residual of 0.0009 against 0.0001-0.0003 at the other corners. The envelope has
-three terms (b3, b5, b7) since this run's commit; three attempts are in doc/failures.md, and the
+three terms (b3, b5, b7); three attempts are in doc/failures.md, and the
 row is on the pending list.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
@@ -226,11 +226,11 @@ the trim's centring of the spread allows for.
 
 | Corner | Driver | Output stage | Interstage gain (V/V) | Chain | Model gain change (dB) |
 |---|---|---|---|---|---|
-| tt | +4.69 | -0.51 | 1.92 | +3.21 | +0.0282 |
-| ss_hot | +2.89 | -0.54 | 1.80 | +1.43 | -0.0271 |
-| ss_cold | +4.94 | -0.70 | 2.08 | +2.39 | +0.0031 |
-| ff_cold | +4.65 | -0.61 | 2.11 | +2.41 | +0.0173 |
-| ff_hot | +3.21 | -0.40 | 1.91 | +2.08 | +0.0059 |
+| tt | +5.09 | -0.55 | 1.69 | +3.88 | +0.0355 |
+| ss_hot | +3.28 | -0.57 | 1.61 | +2.07 | -0.0125 |
+| ss_cold | +5.80 | -0.73 | 1.85 | +3.70 | +0.0196 |
+| ff_cold | +5.42 | -0.66 | 1.83 | +3.63 | +0.0401 |
+| ff_hot | +3.21 | -0.44 | 1.68 | +2.28 | +0.0071 |
 
 ## Test access
 
