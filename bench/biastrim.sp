@@ -45,7 +45,9 @@ xdut rfin rfout vdd12 vdd33 0 trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 tr
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+option method=gear reltol=1e-4 klu
 save l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch
 tran 10n 42u 0 20n
 

@@ -19,7 +19,9 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+option method=gear reltol=1e-4 klu
 save v(rfout) v(tp) v(xdut.vcas) v(xdut.sel4) v(xdut.sel6)
 tran 20p 9.03u 0 20n
 meas tran tp_read_v avg v(tp) from=6.7u to=6.9u

@@ -22,7 +22,9 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+option method=gear reltol=1e-4 klu
 save v(psup12) v(psup33) i(vsup12) i(vsup33) l.xdut.xl1.l1#branch l.xdut.xl3.l1#branch v(xdut.d3) v(xdut.vg1) v(xdut.vg2) v(xdut.vcas) v(xdut.mid)
 tran 10n 8u 0 20n
 meas tran v12 avg v(psup12) from=7u to=8u

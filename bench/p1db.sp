@@ -37,7 +37,8 @@ XMprobe probe_d probe_g 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 
 .control
 set num_threads=1
-option method=gear
+* KLU, ngspice's other sparse solver (see bench/imd3.sp for what it was checked against)
+option method=gear klu
 save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xmprobe.nsg13_hv_nmos[vdss]
 tran 10p 195n 0 10p
 write p1db.raw

@@ -39,7 +39,9 @@ xcoil3 coil3 0 coil l=4.5n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+option method=gear reltol=1e-4 klu
 save i(vmeter1) i(vmeter2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcal) v(vdd12) v(xdut.vdd12d) v(vdd33) v(xdut.d1) v(xdut.d3) v(xdut.xsense1.rdrain) v(xdut.xsense2.mid) v(xdut.mid) v(coil1) v(coil3)
 tran 100n 100u
 

@@ -1,7 +1,9 @@
 Dablin calibration read: sense resistor from a forced current, then both stage currents
 .include dut.spice
 
-.option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+.option method=gear reltol=1e-4 klu
 
 * Stage current over vs/R_cal for each sense block, from its device and unit counts: the
 * replica ratio times the pmos mirror ratio over the four rsense units.

@@ -28,7 +28,9 @@ ikick2 xdut.xref2.pgate 0 pwl(0 0 875u 0 875.01u 50u 877u 50u 877.01u 0)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+option method=gear reltol=1e-4 klu
 save v(xdut.xref1.vref) v(xdut.xref2.vref) v(xdut.xref1.drive) v(xdut.xref2.drive)
 tran 100n 910u
 

@@ -1,7 +1,9 @@
 Dablin test pin: each wired channel through the mux into a 10 Mohm tester
 .include dut.spice
 
-.option method=gear reltol=1e-4
+* KLU, ngspice's other sparse solver: the bench's figures at tt read the same as with its own
+* solver, in about three quarters of the time
+.option method=gear reltol=1e-4 klu
 
 * Supplies
 vsup12 vdd12_src 0 pwl(0 0 2u {vdd})

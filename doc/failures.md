@@ -429,3 +429,14 @@ leakage, which at -40 C on ss leaves the node all but floating. A shunt of 1e12 
 (ngspice's rshunt, in the [spice] options of every configuration) converges it; S21 and S11 at
 tt are unchanged to the printed digits (23.883 dB, -12.787 dB, signoff sim sparam at tt), and the
 cs_decimal fault's sparam at ss_cold and tt now converges and reads S21 8.80 and 10.41 dB.
+
+## A coarser time step for the two-tone run
+To cut CI's time, the imd3 deck's largest step was raised from 5 ps to 10 ps (signoff sim imd3
+at tt, extracted core, no mismatch samples, beside the unchanged deck). IMD3 moved from
+-45.53 to -44.31 dBc, and the run took longer, 11.8 against 10.9 minutes: with the cap raised,
+the solver's own error control chose the steps and rejected more of them. The 5 ps step stays.
+What was cut instead: KLU, ngspice's other sparse solver, in every transient deck (p1db's OP1dB
+15.3537 against 15.3536 dBm at tt, about a fifth less time; the other benches' figures at tt
+the same to their printed digits), the select bench's tone windows from 22 to 13.5 ns (the gain
+settles within 0.001 dB of its 10 ns reading 7 ns after the tone is on, at ss_cold, and both
+windows of a run settle alike), and the benches listed longest first in the configuration.
