@@ -439,4 +439,6 @@ What was cut instead: KLU, ngspice's other sparse solver, in every transient dec
 15.3537 against 15.3536 dBm at tt, about a fifth less time; the other benches' figures at tt
 the same to their printed digits), the select bench's tone windows from 22 to 13.5 ns (the gain
 settles within 0.001 dB of its 10 ns reading 7 ns after the tone is on, at ss_cold, and both
-windows of a run settle alike), and the benches listed longest first in the configuration.
+windows of a run settle alike). The benches were also listed longest first in the
+configuration, but signoff starts its runs in the order of the rows (the CI run of 16b2aca began
+with sparam, p1db and imd3), so the order was no lever, and the comment that claimed it was taken out.
