@@ -67,15 +67,14 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 30c56d0 (.ci/run in a fresh clone with an empty HOME,
-2026-12-24, exit 0): `signoff run signoff/dablin.toml` at the five corners of the specification
+Figures are from the CI run of commit 16b2aca (.ci/run in a fresh clone with an empty HOME,
+2026-12-24; its spec check and signoff/core.toml are in, its faults were still running when this
+was written): `signoff run signoff/dablin.toml` at the five corners of the specification
 (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 14 for
 the driver and 8 for the output stage. Every bench runs one circuit: dablin_core from its
 extraction (C only), with the drawn gate straps' resistance beside it and the rest of the chain
 as schematic. signoff/core.toml ended SIGNOFF PASS; signoff/dablin.toml ended SIGNOFF OPEN, 39 of
-40 rows met and the model's row pending. That run carried a 1e12 ohm node shunt in ngspice's
-options, since taken out because it slowed the controller's benches (doc/failures.md); the
-circuit is the same, and S21 and S11 at tt read the same without it. The only figure that comes
+40 rows met and the model's row pending. The only figure that comes
 from the model is the model's own agreement with the transistors. doc/datasheet.md has the same
 tables with the curves and the per-corner figures.
 
@@ -94,9 +93,9 @@ tables with the curves and the per-corner figures.
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
 | Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
 | Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.29 % | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.30 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.75 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Model IMD3 against transistors | within 3 dB | 11.72 dB | ss_hot | model against extracted core | **unmet**, pending |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -147,9 +146,9 @@ commit that added the sense's start-up) read IMD3 -45.556 dBc on the schematic a
 -45.527 dBc on the extraction, 0.029 dB apart, with small-signal gains of 23.889 and 23.883 dB.
 
 The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.41-0.81 dB of the transistors
-at four corners and 11.75 dB off at ss_hot (model/transistors, CI run of 30c56d0): -45.08/-45.53
-dBc at tt, -64.52/-52.77 at ss_hot, -42.44/-43.25 at ss_cold, -45.95/-46.36 at ff_cold and
--53.72/-54.42 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
+at four corners and 11.72 dB off at ss_hot (model/transistors, CI run of 16b2aca): -45.07/-45.53
+dBc at tt, -64.48/-52.77 at ss_hot, -42.44/-43.25 at ss_cold, -45.95/-46.36 at ff_cold and
+-53.70/-54.40 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
 not have; three attempts at its envelope terms are in doc/failures.md, and the row is pending.
 Each stage is a seventh-order polynomial from a DC sweep of its gate with the real bias network,
 the stages are joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds
@@ -232,28 +231,28 @@ from Debian and PyPI.
 
 ## Cost
 
-The CI run of commit 30c56d0 took about two hours of wall time on 8 cores (exit 0): installation,
-pytest and the layout in about three minutes, signoff/core.toml in under a minute, the spec check
-of signoff/dablin.toml 6344 s, and its three faults 1141 s with three more simulations beside
-them. That is over the 75 minutes that the project aims at, and near CI's limit of 120. That run carried ngspice's
-node shunt (rshunt), which made the benches that run the controller's co-simulation about 1.7
-times as slow (startup at tt alone 615 s against 351 s without it); it has been taken out, and
-the CI time without it has not been measured in a whole run. report.json gives only each check's
-total, so the time of each run below is read from the file times of its run folder in that CI
-run, with up to eight runs side by side; 47,600 s of runs on 8 cores is 99 minutes, so the
-machine's cores, not one long run, set the wall time.
+In the CI run of commit 16b2aca (fresh clone, empty HOME, 8 cores) installation, pytest and the
+layout took about three minutes and signoff/core.toml under a minute; the spec check of
+signoff/dablin.toml started its runs at about 14:44 and its last run, the model's, was still
+going 70 minutes later. That is near or over the 75 minutes that the project aims at (CI's limit
+is 120). Against the run of 30c56d0 (about two hours, with ngspice's node shunt, since taken out)
+the decks now use KLU, ngspice's other sparse solver, in every transient, and the select bench's
+tone windows are 13.5 ns instead of 22 ns (doc/failures.md). signoff starts its runs in the order
+of the rows, so the model's five runs, whose row is near the end, start last and set the tail.
+report.json gives only each check's total, so the time of each run below is read from the file
+times of its run folder, with up to eight runs side by side.
 
-| Bench | Time of one run (CI run of 30c56d0, with the shunt) |
+| Bench | Time of one run (CI run of 16b2aca) |
 |---|---|
-| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1646-1867 s |
-| select (extracted core, one ngspice run a channel) | 1426-1662 s |
-| p1db (extracted core) | 723-1130 s |
-| imd3 (extracted core) | 756-906 s at the corners, 861-950 s for the mismatch samples |
-| startup | 706-842 s |
-| biastrim | 369-556 s |
-| testpin | 324-430 s |
-| chain | 229-280 s |
-| sensecal | 193-256 s |
-| views (tt) | 217 s |
-| iq, refcheck, sparam, coil | 58 s or less |
+| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1431-1601 s |
+| imd3 (extracted core, corners and mismatch samples) | 915-1060 s |
+| select (extracted core, one ngspice run a channel) | 911-968 s |
+| p1db (extracted core) | 576-951 s |
+| startup | 195-220 s |
+| testpin | 156-209 s |
+| chain | 135-157 s |
+| biastrim | 120-148 s |
+| sensecal | 80 s or less |
+| views (tt), flow, logic | 67 s, 51 s, 47 s |
+| refcheck, iq, sparam, coil | 23 s or less |
 

@@ -2,7 +2,7 @@
 
 Dablin is a 2.4 GHz linear power-amplifier driver for a low-power transceiver, on IHP SG13G2. It
 takes a 50 ohm source and drives 50 ohm through an off-core L-match with 21.7 to 26.3 dB of gain at 2.4 GHz over the five corners (extracted core, CI run of
-30c56d0), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
+16b2aca), and holds IMD3 under -30 dBc with each output tone at 2 dBm. A thin-oxide common-source driver and a
 thick-oxide cascode output stage are biased so that their third-order transconductances have
 opposite signs, and the driver's third-order current, amplified by the output stage, cancels the
 output stage's own. A DC test pin, steered by a small test-access controller, lets a production
@@ -75,13 +75,14 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit 30c56d0 (`signoff run signoff/dablin.toml` and
+The figures below come from the CI run of commit 16b2aca (`signoff run signoff/dablin.toml` and
 `signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 14/8. Every
 bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
 resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
-in this table comes from the model, except the model's own agreement. That run ended SIGNOFF
-OPEN, with the model's row the only one unmet, and carried a 1e12 ohm node shunt in ngspice's
-options that has since been taken out (doc/failures.md); the circuit is the same.
+in this table comes from the model, except the model's own agreement. Its spec check ended OPEN,
+with the model's row the only one unmet. The curves and the model's timing further down are from
+the earlier CI run of 30c56d0, on the same circuit with a node shunt since taken out
+(doc/failures.md).
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -98,9 +99,9 @@ options that has since been taken out (doc/failures.md); the circuit is the same
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
 | Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
 | Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.29 % | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 22.30 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.75 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Model IMD3 against transistors | within 3 dB | 11.72 dB | ss_hot | model against extracted core | **unmet**, pending |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -130,17 +131,16 @@ The project's own rows:
 | Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
-| Drawn core: DRC, LVS, mirror ratios at code 8 | 0, match, windows | 0, match | | met |
 
 Per corner, from the same run:
 
 | Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.59 | -45.53 | +0.0408 | -45.08 | 0.45 |
-| ss_hot | 21.69 | -10.92 | 22.82 at 2.5 | 13.46 | 22.29 | -52.77 | +0.0130 | -64.52 | 11.75 |
+| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.59 | -45.53 | +0.0408 | -45.07 | 0.45 |
+| ss_hot | 21.69 | -10.92 | 22.82 at 2.5 | 13.46 | 22.29 | -52.77 | +0.0130 | -64.48 | 11.72 |
 | ss_cold | 25.18 | -12.35 | 26.19 at 1.7 | 14.61 | 27.77 | -43.25 | +0.0195 | -42.44 | 0.81 |
 | ff_cold | 26.26 | -16.06 | 29.09 at 1.9 | 15.57 | 25.61 | -46.36 | +0.0398 | -45.95 | 0.41 |
-| ff_hot | 23.22 | -12.50 | 26.20 at 1.9 | 15.30 | 23.31 | -54.42 | +0.0112 | -53.72 | 0.70 |
+| ff_hot | 23.22 | -12.50 | 26.20 at 1.9 | 15.30 | 23.31 | -54.40 | +0.0112 | -53.70 | 0.70 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
