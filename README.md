@@ -68,8 +68,7 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 ## Results
 
 Figures are from the CI run of commit 16b2aca (.ci/run in a fresh clone with an empty HOME,
-2026-12-24; its spec check and signoff/core.toml are in, its faults were still running when this
-was written): `signoff run signoff/dablin.toml` at the five corners of the specification
+2026-12-24, exit 0): `signoff run signoff/dablin.toml` at the five corners of the specification
 (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 14 for
 the driver and 8 for the output stage. Every bench runs one circuit: dablin_core from its
 extraction (C only), with the drawn gate straps' resistance beside it and the rest of the chain
@@ -233,8 +232,8 @@ from Debian and PyPI.
 
 In the CI run of commit 16b2aca (fresh clone, empty HOME, 8 cores) installation, pytest and the
 layout took about three minutes and signoff/core.toml under a minute; the spec check of
-signoff/dablin.toml started its runs at about 14:44 and its last run, the model's, was still
-going 70 minutes later. That is near or over the 75 minutes that the project aims at (CI's limit
+the spec check of signoff/dablin.toml 4723 s and its three faults 420 s: 86 minutes in all (exit
+0). That is over the 75 minutes that the project aims at (CI's limit
 is 120). Against the run of 30c56d0 (about two hours, with ngspice's node shunt, since taken out)
 the decks now use KLU, ngspice's other sparse solver, in every transient, and the select bench's
 tone windows are 13.5 ns instead of 22 ns (doc/failures.md). signoff starts its runs in the order
