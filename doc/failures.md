@@ -441,4 +441,4 @@ the same to their printed digits), the select bench's tone windows from 22 to 13
 settles within 0.001 dB of its 10 ns reading 7 ns after the tone is on, at ss_cold, and both
 windows of a run settle alike). The benches were also listed longest first in the
 configuration, but signoff starts its runs in the order of the rows (the CI run of 16b2aca began
-with sparam, p1db and imd3), so the order was no lever, and the comment that claimed it was taken out.
+with sparam, p1db and imd3), so the order was no lever, and the configuration is back in its earlier order.
