@@ -1,14 +1,27 @@
 # Dablin build and simulation targets
 SIGNOFF ?= signoff
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all tac test logic sizing trim words imd3-schematic crossings model-spread model-records layout layout-picture flow ci clean
+# Python packages in a virtual environment, first on PATH, so every python3 that signoff starts is
+# its own; a distribution's python3 may refuse pip outside one
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
-all: tac
+.PHONY: all venv tac test logic sizing trim words imd3-schematic crossings model-spread model-records layout layout-picture flow ci clean
+
+all: venv tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
 	$(SIGNOFF) sim signoff/dablin.toml imd3 --corner tt --samples 0
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tac: build/tac.vvp
 
@@ -16,49 +29,49 @@ build/tac.vvp: rtl/tac.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-test: tac
+test: venv tac
 	$(PYTHON) -m pytest -q tests
 
-logic:
+logic: venv
 	$(PYTHON) bench/logic_run.py
 
-sizing: tac
+sizing: venv tac
 	$(SIGNOFF) sim signoff/dablin.toml iq --corner tt --at temp=-40,27,85
 	$(SIGNOFF) sim sizing/gm_sweep.toml gmsweep --corner tt
 	$(PYTHON) -m sizing.gm_tables
 	$(PYTHON) -m sizing.plot_gm
 
 # rewrites ip/trim.spice
-trim: tac
+trim: venv tac
 	TRIM_OUT=$(CURDIR)/ip/trim.spice $(SIGNOFF) sim tools/trim.toml trim --corner tt
 
 # rewrites the tester's sources included by the plain decks (bench/tester_*.spice)
-words:
+words: venv
 	$(PYTHON) -m bench.tester
 
 # IMD3 at tt on the core's schematic with its estimated wire loads and on its extraction, side by side
-imd3-schematic: tac
+imd3-schematic: venv tac
 	$(SIGNOFF) sim tools/views.toml imd3_views --corner tt
 
 # corners outside the locked set, each block's shortest bench with p1db and imd3, without the
 # mismatch samples that the rows hold at the locked corners (doc/crossings.md)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
-crossings: tac layout
+crossings: venv tac layout
 	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
 		--corner $(CROSSINGS) --samples 0 -j 8
 
 # the model's corner spread of the residual, which the trim search aims to centre
-model-spread: tac
+model-spread: venv tac
 	$(SIGNOFF) sim tools/model.toml spread --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
 	$(PYTHON) tools/model_plots.py --spread
 
 # model records at the five corners: doc/records/*.csv, then their plots
-model-records: tac
+model-records: venv tac
 	$(SIGNOFF) sim tools/model.toml records --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
 	$(PYTHON) tools/model_plots.py
 
 # drawn core; the PCells come from KLayout's Python, the rest from gdstk
-layout: build/gds/dablin_core.gds
+layout: venv build/gds/dablin_core.gds
 
 build/gds/dablin_core.gds: layout/core.py layout/netlist.py layout/pcell.py ip/core.spice ip/driver.spice ip/cascode.spice
 	$(PYTHON) -m layout.core $@
@@ -69,7 +82,7 @@ doc/core_layout.png: build/gds/dablin_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200
 
 # controller through the stock OpenROAD flow, in build/flow
-flow:
+flow: venv
 	$(PYTHON) bench/flow_run.py
 
 ci:
