@@ -404,32 +404,6 @@ imd3 and model at ss_cold, and the cs_decimal fault's sparam at ss_cold, signoff
 operating point at ss_cold with a mismatch draw stays open on the pending list
 (op-ss-cold-mismatch).
 
-## Calibrated sense near its limit once more
-The start-up strip above is one more device with a mismatch draw, and it moved the draws after
-it: sense_cal_mismatch read 4.82% at tt seed 2 (limit 5%; 4.22% worst before it; signoff sim
-sensecal at tt with its 10 samples, sigma of the driver side 1.46%). Seed 2's run was repeated
-outside signoff with the kit's per-instance mismatch switched off (mm_ok=0) on one group of
-devices at a time: the driver's replica off gave 0.93%; the lift pair, the pmos mirror, or the
-sense and calibration resistors off gave 4.19%, 5.12% and 4.23%. Switching a group off also
-moves the draws of the devices after it, so these are not exact shares, but the replica's
-sixteen fingers carry most of the error. Its sigma falls as one over the root of its area, and
-its area is its current: 32 fingers would add about 2.8 mW from vdd33 and leave quiescent power
-within 0.5 mW of its 90 mW at tt. The row is met at 4.82% and the design is left as it is; the
-margin comes back with a replica that draws current only while the tester reads it, which
-belongs with the tester's trim work.
-
-## Operating point at ss_cold with a mismatch draw
-With the start-up in place, the imd3 bench's AC deck still lost its operating point at ss_cold
-in each of its mismatch samples (signoff sim imd3 at ss_cold, samples that CI does not run): the
-gmin and source stepping failed, the transient fallback with them, and the controller's bridge
-output read NaN. Removing the mux, the controller or either sense let it converge, and so did
-1e12 ohm from each trim finger's switch node to ground alone: at code 14/8 four of the eight
-trim fingers sit between an off switch and their mirror's gate, held only by subthreshold
-leakage, which at -40 C on ss leaves the node all but floating. A shunt of 1e12 ohm on every node
-(ngspice's rshunt, in the [spice] options of every configuration) converges it; S21 and S11 at
-tt are unchanged to the printed digits (23.883 dB, -12.787 dB, signoff sim sparam at tt), and the
-cs_decimal fault's sparam at ss_cold and tt now converges and reads S21 8.80 and 10.41 dB.
-
 ## A coarser time step for the two-tone run
 To cut CI's time, the imd3 deck's largest step was raised from 5 ps to 10 ps (signoff sim imd3
 at tt, extracted core, no mismatch samples, beside the unchanged deck). IMD3 moved from
