@@ -32,6 +32,7 @@ set num_threads=1
 * solver, in about three quarters of the time
 option method=gear reltol=1e-4 klu
 save v(xdut.xref1.vref) v(xdut.xref2.vref) v(xdut.xref1.drive) v(xdut.xref2.drive)
+save v(xdut.vcasin) v(xdut.vg1) v(xdut.vg2) v(tp)
 tran 100n 910u
 
 * each reference's current, as the voltage across its rppd
@@ -89,5 +90,30 @@ meas tran left12 max v(xdut.xref2.drive) from=49u to=50u
 compose left values $&left1 $&left2 $&left3 $&left4 $&left5 $&left6 $&left7 $&left8 $&left9 $&left10 $&left11 $&left12
 let residual_mv = 1000*vecmax(left)
 echo "residual_mv = $&residual_mv"
+
+* the mux with vdd33 up and vdd12 still at 0 V, against the same nodes with both supplies up
+* Every channel must stay off: vg1, vg2 and vcas hold their values and tp stays at vss.
+meas tran early_vcas_fast avg v(xdut.vcasin) from=55.5u to=56u
+meas tran early_vcas_slow avg v(xdut.vcasin) from=368.5u to=369u
+meas tran early_vg1_fast avg v(xdut.vg1) from=55.5u to=56u
+meas tran early_vg1_slow avg v(xdut.vg1) from=368.5u to=369u
+meas tran early_vg2_fast avg v(xdut.vg2) from=55.5u to=56u
+meas tran early_vg2_slow avg v(xdut.vg2) from=368.5u to=369u
+meas tran early_tp_fast max v(tp) from=51u to=56u
+meas tran early_tp_slow max v(tp) from=364u to=369u
+meas tran late_vcas_fast avg v(xdut.vcasin) from=82u to=87u
+meas tran late_vcas_slow avg v(xdut.vcasin) from=444u to=449u
+meas tran late_vg1_fast avg v(xdut.vg1) from=82u to=87u
+meas tran late_vg1_slow avg v(xdut.vg1) from=444u to=449u
+meas tran late_vg2_fast avg v(xdut.vg2) from=82u to=87u
+meas tran late_vg2_slow avg v(xdut.vg2) from=444u to=449u
+compose early values $&early_vcas_fast $&early_vcas_slow $&early_vg1_fast $&early_vg1_slow $&early_vg2_fast $&early_vg2_slow
+compose late values $&late_vcas_fast $&late_vcas_slow $&late_vg1_fast $&late_vg1_slow $&late_vg2_fast $&late_vg2_slow
+let shift = 1000*abs(early - late)
+let mux_idle_shift_mv = vecmax(shift)
+echo "mux_idle_shift_mv = $&mux_idle_shift_mv"
+compose early_tp values $&early_tp_fast $&early_tp_slow
+let mux_idle_tp_mv = 1000*vecmax(early_tp)
+echo "mux_idle_tp_mv = $&mux_idle_tp_mv"
 .endc
 .end

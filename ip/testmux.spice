@@ -1,7 +1,7 @@
 * Test mux: eight hv transmission gates onto tp
 
 * One channel: inverter, level shifter onto the rail, transmission gate
-.subckt testmux_channel in tp sel onb rail vdd12 vss
+.subckt testmux_channel in tp sel onb rail hold vdd12 vss
 xinv_n selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv_p selb sel vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
 * The shifter's nmos must win against its pmos with only 1.08 V of gate drive at ss_cold,
@@ -10,6 +10,10 @@ xshift_n1 onb sel vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xshift_n2 on selb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xshift_p1 onb on rail rail sg13_hv_pmos w=0.5u l=2u ng=1
 xshift_p2 on onb rail rail sg13_hv_pmos w=0.5u l=2u ng=1
+* Without vdd12, sel and selb both sit at 0 V and the latch would settle anywhere, often with
+* both pass devices on. A pull-down of about 1 uA on on, biased like the output mirror, sets the
+* off state; the selected channel's pmos overrides it with tens of uA.
+xhold on hold vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 * Gate sizes give 1.4 kohm at most over 0-2.4 V, at ss_cold where the rail is lowest
 xgate_n in on tp vss sg13_hv_nmos w=20u l=0.45u ng=4
 xgate_p in onb tp rail sg13_hv_pmos w=40u l=0.45u ng=8
@@ -28,14 +32,15 @@ xrail_feed vcas rail vss rppd w=1u l=20u
 xrail_cap rail vss cap_cmim w=10u l=10u
 
 * Channels
-xchannel0 in0 tp sel0 onb0 rail vdd12 vss testmux_channel
-xchannel1 in1 tp sel1 onb1 rail vdd12 vss testmux_channel
-xchannel2 in2 tp sel2 onb2 rail vdd12 vss testmux_channel
-xchannel3 in3 tp sel3 onb3 rail vdd12 vss testmux_channel
-xchannel4 in4 tp sel4 onb4 rail vdd12 vss testmux_channel
-xchannel5 in5 tp sel5 onb5 rail vdd12 vss testmux_channel
-xchannel6 in6 tp sel6 onb6 rail vdd12 vss testmux_channel
-xchannel7 in7 tp sel7 onb7 rail vdd12 vss testmux_channel
+* Each off-state pull-down takes its gate from vg2 (in1), which stands whenever vdd33 does.
+xchannel0 in0 tp sel0 onb0 rail in1 vdd12 vss testmux_channel
+xchannel1 in1 tp sel1 onb1 rail in1 vdd12 vss testmux_channel
+xchannel2 in2 tp sel2 onb2 rail in1 vdd12 vss testmux_channel
+xchannel3 in3 tp sel3 onb3 rail in1 vdd12 vss testmux_channel
+xchannel4 in4 tp sel4 onb4 rail in1 vdd12 vss testmux_channel
+xchannel5 in5 tp sel5 onb5 rail in1 vdd12 vss testmux_channel
+xchannel6 in6 tp sel6 onb6 rail in1 vdd12 vss testmux_channel
+xchannel7 in7 tp sel7 onb7 rail in1 vdd12 vss testmux_channel
 
 * Idle pull-down
 * The stack conducts only while every onb is high, that is while no channel is on. It holds tp
