@@ -99,8 +99,8 @@ meas tran early_vg1_fast avg v(xdut.vg1) from=55.5u to=56u
 meas tran early_vg1_slow avg v(xdut.vg1) from=368.5u to=369u
 meas tran early_vg2_fast avg v(xdut.vg2) from=55.5u to=56u
 meas tran early_vg2_slow avg v(xdut.vg2) from=368.5u to=369u
-meas tran early_tp_fast max v(tp) from=51u to=56u
-meas tran early_tp_slow max v(tp) from=364u to=369u
+meas tran early_tp_fast avg v(tp) from=55.5u to=56u
+meas tran early_tp_slow avg v(tp) from=368.5u to=369u
 meas tran late_vcas_fast avg v(xdut.vcasin) from=82u to=87u
 meas tran late_vcas_slow avg v(xdut.vcasin) from=444u to=449u
 meas tran late_vg1_fast avg v(xdut.vg1) from=82u to=87u

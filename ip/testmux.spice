@@ -11,9 +11,10 @@ xshift_n2 on selb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xshift_p1 onb on rail rail sg13_hv_pmos w=0.5u l=2u ng=1
 xshift_p2 on onb rail rail sg13_hv_pmos w=0.5u l=2u ng=1
 * Without vdd12, sel and selb both sit at 0 V and the latch would settle anywhere, often with
-* both pass devices on. A pull-down of about 1 uA on on, biased like the output mirror, sets the
-* off state; the selected channel's pmos overrides it with tens of uA.
-xhold on hold vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+* both pass devices on. A pull-down of about 60 nA on on, biased like the output mirror, sets the
+* off state. It is long and weak because the selected channel's pmos feeds it from vcas
+* through the rail, and 1 uA there moved vcas by 5 mV (the test-pin error, tt).
+xhold on hold vss vss sg13_hv_nmos w=0.3u l=100u ng=1
 * Gate sizes give 1.4 kohm at most over 0-2.4 V, at ss_cold where the rail is lowest
 xgate_n in on tp vss sg13_hv_nmos w=20u l=0.45u ng=4
 xgate_p in onb tp rail sg13_hv_pmos w=40u l=0.45u ng=8
