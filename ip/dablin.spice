@@ -93,7 +93,7 @@ Xsense2 vg2 vcasin vdd33 vs2 vss sense_out
 Xcal vcal vss sense_cal
 
 * test access
-Xmux vg1 vg2 vs1 vs2 vcasin vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vcasin vdd12 vss testmux
+Xmux vg1 vg2 vs1 vs2 vcasin vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd33 vdd12 vss testmux
 Xtac tck tdi trst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd12 vss tac
 
 * supply decoupling
