@@ -416,3 +416,25 @@ settles within 0.001 dB of its 10 ns reading 7 ns after the tone is on, at ss_co
 windows of a run settle alike). The benches were also listed longest first in the
 configuration, but signoff starts its runs in the order of the rows (the CI run of 16b2aca began
 with sparam, p1db and imd3), so the order was no lever, and the configuration is back in its earlier order.
+
+## Every mux channel on while vdd12 is absent
+With vdd33 up and vdd12 still at 0 V, sel and selb of every channel sit at 0 V, both shifter nmos
+are off, and the cross-coupled pmos settle where their leakage and the ramp's coupling leave them.
+The startup bench, reading its two vdd33-first cases before vdd12 ramps, saw vcas 160 mV low
+(2.668 against 2.829 V) and tp peak at 308 mV at tt: channel 4 and the vss channels were on
+together. Each channel's on node now has a long hv pull-down biased from vg2, which stands
+whenever vdd33 does, so the latch sets its off state (vcas within 0.18 mV, tt, and 0.16 mV at
+ss_cold, signoff sim startup). The first pull-down, w 0.3 um and l 10 um, drew about 1 uA from
+the selected channel's rail, which then hung on vcas through 5 kohm, and moved vcas on tp by
+4.7 mV (testpin error 6.9 mV at tt, output code 0). At l 100 um it draws about 60 nA (2.49 mV).
+
+## Mux gate rail over the hv rating at output code 15
+The mux's gate rail was vcas through 5 kohm. vcas's drop under vdd33 follows the output-stage
+current, so at output code 15 and ff_hot the rail rested near 3.19 V, and each time a channel
+turned on the rail and the selected gate rose to 3.279 and 3.304 V (signoff sim testpin at
+ff_hot, trim_o_code 15; the mux_gate row is at most 3.3 V). The rise came from tp: the selected
+channel charges the tester's 10 pF, and the idle channels' wide pmos couple that step into their
+n-wells, which are the rail. The rail now has its own tap of the cascode bias, the same nmos with
+35/30 of its rppd, so it rests about 0.08 V under vcas and carries none of vcas's RF, and 10 pF
+instead of 150 fF: 3.190 V rail and 3.206 V gate at the same corner and code, test-pin error
+2.35 mV.
