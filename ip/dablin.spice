@@ -87,13 +87,19 @@ Xcdv2 vg2 vss cap_cmim w=81u l=81u
 * cascode gate
 Xcas vcasin vg2 vdd33 vss cas_bias
 
+* quiet copy of vcas
+* vcasin carries RF in mission mode, so the test mux, its gate rail and the output sense read
+* it through 2 kohm and 2 pF (40 MHz). The tester's 0.3 uA drops 0.6 mV in the resistor.
+Xrcasdc vcasin vcasdc vss rppd w=1u l=7.5u
+Xccasdc vcasdc vss cap_cmim w=36u l=36u
+
 * replica sense and calibration resistor
 Xsense1 vg1 vdd12d vdd33 vs1 vss sense_drv
-Xsense2 vg2 vcasin vdd33 vs2 vss sense_out
+Xsense2 vg2 vcasdc vdd33 vs2 vss sense_out
 Xcal vcal vss sense_cal
 
 * test access
-Xmux vg1 vg2 vs1 vs2 vcasin vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vcasin vdd12 vss testmux
+Xmux vg1 vg2 vs1 vs2 vcasdc vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vcasdc vdd12 vss testmux
 Xtac tck tdi trst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd12 vss tac
 
 * supply decoupling
