@@ -40,6 +40,14 @@ set num_threads=1
 * KLU, ngspice's other sparse solver (see bench/imd3.sp for what it was checked against)
 option method=gear klu
 save v(lvl) v(rfin) v(rfout) i(vgen_i) i(vsup12) i(vsup33) v(xdut.d1) v(xdut.g1) v(xdut.g2) v(xdut.d3) v(xdut.vcas) v(xdut.mid) @n.xmprobe.nsg13_hv_nmos[vdss]
+* every node of the test mux's devices
+save v(xdut.vg1) v(xdut.vg2) v(xdut.vs1) v(xdut.vs2) v(xdut.vcasdc) v(xdut.vcal) v(tp) v(vdd12) v(xdut.xmux.rail)
+foreach k 0 1 2 3 4 5 6 7
+  save v(xdut.sel{$k}) v(xdut.xmux.onb{$k}) v(xdut.xmux.xchannel{$k}.on) v(xdut.xmux.xchannel{$k}.selb)
+end
+foreach k 1 2 3 4 5 6 7
+  save v(xdut.xmux.idle{$k})
+end
 tran 10p 195n 0 10p
 write p1db.raw
 .endc
