@@ -39,11 +39,13 @@ Xstrap3 vcasin vcas Rparasitic r=8.71
 * inductive just below the band, where the driver's Cgd turns it into a negative gate
 * conductance, and it lets the second harmonic through Cs to M2's gate.
 * driver drain feed
-* Fed straight from vdd12, the drain peaked at 1.85 V 3 dB past compression at 1.32 V and cold
-* gm. Rdd1 (about 9 ohm) drops about 40 mV at the driver's 4.2 mA at rest, and more as its
-* average current grows with drive past compression. It is rppd like the bias references'
+* The thin-oxide driver's gate-drain peak is the drain's DC over the gate's plus the drain's
+* upswing and the gate's downswing, which meet in the same half cycle. With 10 ohm here it read
+* 1.74 V at P1dB + 3 dB (ff, -40 C, wcs passives, 1.32/3.6 V), over the kit's 1.65 V. Rdd1 of
+* about 18 ohm drops about 80 mV at the driver's 4.2 mA at rest but several times that at the
+* 20-30 mA that the driver averages 3 dB past compression. It is rppd like the bias references'
 * resistors, so its quiescent drop, their Vgs/R times R, holds its size over rppd's spread.
-Xrdd1 vdd12 vdd12d vss rppd w=20u l=0.5u
+Xrdd1 vdd12 vdd12d vss rppd w=20u l=1.15u
 * L1 returns its RF current through Cdd1 (80 pF, four 20 pF plates, 0.8 ohm at 2.4 GHz), not
 * through Rdd1. Cdd1's reactance in series takes 0.055 nH off L1's, so L1 is 0.855 nH for the
 * 0.8 nH that the drain's tank was tuned with against a stiff supply.
