@@ -69,8 +69,10 @@ Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
 * cascode gate follows the drain
 * A fixed vcas leaves M3's gate-drain voltage at the whole drain swing, 3.25 V at ff_cold at
-* P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF lets the gate follow part of the
-* swing, which takes about 0.35 V off that peak and costs about 0.8 dB of gain.
+* P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF, with M3's own gate capacitance
+* from mid, moves the gate with about a sixth of the drain's swing. At ff_hot M3's gate swings
+* 2.59-3.49 V at -4 dBm in, P1dB + 3 dB (drain 0.75-6.42 V), and 2.84-3.35 V at -10 dBm in.
+* That takes about 0.35 V off the peak and costs about 0.8 dB of gain. Only M3 takes vcasin.
 Xcf d3 vcasin cap_cmim w=11.5u l=11.5u
 
 * drain snubber
@@ -91,7 +93,8 @@ Xcas vcasin vg2 vdd33 vss cas_bias
 
 * quiet copy of vcas
 * vcasin carries RF in mission mode, so the test mux, its gate rail and the output sense read
-* it through 2 kohm and 2 pF (40 MHz). The tester's 0.3 uA drops 0.6 mV in the resistor.
+* it through 2 kohm and 2 pF (40 MHz), which leave 20 mV of ripple at ff_hot at P1dB + 3 dB.
+* The tester's 0.3 uA drops 0.6 mV in the resistor.
 Xrcasdc vcasin vcasdc vss rppd w=1u l=7.5u
 Xccasdc vcasdc vss cap_cmim w=36u l=36u
 
