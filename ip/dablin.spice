@@ -39,11 +39,13 @@ Xstrap3 vcasin vcas Rparasitic r=8.71
 * inductive just below the band, where the driver's Cgd turns it into a negative gate
 * conductance, and it lets the second harmonic through Cs to M2's gate.
 * driver drain feed
-* Fed straight from vdd12, the drain peaked at 1.85 V 3 dB past compression at 1.32 V and cold
-* gm. Rdd1 (about 9 ohm) drops about 40 mV at the driver's 4.2 mA at rest, and more as its
-* average current grows with drive past compression. It is rppd like the bias references'
+* The thin-oxide driver's gate-drain peak is the drain's DC over the gate's plus the drain's
+* upswing and the gate's downswing, which meet in the same half cycle. With 10 ohm here it read
+* 1.74 V at P1dB + 3 dB (ff, -40 C, wcs passives, 1.32/3.6 V), over the kit's 1.65 V. Rdd1 of
+* about 18 ohm drops about 80 mV at the driver's 4.2 mA at rest but several times that at the
+* 20-30 mA that the driver averages 3 dB past compression. It is rppd like the bias references'
 * resistors, so its quiescent drop, their Vgs/R times R, holds its size over rppd's spread.
-Xrdd1 vdd12 vdd12d vss rppd w=20u l=0.5u
+Xrdd1 vdd12 vdd12d vss rppd w=20u l=1.15u
 * L1 returns its RF current through Cdd1 (80 pF, four 20 pF plates, 0.8 ohm at 2.4 GHz), not
 * through Rdd1. Cdd1's reactance in series takes 0.055 nH off L1's, so L1 is 0.855 nH for the
 * 0.8 nH that the drain's tank was tuned with against a stiff supply.
@@ -67,8 +69,10 @@ Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 
 * cascode gate follows the drain
 * A fixed vcas leaves M3's gate-drain voltage at the whole drain swing, 3.25 V at ff_cold at
-* P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF lets the gate follow part of the
-* swing, which takes about 0.35 V off that peak and costs about 0.8 dB of gain.
+* P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF, with M3's own gate capacitance
+* from mid, moves the gate with about a sixth of the drain's swing. At ff_hot M3's gate swings
+* 2.59-3.49 V at -4 dBm in, P1dB + 3 dB (drain 0.75-6.42 V), and 2.84-3.35 V at -10 dBm in.
+* That takes about 0.35 V off the peak and costs about 0.8 dB of gain. Only M3 takes vcasin.
 Xcf d3 vcasin cap_cmim w=11.5u l=11.5u
 
 * drain snubber
@@ -87,13 +91,20 @@ Xcdv2 vg2 vss cap_cmim w=81u l=81u
 * cascode gate
 Xcas vcasin vg2 vdd33 vss cas_bias
 
+* quiet copy of vcas
+* vcasin carries RF in mission mode, so the test mux's channel 4 and the output sense read
+* it through 2 kohm and 2 pF (40 MHz), which leave 20 mV of ripple at ff_hot at P1dB + 3 dB.
+* The tester's 0.3 uA drops 0.6 mV in the resistor.
+Xrcasdc vcasin vcasdc vss rppd w=1u l=7.5u
+Xccasdc vcasdc vss cap_cmim w=36u l=36u
+
 * replica sense and calibration resistor
 Xsense1 vg1 vdd12d vdd33 vs1 vss sense_drv
-Xsense2 vg2 vcasin vdd33 vs2 vss sense_out
+Xsense2 vg2 vcasdc vdd33 vs2 vss sense_out
 Xcal vcal vss sense_cal
 
 * test access
-Xmux vg1 vg2 vs1 vs2 vcasin vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd33 vdd12 vss testmux
+Xmux vg1 vg2 vs1 vs2 vcasdc vss vss vcal sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tp vdd33 vdd12 vss testmux
 Xtac tck tdi trst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd12 vss tac
 
 * supply decoupling
