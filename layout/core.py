@@ -123,12 +123,14 @@ class Core:
         boxes = [p.bounding_box() for p in self.pcell(device, fingers).get_polygons(layer=ACTIV[0], datatype=0)]
         return max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes)
 
-    def device(self, device, fingers, x, y, gate_height=0.26, diode=False, strip=None):
+    def device(self, device, fingers, x, y, gate_height=0.26, diode=False, strip=None, drains_down=False):
         """Fingers with their active's lower left at (x, y), their strips and their gate bar.
 
         Even strips are sources and reach down to y - 2 GAP; odd strips are drains and rise in
-        Metal2 to the returned drain_top, onto the gate bar for a diode. Sources get Metal2 of
-        the given strip width only where their current needs it."""
+        Metal2 to the returned drain_top, onto the gate bar for a diode. With drains_down they
+        run in Metal2 from the active down to y - GAP - 0.5 instead, where a bar under the
+        device can join them. Sources get Metal2 of the given strip width only where their
+        current needs it."""
         cell = self.pcell(device, fingers)
         self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
         height = snap(device.w / device.ng)
@@ -141,6 +143,7 @@ class Core:
         gate = (y + height + 0.22, y + height + 0.22 + gate_height)
         gate_middle = sum(gate) / 2
         drain_top = gate_middle + VIA_SIZE / 2 + 0.05 if diode else gate[1] + 2 * GAP
+        drain_span = (y - GAP - 0.5, y + height) if drains_down else (y, drain_top)
 
         # strips; a short drain strip widens to the minimum Metal1 area
         drain_strip = max(STRIP, math.ceil(0.092 / height / 0.01) * 0.01)
@@ -155,7 +158,7 @@ class Core:
             else:
                 self.vias(1, left, y, right, y + height)
                 self.metal(1, centre - drain_strip / 2, y, centre + drain_strip / 2, y + height)
-                self.metal(2, centre - width / 2, y, centre + width / 2, drain_top)
+                self.metal(2, centre - width / 2, drain_span[0], centre + width / 2, drain_span[1])
                 if diode:
                     self.vias(1, left, gate[0], right, gate[1])
 
@@ -165,7 +168,8 @@ class Core:
             self.box(CONT, centre - 0.08, y + height + 0.27, centre + 0.08, y + height + 0.43)
         left, right = strips[0] - 0.15, strips[-1] + 0.15
         self.metal(1, left, gate[0], right, gate[1])
-        return {"left": left, "right": right, "bottom": y, "gate": gate, "drain_top": drain_top}
+        return {"left": left, "right": right, "bottom": y, "gate": gate,
+                "drain_top": y + height if drains_down else drain_top}
 
 
 def bus_height(current_ma, layers):
@@ -173,18 +177,24 @@ def bus_height(current_ma, layers):
 
 
 class Stage:
-    """An RF row, its mirror in common centroid, the trim tracks and switches below, in a ring."""
+    """An RF row, its mirror in common centroid, the trim tracks and gate switches below, in a ring.
+
+    A trim finger hangs from the mirror's gate with its own gate on a net of its own, which a
+    pass device joins to the mirror's gate and a pull-down ties to vss."""
 
     def __init__(self, core, devices, rows, current_ma):
         self.core = core
         self.rows = [devices[name] for name in rows]
         mirror = next(d for d in devices.values() if d.name.startswith("MB") and d.name[2:] == rows[0][1:])
-        trims = [d for d in devices.values() if d.gate == mirror.gate and d is not mirror]
-        self.mirror = [mirror] + sorted(trims, key=lambda d: -d.w)
-        sources = [d.source for d in trims]
-        self.switches = sorted((d for d in devices.values() if d.drain in sources), key=lambda d: d.name)
         self.vg = mirror.gate
-        self.nets = [self.vg] + sorted(sources)
+        trims = [d for d in devices.values()
+                 if d.drain == self.vg and d.source == "vss" and d.gate != self.vg and d is not mirror]
+        self.mirror = [mirror] + sorted(trims, key=lambda d: -d.w)
+        gates = {d.gate for d in trims}
+        # each finger's pass, then its pull-down
+        switches = [d for d in devices.values() if d not in trims and {d.drain, d.source} & gates]
+        self.switches = sorted(switches, key=lambda d: (sorted({d.drain, d.source} & gates), self.vg not in (d.drain, d.source)))
+        self.nets = [self.vg] + sorted(gates)
         self.current = current_ma
         self.risers = []          # (x, y, net): a Metal2 point to join to the net's track
         self.extent = None
@@ -206,25 +216,27 @@ class Stage:
         if not pairs or pairs[0][0] is not self.mirror[0]:
             sys.exit(f"layout: {self.mirror[0].name} needs two fingers or more to sit on both sides of its row")
 
-        # switch row, odd fingers on the axis
+        # switch row, the trim device of odd finger count on the axis
+        # Its source goes straight down to the ring, so only one fits there.
         y = 0.9 + GAP
-        edge = axis + max([core.width(d, 1) for d in odd], default=0) / 2 + 2 * GAP
-        columns = [edge + RISER_PITCH * k for k in range(len(odd) + 1)]
-        for index, device in enumerate(sorted(odd, key=lambda d: d.source != "vss")):
-            part = self.draw_axis(device, axis, y, columns[index], columns[-1])
-            y = part["gate"][1] + 1.4
+        if len(odd) > 1 or any(d is self.mirror[0] for d in odd):
+            sys.exit(f"layout: only one trim finger of odd count fits on the axis of {self.rows[0].name}")
+        for device in odd:
+            self.draw_axis(device, axis, y)
         axis_left = self.extent[0] if self.extent else axis - 1.0
         axis_right = self.extent[2] if self.extent else axis + 1.0
         left, right = axis_left - 2.0, axis_right + 2.0
         half = (len(self.switches) + 1) // 2
         for index, device in enumerate(self.switches):
             width = core.width(device, device.ng)
+            # a pass carries its source's column on its right
+            extra = 0.0 if device.source == "vss" else 2 * GAP + 0.15
             if index < half:
-                part = self.draw_switch(device, left - width, 0.9 + GAP)
+                part = self.draw_switch(device, left - width - extra, y)
                 left = part["left"] - 2.5
             else:
-                part = self.draw_switch(device, right + 1.0, 0.9 + GAP)
-                right = part["right"] + 1.5
+                part = self.draw_switch(device, right + 1.0, y)
+                right = part["right"] + extra + 1.5
 
         # tracks and the source bus
         track_base = self.extent[3] + 0.6 + TRACK / 2
@@ -245,7 +257,7 @@ class Stage:
             width = core.width(device, fingers)
             for side in (1, -1):
                 parts.append(self.draw_half(device, fingers, axis + side * (offset + width / 2), y_row, side))
-            offset += width + 2 * GAP + RISER_PITCH * (1 if device.source == "vss" else 2) + 1.0
+            offset += width + 2 * GAP + RISER_PITCH * (1 if device.gate == self.vg else 2) + 1.0
         vss = (min(row["left"], parts[1]["left"]), vss_bottom, max(row["right"], parts[0]["right"]), vss_top)
         core.stack(1, 3, *vss)
         core.tap(vss[0] + 0.3, vss_bottom + 1.3, vss[2] - 0.3, y_row - 2 * GAP)
@@ -286,61 +298,79 @@ class Stage:
         x0, _, x1, y1 = self.extent
         inner = (x0 - 1.0, 0.0, x1 + 1.0, y1 + 1.0)
         core.ring(*inner)
+        # vss out to the ring, under the trim fingers, whose sources reach down into it
         for end, edge in ((vss[0], inner[0]), (vss[2], inner[2])):
-            core.metal(1, end, vss_bottom, edge, vss_bottom + 1.0)
+            core.metal(1, end, vss_bottom, edge, vss_top)
         self.vss = vss
         return (inner[0] - RING, -RING, inner[2] + RING, inner[3] + RING)
 
     def draw_half(self, device, fingers, centre, y, outward):
-        """Half of a mirror device at the row, with its risers on the outer side."""
+        """Half of a mirror device at the row, with its risers on the outer side.
+
+        The diode's gate rises in the first column. A trim finger's drains join under it in a
+        Metal2 bar that rises in the first column, and its gate rises in the second."""
         core = self.core
         width = core.width(device, fingers)
-        part = core.device(device, fingers, centre - width / 2, y, diode=True)
+        diode = device.gate == self.vg
+        part = core.device(device, fingers, centre - width / 2, y, diode=diode, drains_down=not diode)
         edge = part["right"] if outward > 0 else part["left"]
         columns = [edge + outward * (2 * GAP + RISER_PITCH * k) for k in range(2)]
-        own_source = device.source != "vss"
-        column = columns[1] if own_source else columns[0]
+        column = columns[0] if diode else columns[1]
         gate_middle = sum(part["gate"]) / 2
         core.metal(1, edge, part["gate"][0], column + outward * 0.15, part["gate"][1])
         core.via_stack(1, 2, column, gate_middle)
         self.risers.append((column, gate_middle, device.gate))
-        if own_source:
+        if not diode:
             far = part["left"] if outward > 0 else part["right"]
-            core.stack(1, 2, far, y - GAP - 0.5, columns[0] + outward * 0.15, y - GAP)
-            self.risers.append((columns[0], y - GAP - 0.25, device.source))
+            core.metal(2, far, y - GAP - 0.5, columns[0] + outward * 0.15, y - GAP)
+            self.risers.append((columns[0], y - GAP - 0.25, device.drain))
         self.grow(min(part["left"], column - 0.15), y - GAP - 0.5, max(part["right"], column + 0.15), part["gate"][1])
         return part
 
-    def draw_axis(self, device, axis, y, source_column, gate_column):
-        """An odd finger centred on the axis below the tracks, its risers in the given columns."""
+    def draw_axis(self, device, axis, y):
+        """A single-finger trim device centred on the axis below the tracks.
+
+        Its source goes down to the ring. Its drain rises to a Metal2 bar over the gate and its
+        gate runs out to the right, each to a column of its own."""
         core = self.core
         width = core.width(device, 1)
-        part = core.device(device, 1, axis - width / 2, y, diode=True)
+        part = core.device(device, 1, axis - width / 2, y)
+        columns = [part["right"] + 2 * GAP + RISER_PITCH * k for k in range(2)]
         gate_middle = sum(part["gate"]) / 2
-        core.metal(1, part["right"], part["gate"][0], gate_column + 0.15, part["gate"][1])
-        core.via_stack(1, 2, gate_column, gate_middle)
-        self.risers.append((gate_column, gate_middle, device.gate))
-        if device.source == "vss":
-            core.metal(1, part["left"], -0.1, part["right"], y - GAP)
-        else:
-            core.stack(1, 2, part["left"], y - GAP - 0.5, source_column + 0.15, y - GAP)
-            self.risers.append((source_column, y - GAP - 0.25, device.source))
-        self.grow(part["left"], y - GAP - 0.5, gate_column + 0.15, part["gate"][1])
+        core.metal(1, part["right"], part["gate"][0], columns[1] + 0.15, part["gate"][1])
+        core.via_stack(1, 2, columns[1], gate_middle)
+        self.risers.append((columns[1], gate_middle, device.gate))
+        bar = (part["gate"][1] + GAP, part["drain_top"])
+        core.metal(2, part["left"], bar[0], columns[0] + 0.15, bar[1])
+        self.risers.append((columns[0], sum(bar) / 2, device.drain))
+        core.metal(1, part["left"], -0.1, part["right"], y - GAP)
+        self.grow(part["left"], y - GAP - 0.5, columns[1] + 0.15, bar[1])
         if device.model == "sg13_hv_nmos":
             core.box(TGO, part["left"] - 0.6, y - 0.7, part["right"] + 0.6, part["gate"][1] + 0.7)
         return part
 
     def draw_switch(self, device, x, y):
-        """A trim switch: source to the ring, gate pin on its left, drain raised to its track."""
+        """A gate switch: gate pin on its left, drain raised to its track.
+
+        A pull-down's source goes to the ring. A pass's source strips join in a bar under it,
+        which rises in a column on its right."""
         core = self.core
         part = core.device(device, device.ng, x, y)
-        core.metal(1, part["left"], -0.1, part["right"], y - GAP)
+        column = part["right"]
+        if device.source == "vss":
+            core.metal(1, part["left"], -0.1, part["right"], y - GAP)
+        else:
+            column += 2 * GAP
+            core.stack(1, 2, part["left"], y - GAP - 0.5, column + 0.15, y - GAP)
+            self.risers.append((column, y - GAP - 0.25, device.source))
         bar = (part["gate"][1] + GAP, part["drain_top"])
         core.metal(2, part["left"], bar[0], part["right"], bar[1])
         self.risers.append(((part["left"] + part["right"]) / 2, sum(bar) / 2, device.drain))
         core.metal(1, part["left"] - 1.2, part["gate"][0], part["left"], part["gate"][1])
         core.pin(1, device.gate, part["left"] - 1.2, part["gate"][0], part["left"] - 0.6, part["gate"][1])
-        self.grow(part["left"] - 1.2, 0, part["right"], bar[1])
+        if device.model == "sg13_hv_nmos":
+            core.box(TGO, part["left"] - 0.6, y - 0.7, part["right"] + 0.6, part["gate"][1] + 0.7)
+        self.grow(part["left"] - 1.2, 0, column + 0.15, bar[1])
         return part
 
     def draw_tracks(self, tracks):

@@ -27,15 +27,28 @@ def micrometres(text):
     return float(text) * 1e6
 
 
+def logical_lines(text):
+    """Lines with comments dropped and '+' continuations joined to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line has no line to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_subcircuits(paths):
     """Every .subckt in the files: name -> (ports, instance lines as token lists)."""
     subcircuits = {}
     current = None
     for path in paths:
-        for raw in Path(path).read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
+        for line in logical_lines(Path(path).read_text()):
             tokens = line.split()
             keyword = tokens[0].lower()
             if keyword == ".subckt":
