@@ -2,7 +2,7 @@
 .include ../ip/core.spice
 .param iref1=337u iref2=419u
 
-Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0 trim_d3_n trim_d2_n trim_d1_n trim_d0_n
+Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_d3_n trim_d2_n trim_d1_n trim_d0_n
 + trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv trim_o3_n trim_o2_n trim_o1_n trim_o0_n 0 dablin_core
 
 * drains held at their supplies through 0.2 ohm
@@ -22,12 +22,12 @@ Vcas pcas 0 {vdd33 - 0.46}
 Rcas pcas vcas 7.8k
 
 * code 8 on both trims through 50 ohm
-* The output trim's passes take their gates from the cascode rail, here vcas's own source.
+* The trim passes take their gates from the cascode rail, here vcas's own source.
 Vhigh phigh 0 {vdd}
-Rtd3 phigh trim_d3 50
-Rtd2 trim_d2 0 50
-Rtd1 trim_d1 0 50
-Rtd0 trim_d0 0 50
+Rtd3 pcas trim_d3_hv 50
+Rtd2 trim_d2_hv 0 50
+Rtd1 trim_d1_hv 0 50
+Rtd0 trim_d0_hv 0 50
 Rtd3n trim_d3_n 0 50
 Rtd2n phigh trim_d2_n 50
 Rtd1n phigh trim_d1_n 50

@@ -22,7 +22,7 @@ Rload rfout 0 50
 * Each copy's pins follow the chain's DC voltages through controlled sources. The chain has no
 * AC source, so a copy sees only its own port source: ac on port 1 (gate) in the a copies and
 * on port 2 (drain) in the b copies. vcas, vg1 and vg2 are AC grounds at the core's pins.
-.subckt ycopy sg1 sd1 sg2 sd3 svcas svg1 svg2 td3 td2 td1 td0 tdn3 tdn2 tdn1 tdn0
+.subckt ycopy sg1 sd1 sg2 sd3 svcas svg1 svg2 tdh3 tdh2 tdh1 tdh0 tdn3 tdn2 tdn1 tdn0
 + toh3 toh2 toh1 toh0 ton3 ton2 ton1 ton0 params: ag1=0 ad1=0 ag2=0 ad3=0
 Eg1 eg1 0 sg1 0 1
 Ed1 ed1 0 sd1 0 1
@@ -35,13 +35,13 @@ Vg1 g1 eg1 dc 0 ac {ag1}
 Vd1 d1 ed1 dc 0 ac {ad1}
 Vg2 g2 eg2 dc 0 ac {ag2}
 Vd3 d3 ed3 dc 0 ac {ad3}
-Xcore g1 d1 g2 d3 vcas mid vg1 vg2 td3 td2 td1 td0 tdn3 tdn2 tdn1 tdn0 toh3 toh2 toh1 toh0 ton3 ton2 ton1 ton0 0
+Xcore g1 d1 g2 d3 vcas mid vg1 vg2 tdh3 tdh2 tdh1 tdh0 tdn3 tdn2 tdn1 tdn0 toh3 toh2 toh1 toh0 ton3 ton2 ton1 ton0 0
 + dablin_core
 .ends
 
-Xya xdut.g1 xdut.d1 xdut.g2 xdut.d3 xdut.vcas xdut.vg1 xdut.vg2 trim_d3 trim_d2 trim_d1 trim_d0 xdut.trim_d3_n xdut.trim_d2_n xdut.trim_d1_n xdut.trim_d0_n
+Xya xdut.g1 xdut.d1 xdut.g2 xdut.d3 xdut.vcas xdut.vg1 xdut.vg2 xdut.trim_d3_hv xdut.trim_d2_hv xdut.trim_d1_hv xdut.trim_d0_hv xdut.trim_d3_n xdut.trim_d2_n xdut.trim_d1_n xdut.trim_d0_n
 + xdut.trim_o3_hv xdut.trim_o2_hv xdut.trim_o1_hv xdut.trim_o0_hv xdut.trim_o3_n xdut.trim_o2_n xdut.trim_o1_n xdut.trim_o0_n ycopy ag1=1 ag2=1
-Xyb xdut.g1 xdut.d1 xdut.g2 xdut.d3 xdut.vcas xdut.vg1 xdut.vg2 trim_d3 trim_d2 trim_d1 trim_d0 xdut.trim_d3_n xdut.trim_d2_n xdut.trim_d1_n xdut.trim_d0_n
+Xyb xdut.g1 xdut.d1 xdut.g2 xdut.d3 xdut.vcas xdut.vg1 xdut.vg2 xdut.trim_d3_hv xdut.trim_d2_hv xdut.trim_d1_hv xdut.trim_d0_hv xdut.trim_d3_n xdut.trim_d2_n xdut.trim_d1_n xdut.trim_d0_n
 + xdut.trim_o3_hv xdut.trim_o2_hv xdut.trim_o1_hv xdut.trim_o0_hv xdut.trim_o3_n xdut.trim_o2_n xdut.trim_o1_n xdut.trim_o0_n ycopy ad1=1 ad3=1
 
 .control

@@ -2,7 +2,7 @@
 .include driver.spice
 .include cascode.spice
 
-.subckt dablin_core g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3 trim_d2 trim_d1 trim_d0
+.subckt dablin_core g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv
 + trim_d3_n trim_d2_n trim_d1_n trim_d0_n trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv
 + trim_o3_n trim_o2_n trim_o1_n trim_o0_n vss
 Xdriver d1 g1 vss driver
@@ -23,13 +23,14 @@ XMT1c vg1 fg1c vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 rfmode=1
 XMT1d vg1 fg1d vss vss sg13_lv_nmos w=7.2u l=0.13u ng=8 rfmode=1
 
 * driver trim gates: joined to vg1 while the bit is high, held at vss while it is low
-* A pass carries no current, so it only has to outrun its pull-down's leakage. At ss_cold its
-* gate is only 0.48 V above vg1, near its threshold, and the finger's gate still sits within a
-* few uV of vg1.
-XMS1a fg1a trim_d0 vg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1b fg1b trim_d1 vg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1c fg1c trim_d2 vg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1d fg1d trim_d3 vg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* A pass carries no current, but it must hold an on finger's gate at vg1 against the kick of a
+* neighbouring gate that switches. A thin pass gated from vdd12 had only 0.48 V over vg1 at
+* ss_cold and took microseconds to bring a kicked gate back, so the passes are thick oxide and
+* take their gates from the cascode rail (trim_buffer), as the output trim's must.
+XMS1a fg1a trim_d0_hv vg1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMS1b fg1b trim_d1_hv vg1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMS1c fg1c trim_d2_hv vg1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMS1d fg1d trim_d3_hv vg1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMG1a fg1a trim_d0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMG1b fg1b trim_d1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMG1c fg1c trim_d2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -46,9 +47,8 @@ XMT2c vg2 fg2c vss vss sg13_hv_nmos w=1.2u l=0.615u ng=4
 XMT2d vg2 fg2d vss vss sg13_hv_nmos w=2.4u l=0.615u ng=8
 
 * output trim gates
-* vg2 sits above vdd12 at ss_cold (1.2 V against 1.08 V), so the passes are thick oxide and take
-* their gates from the cascode rail, 2.5 V at ss_cold (trim_buffer). The pull-downs see at most
-* vg2 across them and stay thin.
+* vg2 sits above vdd12 at ss_cold (1.2 V against 1.08 V), so a pass gated from vdd12 could not
+* reach it. The pull-downs see at most vg2 across them and stay thin.
 XMS2a fg2a trim_o0_hv vg2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMS2b fg2b trim_o1_hv vg2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMS2c fg2c trim_o2_hv vg2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1

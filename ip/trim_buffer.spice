@@ -1,12 +1,6 @@
-* Trim buffer: complements of the trim pins, and the output trim's pass gates on the cascode rail
+* Trim buffer: each trim pin's complement, and the pin shifted onto the cascode rail
 
-* One driver bit: its complement on vdd12
-.subckt trim_buffer_inv in out vdd12 vss
-xinv_n out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv_p out in vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
-.ends trim_buffer_inv
-
-* One output bit: its complement, and the bit shifted onto the rail
+* One bit: its complement, and the bit shifted onto the rail
 .subckt trim_buffer_shift in out_n out_hv rail vdd12 vss
 xinv_n out_n in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv_p out_n in vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1
@@ -20,23 +14,21 @@ xshift_p2 out_hv onb rail rail sg13_hv_pmos w=0.5u l=2u ng=1
 
 .subckt trim_buffer trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0
 + trim_d3_n trim_d2_n trim_d1_n trim_d0_n trim_o3_n trim_o2_n trim_o1_n trim_o0_n
-+ trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vcas vdd12 vss
++ trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vcas vdd12 vss
 
 * Rail
-* The output mirror's gate, vg2, sits above vdd12 at ss_cold, so its passes take their gates
-* from the cascode bias, 0.46 V under vdd33, which keeps every hv gate within 3.3 V at 3.6 V.
-* Leakage alone flows in the feed.
+* The core's trim passes take their gates from the cascode bias, 0.46 V under vdd33, which
+* drives them hard at ss_cold and keeps every hv gate within 3.3 V at 3.6 V. Leakage alone
+* flows in the feed.
 xrail_feed vcas rail vss rppd w=1u l=20u
 * Holds the rail while a shifter flips
 xrail_cap rail vss cap_cmim w=10u l=10u
 
-* Driver bits
-xd3 trim_d3 trim_d3_n vdd12 vss trim_buffer_inv
-xd2 trim_d2 trim_d2_n vdd12 vss trim_buffer_inv
-xd1 trim_d1 trim_d1_n vdd12 vss trim_buffer_inv
-xd0 trim_d0 trim_d0_n vdd12 vss trim_buffer_inv
-
-* Output bits
+* Bits
+xd3 trim_d3 trim_d3_n trim_d3_hv rail vdd12 vss trim_buffer_shift
+xd2 trim_d2 trim_d2_n trim_d2_hv rail vdd12 vss trim_buffer_shift
+xd1 trim_d1 trim_d1_n trim_d1_hv rail vdd12 vss trim_buffer_shift
+xd0 trim_d0 trim_d0_n trim_d0_hv rail vdd12 vss trim_buffer_shift
 xo3 trim_o3 trim_o3_n trim_o3_hv rail vdd12 vss trim_buffer_shift
 xo2 trim_o2 trim_o2_n trim_o2_hv rail vdd12 vss trim_buffer_shift
 xo1 trim_o1 trim_o1_n trim_o1_hv rail vdd12 vss trim_buffer_shift
