@@ -23,10 +23,10 @@ Xrfeed1 g1in vg1 vss rppd w=1u l=1.5u
 Xcore g1 d1 g2 d3 vcas mid vg1 vg2 trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_d3_n trim_d2_n trim_d1_n trim_d0_n
 + trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv trim_o3_n trim_o2_n trim_o1_n trim_o0_n vss dablin_core
 
-* trim pins' complements, and the pins on the cascode rail for the core's trim passes
+* trim pins' complements, and the pins on a rail under vdd33 for the core's trim passes
 Xtrim trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0
 + trim_d3_n trim_d2_n trim_d1_n trim_d0_n trim_o3_n trim_o2_n trim_o1_n trim_o0_n
-+ trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vcasin vdd12 vss trim_buffer
++ trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vg2 vdd33 vdd12 vss trim_buffer
 
 * gate straps of the drawn core
 * Each RF row's gates hang on a Metal1 bar 0.7 um wide, fed at its left end, with one poly

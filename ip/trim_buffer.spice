@@ -1,4 +1,4 @@
-* Trim buffer: each trim pin's complement, and the pin shifted onto the cascode rail
+* Trim buffer: each trim pin's complement, and the pin shifted onto a rail under vdd33
 
 * One bit: its complement, and the bit shifted onto the rail
 .subckt trim_buffer_shift in out_n out_hv rail vdd12 vss
@@ -14,15 +14,17 @@ xshift_p2 out_hv onb rail rail sg13_hv_pmos w=0.5u l=2u ng=1
 
 .subckt trim_buffer trim_d3 trim_d2 trim_d1 trim_d0 trim_o3 trim_o2 trim_o1 trim_o0
 + trim_d3_n trim_d2_n trim_d1_n trim_d0_n trim_o3_n trim_o2_n trim_o1_n trim_o0_n
-+ trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vcas vdd12 vss
++ trim_d3_hv trim_d2_hv trim_d1_hv trim_d0_hv trim_o3_hv trim_o2_hv trim_o1_hv trim_o0_hv vg2 vdd33 vdd12 vss
 
 * Rail
-* The core's trim passes take their gates from the cascode bias, 0.46 V under vdd33, which
-* drives them hard at ss_cold and keeps every hv gate within 3.3 V at 3.6 V. Leakage alone
-* flows in the feed.
-xrail_feed vcas rail vss rppd w=1u l=20u
+* The core's trim passes take their gates from a tap like the cascode bias's (cas_bias), with
+* 35/30 of its drop under vdd33, as the test mux's rail does. It drives the passes hard at
+* ss_cold, stays under 3.3 V at 3.6 V whatever the output code, and carries no RF, which
+* vcas itself does. Only the latches' leakage flows once the pins have settled.
+xrail_top vdd33 rail vss rppd w=1u l=35u
+xrail_tap rail vg2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * Holds the rail while a shifter flips
-xrail_cap rail vss cap_cmim w=10u l=10u
+xrail_cap rail vss cap_cmim w=36u l=36u
 
 * Bits
 xd3 trim_d3 trim_d3_n trim_d3_hv rail vdd12 vss trim_buffer_shift
