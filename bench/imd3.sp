@@ -1,4 +1,4 @@
-* Dablin two-tone IMD3, 2.39 and 2.41 GHz, two levels around 2 dBm per output tone
+* Dablin two-tone IMD3, 2.40 and 2.42 GHz, two levels around 2 dBm per output tone
 .include dut.spice
 
 * supplies through 0.2 ohm
@@ -18,12 +18,14 @@ Rtester tp 0 10meg
 
 * two-tone generator, 50 ohm
 * lvl is the available power of each tone in dBm. The bench's script sets base from the
-* small-signal gain, and the level steps up by dstep after the first window.
-.param base=-25 tfirst=120n dstep=2
+* small-signal gain and the run's timing from its window and settling times; the level steps up
+* by dstep at tfirst, and the run ends at tstop.
+.param base=-25 dstep=2 f1=2.40e9 f2=2.42e9 tfirst=60n tstop=120.2n
+.csparam tstop={tstop}
 Vbase lvlbase 0 dc {base}
 Vstep lvlstep 0 pwl(0 0 {tfirst} 0 {tfirst+0.2n} {dstep})
 Blvl lvl 0 V = v(lvlbase) + v(lvlstep)
-Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*(sin(2*3.14159265358979*2.39e9*time) + sin(2*3.14159265358979*2.41e9*time))
+Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*(sin(2*3.14159265358979*{f1}*time) + sin(2*3.14159265358979*{f2}*time))
 Vac gen_ac gen dc 0 ac 1
 Vgen_i gen_r gen_ac 0
 Rgen gen_r rfin 50
@@ -31,13 +33,11 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-* Nothing is kept before 9 ns: the first window opens at 20 ns, and the script asks for 10 ns of
-* plateau ahead of each window
 * KLU, ngspice's other sparse solver, gives the same time points on the extracted core with
 * v(rfout) within 1 uV of its own solver's (tt, 30 ns of this run) in three quarters of the time
 option method=gear reltol=1e-4 klu
 save v(lvl) v(rfout)
-tran 5p 231.2n 9n 5p
+tran 5p $&tstop 0 5p
 write imd3.raw
 .endc
 .end

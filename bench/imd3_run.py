@@ -6,6 +6,7 @@ run a second time within one."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -17,7 +18,37 @@ from meas.twotone import measure  # noqa: E402
 BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "imd3.sp")
 TARGET_DBM = 2.0
 STEP_DB = 2.0  # dstep in the deck
-WINDOW = 100e-9  # one period of the 10 MHz grid that holds both tones and both IM3 products
+EDGE = 0.2e-9  # the level step's rise in the deck
+F1_HZ, F2_HZ = 2.40e9, 2.42e9
+WINDOW = 50e-9  # one period of the 20 MHz grid that holds both tones and both IM3 products
+# The first window opens 25 ns after the tones start and the second 20 ns after the step. Until
+# then the driver's drain feed and the cascode gate are still moving, and at ss_hot, where the
+# chain sits near an IMD3 null, a 50 ns window's IMD3 still swings by over 1 dB.
+START_SETTLE = 25e-9
+STEP_SETTLE = 20e-9
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Tones, window length and the settling ahead of each window of one two-tone run."""
+    f1: float = F1_HZ
+    f2: float = F2_HZ
+    window: float = WINDOW
+    start_settle: float = START_SETTLE
+    step_settle: float = STEP_SETTLE
+
+    @property
+    def first_step(self):
+        return self.start_settle + self.window
+
+    @property
+    def stop(self):
+        return self.first_step + EDGE + self.step_settle + self.window
+
+    def params(self):
+        return {"f1": f"{self.f1:.6g}", "f2": f"{self.f2:.6g}",
+                "tfirst": f"{self.first_step * 1e9:.4f}n", "tstop": f"{self.stop * 1e9:.4f}n"}
+
 
 GAIN_CONTROL = """.control
 set num_threads=1
@@ -29,9 +60,10 @@ echo "gain_ss_db = $&gain_ss"
 """
 
 
-def imd3(folder=None, params=None, schematic=False):
+def imd3(folder=None, params=None, schematic=False, timing=Timing()):
     """Figures of one IMD3 measurement, in the order they are printed."""
     params = dict(params or {})
+    params.update(timing.params())
     deck = compose(BENCH, params, schematic)
     gain = figure(run("gain", deck[:deck.lower().index("\n.control")] + "\n" + GAIN_CONTROL, folder),
                   "gain_ss_db")
@@ -45,9 +77,10 @@ def imd3(folder=None, params=None, schematic=False):
 
     plot = rawfile.read(os.path.join(folder or os.environ["SIGNOFF_DIR"], "imd3.raw"))
     time = plot.real("time")
-    windows = plateau_windows(time, plot.real("v(lvl)"), WINDOW, settle=10e-9)
-    results, summary = measure(time, plot.real("v(rfout)"), windows, 2.39e9, 2.41e9, 50.0, TARGET_DBM,
-                               input_step_db=STEP_DB)
+    settle = min(timing.start_settle, timing.step_settle)
+    windows = plateau_windows(time, plot.real("v(lvl)"), timing.window, settle=settle)
+    results, summary = measure(time, plot.real("v(rfout)"), windows, timing.f1, timing.f2, 50.0,
+                               TARGET_DBM, input_step_db=STEP_DB)
     for number, result in enumerate(results, 1):
         for name, value in result.items():
             figures[f"{name}_{number}"] = value

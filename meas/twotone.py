@@ -73,6 +73,7 @@ def measure(time, voltage, windows, f1, f2, load, target_dbm, input_step_db=None
     results = [measure_window(time, voltage, start, stop, f1, f2, load)
                for start, stop in windows]
     levels = [(r["tone1_dbm"] + r["tone2_dbm"]) / 2 for r in results]
+    lower, upper = ("tone1_dbm", "tone2_dbm") if f1 < f2 else ("tone2_dbm", "tone1_dbm")
     summary = {
         "imd3_dbc": interpolate(levels, [r["imd3_dbc"] for r in results], target_dbm),
         "im3_low_dbc": interpolate(levels, [r["im3_low_dbc"] for r in results], target_dbm),
@@ -80,7 +81,11 @@ def measure(time, voltage, windows, f1, f2, load, target_dbm, input_step_db=None
         "pout_tone_dbm": float(target_dbm),
         "pout_first_dbm": levels[0],
         "pout_last_dbm": levels[-1],
+        "tone_low_dbm": interpolate(levels, [r[lower] for r in results], target_dbm),
+        "tone_high_dbm": interpolate(levels, [r[upper] for r in results], target_dbm),
     }
+    # the upper tone over the lower one, the in-band tilt
+    summary["tilt_db"] = summary["tone_high_dbm"] - summary["tone_low_dbm"]
     if input_step_db is not None:
         if len(results) != 2:
             raise MeasurementError("the gain change needs exactly two windows")
@@ -119,7 +124,7 @@ def main(argv=None):
     for number, result in enumerate(results, 1):
         for key in ("tone1_dbm", "tone2_dbm", "im3_low_dbc", "im3_high_dbc"):
             print(f"{key}_{number} = {result[key]:.4f}")
-    for key in ("imd3_dbc", "im3_low_dbc", "im3_high_dbc", "pout_tone_dbm"):
+    for key in ("imd3_dbc", "im3_low_dbc", "im3_high_dbc", "pout_tone_dbm", "tilt_db"):
         print(f"{key} = {summary[key]:.4f}")
     return 0
 

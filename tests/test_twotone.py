@@ -82,6 +82,37 @@ def test_each_sideband_against_its_own_tone():
     assert results[0]["im3_high_dbc"] == pytest.approx(-30.0, abs=0.02)
 
 
+def test_tilt_is_the_upper_tone_over_the_lower():
+    _, summary = run([(1.0, 3.0, -37.0, -39.0), (4.0, 6.0, -31.0, -33.0)], target=3.5)
+    assert summary["tone_low_dbm"] == pytest.approx(2.5, abs=0.01)
+    assert summary["tone_high_dbm"] == pytest.approx(4.5, abs=0.01)
+    assert summary["tilt_db"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_tilt_follows_frequency_not_tone_number(order):
+    # the same spectrum named in both orders: 2.40 GHz 1 dB over 2.42 GHz
+    f1, f2 = (synthetic.F1, synthetic.F2) if order == "rising" else (synthetic.F2, synthetic.F1)
+    tones = (3.0, 2.0) if order == "rising" else (2.0, 3.0)
+    levels = [(*tones, -36.0, -34.0), (tones[0] + 3, tones[1] + 3, -30.0, -28.0)]
+    _, summary = run(levels, f1=f1, f2=f2, target=4.0)
+    assert summary["tilt_db"] == pytest.approx(-1.0, abs=0.02)
+    assert summary["tone_low_dbm"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_window_length_does_not_move_a_steady_signal():
+    # the old 100 ns windows and the 50 ns ones read the same tones and products
+    levels = [(0.0, 0.5, -37.0, -39.0), (3.0, 3.5, -31.0, -33.0)]
+    time, voltage = synthetic.two_tone_stepped(levels, stop=320e-9, switch=175e-9)
+    _, long = twotone.measure(time, voltage, [(50e-9, 150e-9), (200e-9, 300e-9)], synthetic.F1,
+                              synthetic.F2, synthetic.LOAD, 2.0)
+    _, short = twotone.measure(time, voltage, [(100e-9, 150e-9), (250e-9, 300e-9)], synthetic.F1,
+                               synthetic.F2, synthetic.LOAD, 2.0)
+    assert short["imd3_dbc"] == pytest.approx(long["imd3_dbc"], abs=0.005)
+    assert short["tilt_db"] == pytest.approx(long["tilt_db"], abs=0.005)
+    assert short["imd3_dbc"] == pytest.approx(-33.5, abs=0.02)
+
+
 def test_swapped_tones():
     # f1 above f2: tone 1 is the upper tone, and 2f1-f2 is the upper sideband
     f1, f2 = synthetic.F2, synthetic.F1
@@ -108,16 +139,31 @@ def test_interpolation_extrapolates_a_little_and_no_further():
 
 def test_window_not_coherent_with_spacing():
     with pytest.raises(MeasurementError, match="not coherent"):
-        run(synthetic.TWO_TONE_LEVELS, windows=[(50e-9, 145e-9), (200e-9, 300e-9)])
+        run(synthetic.TWO_TONE_LEVELS, windows=[(60e-9, 105e-9), (160e-9, 210e-9)])
 
 
-def test_tone_off_bin():
+def test_truncated_window():
+    # a window cut 5 ns short holds 0.9 periods of the 20 MHz spacing
     with pytest.raises(MeasurementError, match="not coherent"):
-        run(synthetic.TWO_TONE_LEVELS, f1=2.395e9, f2=2.415e9)
+        run(synthetic.TWO_TONE_LEVELS, windows=[(60e-9, 110e-9), (160e-9, 205e-9)])
+
+
+def test_data_ending_inside_the_last_window():
+    time, voltage = synthetic.two_tone_stepped(synthetic.TWO_TONE_LEVELS)
+    keep = time < 190e-9
+    with pytest.raises(MeasurementError, match="outside the data"):
+        twotone.measure(time[keep], voltage[keep], WINDOWS, synthetic.F1, synthetic.F2, synthetic.LOAD, 2.0)
+
+
+@pytest.mark.parametrize("tones", [(2.395e9, 2.415e9), (2.39e9, 2.41e9)])
+def test_tone_off_bin(tones):
+    # tones off the 20 MHz grid fall between the bins of a 50 ns window
+    with pytest.raises(MeasurementError, match="not coherent"):
+        run(synthetic.TWO_TONE_LEVELS, f1=tones[0], f2=tones[1])
 
 
 def test_sample_rate_too_low():
-    time = np.arange(0, 320e-9, 250e-12)
+    time = np.arange(0, 220e-9, 250e-12)
     voltage = synthetic.two_tone(time, 2.0, 2.0, -35.0, -35.0)
     with pytest.raises(MeasurementError, match="sample rate too low"):
         twotone.measure(time, voltage, WINDOWS, synthetic.F1, synthetic.F2, 50.0, 2.0)
@@ -140,7 +186,7 @@ def test_bad_data(damage):
 
 def test_window_outside_data():
     with pytest.raises(MeasurementError, match="outside the data"):
-        run(synthetic.TWO_TONE_LEVELS, windows=[(50e-9, 150e-9), (300e-9, 400e-9)])
+        run(synthetic.TWO_TONE_LEVELS, windows=[(60e-9, 110e-9), (200e-9, 250e-9)])
 
 
 # command line
@@ -151,8 +197,8 @@ def cli(*arguments):
 
 
 def standard(path, node="rfout"):
-    return cli(path, "--node", node, "--f1", 2.39e9, "--f2", 2.41e9,
-               "--window", 50e-9, 150e-9, "--window", 200e-9, 300e-9,
+    return cli(path, "--node", node, "--f1", synthetic.F1, "--f2", synthetic.F2,
+               "--window", *WINDOWS[0], "--window", *WINDOWS[1],
                "--target-dbm", 2, "--load", 50)
 
 
@@ -165,7 +211,7 @@ def test_cli_prints_every_figure(tmp_path, binary):
     figures = parse_figures(result.stdout)
     names = [f"{key}_{w}" for w in (1, 2)
              for key in ("tone1_dbm", "tone2_dbm", "im3_low_dbc", "im3_high_dbc")]
-    names += ["imd3_dbc", "im3_low_dbc", "im3_high_dbc", "pout_tone_dbm"]
+    names += ["imd3_dbc", "im3_low_dbc", "im3_high_dbc", "pout_tone_dbm", "tilt_db"]
     assert list(figures) == names
     assert figures["imd3_dbc"] == pytest.approx(-33.0, abs=0.02)
     assert figures["tone2_dbm_2"] == pytest.approx(3.0, abs=0.01)
@@ -198,6 +244,6 @@ def test_cli_fails_on_missing_file(tmp_path):
 
 def test_cli_fails_on_one_window(tmp_path):
     path = synthetic.write_two_tone(tmp_path / "two_tone.raw", synthetic.TWO_TONE_LEVELS)
-    result = cli(path, "--node", "rfout", "--f1", 2.39e9, "--f2", 2.41e9,
-                 "--window", 50e-9, 150e-9, "--target-dbm", 2)
+    result = cli(path, "--node", "rfout", "--f1", synthetic.F1, "--f2", synthetic.F2,
+                 "--window", *WINDOWS[0], "--target-dbm", 2)
     assert result.returncode != 0 and "two windows" in result.stderr

@@ -12,9 +12,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from meas import rawfile  # noqa: E402
 
 LOAD = 50.0
-F1, F2 = 2.39e9, 2.41e9
+F1, F2 = 2.40e9, 2.42e9
 CARRIER = 2.4e9
-TWO_TONE_WINDOWS = [(50e-9, 150e-9), (200e-9, 300e-9)]
+TWO_TONE_WINDOWS = [(60e-9, 110e-9), (160e-9, 210e-9)]
 
 
 def amplitude(power_dbm, load=LOAD):
@@ -44,7 +44,7 @@ def two_tone(time, tone1_dbm, tone2_dbm, low_dbc, high_dbc, f1=F1, f2=F2):
             + 0.013)
 
 
-def two_tone_stepped(levels, stop=320e-9, switch=175e-9, f1=F1, f2=F2):
+def two_tone_stepped(levels, stop=220e-9, switch=125e-9, f1=F1, f2=F2):
     """One transient with two levels, each (tone1, tone2, low_dbc, high_dbc)."""
     time = uneven_time(stop)
     first, second = levels
