@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -51,16 +52,25 @@ def predict(chain, first_dbm):
     }
 
 
+def timed(task, *args):
+    """The task's result and its wall time."""
+    started = time.time()
+    result = task(*args)
+    return result, time.time() - started
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     started = time.process_time()
-    wall = time.time()
-    chain, residual = characterise(folder)
-    built = time.time() - wall
 
-    transistor_wall = time.time()
-    transistor = imd3(os.path.join(folder, "transistor"))
-    transistor_wall = time.time() - transistor_wall
+    # The block runs with the single-tone run and the transistor two-tone run share no results,
+    # so they run side by side, one ngspice process each: the bench's wall time is the longer of
+    # the two, which sets the tail of a whole sign-off run.
+    with ThreadPoolExecutor(2) as pool:
+        model = pool.submit(timed, characterise, folder)
+        measured = pool.submit(timed, imd3, os.path.join(folder, "transistor"))
+        (chain, residual), built = model.result()
+        transistor, transistor_wall = measured.result()
 
     model_cpu = time.process_time()
     figures = predict(chain, transistor["pin_tone_dbm"])
@@ -72,8 +82,9 @@ def main():
     figures["imd3_err_db"] = abs(figures["imd3_model_dbc"] - transistor["imd3_dbc"])
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"# block runs and fits {built:.0f} s wall, transistor two-tone run {transistor_wall:.0f} s wall, "
-          f"model prediction {model_cpu:.2f} s CPU (process CPU in all {time.process_time() - started:.1f} s)")
+    print(f"# block runs, single-tone run and fits {built:.0f} s wall, transistor two-tone run "
+          f"{transistor_wall:.0f} s wall, side by side; model prediction {model_cpu:.2f} s CPU "
+          f"(process CPU in all {time.process_time() - started:.1f} s)")
 
 
 def guarded():

@@ -17,11 +17,13 @@ Rtrst ptrst trst_n 50
 Rtester tp 0 10meg
 
 * generator, 50 ohm
-* lvl is the available power in dBm, held 22 ns a step: 12 ns to settle, then a 10 ns window
-* (24 periods). The model bench sets the levels.
-.param l0=-40 l1=-24 l2=-20 l3=-16 l4=-13 l5=-10
-Vlvl lvl 0 pwl(0 {l0} 22n {l0} 22.2n {l1} 44n {l1} 44.2n {l2} 66n {l2} 66.2n {l3}
-+ 88n {l3} 88.2n {l4} 110n {l4} 110.2n {l5})
+* lvl is the available power in dBm, held tstep a step: 8 ns to settle, then a 10 ns window
+* (24 periods). The model bench sets the levels and the step.
+.param l0=-40 l1=-24 l2=-20 l3=-16 l4=-13 l5=-10 tstep=18n
+.csparam tstop={6*tstep}
+Vlvl lvl 0 pwl(0 {l0} {tstep} {l0} {tstep+0.2n} {l1} {2*tstep} {l1} {2*tstep+0.2n} {l2}
++ {3*tstep} {l2} {3*tstep+0.2n} {l3} {4*tstep} {l3} {4*tstep+0.2n} {l4} {5*tstep} {l4}
++ {5*tstep+0.2n} {l5})
 Bgen gen 0 V = 2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*sin(2*3.14159265358979*2.4e9*time)
 Rgen gen rfin 50
 Rload rfout 0 50
@@ -31,7 +33,7 @@ set num_threads=1
 * KLU, ngspice's other sparse solver (see bench/imd3.sp for what it was checked against)
 option method=gear reltol=1e-4 klu
 save v(xdut.g1) v(xdut.g2) v(rfout)
-tran 5p 132n 0 5p
+tran 5p $&tstop 0 5p
 write model_tone.raw
 .endc
 .end

@@ -8,17 +8,17 @@ import numpy as np
 
 from bench.deck import SimulationError, compose, run
 from meas import rawfile
+from model.chain import GRID_HZ, SAMPLES
 
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
 BENCH = os.path.join(BENCHES, "imd3.sp")
 TONE = os.path.join(BENCHES, "model_tone.sp")
-TONE_STEP = 22e-9
-TONE_SETTLE = 12e-9
+TONE_STEP = 18e-9
+TONE_SETTLE = 8e-9
 TONE_HZ = 2.4e9
 
-# the harmonic-balance grid of the model: 10 MHz bins up to just under half of 4096 samples
-GRID_HZ = 10e6
-GRID_POINTS = 2047
+# the model's harmonic-balance grid, every bin of one period but DC and the last
+GRID_POINTS = SAMPLES // 2 - 1
 
 # sweep half-ranges about each gate's bias
 DRIVER_SPAN = 0.5
@@ -70,6 +70,7 @@ AC = f"""
 .control
 set num_threads=1
 option klu
+save v(xdut.g1) v(xdut.g2) v(rfout)
 ac lin {GRID_POINTS} {GRID_HZ} {GRID_POINTS * GRID_HZ}
 write ac.raw v(xdut.g1) v(xdut.g2) v(rfout)
 .endc
@@ -176,6 +177,7 @@ def tone(folder, levels, params=None):
         raise SimulationError("model tone: the deck steps through exactly six levels")
     params = dict(params or {})
     params.update({f"l{k}": f"{level:.4f}" for k, level in enumerate(levels)})
+    params["tstep"] = f"{TONE_STEP * 1e9:.4f}n"
     raw = fresh(folder, "model_tone.raw")
     run("model_tone", compose(TONE, params), folder)
     plot = rawfile.read(raw)

@@ -12,10 +12,10 @@ gain measured by AC analysis of the whole chain:
     v2(f) = Hv(f) y1(f)             driver's gate to the output stage's gate, Hv = v(g2) / v(g1)
     vo(f) = Hout(f) y2(f)           output stage's gate to the load, Hout = v(rfout) / v(g2)
 
-Every frequency of the 10 MHz grid gets its own Hv, so the second-order products of the
+Every frequency of the 20 MHz grid gets its own Hv, so the second-order products of the
 driver at f2 - f1 and near 2f reach the output stage's gate as the interstage passes them, and
 mix there with the tones into 2f1 - f2 and 2f2 - f1. The stages are evaluated in time over one
-100 ns period, so every product of order N lands on its own bin with no truncation.
+50 ns period, so every product of order N lands on its own bin with no truncation.
 
 A DC sweep leaves out what acts only at RF: the gate capacitances' bias dependence, which
 detunes the interstage, and the drains' swing. Each stage therefore adds an odd envelope term
@@ -40,10 +40,10 @@ from numpy.polynomial import Polynomial
 from scipy.optimize import brentq
 
 LOAD_OHM = 50.0
-SAMPLES = 4096          # one 100 ns period at 40.96 GS/s
-GRID_HZ = 10e6
-F1_HZ = 2.39e9
-F2_HZ = 2.41e9
+SAMPLES = 2048          # one 50 ns period at 40.96 GS/s
+GRID_HZ = 20e6
+F1_HZ = 2.40e9
+F2_HZ = 2.42e9
 ORDER = 7
 MIN_POINTS = 20
 BAND_HZ = (1.2e9, 3.6e9)   # the in-band part that the envelope term acts on
@@ -138,7 +138,7 @@ class Chain:
         frequency = np.asarray(frequency, dtype=float)
         expected = GRID_HZ * np.arange(1, SAMPLES // 2)
         if frequency.shape != expected.shape or np.max(np.abs(frequency - expected)) > 1.0:
-            raise ModelError("the AC run is not on the model's 10 MHz grid")
+            raise ModelError(f"the AC run is not on the model's {GRID_HZ / 1e6:g} MHz grid")
         gate1, gate2, out = (np.asarray(v, dtype=complex) for v in (gate1, gate2, out))
         if not all(np.all(np.isfinite(v)) for v in (gate1, gate2, out)):
             raise ModelError("the AC run holds NaN points")
@@ -147,7 +147,10 @@ class Chain:
         return cls(driver, output, frequency, gate1, gate2 / gate1, out / gate2)
 
     def _bin(self, frequency):
-        return int(round(frequency / GRID_HZ))
+        count = frequency / GRID_HZ
+        if abs(count - round(count)) > 1e-6 or not 1 <= round(count) < SAMPLES // 2:
+            raise ModelError(f"{frequency / 1e6:.6g} MHz is not on the model's {GRID_HZ / 1e6:g} MHz grid")
+        return int(round(count))
 
     def gain(self, frequency=2.4e9):
         """Small-signal voltage gain into the load for the source's available power, in dB."""

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.blocks import fundamental
-from model.chain import GRID_HZ, SAMPLES, Chain, ModelError, Stage
+from model.chain import F1_HZ, F2_HZ, GRID_HZ, SAMPLES, Chain, ModelError, Stage
 
 GRID = GRID_HZ * np.arange(1, SAMPLES // 2)
 VOLTS_PER_AVAILABLE = 2 * np.sqrt(2 * 50 * 1e-3)   # source amplitude at 0 dBm
@@ -103,10 +103,27 @@ def test_drive_for_gives_the_asked_output_tone():
 
 def test_swapped_tones_give_the_same_products():
     chain = flat_chain(Stage(np.array([0.0, 1.0, 0.3, 0.7])), linear())
-    one = chain.two_tone(level_for(0.05), 2.39e9, 2.41e9)
-    other = chain.two_tone(level_for(0.05), 2.41e9, 2.39e9)
+    one = chain.two_tone(level_for(0.05), F1_HZ, F2_HZ)
+    other = chain.two_tone(level_for(0.05), F2_HZ, F1_HZ)
     assert one["im3_low_dbc"] == pytest.approx(other["im3_low_dbc"], abs=1e-9)
     assert one["im3_high_dbc"] == pytest.approx(other["im3_high_dbc"], abs=1e-9)
+
+
+def test_unequal_products_keep_their_sides_in_both_orders():
+    # the upper product is the worse one once the interstage passes 2.44 GHz at twice the gain
+    chain = flat_chain(linear(), cubic(0.8))
+    chain.h_out = np.where(np.isclose(GRID, 2 * F2_HZ - F1_HZ), 2.0, 1.0).astype(complex)
+    for f1, f2 in ((F1_HZ, F2_HZ), (F2_HZ, F1_HZ)):
+        result = chain.two_tone(level_for(0.05), f1, f2)
+        assert result["im3_high_dbc"] - result["im3_low_dbc"] == pytest.approx(20 * np.log10(2), abs=0.01)
+        assert result["imd3_dbc"] == result["im3_high_dbc"]
+
+
+@pytest.mark.parametrize("tones", [(2.39e9, 2.41e9), (2.40e9, 2.43e9)])
+def test_tones_off_the_grid_are_refused(tones):
+    chain = flat_chain(cubic(0.5), linear())
+    with pytest.raises(ModelError, match="grid"):
+        chain.two_tone(level_for(0.05), *tones)
 
 
 # fits

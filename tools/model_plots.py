@@ -109,7 +109,7 @@ def main(argv):
     gain_axis.set_xlabel("output power per tone (dBm)")
     gain_axis.set_ylabel("gain, available to load (dB)")
     gain_axis.legend(fontsize=6)
-    figure.suptitle("Two-tone IMD3 and gain from the chain model, 2.39/2.41 GHz "
+    figure.suptitle("Two-tone IMD3 and gain from the chain model, 2.40/2.42 GHz "
                     "(x: past the polynomials' span)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(RECORDS, "imd3_power.png"), dpi=110)

@@ -96,13 +96,17 @@ def code_point(folder, envelopes, drive_code, output_code):
 
 def transistor_points(folder, linear_dbm):
     """Both windows of the imd3 bench's transient at three drives, each window on its own."""
+    timing = imd3_run.Timing()
+
     def one(offset):
         where = os.path.join(folder, f"transistor_{offset:+.0f}")
-        run("imd3", compose(imd3_run.BENCH, {"base": f"{linear_dbm + offset:.4f}"}), where)
+        params = {"base": f"{linear_dbm + offset:.4f}", **timing.params()}
+        run("imd3", compose(imd3_run.BENCH, params), where)
         plot = rawfile.read(os.path.join(where, "imd3.raw"))
         time = plot.real("time")
-        windows = plateau_windows(time, plot.real("v(lvl)"), imd3_run.WINDOW, settle=20e-9)
-        results = [measure_window(time, plot.real("v(rfout)"), start, stop, 2.39e9, 2.41e9, 50.0)
+        windows = plateau_windows(time, plot.real("v(lvl)"), timing.window,
+                                  settle=min(timing.start_settle, timing.step_settle))
+        results = [measure_window(time, plot.real("v(rfout)"), start, stop, timing.f1, timing.f2, 50.0)
                    for start, stop in windows]
         return [[f"{(r['tone1_dbm'] + r['tone2_dbm']) / 2:.3f}", f"{r['imd3_dbc']:.2f}"] for r in results]
     with ThreadPoolExecutor(WORKERS) as pool:
