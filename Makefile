@@ -57,6 +57,13 @@ model-records: tac
 	$(SIGNOFF) sim tools/model.toml records --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
 	$(PYTHON) tools/model_plots.py
 
+# the imd3 bench's two-tone timing beside 100 ns windows and the earlier 2.39/2.41 GHz run, at tt and
+# ss_hot, three ngspice runs at a time: doc/records/twotone_windows.csv
+.PHONY: twotone-record
+twotone-record: tac layout
+	$(SIGNOFF) sim tools/twotone.toml record --corner tt,ss_hot -j 1 --out build/twotone-record
+	$(PYTHON) tools/twotone_record.py --collect build/twotone-record
+
 # drawn core; the PCells come from KLayout's Python, the rest from gdstk
 layout: build/gds/dablin_core.gds
 
