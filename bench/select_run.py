@@ -16,9 +16,9 @@ BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "select.sp")
 CODES = (0, 1, 2, 3, 4, 5, 7)
 CARRIER = 2.4e9
 AVAILABLE_DBM = -30.0
-# 12 periods, 7 ns after the tone is fully on
-IDLE_WINDOW = (3.008e-6, 3.013e-6)
-SELECTED_WINDOW = (7.008e-6, 7.013e-6)
+# 6 periods, 3 ns after the tone is fully on
+IDLE_WINDOW = (3.004e-6, 3.0065e-6)
+SELECTED_WINDOW = (7.004e-6, 7.0065e-6)
 
 
 def gain_db(time, out, window):
