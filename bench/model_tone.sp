@@ -17,9 +17,9 @@ Rtrst ptrst trst_n 50
 Rtester tp 0 10meg
 
 * generator, 50 ohm
-* lvl is the available power in dBm, held tstep a step: 8 ns to settle, then a 10 ns window
+* lvl is the available power in dBm, held tstep a step: 12 ns to settle, then a 10 ns window
 * (24 periods). The model bench sets the levels and the step.
-.param l0=-40 l1=-24 l2=-20 l3=-16 l4=-13 l5=-10 tstep=18n
+.param l0=-40 l1=-24 l2=-20 l3=-16 l4=-13 l5=-10 tstep=22n
 .csparam tstop={6*tstep}
 Vlvl lvl 0 pwl(0 {l0} {tstep} {l0} {tstep+0.2n} {l1} {2*tstep} {l1} {2*tstep+0.2n} {l2}
 + {3*tstep} {l2} {3*tstep+0.2n} {l3} {4*tstep} {l3} {4*tstep+0.2n} {l4} {5*tstep} {l4}

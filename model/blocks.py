@@ -13,8 +13,11 @@ from model.chain import GRID_HZ, SAMPLES
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
 BENCH = os.path.join(BENCHES, "imd3.sp")
 TONE = os.path.join(BENCHES, "model_tone.sp")
-TONE_STEP = 18e-9
-TONE_SETTLE = 8e-9
+# Steps of 18 ns (8 ns to settle) moved the stages' gains at the top levels by up to 0.005 dB
+# and the model's IMD3 at tt by 0.25 dB, since the gate biases drift for longer than a step;
+# the single-tone run ends before the transistor run beside it, so it keeps its 22 ns.
+TONE_STEP = 22e-9
+TONE_SETTLE = 12e-9
 TONE_HZ = 2.4e9
 
 # the model's harmonic-balance grid, every bin of one period but DC and the last
