@@ -23,7 +23,9 @@ F1_HZ, F2_HZ = 2.40e9, 2.42e9
 WINDOW = 50e-9  # one period of the 20 MHz grid that holds both tones and both IM3 products
 # The first window opens 25 ns after the tones start and the second 20 ns after the step. Until
 # then the driver's drain feed and the cascode gate are still moving, and at ss_hot, where the
-# chain sits near an IMD3 null, a 50 ns window's IMD3 still swings by over 1 dB.
+# chain sits near an IMD3 null, a window's IMD3 swings by over 1 dB. After them, 50 ns windows
+# read within 0.08 dB of 100 ns ones at tt, ss_hot, ss_cold and ff_hot (300 ns runs with the bias
+# nodes saved, cut into windows afterwards).
 START_SETTLE = 25e-9
 STEP_SETTLE = 20e-9
 

@@ -13,9 +13,9 @@ from model.chain import GRID_HZ, SAMPLES
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
 BENCH = os.path.join(BENCHES, "imd3.sp")
 TONE = os.path.join(BENCHES, "model_tone.sp")
-# Steps of 18 ns (8 ns to settle) moved the stages' gains at the top levels by up to 0.005 dB
-# and the model's IMD3 at tt by 0.25 dB, since the gate biases drift for longer than a step;
-# the single-tone run ends before the transistor run beside it, so it keeps its 22 ns.
+# Steps of 18 ns (8 ns to settle) moved the fundamentals at the top levels by up to 0.005 dB and
+# the model's IMD3 at tt by 0.25 dB, since the output stage's gate bias still drifts after a
+# step. The single-tone run ends before the transistor run beside it, so it keeps its 22 ns.
 TONE_STEP = 22e-9
 TONE_SETTLE = 12e-9
 TONE_HZ = 2.4e9
