@@ -32,7 +32,8 @@ set num_threads=1
 * solver, in about three quarters of the time
 option method=gear reltol=1e-4 klu
 save v(xdut.xref1.vref) v(xdut.xref2.vref) v(xdut.xref1.drive) v(xdut.xref2.drive)
-save v(xdut.vcasin) v(xdut.vg1) v(xdut.vg2) v(tp)
+save v(xdut.vcasin) v(xdut.vg1) v(xdut.vg2) v(tp) v(xdut.xmux.rail)
+save v(xdut.xmux.xchannel0.on) v(xdut.xmux.onb0) v(xdut.xmux.xchannel1.on) v(xdut.xmux.onb1) v(xdut.xmux.xchannel2.on) v(xdut.xmux.onb2) v(xdut.xmux.xchannel3.on) v(xdut.xmux.onb3) v(xdut.xmux.xchannel4.on) v(xdut.xmux.onb4) v(xdut.xmux.xchannel5.on) v(xdut.xmux.onb5) v(xdut.xmux.xchannel6.on) v(xdut.xmux.onb6) v(xdut.xmux.xchannel7.on) v(xdut.xmux.onb7)
 tran 100n 910u
 
 * each reference's current, as the voltage across its rppd
@@ -91,27 +92,56 @@ compose left values $&left1 $&left2 $&left3 $&left4 $&left5 $&left6 $&left7 $&le
 let residual_mv = 1000*vecmax(left)
 echo "residual_mv = $&residual_mv"
 
-* the mux with vdd33 up and vdd12 still at 0 V, against the same nodes with both supplies up
-* Every channel must stay off: vg1, vg2 and vcas hold their values and tp stays at vss.
+* the mux with vdd33 up and vdd12 still at 0 V
+* Every channel must stay off: each pass nmos's gate near vss and each pass pmos's gate near the
+* rail. drive is the larger of the two over all eight channels, at every time point.
+let drive = v(xdut.xmux.xchannel0.on)
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb0)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel1.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb1)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel2.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb2)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel3.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb3)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel4.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb4)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel5.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb5)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel6.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb6)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+let ndrive = v(xdut.xmux.xchannel7.on)
+let drive = (drive + ndrive + abs(drive - ndrive))/2
+let pdrive = v(xdut.xmux.rail) - v(xdut.xmux.onb7)
+let drive = (drive + pdrive + abs(drive - pdrive))/2
+meas tran drive_fast max drive from=55.5u to=56u
+meas tran drive_slow max drive from=368.5u to=369u
+compose drives values $&drive_fast $&drive_slow
+let mux_idle_drive_v = vecmax(drives)
+echo "mux_idle_drive_v = $&mux_idle_drive_v"
+
+* vcas and tp in the same windows, against vcas with both supplies up
+* The trim buffer turns every trim pass on while vdd12 is absent, so vcas stands apart then.
 meas tran early_vcas_fast avg v(xdut.vcasin) from=55.5u to=56u
 meas tran early_vcas_slow avg v(xdut.vcasin) from=368.5u to=369u
-meas tran early_vg1_fast avg v(xdut.vg1) from=55.5u to=56u
-meas tran early_vg1_slow avg v(xdut.vg1) from=368.5u to=369u
-meas tran early_vg2_fast avg v(xdut.vg2) from=55.5u to=56u
-meas tran early_vg2_slow avg v(xdut.vg2) from=368.5u to=369u
+meas tran late_vcas avg v(xdut.vcasin) from=82u to=87u
+compose early_vcas values $&early_vcas_fast $&early_vcas_slow
+let vcas_unpowered_shift_mv = 1000*vecmax(abs(early_vcas - late_vcas))
+echo "vcas_unpowered_shift_mv = $&vcas_unpowered_shift_mv"
 meas tran early_tp_fast avg v(tp) from=55.5u to=56u
 meas tran early_tp_slow avg v(tp) from=368.5u to=369u
-meas tran late_vcas_fast avg v(xdut.vcasin) from=82u to=87u
-meas tran late_vcas_slow avg v(xdut.vcasin) from=444u to=449u
-meas tran late_vg1_fast avg v(xdut.vg1) from=82u to=87u
-meas tran late_vg1_slow avg v(xdut.vg1) from=444u to=449u
-meas tran late_vg2_fast avg v(xdut.vg2) from=82u to=87u
-meas tran late_vg2_slow avg v(xdut.vg2) from=444u to=449u
-compose early values $&early_vcas_fast $&early_vcas_slow $&early_vg1_fast $&early_vg1_slow $&early_vg2_fast $&early_vg2_slow
-compose late values $&late_vcas_fast $&late_vcas_slow $&late_vg1_fast $&late_vg1_slow $&late_vg2_fast $&late_vg2_slow
-let shift = 1000*abs(early - late)
-let mux_idle_shift_mv = vecmax(shift)
-echo "mux_idle_shift_mv = $&mux_idle_shift_mv"
 compose early_tp values $&early_tp_fast $&early_tp_slow
 let mux_idle_tp_mv = 1000*vecmax(early_tp)
 echo "mux_idle_tp_mv = $&mux_idle_tp_mv"

@@ -305,3 +305,72 @@ names another run.
        the draws once more (4.82% at seed 2, signoff sim sensecal at tt). The replica's area
        carries most of the error; more area costs quiescent power (doc/failures.md).
      - Row s11 at five corners, sparam at the crossings; row sense_cal_mismatch.
+   * - R31
+     - The driver's gate-drain voltage had no row. At ff_hot at P1dB + 3 dB of input d1 peaked
+       at 1.575 V while g1 swung down to -0.19 V, so \|Vgd\| reached 1.70 V against the kit's lv
+       rating of 1.65 V (process specification, sections 2.1-2.6), 1.74 V at ff_cold_wcs.
+     - high
+     - p1db prints lv_vgd_max_v, read at exactly P1dB + 3 dB. The output stage compresses first,
+       so the gate's swing there is set by the gain after the gate, and less step-up in the input
+       match only moves P1dB to a higher input. The drain feed Rdd1 went from about 10 to 18.5 ohm
+       of rppd: it drops about 80 mV at rest and about 0.4 V at the 22-24 mA that the driver
+       averages 3 dB past compression, where the peak comes. No wider driver was needed.
+     - Row stress_lv_vgd at five corners; p1db at the seven crossings (1.503 V worst, ff_hot;
+       1.480 V at ff_cold_wcs, signoff sim on the circuit of the final commit before the trim
+       buffer's rail, extracted core).
+   * - R32
+     - The cascode gate carries RF (vcasin 2.66-3.47 V at ff_hot at P1dB + 3 dB), and channel 4
+       of the mux and its gate rail took it directly: channel 4's idle pass nmos saw 3.445 V.
+     - high
+     - Channel 4 and the output sense read vcasdc, vcas through 2 kohm of rppd and 2 pF (40 MHz,
+       20 mV of ripple left at ff_hot). The mux rail has its own tap under vdd33 (R37). p1db saves
+       every node of the mux's devices and prints mux_rf_max_v, the largest gate-drain,
+       gate-source, drain-source or gate-body voltage of any of them.
+     - Row mux_rf at five corners (3.120 V at ff_hot, channel 4's pass nmos at DC) and p1db at
+       the crossings (3.121 V at ff_hot_split).
+   * - R33
+     - On a machine whose python3 is externally managed (PEP 668), .ci/run stopped at its first
+       pip install.
+     - medium
+     - make venv builds build/venv from requirements.txt with the system's python3; .ci/run and
+       the Makefile put its bin first on PATH, so every python3 that signoff starts is its own.
+     - A fresh clone with PATH holding only the system's folders (/usr/local/bin, /usr/bin, /bin)
+       and an empty HOME: make venv, make test (239 passed) and make layout.
+   * - R34
+     - A trim finger whose bit was off hung between an off switch and its mirror, held by
+       leakage alone; the operating point at ss_cold with a mismatch draw failed.
+     - medium
+     - Each trim finger's source is on vss and its gate is switched: an hv pass joins it to the
+       mirror while its bit is high, an lv pull-down holds it at vss while the bit is low. A trim
+       buffer outside the drawn core gives each pin's complement for the pull-down and shifts the
+       pin onto a rail under vdd33 for the pass. While vdd12 is absent a weak pull-down in each
+       shifter turns every pass on, so no gate floats then either (both stages at code 15).
+     - Row output_current_mismatch (iq, 10 samples at ss_cold); core.toml's DRC, LVS and mirror
+       ratios; biastrim's rows.
+   * - R35
+     - CI took 86 minutes; the two-tone runs held about 60% of its CPU.
+     - medium
+     - Tones at 2.40 and 2.42 GHz on a 20 MHz grid, 50 ns windows, 25 ns of settling after the
+       start and 20 ns after the level step (145 ns in place of 231 ns); the model's block runs
+       beside its transistor run; shorter select windows.
+     - make twotone-record (doc/records/twotone_windows.csv, on e8072a4): 50 ns against 100 ns
+       windows 0.020 dB at tt and 0.052 dB at ss_hot; the tones' move 0.15 and 1.35 dB; CPU of one
+       run 450 against 696 s at tt. CI's wall time is in the README.
+   * - R36
+     - With vdd33 up before vdd12, every mux channel could turn on.
+     - low
+     - A weak pull-down (about 60 nA, biased from vg2) on each channel's on node sets the level
+       shifter's off state. Without it startup read vcas 160 mV low and tp at 308 mV (tt).
+     - Row mux_idle_unpowered: the largest pass-device drive in both vdd33-first cases.
+   * - R37
+     - vcas's drop follows the output code, and the mux rail followed vcas: at code 15 and ff_hot
+       the rail and the selected gate reached 3.279 and 3.304 V each time a channel turned on.
+     - low
+     - The rail has its own tap of the cascode bias with 35/30 of its drop and 10 pF, so it rests
+       about 0.08 V under vcas: 3.190 V rail and 3.206 V gate at the same corner and code.
+     - Rows testpin_codes, mux_rail_codes and mux_gate_codes at codes 0 and 15, ss_cold and ff_hot.
+   * - R38
+     - doc/failures.md held two sections twice, one copy stale.
+     - low
+     - One true copy of each.
+     - Reading.
