@@ -438,3 +438,53 @@ n-wells, which are the rail. The rail now has its own tap of the cascode bias, t
 35/30 of its rppd, so it rests about 0.08 V under vcas and carries none of vcas's RF, and 10 pF
 instead of 150 fF: 3.190 V rail and 3.206 V gate at the same corner and code, test-pin error
 2.35 mV.
+
+## Driver gate-drain over the thin-oxide rating
+The driver's drain upswing and its gate's downswing come in the same half cycle, on top of
+0.56-0.65 V of DC between drain and gate. At P1dB + 3 dB of input that gave 1.70 V at ff_hot and
+1.74 V at ff_cold_wcs against the kit's 1.65 V, and p1db read Vgd for M2 and M3 only. The output
+stage compresses first, so the gate's swing there is set by the gain after the gate: less
+step-up in the input match only moves P1dB to a higher input, and the interstage step-up could
+save about 0.03 V. The drain feed Rdd1 drops about 24 mA times its resistance 3 dB past
+compression but only 4.2 mA times it at rest. At 20.4 ohm the peak fell to 1.44 V with OP1dB
+13.52 dBm and PAE 23.1% at ss_hot (schematic), at 16.5 ohm it was 1.567 V at ff_cold_wcs; 18.5 ohm
+is kept: 1.503 V at ff_hot and 1.480 V at ff_cold_wcs, OP1dB 13.18 dBm and PAE 21.6% at ss_hot
+(p1db, extracted core, commit 26febc9). PAE at the crossing ss_hot_bcs fell from 19.74 to 19.24%.
+IMD3 at tt moved from -45.53 to -47.85 dBc and the trim search's gain change from +0.0408 to
++0.0304 dB; the trim was not searched again (the trim-rule work re-derives both codes).
+
+## RF on the test mux through the cascode gate
+Cf and M3's gate capacitance move vcasin by about 0.9 V peak to peak at P1dB + 3 dB, not the 4%
+of the drain swing that the comment beside Cf claimed. Channel 4 and the mux rail took vcasin
+directly, so channel 4's idle pass nmos saw 3.445 V (schematic, ff_hot). Channel 4 and the
+output sense now read vcas through 2 kohm and 2 pF (20 mV of ripple left), the rail has its own
+tap, and p1db prints the mux devices' largest terminal voltage: 3.120 V at ff_hot, channel 4's
+pass nmos at DC.
+
+## Two-tone windows and settling
+Tones at 2.40/2.42 GHz allow 50 ns coherent windows. With the old 10 ns of settling after the
+level step, the first window's IMD3 at tt read 0.6 dB off and the 50 and 100 ns windows at
+ss_hot differed by 1.1 dB: the output stage's gate bias drifts after the start and after each
+step. 25 ns after the start and 20 ns after the step bring the windows within 0.02 dB at tt and
+0.05 dB at ss_hot (make twotone-record on e8072a4). The model's single-tone run with 18 ns steps
+(8 ns to settle) moved its IMD3 at tt by 0.25 dB, so it keeps 22 ns steps; it runs beside the
+transistor two-tone run and does not set the bench's time. make model-records could not have
+run its transistor points before: it asked for 20 ns of settling in 100 ns windows on 111 ns
+plateaus, and the settle check refused every run; it now takes the imd3 bench's timing.
+
+## Thin-oxide trim pass too slow at ss_cold
+The first gate-switched trim cell joined each driver finger's gate to vg1 through a thin-oxide
+nmos gated from vdd12, which has only 0.48 V over vg1 at ss_cold. A neighbouring finger gate
+switching through about 9 fF of track coupling left an on finger's gate up to 0.18 V above vg1
+for microseconds, and biastrim read a driver step of -0.63 LSB at ss_cold. The passes are thick
+oxide with their gates on a rail under vdd33 from the trim buffer, and settle in about 10 ns.
+Without the old source switch's drop each finger also carried more current (-0.25 and -0.27 LSB
+at code 14/15, tt), so the driver fingers went from 0.92 to 0.90 um and the output fingers from
+0.6 to 0.615 um long: every code within -0.13 to +0.06 LSB of its earlier current.
+
+## Calibrated sense over the seeds with the new trim cells
+The trim change alone moved the fixed-seed draws and sense_cal_mismatch read 5.05% at tt (limit
+5%, commit 68e68d5, signoff sim sensecal with 10 samples), with the nominal figures unchanged.
+With the mux's and the trim buffer's own devices on the same commit line it reads 4.29% (signoff
+sim at tt on the merged circuit). The replica's mismatch still sets the margin, as before; the
+larger or gated replica belongs with the tester's trim work.
