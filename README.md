@@ -7,20 +7,26 @@ driver is biased where its gm3 is positive and the output stage where its gm3 is
 driver's third-order current, amplified by the output stage, cancels the output stage's own.
 
 Each stage takes its gate bias from a mirror fed by a self-biased Vgs/R reference on rppd and
-trimmed by four static pins. A replica of each stage senses its quiescent current, and an 8:1
-transmission-gate mux in sg13_hv brings the biases and sense voltages to one DC test pin. A small
-SystemVerilog controller selects the channel over a test clock and data line, so a production
-tester can sort parts and set the trim without RF equipment.
+trimmed by four static pins. Each trim finger's gate is switched: a thick-oxide pass joins it to
+the mirror while its bit is high, and a pull-down holds it at vss while the bit is low, so no node
+of the mirror floats. A trim buffer outside the drawn core gives each pin's complement and shifts
+the pin onto a rail under vdd33 for the passes. A replica of each stage senses its quiescent
+current, and an 8:1 transmission-gate mux in sg13_hv brings the biases and sense voltages to one
+DC test pin. The cascode gate carries RF, so the mux's channel 4 and the output sense read it
+through a 2 kohm, 2 pF low-pass (vcasdc), and the mux's gate rail is its own tap under vdd33. A
+small SystemVerilog controller selects the channel over a test clock and data line, so a
+production tester can sort parts and set the trim without RF equipment.
 
-The driver (320 um, about 4.2 mA at trim code 14) drives M2's gate through a high-pass L-section
-that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 9 ohm of rppd with
-its own 80 pF return (ip/dablin.spice), a drop of about 40 mV at rest that grows with the driver's
-average current past compression, so the thin-oxide drain stays within 1.8 V 3 dB past
-compression at 1.32 V and cold, the crossings included. The cascode gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V
-that is M3's Vgs, M2's Vdsat and the 0.6 V that mid loses at the current crest, and at 3.6 V it
-keeps M3's gate-drain voltage near its rating. The driver, the cascode pair and both mirrors
-with their trim fingers form dablin_core, which is drawn by layout/core.py and simulated from its
-extraction in the benches. Everything else (coils, capacitors, references, senses, mux) stays
+The driver (320 um, about 4.15 mA at trim code 14) drives M2's gate through a high-pass L-section
+that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 18.5 ohm of rppd with
+its own 80 pF return (ip/dablin.spice), a drop of about 80 mV at rest that grows to about 0.4 V
+with the driver's average current 3 dB past compression. That keeps the thin-oxide drain within
+1.8 V and its gate-drain voltage within the kit's 1.65 V at every corner and crossing. The cascode
+gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V that is M3's Vgs, M2's Vdsat
+and the 0.6 V that mid loses at the current crest, and at 3.6 V it keeps M3's gate-drain voltage
+near its rating. The driver, the cascode pair and both mirrors with their trim fingers, passes and
+pull-downs form dablin_core, which is drawn by layout/core.py and simulated from its extraction in
+the benches. Everything else (coils, capacitors, references, senses, trim buffer, mux) stays
 schematic.
 
 ## Block diagram
@@ -33,10 +39,10 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
              Rfeed1                |                [cas_bias: vdd33 - 0.46 V]
                 |               Rfeed2
              [MB1 1:10]         [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
-                ^ iref1            ^ iref2
-         [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> mirror fingers
+                ^ iref1            ^ iref2    vcas --2k/2p--> vcasdc
+         [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> [trim_buffer] -> fingers
          [sense_drv] vs1      [sense_out] vs2  [sense_cal] vcal
-            vg1, vg2, vs1, vs2, vcas, vss, vcal --> [testmux 8:1, hv TG] --> tp (tester)
+            vg1, vg2, vs1, vs2, vcasdc, vss, vcal --> [testmux 8:1, hv TG] --> tp (tester)
                                                   ^ sel[7:0]
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
@@ -150,7 +156,7 @@ dBc at tt, -64.48/-52.77 at ss_hot, -42.44/-43.25 at ss_cold, -45.95/-46.36 at f
 -53.70/-54.40 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
 not have; three attempts at its envelope terms are in doc/failures.md, and the row is pending.
 Each stage is a seventh-order polynomial from a DC sweep of its gate with the real bias network,
-the stages are joined by the chain's AC transfer functions on a 10 MHz grid, and each stage adds
+the stages are joined by the chain's AC transfer functions on a 20 MHz grid, and each stage adds
 an odd envelope term (b3, b5, b7) with complex coefficients, fitted to a single-tone run of the
 chain, for what acts only at RF. From DC sweeps alone the model read 9 to 14 dB too much IMD3
 (doc/failures.md). The long records in doc/records were made on the schematic before this change
@@ -194,6 +200,7 @@ CI prints.
 | Command | What it does |
 |---|---|
 | `make` | builds the controller and runs the chain and imd3 benches at tt |
+| `make venv` | the Python packages of requirements.txt in build/venv, which every target puts first on PATH |
 | `make test` | builds the controller and runs the tests of the measurement and sizing code |
 | `make sizing` | iq at tt and three temperatures, the gm sweep, build/sizing tables and doc/gm_vgs.png |
 | `make trim` | the trim search at tt and 27 C, aimed at the model's corner spread; rewrites ip/trim.spice |
@@ -206,13 +213,16 @@ CI prints.
 | `make layout-picture` | doc/core_layout.png from the drawn core |
 | `make crossings` | the shortest bench of each block, p1db and imd3 at six corner crossings (doc/crossings.md) |
 | `make imd3-schematic` | imd3 at tt on the core's schematic and on its extraction, side by side |
+| `make twotone-record` | the imd3 bench's two-tone run against 100 ns windows and the earlier 2.39/2.41 GHz tones at tt and ss_hot (doc/records/twotone_windows.csv) |
 | `make ci` | the CI script, .ci/run |
 
 The tools needed are ngspice (45), Icarus Verilog, Magic and Netgen (for signoff's LVS and
 extraction), KLayout's Python module (for the kit's PCells), OpenROAD, Yosys and the stock
 OpenROAD-flow-scripts under FLOW_HOME (for the controller's flow), the IHP SG13G2 kit under
-PDK_ROOT and Python 3 with the packages in requirements.txt; .ci/run installs what is missing
-from Debian and PyPI.
+PDK_ROOT and Python 3 with its venv module. .ci/run installs what is missing from Debian, and
+`make venv` installs the packages in requirements.txt from PyPI into build/venv, since a
+distribution's own python3 may refuse pip outside a virtual environment. .ci/run puts
+build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 | Folder | Contents |
 |---|---|

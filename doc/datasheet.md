@@ -18,10 +18,10 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
              Rfeed1                |                [cas_bias: vdd33 - 0.46 V]
                 |               Rfeed2
              [MB1 1:10]         [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
-                ^ iref1            ^ iref2
-         [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> mirror fingers
+                ^ iref1            ^ iref2    vcas --2k/2p--> vcasdc
+         [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> [trim_buffer] -> fingers
          [sense_drv] vs1      [sense_out] vs2  [sense_cal] vcal
-            vg1, vg2, vs1, vs2, vcas, vss, vcal --> [testmux 8:1, hv TG] --> tp (tester)
+            vg1, vg2, vs1, vs2, vcasdc, vss, vcal --> [testmux 8:1, hv TG] --> tp (tester)
                                                   ^ sel[7:0]
                              [tac: shift register, framer, decoder] <- tck, tdi, trst_n
 ```
@@ -31,13 +31,14 @@ The stage currents below are the iq bench's at tt (extracted core, CI run of 30c
 | Block | Devices | Function |
 |---|---|---|
 | Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.21 mA at code 14 | common source, gm3 > 0 (moderate inversion) |
-| Driver drain feed | Rdd1 9 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 40 mV of drop at rest (4.2 mA at code 14), more past compression; keeps the driver's drain within 1.8 V at 1.32 V and cold |
+| Driver drain feed | Rdd1 18.5 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 80 mV of drop at rest, about 0.4 V at the driver's average current 3 dB past compression; keeps the driver's drain within 1.8 V and its gate-drain voltage within 1.65 V |
 | Interstage | L1 0.855 nH (0.8 nH with Cdd1 in series) with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
-| Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each | gate biases vg1, vg2 |
-| Cascode gate | rppd drop from vdd33 that tracks the stage's current density | vcas = vdd33 - 0.46 V |
+| Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each, every finger's gate switched by an hv pass and held at vss by a pull-down while its bit is low | gate biases vg1, vg2 |
+| Trim buffer | an lv inverter and a level shifter onto its own rail under vdd33 per pin | each pin's complement for the pull-downs, the pin for the passes |
+| Cascode gate | rppd drop from vdd33 that tracks the stage's current density; 2 kohm and 2 pF to a quiet copy | vcas = vdd33 - 0.46 V; vcasdc for the mux and the output sense |
 | Senses | a replica of each stage (1:5 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
-| Test mux | eight sg13_hv transmission gates with level shifters, idle pull-down | one DC node onto tp |
+| Test mux | eight sg13_hv transmission gates with level shifters, each held off while vdd12 is absent, a gate rail from its own tap under vdd33, idle pull-down | one DC node onto tp |
 | Controller | rtl/tac.sv, 71 cells (18 flip-flops) after the stock OpenROAD flow | one word per reset selects a channel |
 
 The coils are lumped models with a Q of 10 at 2.4 GHz (ip/coil.spice) and stay off the drawn
@@ -71,7 +72,8 @@ core, as do the matching capacitors.
 | Test clock | up to 10 MHz, 1 ns edges through 50 ohm in the benches |
 
 The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0 V, 85 and
--40 C) and ff_cold and ff_hot (1.32/3.6 V, -40 and 85 C), with typical passives.
+-40 C) and ff_cold and ff_hot (1.32/3.6 V, -40 and 85 C), with rppd and MIM at their slow
+(wcs) corner for ss and their fast (bcs) corner for ff.
 
 ## Characteristics
 
@@ -203,7 +205,7 @@ records, schematic, before the retune to code 2):
 
 The chain model (model/chain.py) gives gain and two-tone distortion from block simulations at the
 corner: a seventh-order polynomial per stage fitted to a DC sweep of its gate with the real bias
-network, the chain's AC transfer functions on a 10 MHz grid between the stages, and an odd
+network, the chain's AC transfer functions on a 20 MHz grid between the stages, and an odd
 envelope term per stage with complex coefficients, fitted to a single-tone run of the chain at
 six levels, for what acts only at RF (the gate capacitances' bias dependence and the drains'
 swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
