@@ -18,7 +18,7 @@ mismatch samples that the rows hold at the locked corners are not run here.
 
 Slow and cold at low supply is the locked corner ss_cold, so CI holds it already.
 
-## Figures
+## Figures before the fourth review
 
 From `make crossings` on commit 9287dc1 (extracted dablin_core with the gate straps, the rest
 schematic, the driver drain's 9 ohm feed, the sixteen-finger driver replica with its start-up,
@@ -74,3 +74,25 @@ Quiescent power reads 98.58 mW at tt_res_bcs and 103.86 mW at ff_hot_split. The 
 sets the 90 mW limit at the typical corner; with rppd 10% low both Vgs/R references run about
 15% high. A tester's output-stage code set from the calibration resistor's reading is the open
 remedy (signoff/pending, trim-rule).
+
+## p1db after the drain feed and the mux's low-pass
+
+The driver's gate-drain voltage and the test mux's terminal voltages under RF have rows since
+the drain feed went to 18.5 ohm and the mux took vcas through a low-pass. p1db ran at every
+crossing on commit 26febc9 (signoff sim tools/crossings.toml p1db, extracted core, trim code
+14/8), which has the new drain feed and low-pass but not yet the gate-switched trim cells or the
+mux's own gate rail. `make crossings` has not been run on the final circuit (signoff/pending,
+crossings-final).
+
+| Figure | Limit | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs | ff_hot_split | tt_res_wcs | tt_res_bcs |
+|---|---|---|---|---|---|---|---|---|
+| OP1dB, dBm | at least 10 | 15.32 | 13.70 | 13.05 | 16.00 | 15.42 | 15.28 | 14.96 |
+| PAE at P1dB, % | at least 20 (stretch) | 25.54 | 22.37 | **19.24** | 27.99 | 24.60 | 26.86 | 24.63 |
+| driver \|Vgd\| peak, V | at most 1.65 | 1.319 | 1.239 | 1.095 | 1.480 | 1.331 | 1.363 | 1.270 |
+| driver Vds peak, V | at most 1.8 | 1.448 | 1.150 | 1.133 | 1.478 | 1.146 | 1.252 | 1.323 |
+| test mux, largest terminal voltage, V | at most 3.3 | 3.083 | 2.551 | 2.520 | 3.091 | 3.121 | 2.823 | 2.814 |
+
+Over these runs and the five locked corners the other stress figures stay within their rows:
+hv Vds 4.064 V, hv \|Vgd\| 3.226 V, hv \|Vgs\| 2.59 V, driver \|Vgs\| 1.089 V, and M2's headroom
+at the two-tone envelope 0.195 V at ss_hot_bcs. PAE at ss_hot_bcs fell from 19.74 to 19.24%
+with the larger drain drop, and stays on the pending list (crossings-pae).
