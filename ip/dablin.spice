@@ -79,7 +79,8 @@ Xcout d3 rfout cap_cmim w=31.5u l=31.5u
 * P1dB + 3 dB against the 3.3 V rating. 0.2 pF into vcas's 5 pF, with M3's own gate capacitance
 * from mid, moves the gate with about a sixth of the drain's swing. At ff_hot M3's gate swings
 * 2.59-3.49 V at -4 dBm in, P1dB + 3 dB (drain 0.75-6.42 V), and 2.84-3.35 V at -10 dBm in.
-* That takes about 0.35 V off the peak and costs about 0.8 dB of gain. Only M3 takes vcasin.
+* That takes about 0.35 V off the peak and costs about 0.8 dB of gain. Only M3 and the low-pass
+* to vcasdc take vcasin.
 Xcf d3 vcasin cap_cmim w=11.5u l=11.5u
 
 * drain snubber
