@@ -315,9 +315,9 @@ names another run.
        match only moves P1dB to a higher input. The drain feed Rdd1 went from about 10 to 18.5 ohm
        of rppd: it drops about 80 mV at rest and about 0.4 V at the 22-24 mA that the driver
        averages 3 dB past compression, where the peak comes. No wider driver was needed.
-     - Row stress_lv_vgd at five corners; p1db at the seven crossings (1.503 V worst, ff_hot;
-       1.480 V at ff_cold_wcs, signoff sim on the circuit of the final commit before the trim
-       buffer's rail, extracted core).
+     - Row stress_lv_vgd at five corners: 1.503 V worst at ff_hot (CI run of 09d2b42). p1db at
+       the seven crossings on commit 26febc9, which has the new drain feed: 1.480 V at ff_cold_wcs
+       (doc/crossings.md).
    * - R32
      - The cascode gate carries RF (vcasin 2.66-3.47 V at ff_hot at P1dB + 3 dB), and channel 4
        of the mux and its gate rail took it directly: channel 4's idle pass nmos saw 3.445 V.
@@ -326,8 +326,8 @@ names another run.
        20 mV of ripple left at ff_hot). The mux rail has its own tap under vdd33 (R37). p1db saves
        every node of the mux's devices and prints mux_rf_max_v, the largest gate-drain,
        gate-source, drain-source or gate-body voltage of any of them.
-     - Row mux_rf at five corners (3.120 V at ff_hot, channel 4's pass nmos at DC) and p1db at
-       the crossings (3.121 V at ff_hot_split).
+     - Row mux_rf at five corners: 3.120 V at ff_hot, channel 4's pass nmos at DC (CI run of
+       09d2b42); 3.121 V at ff_hot_split (p1db at the crossings on 26febc9).
    * - R33
      - On a machine whose python3 is externally managed (PEP 668), .ci/run stopped at its first
        pip install.
@@ -344,9 +344,11 @@ names another run.
        mirror while its bit is high, an lv pull-down holds it at vss while the bit is low. A trim
        buffer outside the drawn core gives each pin's complement for the pull-down and shifts the
        pin onto a rail under vdd33 for the pass. While vdd12 is absent a weak pull-down in each
-       shifter turns every pass on, so no gate floats then either (both stages at code 15).
-     - Row output_current_mismatch (iq, 10 samples at ss_cold); core.toml's DRC, LVS and mirror
-       ratios; biastrim's rows.
+       shifter turns every pass on, so no gate floats then either.
+     - Row output_current_mismatch (iq, 10 samples at ss_cold): 18.35 mA worst (CI run of
+       09d2b42); core.toml's DRC, LVS (406 devices) and mirror ratios; biastrim's rows. The
+       operating point at ss_cold with a mismatch draw no longer fails outright, but one seed of
+       ten and the nominal draw fall back to a transient operating point (signoff/pending).
    * - R35
      - CI took 86 minutes; the two-tone runs held about 60% of its CPU.
      - medium
@@ -355,20 +357,24 @@ names another run.
        beside its transistor run; shorter select windows.
      - make twotone-record (doc/records/twotone_windows.csv, on e8072a4): 50 ns against 100 ns
        windows 0.020 dB at tt and 0.052 dB at ss_hot; the tones' move 0.15 and 1.35 dB; CPU of one
-       run 450 against 696 s at tt. CI's wall time is in the README.
+       run 450 against 696 s at tt. CI took CIMIN minutes in the run of 09d2b42 (README, Cost),
+       over the 55 minutes aimed at: the trim buffer made biastrim slower, and the new rows at the
+       output codes added four runs.
    * - R36
      - With vdd33 up before vdd12, every mux channel could turn on.
      - low
      - A weak pull-down (about 60 nA, biased from vg2) on each channel's on node sets the level
        shifter's off state. Without it startup read vcas 160 mV low and tp at 308 mV (tt).
-     - Row mux_idle_unpowered: the largest pass-device drive in both vdd33-first cases.
+     - Row mux_idle_unpowered: the largest pass-device drive in both vdd33-first cases, 0.19 mV
+       worst (ff_cold, CI run of 09d2b42).
    * - R37
      - vcas's drop follows the output code, and the mux rail followed vcas: at code 15 and ff_hot
        the rail and the selected gate reached 3.279 and 3.304 V each time a channel turned on.
      - low
      - The rail has its own tap of the cascode bias with 35/30 of its drop and 10 pF, so it rests
        about 0.08 V under vcas: 3.190 V rail and 3.206 V gate at the same corner and code.
-     - Rows testpin_codes, mux_rail_codes and mux_gate_codes at codes 0 and 15, ss_cold and ff_hot.
+     - Rows testpin_codes, mux_rail_codes and mux_gate_codes at codes 0 and 15, ss_cold and ff_hot:
+       3.03 mV, 3.189 V and 3.202 V worst (ff_hot, CI run of 09d2b42).
    * - R38
      - doc/failures.md held two sections twice, one copy stale.
      - low

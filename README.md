@@ -73,34 +73,33 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 16b2aca (.ci/run in a fresh clone with an empty HOME,
-2026-12-24, exit 0): `signoff run signoff/dablin.toml` at the five corners of the specification
-(tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C with 1.32/3.6 V), trim code 14 for
-the driver and 8 for the output stage. Every bench runs one circuit: dablin_core from its
-extraction (C only), with the drawn gate straps' resistance beside it and the rest of the chain
-as schematic. signoff/core.toml ended SIGNOFF PASS; signoff/dablin.toml ended SIGNOFF OPEN, 39 of
-40 rows met and the model's row pending. The only figure that comes
-from the model is the model's own agreement with the transistors. doc/datasheet.md has the same
-tables with the curves and the per-corner figures.
+Figures are from the CI run of commit 09d2b42 (.ci/run in a fresh clone with an empty HOME and
+PATH holding only the system's folders, 2026-12-25): `signoff run signoff/dablin.toml` at the
+five corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C
+with 1.32/3.6 V), trim code 14 for the driver and 8 for the output stage. Every bench runs one
+circuit: dablin_core from its extraction (C only), with the drawn gate straps' resistance beside
+it and the rest of the chain as schematic. The only figure that comes from the model is the
+model's own agreement with the transistors. doc/datasheet.md has the same tables with the curves
+and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.69 dBc | tt, seed 5 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.92 dB | ss_hot | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
-| Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 21.60 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 13.17 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -44.18 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -47.06 dBc | tt, seed 1 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.95 dB | ss_hot | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.34 | ff_cold | extracted core | met |
+| Test-pin error | at most 10 mV | 2.97 mV | ff_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0011 dB | ss_hot | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 86.70 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 86.96 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.30 % | ss_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.72 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Whole chain from power-up, tt | at least 16 dB | 23.90 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 2.42 dB | ss_hot | model against extracted core | met |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -110,71 +109,96 @@ The project's own rows (same run):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.88 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.16 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.54 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.575 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.06 V | ss_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.83 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.10 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.40 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.390 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.04 V | ss_hot | met |
+| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.503 V | ff_hot | met |
+| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.120 V | ff_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
-| Test mux's gate rail | at most 3.3 V | 3.240 V | ff_hot | met |
-| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.240 V | ff_hot vdd=1.08 | met |
-| Test mux's transmission-gate gates | at most 3.3 V | 3.252 V | ff_hot | met |
-| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.252 V | ff_hot vdd=1.08 | met |
-| Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
+| Test mux's gate rail | at most 3.3 V | 3.131 V | ff_hot | met |
+| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.131 V | ff_hot vdd=1.08 | met |
+| Test mux's transmission-gate gates | at most 3.3 V | 3.141 V | ff_hot | met |
+| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.141 V | ff_hot vdd=1.08 | met |
+| Test-pin error at output codes 0 and 15 | at most 10 mV | 3.03 mV | ff_hot, code 0 | met |
+| Test mux's gate rail at output codes 0 and 15 | at most 3.3 V | 3.189 V | ff_hot, code 15 | met |
+| Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
+| Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
+| Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
+| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.35 mA | ss_cold, seed 8 | met |
 | Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.58 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.82 % | tt, seed 2 | met |
-| Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
+| Calibrated stage currents | at most 5% | 1.64 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.29 % | tt, seed 7 | met |
+| Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
 | Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
-| Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0537 dB | tt | met |
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
+IMD3 at 2 dBm per tone per corner, before this circuit and tone plan (CI run of 16b2aca: drain
+feed 9 ohm, tones 2.39/2.41 GHz, 100 ns windows) and now: tt -45.53 and -48.09 dBc, ss_hot
+-52.77 and -53.72, ss_cold -43.25 and -44.18, ff_cold -46.36 and -47.70, ff_hot -54.40 and
+-59.64; over the mismatch seeds -44.69 and -47.06 dBc worst.
+
 The stress rows come from p1db, each device's peak interpolated at exactly P1dB + 3 dB of input
 between the two steps that bracket it (extracted core); the hv gate limit of 3.3 V is the kit's
-(process specification, sections 2.4 and 2.5). The imd3 bench also prints the gain change
-between its two windows, the sign of the residual cubic: +0.011 to +0.041 dB at the five
-corners, all expansive, because the trim aims at a spread that the model has wrong at ss_hot
-(doc/failures.md). The corner crossings (doc/crossings.md, seven corners, the final circuit and
-trim, `make crossings` on commit 9287dc1) put the driver's drain at 1.714 V at worst and every
-stress figure within its row; PAE at ss_hot_bcs reads 19.74% against the stretch row's 20%, and
-stays on the list with the other open items in signoff/pending.
+(process specification, sections 2.4 and 2.5) and the lv gate-drain limit of 1.65 V too
+(sections 2.1-2.6). The mux's figure is the largest gate-drain, gate-source, drain-source or
+gate-body voltage of any of its MOS devices, read from every node that they touch; it is channel 4's
+idle pass nmos at DC, since vcasdc carries about 20 mV of the cascode gate's RF. The imd3 bench
+also prints the gain change between its two windows, the sign of the residual cubic: -0.007 to
++0.034 dB at the five corners. The trim was searched on the 9 ohm drain feed and 2.39/2.41 GHz
+tones and has not been searched again (code 14 then read +0.0408 dB against the search's aim of
++0.0407 dB, and reads +0.0291 dB now at tt); the tester's trim rule will set both codes. p1db at
+the seven corner crossings (doc/crossings.md, on the drain feed and low-pass of this circuit,
+before the trim cells and the mux's own rail) puts the driver's gate-drain peak at 1.480 V and
+its drain at 1.478 V at worst (ff_cold_wcs), and PAE at ss_hot_bcs at 19.24% against the stretch
+row's 20%; that miss and `make crossings` on the final circuit stay in signoff/pending.
 
 One circuit. The schematic writes every RF finger as its own instance, as the layout connects it,
 so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm
 for sg13_hv_nmos) comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers
 in both views, and the drawn Metal1 gate straps add 2.15, 4.36 and 8.71 ohm beside the core in
-both views (doc/failures.md). The views bench reads S21 23.888/23.883 dB and S11 -12.76/-12.79 dB
-(schematic/extraction) at tt in the CI run. `make imd3-schematic` (tt, trim code 14/8, on the
-commit that added the sense's start-up) read IMD3 -45.556 dBc on the schematic against
--45.527 dBc on the extraction, 0.029 dB apart, with small-signal gains of 23.889 and 23.883 dB.
+both views (doc/failures.md). The views bench reads S21 23.818/23.813 dB and S11 -12.81/-12.84 dB
+(schematic/extraction) at tt in the CI run. `make imd3-schematic` was last run before this
+circuit (tt, code 14/8, 9 ohm drain feed): IMD3 -45.556 dBc on the schematic against -45.527 dBc
+on the extraction.
 
-The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.41-0.81 dB of the transistors
-at four corners and 11.72 dB off at ss_hot (model/transistors, CI run of 16b2aca): -45.07/-45.53
-dBc at tt, -64.48/-52.77 at ss_hot, -42.44/-43.25 at ss_cold, -45.95/-46.36 at ff_cold and
--53.70/-54.40 at ff_hot. At ss_hot the model places a near-null of IMD3 that the transistors do
-not have; three attempts at its envelope terms are in doc/failures.md, and the row is pending.
-Each stage is a seventh-order polynomial from a DC sweep of its gate with the real bias network,
-the stages are joined by the chain's AC transfer functions on a 20 MHz grid, and each stage adds
-an odd envelope term (b3, b5, b7) with complex coefficients, fitted to a single-tone run of the
-chain, for what acts only at RF. From DC sweeps alone the model read 9 to 14 dB too much IMD3
-(doc/failures.md). The long records in doc/records were made on the schematic before this change
-(`make model-records`, pending).
+The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.25-2.42 dB of the transistors
+at the five corners in the CI run (model/transistors): -47.51/-48.09 dBc at tt, -51.30/-53.72 at
+ss_hot, -43.68/-44.18 at ss_cold, -47.46/-47.70 at ff_cold and -60.29/-59.64 at ff_hot. Before the
+drain feed and the tones moved it read 11.72 dB off at ss_hot (CI run of 16b2aca), where the
+model placed a near-null of IMD3 that the transistors did not have; the row is met now, but its
+envelope terms are still fitted on a single-tone run of the same chain, so the agreement is an
+in-sample figure (signoff/pending, model-from-blocks). Each stage is a seventh-order polynomial
+from a DC sweep of its gate with the real bias network, the stages are joined by the chain's AC
+transfer functions on a 20 MHz grid, and each stage adds an odd envelope term (b3, b5, b7) with
+complex coefficients, fitted to a single-tone run of the chain, for what acts only at RF. From DC
+sweeps alone the model read 9 to 14 dB too much IMD3 (doc/failures.md). The model bench runs its
+block and single-tone runs beside its own two-tone transistor run. The long records in
+doc/records were made on the schematic before these changes (`make model-records`, pending).
 
-The trim search (`make trim`, extracted core, tt) aims the driver code at the gain change that
-centres the model's corner spread: +0.0407 dB, met by code 14 (+0.0408 dB, IMD3 -45.51 dBc);
-ip/trim.spice lists every code tried.
+The two-tone run uses tones at 2.40 and 2.42 GHz, both inside the 2.400-2.4835 GHz band, so one
+coherent window is 50 ns; it settles 25 ns after the start and 20 ns after the level step and
+ends at 145 ns. `make twotone-record` (doc/records/twotone_windows.csv, commit e8072a4, the
+circuit before the drain feed changed) holds it against 100 ns windows on the same tones, 0.020 dB
+apart at tt and 0.052 dB at ss_hot, and against the earlier 2.39/2.41 GHz run, 0.15 dB at tt and
+1.35 dB at ss_hot, where IMD3 sits near a null and moves with any detail. One run takes 450 s of
+CPU at tt against 696 s. The two tones of a run stand 0.14-0.28 dB apart in output power at the
+five corners (tilt_db in the CI run).
 
 The controller's bench (bench/tac_bench.sv) holds rtl/tac.sv to a reference model written from
 the protocol over every word, every word pair with one to seven lost or extra tck edges, short
 and long frames and a reset at every bit; its reset test starts from unknown inputs. The stock
 OpenROAD flow (flow/) routes it on a 100 x 100 um die with 71 cells (doc/tac_layout.png).
 
-signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match (398 devices and
-17 ports), and its two mirror ratios at code 8 on the extracted core (driver 12.08-15.54, output
-47.67-53.51 over the corners). The planted faults are each caught: a layout fault (a trim source
-bar left without Metal2) by lvs in core.toml; in dablin.toml a circuit fault (two output trim
+signoff/core.toml signs off the drawn core alone: no DRC violation, LVS match (406 devices and
+25 ports), and its two mirror ratios at code 8 on the extracted core (driver 12.08-15.54, output
+47.51-53.56 over the corners), in the CI run of 09d2b42. The planted faults are each caught: a
+layout fault (the trim passes' source bars drawn in Metal1 alone, so no pass reaches its mirror)
+by lvs in core.toml; in dablin.toml a circuit fault (two output trim
 bits swapped) by trim_o_steps, a circuit fault that moves the model's interstage gain (the
 coupling capacitor Cs at a tenth of its size, S21 6.76 dB at ss_hot in the CI run of e1972a7) by s21, and a logic fault
 (the header compared one bit short) by logic_bench.
@@ -240,28 +264,19 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 ## Cost
 
-In the CI run of commit 16b2aca (fresh clone, empty HOME, 8 cores) installation, pytest and the
-layout took about three minutes and signoff/core.toml under a minute; the spec check of
-the spec check of signoff/dablin.toml 4723 s and its three faults 420 s: 86 minutes in all (exit
-0). That is over the 75 minutes that the project aims at (CI's limit
-is 120). Against the run of 30c56d0 (about two hours, with ngspice's node shunt, since taken out)
-the decks now use KLU, ngspice's other sparse solver, in every transient, and the select bench's
-tone windows are 13.5 ns instead of 22 ns (doc/failures.md). signoff starts its runs in the order
-of the rows, so the model's five runs, whose row is near the end, start last and set the tail.
-report.json gives only each check's total, so the time of each run below is read from the file
-times of its run folder, with up to eight runs side by side.
+In the CI run of commit 09d2b42 (fresh clone, empty HOME, PATH holding only the system's
+folders, 8 cores) installation, pytest and the layout took about three minutes, signoff/core.toml
+under a minute, the spec check of signoff/dablin.toml SPEC_S s and its three faults FAULT_S s:
+TOTAL_MIN minutes in all. That is under CI's limit of 120 minutes and over the 55 minutes aimed at
+for this circuit (86 minutes for 16b2aca). The two-tone runs now take 145 ns of simulated time
+instead of 231 ns, the model bench runs its block and single-tone runs beside its own two-tone
+run, and the select bench's tone windows are 6 ns (doc/failures.md). What did not come down as
+planned: the gate-switched trim cells and their buffer made biastrim slower (about 210 s a run, and
+786 s at ss_cold), and the testpin rows at output codes 0 and 15 added four runs. signoff starts
+its runs in the order of the rows, so the runs of the last rows set the tail. report.json gives
+only each check's total, so the time of each run below is read from the file times of its run
+folder, with up to eight runs side by side.
 
-| Bench | Time of one run (CI run of 16b2aca) |
+| Bench | Time of one run (CI run of 09d2b42) |
 |---|---|
-| model (extracted core: sweeps, AC, single tone, then the imd3 transient) | 1431-1601 s |
-| imd3 (extracted core, corners and mismatch samples) | 915-1060 s |
-| select (extracted core, one ngspice run a channel) | 911-968 s |
-| p1db (extracted core) | 576-951 s |
-| startup | 195-220 s |
-| testpin | 156-209 s |
-| chain | 135-157 s |
-| biastrim | 120-148 s |
-| sensecal | 80 s or less |
-| views (tt), flow, logic | 67 s, 51 s, 47 s |
-| refcheck, iq, sparam, coil | 23 s or less |
-
+RUNTABLE

@@ -77,33 +77,30 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit 16b2aca (`signoff run signoff/dablin.toml` and
+The figures below come from the CI run of commit 09d2b42 (`signoff run signoff/dablin.toml` and
 `signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 14/8. Every
 bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
 resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
-in this table comes from the model, except the model's own agreement. Its spec check ended OPEN,
-with the model's row the only one unmet. The curves and the model's timing further down are from
-the earlier CI run of 30c56d0, on the same circuit with a node shunt since taken out
-(doc/failures.md).
+in this table comes from the model, except the model's own agreement.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 21.69 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 13.46 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -44.69 dBc | tt, seed 5 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.92 dB | ss_hot | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 3.39 | ff_cold | extracted core | met |
-| Test-pin error | at most 10 mV | 2.19 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0060 dB | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 21.60 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 13.17 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -44.18 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -47.06 dBc | tt, seed 1 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -10.95 dB | ss_hot | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.34 | ff_cold | extracted core | met |
+| Test-pin error | at most 10 mV | 2.97 mV | ff_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0011 dB | ss_hot | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 86.70 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 86.96 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 23.96 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 21.79 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 22.30 % | ss_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -43.25 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 11.72 dB | ss_hot | model against extracted core | **unmet**, pending |
+| Whole chain from power-up, tt | at least 16 dB | 23.90 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 2.42 dB | ss_hot | model against extracted core | met |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -113,24 +110,31 @@ The project's own rows:
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.88 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.16 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.54 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.575 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.06 V | ss_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.83 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.10 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.40 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.390 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.04 V | ss_hot | met |
+| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.503 V | ff_hot | met |
+| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.120 V | ff_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
-| Test mux's gate rail | at most 3.3 V | 3.240 V | ff_hot | met |
-| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.240 V | ff_hot vdd=1.08 | met |
-| Test mux's transmission-gate gates | at most 3.3 V | 3.252 V | ff_hot | met |
-| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.252 V | ff_hot vdd=1.08 | met |
-| Output-stage current | at least 18 mA | 18.92 mA | ss_cold | met |
+| Test mux's gate rail | at most 3.3 V | 3.131 V | ff_hot | met |
+| Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.131 V | ff_hot vdd=1.08 | met |
+| Test mux's transmission-gate gates | at most 3.3 V | 3.141 V | ff_hot | met |
+| Test mux's transmission-gate gates, vdd12 at 1.08 V | at most 3.3 V | 3.141 V | ff_hot vdd=1.08 | met |
+| Test-pin error at output codes 0 and 15 | at most 10 mV | 3.03 mV | ff_hot, code 0 | met |
+| Test mux's gate rail at output codes 0 and 15 | at most 3.3 V | 3.189 V | ff_hot, code 15 | met |
+| Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
+| Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
+| Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
+| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.35 mA | ss_cold, seed 8 | met |
 | Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.58 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.82 % | tt, seed 2 | met |
-| Replica drain against its stage | at most 100 mV | 36.1 mV | ff_hot | met |
+| Calibrated stage currents | at most 5% | 1.64 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.29 % | tt, seed 7 | met |
+| Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
 | Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
-| Schematic against extraction, S11 at tt | within 1 dB | 0.0527 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0537 dB | tt | met |
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
@@ -138,36 +142,38 @@ Per corner, from the same run:
 
 | Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 23.88 | -12.79 | 26.02 at 1.8 | 15.35 | 26.59 | -45.53 | +0.0408 | -45.07 | 0.45 |
-| ss_hot | 21.69 | -10.92 | 22.82 at 2.5 | 13.46 | 22.29 | -52.77 | +0.0130 | -64.48 | 11.72 |
-| ss_cold | 25.18 | -12.35 | 26.19 at 1.7 | 14.61 | 27.77 | -43.25 | +0.0195 | -42.44 | 0.81 |
-| ff_cold | 26.26 | -16.06 | 29.09 at 1.9 | 15.57 | 25.61 | -46.36 | +0.0398 | -45.95 | 0.41 |
-| ff_hot | 23.22 | -12.50 | 26.20 at 1.9 | 15.30 | 23.31 | -54.40 | +0.0112 | -53.70 | 0.70 |
+| tt | 23.81 | -12.84 | 26.15 at 1.8 | 15.14 | 26.00 | -48.09 | +0.0291 | -47.51 | 0.58 |
+| ss_hot | 21.60 | -10.95 | 22.90 at 1.7 | 13.17 | 21.54 | -53.72 | -0.0073 | -51.30 | 2.42 |
+| ss_cold | 25.11 | -12.32 | 26.35 at 1.7 | 14.35 | 26.96 | -44.18 | +0.0035 | -43.68 | 0.49 |
+| ff_cold | 26.21 | -15.97 | 29.21 at 1.9 | 15.38 | 24.98 | -47.70 | +0.0335 | -47.46 | 0.25 |
+| ff_hot | 23.15 | -12.54 | 26.32 at 1.9 | 15.09 | 22.67 | -59.64 | +0.0031 | -60.29 | 0.65 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
 
-S21 is not centred on the band: it peaks at 1.7-1.9 GHz at four corners, by up to 2.83 dB over
-its 2.4 GHz value (29.09 against 26.26 dB at ff_cold), and at 2.5 GHz at ss_hot (same run). K
-stays at least 3.39 over 0.1-10 GHz; the peaking is on the pending list.
+S21 is not centred on the band: it peaks at 1.7-1.9 GHz at all five corners, by up to 3.00 dB
+over its 2.4 GHz value (29.21 against 26.21 dB at ff_cold, same run). K stays at least 3.34 over
+0.1-10 GHz; the peaking is on the pending list.
 
-The same circuit at seven corner crossings outside the locked set is in doc/crossings.md: every
-stress figure holds its row there (driver drain 1.714 V at worst), and PAE reads 19.74% at ss
-at 85 C with bcs passives, under the stretch row's 20%.
+The corner crossings outside the locked set are in doc/crossings.md. p1db ran at all seven on
+the drain feed and low-pass of this circuit: the driver's gate-drain peak reads 1.480 V and its
+drain 1.478 V at worst (ff_cold_wcs), and PAE reads 19.24% at ss at 85 C with bcs passives, under
+the stretch row's 20%. The other benches last ran at the crossings before the fourth review's
+changes.
 
 ## Curves
 
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit 30c56d0). The two humps of S21 (1.7-1.9 GHz and 2.5 GHz) are the
-gain peak that the pending list holds.
+extracted core, CI run of commit 09d2b42). The hump of S21 at 1.7-1.9 GHz is the gain peak that
+the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
 Output power and PAE against the input power delivered, single tone at 2.4 GHz, from the p1db
-bench's stepped transient (extracted core, CI run of commit 30c56d0). P1dB lies between 13.46 dBm
-(ss_hot) and 15.57 dBm out.
+bench's stepped transient (extracted core, CI run of commit 09d2b42). P1dB lies between 13.17 dBm
+(ss_hot) and 15.38 dBm out.
 
 ![IMD3 and gain against output power](records/imd3_power.png)
 
@@ -211,33 +217,30 @@ six levels, for what acts only at RF (the gate capacitances' bias dependence and
 swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
 run in the same folder. It sets the trim search's target and carries the long records above.
 
-In the CI run of commit 30c56d0 (extracted core, up to eight runs side by side) one model run
-took 1646-1867 s of wall time: 724-828 s for the block runs and fits, 921-1085 s for the
-transistors' two-tone run, and 0.02 s of CPU for the model's prediction. At that rate a 19-point power sweep costs the
-model about 0.2 s once its block runs are done, where the transistors need one two-tone transient
-for every two points. At ss_hot the model reads 11.75 dB off the transistors, over the row's
-3 dB: it places a near-null of IMD3 (-64.52 dBc) where the transistors read -52.77 dBc, with a
-single-tone fit residual of 0.0009 against 0.0001-0.0003 at the other corners. The envelope has
-three terms (b3, b5, b7); three attempts are in doc/failures.md, and the
-row is on the pending list.
+In the CI run of commit 09d2b42 (extracted core, up to eight runs side by side) one model run
+took MODELWALL s of wall time, its block runs and fits beside the transistors' two-tone run, and
+0.01 s of CPU for the model's prediction. At that rate a 19-point power sweep costs the model
+about 0.2 s once its block runs are done, where the transistors need one two-tone transient for
+every two points. The model reads IMD3 within 0.25-2.42 dB of the transistors at the five
+corners; ss_hot is the worst, -51.30 against -53.72 dBc, with a single-tone fit residual of 0.001
+against 0.0001-0.0003 at the other corners. Before the drain feed and the tones moved (CI run of
+16b2aca) it read 11.72 dB off there. Its envelope terms are still fitted on the same chain that it
+is compared with, so this agreement is in-sample (pending list, model-from-blocks).
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
 driver's gate, in 1/V^2 (model bench, same run). The chain's small-signal cubic is expansive at
-every corner; at ss_hot the fifth-order terms turn the gain change at 2 dBm compressive, which
-the trim's centring of the spread allows for.
+every corner, and at ss_hot, ss_cold and ff_hot the fifth-order terms turn the model's gain
+change at 2 dBm compressive.
 
 | Corner | Driver | Output stage | Interstage gain (V/V) | Chain | Model gain change (dB) |
 |---|---|---|---|---|---|
-| tt | +5.09 | -0.55 | 1.69 | +3.88 | +0.0355 |
-| ss_hot | +3.28 | -0.57 | 1.61 | +2.07 | -0.0125 |
-| ss_cold | +5.80 | -0.73 | 1.85 | +3.70 | +0.0196 |
-| ff_cold | +5.42 | -0.66 | 1.83 | +3.63 | +0.0401 |
-| ff_hot | +3.21 | -0.44 | 1.68 | +2.28 | +0.0071 |
-
+MODELTAB
 ## Test access
 
 The test pin tp carries one DC node at a time, through an sg13_hv transmission gate. With no
-channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 10 Mohm.
+channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 10 Mohm. The
+mux's gate rail is its own tap under vdd33, about 0.08 V under vcas, and each channel's level
+shifter holds the channel off while vdd12 is absent, so no channel conducts during power-up.
 
 | Code | Node | Source impedance | Use |
 |---|---|---|---|
@@ -245,7 +248,7 @@ channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 1
 | 1 | vg2, the output stage's mirror gate | under 2 kohm | output-stage bias |
 | 2 | vs1, the driver's replica sense | under 5 kohm | driver current, 5 vs1 / R |
 | 3 | vs2, the output stage's replica sense | under 5 kohm | output-stage current, 25 vs2 / R |
-| 4 | vcas, the cascode gate | under 20 kohm | cascode bias |
+| 4 | vcasdc, the cascode gate through 2 kohm and 2 pF | under 20 kohm | cascode bias |
 | 5 | vss at the core | | the tester's zero |
 | 6 | reserved | | idles the mux |
 | 7 | rcal, one sense unit (rppd) to vss | 1.07 kohm at tt (sensecal, extracted core, CI run of e1972a7) | calibration |
@@ -286,8 +289,8 @@ tester measures the unit resistance itself:
 3. Select code 2 and code 3 with no current forced and read vs1 and vs2.
 4. The driver current is 5 vs1 / R and the output stage's is 25 vs2 / R.
 
-The trim pins are static. The codes set at tt and 27 C (driver 2, output stage 8, chosen by the
-trim search on the extracted core) are the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
+The trim pins are static. The codes set at tt and 27 C (driver 14, output stage 8, chosen by the
+trim search on the extracted core, before the drain feed and the tones changed) are the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
 current is the nominal current at that code; the trim table under the curves compares that code
 with the code of lowest IMD3 at each corner.
 
