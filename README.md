@@ -266,7 +266,7 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 In the CI run of commit 09d2b42 (fresh clone, empty HOME, PATH holding only the system's
 folders, 8 cores) installation, pytest and the layout took about three minutes, signoff/core.toml
-under a minute, the spec check of signoff/dablin.toml SPEC_S s and its three faults FAULT_S s:
+under a minute, the spec check of signoff/dablin.toml 3185 s and its three faults FAULT_S s:
 TOTAL_MIN minutes in all. That is under CI's limit of 120 minutes and over the 55 minutes aimed at
 for this circuit (86 minutes for 16b2aca). The two-tone runs now take 145 ns of simulated time
 instead of 231 ns, the model bench runs its block and single-tone runs beside its own two-tone
@@ -279,4 +279,14 @@ folder, with up to eight runs side by side.
 
 | Bench | Time of one run (CI run of 09d2b42) |
 |---|---|
-RUNTABLE
+| model (extracted core: block runs and single tone beside the two-tone transient) | 791-1000 s |
+| biastrim | 214-244 s, 812 s at ss_cold |
+| select (extracted core, one ngspice run a channel) | 532-629 s |
+| imd3 (extracted core, corners and mismatch samples) | 478-546 s |
+| p1db (extracted core) | 491-717 s |
+| startup | 205-307 s |
+| chain | 123-173 s |
+| testpin (five corners, and codes 0 and 15 at two) | 121-143 s |
+| sensecal | 65-97 s |
+| views (tt), flow, logic | 60 s, 56 s, 53 s |
+| iq, refcheck, sparam, coil | 33 s or less |

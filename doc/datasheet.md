@@ -166,8 +166,8 @@ changes.
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit 09d2b42). The hump of S21 at 1.7-1.9 GHz is the gain peak that
-the pending list holds.
+extracted core, CI run of commit 09d2b42). S21 has two humps, at 1.7-1.9 GHz and near 2.6 GHz;
+the first, over the band, is the gain peak that the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
@@ -218,7 +218,7 @@ swing). The model bench fits it at every corner and compares it with the imd3 be
 run in the same folder. It sets the trim search's target and carries the long records above.
 
 In the CI run of commit 09d2b42 (extracted core, up to eight runs side by side) one model run
-took MODELWALL s of wall time, its block runs and fits beside the transistors' two-tone run, and
+took 791-1000 s of wall time, its block runs and fits beside the transistors' two-tone run, and
 0.01 s of CPU for the model's prediction. At that rate a 19-point power sweep costs the model
 about 0.2 s once its block runs are done, where the transistors need one two-tone transient for
 every two points. The model reads IMD3 within 0.25-2.42 dB of the transistors at the five
@@ -234,7 +234,11 @@ change at 2 dBm compressive.
 
 | Corner | Driver | Output stage | Interstage gain (V/V) | Chain | Model gain change (dB) |
 |---|---|---|---|---|---|
-MODELTAB
+| tt | +4.79 | -0.56 | 1.68 | +3.53 | +0.0186 |
+| ss_hot | +2.91 | -0.59 | 1.60 | +1.67 | -0.0367 |
+| ss_cold | +5.36 | -0.76 | 1.84 | +3.20 | -0.0015 |
+| ff_cold | +5.13 | -0.67 | 1.83 | +3.31 | +0.0308 |
+| ff_hot | +2.95 | -0.45 | 1.66 | +2.00 | -0.0045 |
 ## Test access
 
 The test pin tp carries one DC node at a time, through an sg13_hv transmission gate. With no
