@@ -357,7 +357,7 @@ names another run.
        beside its transistor run; shorter select windows.
      - make twotone-record (doc/records/twotone_windows.csv, on e8072a4): 50 ns against 100 ns
        windows 0.020 dB at tt and 0.052 dB at ss_hot; the tones' move 0.15 and 1.35 dB; CPU of one
-       run 450 against 696 s at tt. CI took CIMIN minutes in the run of 09d2b42 (README, Cost),
+       run 450 against 696 s at tt. CI took 64 minutes in the run of 09d2b42 (README, Cost),
        over the 55 minutes aimed at: the trim buffer made biastrim slower, and the new rows at the
        output codes added four runs.
    * - R36

@@ -79,8 +79,9 @@ five corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at
 with 1.32/3.6 V), trim code 14 for the driver and 8 for the output stage. Every bench runs one
 circuit: dablin_core from its extraction (C only), with the drawn gate straps' resistance beside
 it and the rest of the chain as schematic. The only figure that comes from the model is the
-model's own agreement with the transistors. doc/datasheet.md has the same tables with the curves
-and the per-corner figures.
+model's own agreement with the transistors. signoff/core.toml and signoff/dablin.toml both ended
+SIGNOFF PASS (47 of 47 rows, 3 of 3 faults caught). doc/datasheet.md has the same tables with the
+curves and the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -266,13 +267,13 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 In the CI run of commit 09d2b42 (fresh clone, empty HOME, PATH holding only the system's
 folders, 8 cores) installation, pytest and the layout took about three minutes, signoff/core.toml
-under a minute, the spec check of signoff/dablin.toml 3185 s and its three faults FAULT_S s:
-TOTAL_MIN minutes in all. That is under CI's limit of 120 minutes and over the 55 minutes aimed at
+under a minute, the spec check of signoff/dablin.toml 3185 s and its three faults 595 s:
+64 minutes in all (3829 s, exit 0; both configurations ended SIGNOFF PASS). That is under CI's limit of 120 minutes and over the 55 minutes aimed at
 for this circuit (86 minutes for 16b2aca). The two-tone runs now take 145 ns of simulated time
 instead of 231 ns, the model bench runs its block and single-tone runs beside its own two-tone
 run, and the select bench's tone windows are 6 ns (doc/failures.md). What did not come down as
-planned: the gate-switched trim cells and their buffer made biastrim slower (about 210 s a run, and
-786 s at ss_cold), and the testpin rows at output codes 0 and 15 added four runs. signoff starts
+planned: the gate-switched trim cells and their buffer made biastrim slower (214-244 s a run, and
+812 s at ss_cold), and the testpin rows at output codes 0 and 15 added four runs. signoff starts
 its runs in the order of the rows, so the runs of the last rows set the tail. report.json gives
 only each check's total, so the time of each run below is read from the file times of its run
 folder, with up to eight runs side by side.
