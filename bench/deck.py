@@ -13,6 +13,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+def revision(folders):
+    """The commit a record was made at, and whether any of folders differed from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", *folders)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SimulationError(f"git can't name the revision: {error}") from error
+    names = ", ".join(folders[:-1]) + " or " + folders[-1] if len(folders) > 1 else folders[0]
+    return head + (f" with local changes to {names}" if changed else "")
+
+
 def inline(path, seen=()):
     """The file's lines with every .include replaced by the included file, recursively."""
     path = os.path.abspath(path)

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from layout import netlist  # noqa: E402
 from meas import rawfile  # noqa: E402
 from meas.compression import measure  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
@@ -40,18 +41,10 @@ def stress(plot, start, stop):
 
 def logical_lines(text):
     """A netlist's lines, lowercased, with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasurementError("netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return netlist.logical_lines(text.lower())
+    except ValueError as error:
+        raise MeasurementError(f"netlist: {error}") from error
 
 
 def subcircuits(text):

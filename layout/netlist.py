@@ -31,7 +31,7 @@ def logical_lines(text):
     """Lines with comments dropped and '+' continuations joined to the line they continue."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
+        line = raw.split(";")[0].split(" $ ")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
