@@ -148,7 +148,11 @@ SENSECAL = regular([word(5), word(7), word(2), word(3)],
 
 CHAIN = regular([word(4), word(6)], release=5000, start=5500, spacing=1500, width=100, lead=250)
 
-BENCHES = {"testpin": TESTPIN, "sensecal": SENSECAL, "chain": CHAIN}
+# trimread reads the zero with the mux idled by a word whose enable bit is low
+TRIMREAD = regular([word(0, enable=False)] + [word(code) for code in (5, 7, 0, 1, 2, 3, 4)],
+                   release=19000, start=20000, spacing=4000, width=200, lead=300)
+
+BENCHES = {"testpin": TESTPIN, "sensecal": SENSECAL, "chain": CHAIN, "trimread": TRIMREAD}
 
 
 def select(code):

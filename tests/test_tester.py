@@ -98,6 +98,8 @@ def test_bench_words():
                                        "01111101", "01111111", "01111110", "01110100", "01011100"]
     assert sampled(tester.SENSECAL) == ["01111101", "01111111", "01111010", "01111011"]
     assert sampled(tester.CHAIN) == ["01111100", "01111110"]
+    assert sampled(tester.TRIMREAD) == ["01110000", "01111101", "01111111", "01111000", "01111001",
+                                        "01111010", "01111011", "01111100"]
 
 
 def test_bench_times():
@@ -105,6 +107,9 @@ def test_bench_times():
     assert rising_edges(tester.tck(tester.CHAIN))[::8] == [5750, 7250]
     assert rising_edges(tester.trst(tester.TESTPIN)) == [19000] + [20200 + 8000 * index for index in range(10)]
     assert rising_edges(tester.trst(tester.CHAIN)) == [5000, 5600, 7100]
+    assert rising_edges(tester.tck(tester.TRIMREAD))[::8] == [20300 + 4000 * index for index in range(8)]
+    assert rising_edges(tester.trst(tester.TRIMREAD)) == [19000] + [20200 + 4000 * index for index in range(8)]
+    assert [frame.end() for frame in tester.TRIMREAD.frames] == [21051 + 4000 * index for index in range(8)]
 
 
 def test_files_current():
