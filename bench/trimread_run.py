@@ -105,7 +105,8 @@ def parse_quiescent(output, driver_code, output_code):
     simulated = tuple(trim_code(values.pop(name), name) for name in CODES)
     if simulated != (driver_code, output_code):
         raise SimulationError(f"the DC run simulated codes {simulated}, not {(driver_code, output_code)}")
-    # Both stages draw from their supplies through the drain coils, so neither figure may be negative
+    # Each stage's current comes in through its drain coil and each supply delivers power, so a
+    # figure at or under zero has been read the wrong way round
     for name in QUIESCENT:
         if values[name] <= 0:
             raise SimulationError(f"{name} reads {values[name]!r}, not a positive figure")
@@ -113,7 +114,7 @@ def parse_quiescent(output, driver_code, output_code):
 
 
 def codes(readings):
-    """The driver and output-stage codes for the part: for now, the codes it was read at."""
+    """The driver and output-stage codes for the part. It returns the codes that the part was read at."""
     return readings["trim_d_code"], readings["trim_o_code"]
 
 
