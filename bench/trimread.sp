@@ -22,10 +22,11 @@ rrfout rfout 0 50
 
 * Tester
 * A word every 4 us from 20 us (idle, 5, 7, 0, 1, 2, 3, 4), each read as tp's mean over 3.0-3.5 us
-* into its slot, 1.95 us after its frame ends. In 8 us slots at the five corners tp came within
-* 0.1 mV of its value at the slot's end at most 0.46 us after the frame on every channel but vcas,
-* where the 2 kohm low-pass and the cascode bias took 1.24-1.66 us (ss_hot slowest) to recharge
-* the tester's 10 pF. The 4 us readings matched the 8 us ones within 7 uV.
+* into its slot, 1.95 us after its frame ends. In 8 us slots at the five corners and the seven
+* crossings tp came within 0.1 mV of its value at the slot's end at most 0.46 us after the frame
+* on every channel but vcas, where the 2 kohm low-pass and the cascode bias took 1.24-1.66 us
+* (ss_hot slowest) to recharge the tester's 10 pF. The 4 us readings matched the 8 us ones
+* within 7 uV at all twelve.
 * The current is forced only while code 5 or 7 is selected, as in sensecal.
 .param iforce=30u
 .csparam iforce={iforce}
