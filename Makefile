@@ -57,7 +57,7 @@ imd3-schematic: venv tac
 # mismatch samples that the rows hold at the locked corners (doc/crossings.md)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
 crossings: venv tac layout
-	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
+	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck trimread p1db imd3 \
 		--corner $(CROSSINGS) --samples 0 -j 8
 
 # the model's corner spread of the residual, which the trim search aims to centre
