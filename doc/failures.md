@@ -488,3 +488,35 @@ The trim change alone moved the fixed-seed draws and sense_cal_mismatch read 5.0
 With the mux's and the trim buffer's own devices on the same commit line it reads 4.29% (signoff
 sim at tt on the merged circuit). The replica's mismatch still sets the margin, as before; the
 larger or gated replica belongs with the tester's trim work.
+
+## Driver trim too narrow for the corners' best codes
+Transistor two-tone runs on the extracted core at output code 8 (signoff sim signoff/dablin.toml
+imd3 with --at trim_d_code=0,5,10 at the five corners, and tools/crossings.toml at four crossings,
+commit 468c8e1; code 14 from the CI run of 09d2b42) read, in dBc:
+
+| Corner | Code 0 | Code 5 | Code 10 | Code 14 | Code 15 |
+|---|---|---|---|---|---|
+| tt | -52.91 | -50.92 | -49.28 | -48.09 | |
+| ss_hot | -43.53 | -45.74 | -49.13 | -53.72 | |
+| ss_cold | -47.01 | -46.39 | -45.08 | -44.18 | |
+| ff_cold | -58.57 | -53.48 | -49.73 | -47.70 | |
+| ff_hot | -60.45 | -58.98 | -59.39 | -59.64 | |
+| ss_hot_bcs | | | -44.39 | | -45.74 |
+| ff_cold_wcs | -56.19 | -51.98 | | | |
+| ss_cold_high | -49.37 | | -46.56 | | |
+| ff_hot_low | | | -57.45 | | |
+
+The single-tone gain change crosses zero near code -0.5 at tt, -1.4 at ff_cold and -1 at
+ff_cold_wcs, near 16 at ss_hot and near 30 at ss_hot_bcs, whose low rppd raises the driver's
+current by 24% over ss_hot's. With the output code at 14, which brings ss_hot_bcs's output current
+back near its tt value, the zero still lies near code 29 (-44.72 and -46.45 dBc at codes 10 and
+15). So the best codes run from below code 0 to far beyond code 15, and no 16-code range of
+today's step holds them. The range must span about -28% to +16% of code 8's current at the
+corners' best, plus two codes at either end.
+
+The same runs show why the fixed code 14 was a poor choice. The trim search centres the corners'
+gain changes, but ss_cold's IMD3 gets worse as its gain change nears zero (-47.01 dBc at code 0
+against -44.18 at code 14), so its IMD3 is not set by the third-order residual alone. The
+worst corner at each code is ss_hot at codes 0 and 5 and ss_cold at 10 and 14; the two cross
+near code 5.7 at about -46.2 dBc, 2 dB better than code 14. The fix is a wider, re-centred range
+and a fixed code chosen from the corners' IMD3 rather than from their gain changes.
