@@ -511,7 +511,7 @@ ff_cold_wcs, near 16 at ss_hot and near 30 at ss_hot_bcs, whose low rppd raises 
 current by 24% over ss_hot's. With the output code at 14, which brings ss_hot_bcs's output current
 back near its tt value, the zero still lies near code 29 (-44.72 and -46.45 dBc at codes 10 and
 15). So the best codes run from below code 0 to far beyond code 15, and no 16-code range of
-today's step holds them. The range must span about -28% to +16% of code 8's current at the
+today's step holds them. The range must span about -24% to +16% of code 8's current at the
 corners' best, plus two codes at either end.
 
 The same runs show why the fixed code 14 was a poor choice. The trim search centres the corners'
