@@ -504,10 +504,10 @@ commit 468c8e1; code 14 from the CI run of 09d2b42) read, in dBc:
 | ss_hot_bcs | | | -44.39 | | -45.74 |
 | ff_cold_wcs | -56.19 | -51.98 | | | |
 | ss_cold_high | -49.37 | | -46.56 | | |
-| ff_hot_low | | | -57.45 | | |
+| ff_hot_low | -52.81 | | -57.45 | | |
 
 The single-tone gain change crosses zero near code -0.5 at tt, -1.4 at ff_cold and -1 at
-ff_cold_wcs, near 16 at ss_hot and near 30 at ss_hot_bcs, whose low rppd raises the driver's
+ff_cold_wcs, near 16 at ss_hot, near 17 at ff_hot_low and near 30 at ss_hot_bcs, whose low rppd raises the driver's
 current by 24% over ss_hot's. With the output code at 14, which brings ss_hot_bcs's output current
 back near its tt value, the zero still lies near code 29 (-44.72 and -46.45 dBc at codes 10 and
 15). So the best codes run from below code 0 to far beyond code 15, and no 16-code range of
