@@ -62,8 +62,8 @@ echo "gain_ss_db = $&gain_ss"
 """
 
 
-def imd3(folder=None, params=None, schematic=False, timing=Timing()):
-    """Figures of one IMD3 measurement, in the order they are printed."""
+def imd3(folder=None, params=None, schematic=False, timing=Timing(), target_dbm=TARGET_DBM):
+    """Figures of one IMD3 measurement at target_dbm per output tone, in the order they are printed."""
     params = dict(params or {})
     params.update(timing.params())
     deck = compose(BENCH, params, schematic)
@@ -72,7 +72,7 @@ def imd3(folder=None, params=None, schematic=False, timing=Timing()):
     figures = {"gain_ss_db": gain}
 
     # first level 1 dB under the one that the small-signal gain gives
-    base = TARGET_DBM - gain - 1
+    base = target_dbm - gain - 1
     figures["pin_tone_dbm"] = base
     params["base"] = f"{base:.4f}"
     run("imd3", compose(BENCH, params, schematic), folder)
@@ -82,7 +82,7 @@ def imd3(folder=None, params=None, schematic=False, timing=Timing()):
     settle = min(timing.start_settle, timing.step_settle)
     windows = plateau_windows(time, plot.real("v(lvl)"), timing.window, settle=settle)
     results, summary = measure(time, plot.real("v(rfout)"), windows, timing.f1, timing.f2, 50.0,
-                               TARGET_DBM, input_step_db=STEP_DB)
+                               target_dbm, input_step_db=STEP_DB)
     for number, result in enumerate(results, 1):
         for name, value in result.items():
             figures[f"{name}_{number}"] = value
