@@ -1,35 +1,63 @@
-"""The chain's model against the transistors: IMD3 at 2.00 dBm per output tone, same corner."""
+"""The chain's model against the transistors: IMD3 at 2.00 dBm per output tone, same corner.
+
+The model takes every term from runs of each stage alone with its real source and load
+(model/blocks.py); no run of the whole chain enters it."""
 
 import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench.deck import command  # noqa: E402
 from bench.imd3_run import STEP_DB, TARGET_DBM, imd3  # noqa: E402
 from model import blocks as block_runs  # noqa: E402
-from model.chain import ModelError, fit_chain  # noqa: E402
+from model.chain import GRID_HZ, TONE_HZ, ModelError, fit_chain, joined  # noqa: E402
 
 # single-tone levels above the one that gives the target linearly; the two-tone peak is +6 dB
-TONE_OFFSETS_DB = (-6.0, -2.0, 2.0, 5.0, 8.0)
+TONE_OFFSETS_DB = (-6.0, -3.0, 0.0, 2.0, 4.0, 6.0, 8.0)
 # the small-signal level sits at least 10 dB under the lowest of them at every corner: the
 # extracted core's 27 dB of gain at the cold corners puts that one near -31 dBm
 SMALL_DBM = -50.0
 # the stages are fitted over the gate swings of the transistor run's upper window
 FIT_DBM = TARGET_DBM + 1.5
+TONE_INDEX = int(round(TONE_HZ / GRID_HZ)) - 1
+
+
+def tone_levels(driver_side, output_side):
+    """The single-tone runs' source levels, from the joined linear network's gain."""
+    out = joined(driver_side, output_side)[3][TONE_INDEX]
+    linear = TARGET_DBM - 20 * np.log10(2 * abs(out))
+    return [SMALL_DBM] + [linear + offset for offset in TONE_OFFSETS_DB]
+
+
+def fit_envelopes(chain, blocks):
+    """Each stage's envelope terms from its own block's single tone; the fit residual of each.
+
+    The driver is fitted on v(cut)/source, so the input network's own change with level goes
+    with it. The output stage is fitted on v(rfout)/source from the interstage's Thevenin source,
+    so its gate's own change goes with it, which the linear h_v otherwise misses. Each takes the
+    model's linear gate amplitude at the level as its abscissa."""
+    cut, _, _, out = (values[TONE_INDEX] for values in joined(blocks.driver_side, blocks.output_side))
+    open_voltage = blocks.driver_side.open_voltage[TONE_INDEX]
+    source = np.abs(block_runs.source_phasor(blocks.driver_tone.levels))
+    if not np.array_equal(blocks.driver_tone.levels, blocks.output_tone.levels):
+        raise ModelError("the two blocks' single tones were run at different levels")
+    driver = chain.driver.fit_envelope(abs(chain.h_in[TONE_INDEX]) * source,
+                                       blocks.driver_tone.gain("g2in"), cut)
+    output = chain.output.fit_envelope(abs(chain.h_in[TONE_INDEX] * chain.h_v[TONE_INDEX]) * source,
+                                       blocks.output_tone.gain("rfout", abs(open_voltage)), out / open_voltage)
+    return {"driver": driver, "output": output}
 
 
 def characterise(folder, params=None):
-    """Block runs and fits at this corner: the chain model and its fit residual."""
-    sweeps = block_runs.simulate(os.path.join(folder, "blocks"), params)
-    chain = fit_chain(sweeps, FIT_DBM)
-    linear = TARGET_DBM - chain.gain()
-    levels = [SMALL_DBM] + [linear + offset for offset in TONE_OFFSETS_DB]
-    tone = block_runs.tone(os.path.join(folder, "tone"), levels, params)
-    residual = chain.fit_envelopes(tone.levels, tone.gate1, tone.gate2, tone.out)
-    return chain, residual
+    """Block runs and fits at this corner: the chain model and each stage's fit residual."""
+    blocks = block_runs.simulate(os.path.join(folder, "blocks"), params, tone_levels)
+    chain = fit_chain(blocks, FIT_DBM)
+    return chain, fit_envelopes(chain, blocks)
 
 
 def predict(chain, first_dbm):
@@ -63,9 +91,9 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     started = time.process_time()
 
-    # The block runs with the single-tone run and the transistor two-tone run share no results,
-    # so they run side by side, one ngspice process each: the bench's wall time is the longer of
-    # the two, which sets the tail of a whole sign-off run.
+    # The block runs and the transistor two-tone run share no results, so they run side by side,
+    # the blocks two at a time: the bench's wall time is the longer of the two, which sets the
+    # tail of a whole sign-off run.
     with ThreadPoolExecutor(2) as pool:
         model = pool.submit(timed, characterise, folder)
         measured = pool.submit(timed, imd3, os.path.join(folder, "transistor"))
@@ -76,13 +104,14 @@ def main():
     figures = predict(chain, transistor["pin_tone_dbm"])
     model_cpu = time.process_time() - model_cpu
 
-    figures["tone_fit_residual"] = residual
+    for stage, value in residual.items():
+        figures[f"tone_fit_residual_{stage}"] = value
     figures["imd3_transistor_dbc"] = transistor["imd3_dbc"]
     figures["gain_change_transistor_db"] = transistor["gain_change_db"]
     figures["imd3_err_db"] = abs(figures["imd3_model_dbc"] - transistor["imd3_dbc"])
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"# block runs, single-tone run and fits {built:.0f} s wall, transistor two-tone run "
+    print(f"# block runs and fits {built:.0f} s wall, transistor two-tone run "
           f"{transistor_wall:.0f} s wall, side by side; model prediction {model_cpu:.2f} s CPU "
           f"(process CPU in all {time.process_time() - started:.1f} s)")
 

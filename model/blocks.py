@@ -1,84 +1,114 @@
-"""Block simulations that the chain model takes its terms from, at the corner signoff sets."""
+"""Block runs that the chain model takes its terms from, at the corner signoff sets.
+
+The chain is cut between the interstage and the output stage's gate strap. The driver deck holds
+the chain's source, input match, driver and interstage up to the cut, with the cut terminated
+behind a DC block; the output deck drives the strap's cut end as the interstage drives it, into
+the output match and 50 ohm. Both keep the rest of the chain (mirrors, references, controller,
+mux idle), so every stage sits at its own bias."""
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from bench.deck import SimulationError, compose, run
 from meas import rawfile
-from model.chain import GRID_HZ, SAMPLES
+from model.chain import GRID_HZ, SAMPLES, TONE_HZ, DriverSide, OutputSide
 
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
-BENCH = os.path.join(BENCHES, "imd3.sp")
-TONE = os.path.join(BENCHES, "model_tone.sp")
-# Steps of 18 ns (8 ns to settle) moved the fundamentals at the top levels by up to 0.005 dB and
-# the model's IMD3 at tt by 0.25 dB, since the output stage's gate bias still drifts after a
-# step. The single-tone run ends before the transistor run beside it, so it keeps its 22 ns.
-TONE_STEP = 22e-9
-TONE_SETTLE = 12e-9
-TONE_HZ = 2.4e9
+DRIVER_DECK = os.path.join(BENCHES, "model_driver.sp")
+OUTPUT_DECK = os.path.join(BENCHES, "model_output.sp")
+# Each level is held for a step and read over its last 10 ns. After 8 ns the driver block still
+# moved by up to 0.003 dB against its reading after 12 ns (its drain feed and bias), while the
+# output block was within 0.0001 dB of it after 4 ns, so the output deck steps faster.
+DRIVER_STEP, DRIVER_SETTLE = 22e-9, 12e-9
+OUTPUT_STEP, OUTPUT_SETTLE = 16e-9, 6e-9
+TONE_LEVELS = 8
+OMEGA = 2 * np.pi * TONE_HZ
 
 # the model's harmonic-balance grid, every bin of one period but DC and the last
 GRID_POINTS = SAMPLES // 2 - 1
+
+# block runs side by side, one ngspice process each
+WORKERS = 2
 
 # sweep half-ranges about each gate's bias
 DRIVER_SPAN = 0.5
 OUTPUT_SPAN = 0.9
 SWEEP_STEP = 0.002
 
-# The controller's co-simulation runs once a deck, so the sweep deck, with several analyses,
-# holds the mux idle with each select line tied low through about a buffer's output resistance.
-IDLE = "\n".join(f"Rsel{k} sel{k} vss 500" for k in range(8))
+# the driver deck's two terminations for the interstage's Thevenin source (ohm, farad)
+TERMINATIONS = ((50.0, 0.0), (1000.0, 0.0))
+# the driver deck's DC block at the cut, and the output deck's tank capacitor where there is none
+BLOCK_F = 1e-6
+OPEN_F = 1e-18
 
-# Each bias feed gets a 0 V source in series at its mirror end and each drain choke one at its
-# supply end, so the DC sweep moves one gate about its own bias with the real mirrors.
-EDITS = (
-    (r"^(Xrfeed1 g1in )vg1( .*)$", r"\1vg1s\2\nVsweep1 vg1s vg1 dc 0"),
-    (r"^(Xrfeed2 n2 )vg2( .*)$", r"\1vg2s\2\nVsweep2 vg2s vg2 dc 0"),
-    (r"^(Xl1 vdd12d )d1( .*)$", r"\1d1s\2\nVdrain1 d1s d1 dc 0"),
-    (r"^(Xl3 vdd33 )d3( .*)$", r"\1d3s\2\nVdrain3 d3s d3 dc 0"),
-    (r"^Xtac tck tdi trst_n (sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7) vdd12 vss tac$", IDLE),
+# The strap's end at the output stage's gate is cut from the interstage, and both sides of the
+# cut and the interstage's bias node come out as ports of the chain.
+CUT = (
+    (r"^(\.subckt dablin .* tp)$", r"\1 g2in g2cut n2"),
+    (r"^(Xdut .* tp)( dablin)$", r"\1 g2in g2cut n2\2"),
+    (r"^Xstrap2 g2in (g2 .*)$", r"Xstrap2 g2cut \1"),
 )
 
-# KLU is ngspice's other sparse solver (see bench/imd3.sp).
-# Each sweep starts at the bias and runs outward, one half at a time, and each half starts from
-# a reset circuit. At ff_cold an operating point that began from the last point of the sweep
-# before it did not converge.
-SWEEPS = f"""
+# The controller's co-simulation runs once a deck, so the sweep decks, with several analyses,
+# hold the mux idle with each select line tied low through about a buffer's output resistance.
+IDLE = (r"^Xtac tck tdi trst_n (sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7) vdd12 vss tac$",
+        "\n".join(f"Rsel{k} sel{k} vss 500" for k in range(8)))
+
+# A 0 V source in series with the stage's bias feed at its mirror end, and one in its drain
+# choke at the supply end, so the DC sweep moves its gate about its own bias with the real mirror.
+DRIVER_SWEEP = (
+    (r"^(Xrfeed1 g1in )vg1( .*)$", r"\1vg1s\2\nVsweep1 vg1s vg1 dc 0"),
+    (r"^(Xl1 vdd12d )d1( .*)$", r"\1d1s\2\nVdrain1 d1s d1 dc 0"),
+    IDLE,
+)
+OUTPUT_SWEEP = (
+    (r"^(Xrfeed2 n2 )vg2( .*)$", r"\1vg2s\2\nVsweep2 vg2s vg2 dc 0"),
+    (r"^(Xl3 vdd33 )d3( .*)$", r"\1d3s\2\nVdrain3 d3s d3 dc 0"),
+    IDLE,
+)
+
+
+def sweep_control(source, sense, span):
+    # KLU is ngspice's other sparse solver (see bench/imd3.sp).
+    # Each sweep starts at the bias and runs outward, one half at a time, and each half starts
+    # from a reset circuit. At ff_cold an operating point that began from the last point of the
+    # sweep before it did not converge.
+    return f"""
 .control
 set num_threads=1
 set appendwrite
 option klu
-dc v.xdut.vsweep1 0 {-DRIVER_SPAN} {-SWEEP_STEP}
-write sweeps.raw i(v.xdut.vdrain1)
+dc {source} 0 {-span} {-SWEEP_STEP}
+write sweep.raw {sense}
 reset
-dc v.xdut.vsweep1 0 {DRIVER_SPAN} {SWEEP_STEP}
-write sweeps.raw i(v.xdut.vdrain1)
-reset
-dc v.xdut.vsweep2 0 {-OUTPUT_SPAN} {-SWEEP_STEP}
-write sweeps.raw i(v.xdut.vdrain3)
-reset
-dc v.xdut.vsweep2 0 {OUTPUT_SPAN} {SWEEP_STEP}
-write sweeps.raw i(v.xdut.vdrain3)
+dc {source} 0 {span} {SWEEP_STEP}
+write sweep.raw {sense}
 .endc
 .end
 """
 
-# The AC run is the imd3 bench's own chain, controller included, in a deck of its own. Without
-# the controller, ac's operating point at ss_cold fell back to a transient one and read 2.9 dB
-# more gain.
-AC = f"""
+
+# The AC runs keep the controller. Without it, ac's operating point at ss_cold fell back to a
+# transient one and read 2.9 dB more gain.
+def ac_control(vectors):
+    return f"""
 .control
 set num_threads=1
 option klu
-save v(xdut.g1) v(xdut.g2) v(rfout)
+save {vectors}
 ac lin {GRID_POINTS} {GRID_HZ} {GRID_POINTS * GRID_HZ}
-write ac.raw v(xdut.g1) v(xdut.g2) v(rfout)
+write ac.raw {vectors}
 .endc
 .end
 """
+
+
+DRIVER_AC = "v(xdut.g1) v(g2in) i(vterm)"
+OUTPUT_AC = "v(g2cut) i(vcut) v(xdut.g2) v(rfout)"
 
 
 @dataclass
@@ -89,28 +119,46 @@ class Sweep:
 
 
 @dataclass
+class Tone:
+    """Complex fundamentals of one block's single-tone run at each of its levels."""
+    levels: np.ndarray
+    waves: dict
+
+    def gain(self, name, scale=1.0):
+        """The named fundamental per volt of the chain's source (times scale) at each level."""
+        return self.waves[name] / (scale * source_phasor(self.levels))
+
+
+@dataclass
 class Blocks:
     driver: Sweep
     output: Sweep
-    frequency: np.ndarray
-    gate1: np.ndarray   # v(g1) for 1 V of open-circuit source voltage
-    gate2: np.ndarray
-    out: np.ndarray
+    driver_side: DriverSide
+    output_side: OutputSide
+    driver_tone: Tone = None
+    output_tone: Tone = None
 
 
-def body(params):
-    text = compose(BENCH, params)
-    return text[:text.lower().index("\n.control")] + "\n"
-
-
-def sweep_deck(params):
-    """The imd3 bench's chain with the sweep and sense sources, and the four half sweeps."""
-    text = body(params)
-    for pattern, replacement in EDITS:
+def edited(text, edits):
+    for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE | re.IGNORECASE)
         if count != 1:
             raise SimulationError(f"model blocks: '{pattern}' matched {count} lines of the chain, not 1")
-    return text + SWEEPS
+    return text
+
+
+def body(deck, params, edits=()):
+    """The block deck cut at the strap, with edits, up to its control block."""
+    text = edited(compose(deck, params), CUT + tuple(edits))
+    return text[:text.lower().index("\n.control")] + "\n"
+
+
+def fresh(folder, name):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, name)
+    if os.path.exists(path):
+        os.remove(path)
+    return path
 
 
 def sweep(down, up, sense):
@@ -126,44 +174,43 @@ def sweep(down, up, sense):
     return Sweep(offset, current)
 
 
-def fresh(folder, name):
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, name)
-    if os.path.exists(path):
-        os.remove(path)
-    return path
-
-
-def simulate(folder, params=None):
-    """DC sweeps of both stages and the AC run, in folder; trim codes and other .param in params."""
-    params = params or {}
-    raw = fresh(folder, "sweeps.raw")
-    run("sweeps", sweep_deck(params), folder)
+def stage_sweep(folder, params, stage):
+    """The DC sweep of one stage's gate in its own deck."""
+    if stage == "driver":
+        deck, edits, source, sense, span = DRIVER_DECK, DRIVER_SWEEP, "v.xdut.vsweep1", "i(v.xdut.vdrain1)", DRIVER_SPAN
+    else:
+        deck, edits, source, sense, span = OUTPUT_DECK, OUTPUT_SWEEP, "v.xdut.vsweep2", "i(v.xdut.vdrain3)", OUTPUT_SPAN
+    raw = fresh(folder, "sweep.raw")
+    run("sweep", body(deck, params, edits) + sweep_control(source, sense, span), folder)
     plots = rawfile.read_plots(raw)
-    if len(plots) != 4:
-        raise SimulationError(f"model blocks: {raw} holds {len(plots)} plots, not 4")
-    down1, up1, down2, up2 = plots
+    if len(plots) != 2:
+        raise SimulationError(f"model blocks: {raw} holds {len(plots)} plots, not 2")
+    return sweep(*plots, sense)
 
+
+def ac(folder, deck, params, vectors):
+    """One AC run of a block deck on the model's grid: frequency and each vector."""
     raw = fresh(folder, "ac.raw")
-    run("ac", body(params) + AC, folder)
-    ac = rawfile.read(raw)
-    frequency = ac.real("frequency")
+    run("ac", body(deck, params) + ac_control(vectors), folder)
+    plot = rawfile.read(raw)
+    frequency = plot.real("frequency")
     if len(frequency) != GRID_POINTS or abs(frequency[0] - GRID_HZ) > 1:
-        raise SimulationError("model blocks: the AC run is not on the model's grid")
-    return Blocks(driver=sweep(down1, up1, "i(v.xdut.vdrain1)"),
-                  output=sweep(down2, up2, "i(v.xdut.vdrain3)"),
-                  frequency=frequency,
-                  gate1=ac.vector("v(xdut.g1)"), gate2=ac.vector("v(xdut.g2)"),
-                  out=ac.vector("v(rfout)"))
+        raise SimulationError(f"model blocks: the AC run in {folder} is not on the model's grid")
+    return frequency, [plot.vector(name) for name in vectors.split()]
 
 
-@dataclass
-class Tone:
-    """Complex fundamentals of a single-tone run at each available power."""
-    levels: np.ndarray
-    gate1: np.ndarray
-    gate2: np.ndarray
-    out: np.ndarray
+def driver_ac(folder, params, termination):
+    """The driver deck's AC run with the cut terminated by R parallel C: v(cut), i(cut), v(g1)."""
+    resistance, capacitance = termination
+    params = dict(params or {}, rterm=f"{resistance:.6g}", cterm=f"{capacitance:.6g}")
+    frequency, (gate1, cut, current) = ac(folder, DRIVER_DECK, params, DRIVER_AC)
+    return frequency, cut, current, gate1
+
+
+def output_ac(folder, params):
+    """The output deck's AC run driven at the cut: v(cut), i(cut), v(g2), v(rfout)."""
+    frequency, (cut, current, gate2, out) = ac(folder, OUTPUT_DECK, params, OUTPUT_AC)
+    return frequency, cut, current, gate2, out
 
 
 def fundamental(time, values, start, stop, frequency=TONE_HZ):
@@ -174,19 +221,96 @@ def fundamental(time, values, start, stop, frequency=TONE_HZ):
     return 2 * np.mean(np.interp(grid, time, values) * np.exp(-2j * np.pi * frequency * grid))
 
 
-def tone(folder, levels, params=None):
-    """Run the single-tone deck at six available powers (dBm), the first one small."""
-    if len(levels) != 6:
-        raise SimulationError("model tone: the deck steps through exactly six levels")
+def source_phasor(levels):
+    """The generator's open-circuit fundamental at each available power; it runs as a sine."""
+    return -1j * 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(levels, dtype=float) / 10))
+
+
+def tone(folder, deck, params, levels, names, step, settle):
+    """A block deck's single-tone run at its eight available powers (dBm), the first one small."""
+    if len(levels) != TONE_LEVELS:
+        raise SimulationError(f"model tone: the decks step through exactly {TONE_LEVELS} levels")
     params = dict(params or {})
     params.update({f"l{k}": f"{level:.4f}" for k, level in enumerate(levels)})
-    params["tstep"] = f"{TONE_STEP * 1e9:.4f}n"
-    raw = fresh(folder, "model_tone.raw")
-    run("model_tone", compose(TONE, params), folder)
+    params["tstep"] = f"{step * 1e9:.4f}n"
+    name = os.path.splitext(os.path.basename(deck))[0]
+    raw = fresh(folder, f"{name}.raw")
+    run(name, edited(compose(deck, params), CUT), folder)
     plot = rawfile.read(raw)
     time = plot.real("time")
-    values = {name: plot.real(f"v({name})") for name in ("xdut.g1", "xdut.g2", "rfout")}
-    windows = [(k * TONE_STEP + TONE_SETTLE, (k + 1) * TONE_STEP) for k in range(len(levels))]
-    picked = {name: np.array([fundamental(time, wave, *window) for window in windows])
-              for name, wave in values.items()}
-    return Tone(np.asarray(levels, dtype=float), picked["xdut.g1"], picked["xdut.g2"], picked["rfout"])
+    windows = [(k * step + settle, (k + 1) * step) for k in range(len(levels))]
+    waves = {}
+    for vector in names:
+        wave = plot.real(f"v({vector})")
+        waves[vector] = np.array([fundamental(time, wave, *window) for window in windows])
+    return Tone(np.asarray(levels, dtype=float), waves)
+
+
+def termination_of(admittance):
+    """R and C in parallel behind the DC block that load the cut with admittance at 2.4 GHz."""
+    behind = 1 / (1 / admittance - 1 / (1j * OMEGA * BLOCK_F))
+    if behind.real <= 0 or behind.imag <= 0:
+        raise SimulationError(f"model blocks: the output stage's input admittance {admittance:.4g} S "
+                              "at 2.4 GHz is not a resistor and a capacitor")
+    return 1 / behind.real, behind.imag / OMEGA
+
+
+def source_of(impedance):
+    """The output deck's R in series with L parallel C for the interstage's impedance at 2.4 GHz.
+
+    A positive reactance is L alone. A negative one is the tank above its resonance, with L at
+    the reactance's size, so the source still carries the gate's DC."""
+    if impedance.real <= 0:
+        raise SimulationError(f"model blocks: the interstage's source impedance {impedance:.4g} ohm "
+                              "at 2.4 GHz has no positive resistance")
+    reactance = impedance.imag
+    if reactance > 0:
+        return impedance.real, reactance / OMEGA, OPEN_F
+    inductance = max(-reactance, 1.0) / OMEGA
+    return impedance.real, inductance, (1 - OMEGA * inductance / reactance) / (OMEGA ** 2 * inductance)
+
+
+def driver_tone(folder, params, levels, admittance):
+    """The driver deck's single tone with the cut loaded by the output stage's input admittance."""
+    resistance, capacitance = termination_of(admittance)
+    params = dict(params or {}, rterm=f"{resistance:.8g}", cterm=f"{capacitance:.8g}")
+    return tone(folder, DRIVER_DECK, params, levels, ("g2in",), DRIVER_STEP, DRIVER_SETTLE)
+
+
+def output_tone(folder, params, levels, open_voltage, impedance):
+    """The output deck's single tone from the interstage's Thevenin source at the chain's levels."""
+    resistance, inductance, capacitance = source_of(impedance)
+    params = dict(params or {}, thgain=f"{abs(open_voltage):.8g}", rth=f"{resistance:.8g}",
+                  lth=f"{inductance:.8g}", cth=f"{capacitance:.8g}")
+    return tone(folder, OUTPUT_DECK, params, levels, ("xdut.g2", "rfout"), OUTPUT_STEP, OUTPUT_SETTLE)
+
+
+def simulate(folder, params=None, levels=None):
+    """Every block run at this corner in folder, WORKERS at a time; trim codes and other .param in params.
+
+    levels, when given, takes both sides of the cut and returns the single-tone runs' levels. The
+    tone runs then start as soon as the AC runs are done, ahead of the DC sweeps, since they are
+    the longest."""
+    def where(name):
+        return os.path.join(folder, name)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        terminated = [pool.submit(driver_ac, where(f"driver_ac_{k}"), params, termination)
+                      for k, termination in enumerate(TERMINATIONS)]
+        port = pool.submit(output_ac, where("output_ac"), params)
+        if levels is None:
+            sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]
+        (frequency, *first), (_, *second) = (run.result() for run in terminated)
+        driver_side = DriverSide.from_terminations(frequency, first, second)
+        output_side = OutputSide.from_port(*port.result())
+        tones = [None, None]
+        if levels is not None:
+            chosen = levels(driver_side, output_side)
+            k = int(round(TONE_HZ / GRID_HZ)) - 1
+            tones = [pool.submit(driver_tone, where("driver_tone"), params, chosen, output_side.admittance[k]),
+                     pool.submit(output_tone, where("output_tone"), params, chosen,
+                                 driver_side.open_voltage[k], driver_side.impedance[k])]
+            sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]
+        driver, output = (run.result() for run in sweeps)
+        tones = [run if run is None else run.result() for run in tones]
+    return Blocks(driver, output, driver_side, output_side, *tones)

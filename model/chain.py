@@ -1,36 +1,41 @@
 """The chain's gain and distortion: two polynomial stages joined by the interstage's complex gain.
 
+Every term comes from runs of one stage alone with its real source and load (model/blocks.py),
+never from a run of the whole chain. The chain is cut between the interstage and the output
+stage's gate strap.
+
 Each stage's drain current is a polynomial in its gate's offset from bias,
 
     i(v) = c0 + c1 v + c2 v^2 + ... + cN v^N,
 
-fitted to a DC sweep. We write a stage's output as the gate voltage that would give the same
-current through its linear term, y = (i(v) - c0) / c1, so the next element is a plain voltage
-gain measured by AC analysis of the whole chain:
+fitted to a DC sweep of that gate in the stage's own deck. We write a stage's output as the gate
+voltage that would give the same current through its linear term, y = (i(v) - c0) / c1, so the
+next element is a plain voltage gain:
 
     v1(f) = Hin(f) vs(f)            source to the driver's gate
     v2(f) = Hv(f) y1(f)             driver's gate to the output stage's gate, Hv = v(g2) / v(g1)
     vo(f) = Hout(f) y2(f)           output stage's gate to the load, Hout = v(rfout) / v(g2)
 
-Every frequency of the 20 MHz grid gets its own Hv, so the second-order products of the
-driver at f2 - f1 and near 2f reach the output stage's gate as the interstage passes them, and
-mix there with the tones into 2f1 - f2 and 2f2 - f1. The stages are evaluated in time over one
-50 ns period, so every product of order N lands on its own bin with no truncation.
+The driver's side of the cut is the interstage's Thevenin source with the driver's gate beside it,
+from AC runs of the driver deck with two terminations (DriverSide). The output stage's side is its
+input admittance at the cut, v(g2)/v(cut) and v(rfout)/v(g2), from one AC run of the output deck
+driven at the cut (OutputSide). Joined, each loading the other, they give Hin, Hv and Hout on every
+bin of the 20 MHz grid as the linear chain would. Every bin gets its own Hv, so the second-order
+products of the driver at f2 - f1 and near 2f reach the output stage's gate as the interstage
+passes them, and mix there with the tones into 2f1 - f2 and 2f2 - f1. The stages are evaluated in
+time over one 50 ns period, so every product of order N lands on its own bin with no truncation.
 
 A DC sweep leaves out what acts only at RF: the gate capacitances' bias dependence, which
 detunes the interstage, and the drains' swing. Each stage therefore adds an odd envelope term
 
-    e(t) = Re{ (b3 |u|^2 + b5 |u|^4 + b7 |u|^6) u },
+    e(t) = Re{ (b3 |u|^2 + b5 |u|^4 + b7 |u|^6 + b9 |u|^8) u },
 
 where u is the analytic in-band part of its gate voltage and the b are complex (gain and phase
 change with amplitude). A single tone of amplitude A sees the stage's gain scaled by
-1 + b3 A^2 + b5 A^4 + b7 A^6, so the b are fitted to each stage's gain at 2.4 GHz in a
-single-tone run of the chain at five levels above a small one, after the polynomials have taken
-their share. Three terms, not two: at ss_hot on the extracted core b3 and b5 left a fit residual
-of 0.0023 and the model 5.1 dB off the transistors; with b7 the residual is 0.00015 (CI run of
-e1972a7, refitted from its raw files). Where the chain sits near an IMD3 null (ss_hot at trim
-code 14) the fitted terms still leave the model 11.7 dB off: a single-tone fit of the whole
-chain does not settle the two-tone figure there (doc/failures.md).
+1 + b3 A^2 + ... + b9 A^8 beyond its polynomial's share, so each stage's b are fitted to a
+single-tone run of its own block at seven levels above a small one: the driver's with the cut
+loaded by the output stage's input admittance at 2.4 GHz, the output stage's driven from the
+interstage's Thevenin source at 2.4 GHz, both at the chain's source levels.
 """
 
 from dataclasses import dataclass
@@ -47,8 +52,9 @@ F2_HZ = 2.42e9
 ORDER = 7
 MIN_POINTS = 20
 BAND_HZ = (1.2e9, 3.6e9)   # the in-band part that the envelope term acts on
-ENVELOPE_TERMS = 3          # b3, b5 and b7
-SMALL_SIGNAL_DB = 0.2       # small-tone gain of the single-tone run against the AC run
+ENVELOPE_TERMS = 4          # b3, b5, b7 and b9
+SMALL_SIGNAL_DB = 0.2       # a block's small-tone gain against its linear network's
+TONE_HZ = 2.4e9             # the blocks' single tone
 
 
 class ModelError(ValueError):
@@ -69,7 +75,7 @@ def analytic(v):
 class Stage:
     """Drain current against gate offset, as a power series about the bias point."""
     coefficients: np.ndarray   # c0 ... cN in A/V^k
-    envelope: np.ndarray = None   # b3, b5, b7 in 1/V^2, 1/V^4, 1/V^6
+    envelope: np.ndarray = None   # b3, b5, b7, b9 in 1/V^2, 1/V^4, 1/V^6, 1/V^8
     span: float = np.inf       # the gate offsets that the fit covered, +/- V
 
     def __post_init__(self):
@@ -122,6 +128,112 @@ class Stage:
         gain = sum(b * magnitude ** (k + 1) for k, b in enumerate(self.envelope))
         return self.normalized(v) + np.real(gain * u)
 
+    def describe(self, amplitude, frequency=TONE_HZ):
+        """Fundamental out per volt of a single tone's amplitude at the gate, at each amplitude."""
+        k = int(round(frequency / GRID_HZ))
+        phase = 2 * np.pi * k * np.arange(SAMPLES) / SAMPLES
+        return np.array([np.fft.rfft(self.output(a * np.cos(phase)))[k] * 2 / SAMPLES / a
+                         for a in np.atleast_1d(amplitude)])
+
+    def fit_envelope(self, amplitude, gain, small_signal):
+        """Fit the envelope terms to one block's single-tone run; the largest miss that is left.
+
+        amplitude is the stage's gate amplitude at each level as the model's linear network gives
+        it, the first one small, and gain the block's complex gain at each level (output per volt
+        of source). Each level's gain against the first is matched by the stage's describing
+        function against its own at the first amplitude. small_signal is the linear network's
+        gain of the same block, which the first level must read."""
+        amplitude = np.asarray(amplitude, dtype=float)
+        gain = np.asarray(gain, dtype=complex)
+        if amplitude.shape != gain.shape or amplitude.ndim != 1:
+            raise ModelError("each tone level needs one gate amplitude and one gain")
+        if len(amplitude) < ENVELOPE_TERMS + 1:
+            raise ModelError(f"{len(amplitude)} tone levels are too few for {ENVELOPE_TERMS} envelope terms")
+        if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(gain))) or \
+                np.any(amplitude <= 0) or np.any(gain == 0):
+            raise ModelError("a tone level has no fundamental")
+        if np.any(amplitude[1:] < 10 ** (10 / 20) * amplitude[0]):
+            raise ModelError("the first tone level must be small, 10 dB under the others")
+        if abs(gain[0] / small_signal - 1) > 10 ** (SMALL_SIGNAL_DB / 20) - 1:
+            raise ModelError(f"at the small tone the block's gain reads {abs(gain[0]):.4g} at "
+                             f"{np.degrees(np.angle(gain[0])):.1f} deg and the linear network's "
+                             f"{abs(small_signal):.4g} at {np.degrees(np.angle(small_signal)):.1f} deg: "
+                             "the runs are not of one circuit at one bias")
+        self.envelope = np.zeros(ENVELOPE_TERMS, dtype=complex)
+        base = self.describe(amplitude)
+        ratio = gain / gain[0]
+        powers = np.stack([amplitude ** (2 * (k + 1)) for k in range(ENVELOPE_TERMS)], axis=1)
+        # ratio (base0 + b.p0) = base + b.p, which is linear in b
+        matrix = powers[1:] - ratio[1:, None] * powers[0]
+        self.envelope = np.linalg.lstsq(matrix, ratio[1:] * base[0] - base[1:], rcond=None)[0]
+        fitted = self.describe(amplitude)
+        return float(np.max(np.abs(fitted / fitted[0] - ratio)))
+
+
+@dataclass
+class DriverSide:
+    """The driver's side of the cut per volt of the chain's open-circuit source, on the grid.
+
+    v(cut) = open_voltage - impedance i(cut) and v(g1) = gate_open + gate_per_amp i(cut), with
+    i(cut) the current into the output stage's side."""
+    frequency: np.ndarray
+    open_voltage: np.ndarray
+    impedance: np.ndarray
+    gate_open: np.ndarray
+    gate_per_amp: np.ndarray
+
+    @classmethod
+    def from_terminations(cls, frequency, first, second):
+        """From two runs with different terminations, each (v(cut), i(cut), v(g1)) on every bin."""
+        (cut_a, current_a, gate_a), (cut_b, current_b, gate_b) = (
+            [np.asarray(v, dtype=complex) for v in run] for run in (first, second))
+        vectors = (cut_a, current_a, gate_a, cut_b, current_b, gate_b)
+        if not all(v.shape == np.shape(frequency) for v in vectors):
+            raise ModelError("each termination's run needs v(cut), i(cut) and v(g1) on every bin")
+        if not all(np.all(np.isfinite(v)) for v in vectors):
+            raise ModelError("a termination's run holds NaN points")
+        step = current_a - current_b
+        if np.any(np.abs(step) <= 1e-9 * np.maximum(np.abs(current_a), np.abs(current_b))):
+            raise ModelError("the two terminations draw the same current from the cut on some bin")
+        impedance = -(cut_a - cut_b) / step
+        per_amp = (gate_a - gate_b) / step
+        return cls(np.asarray(frequency, dtype=float), cut_a + impedance * current_a, impedance,
+                   gate_a - per_amp * current_a, per_amp)
+
+
+@dataclass
+class OutputSide:
+    """The output stage's side of the cut on the grid: its input admittance, v(g2)/v(cut) and
+    v(rfout)/v(g2)."""
+    frequency: np.ndarray
+    admittance: np.ndarray
+    gate: np.ndarray
+    out: np.ndarray
+
+    @classmethod
+    def from_port(cls, frequency, cut, current, gate2, out):
+        """From one run driven at the cut: v(cut), i(cut) into the stage, v(g2) and v(rfout)."""
+        vectors = [np.asarray(v, dtype=complex) for v in (cut, current, gate2, out)]
+        if not all(v.shape == np.shape(frequency) for v in vectors):
+            raise ModelError("the output stage's run needs v(cut), i(cut), v(g2) and v(rfout) on every bin")
+        if not all(np.all(np.isfinite(v)) for v in vectors):
+            raise ModelError("the output stage's run holds NaN points")
+        cut, current, gate2, out = vectors
+        if np.any(cut == 0) or np.any(gate2 == 0):
+            raise ModelError("the output stage's run has no voltage at the cut or its gate on some bin")
+        return cls(np.asarray(frequency, dtype=float), current / cut, gate2 / cut, out / gate2)
+
+
+def joined(driver_side, output_side):
+    """v(cut), v(g1), v(g2) and v(rfout) per volt of source, with each side loading the other."""
+    if driver_side.frequency.shape != output_side.frequency.shape or \
+            np.max(np.abs(driver_side.frequency - output_side.frequency)) > 1.0:
+        raise ModelError("the two sides of the cut are not on the same bins")
+    cut = driver_side.open_voltage / (1 + driver_side.impedance * output_side.admittance)
+    gate1 = driver_side.gate_open + driver_side.gate_per_amp * output_side.admittance * cut
+    gate2 = output_side.gate * cut
+    return cut, gate1, gate2, output_side.out * gate2
+
 
 @dataclass
 class Chain:
@@ -133,8 +245,14 @@ class Chain:
     h_out: np.ndarray
 
     @classmethod
+    def from_blocks(cls, driver, output, driver_side, output_side):
+        """Transfer functions of the two sides of the cut joined, each loading the other."""
+        _, gate1, gate2, out = joined(driver_side, output_side)
+        return cls.from_ac(driver, output, driver_side.frequency, gate1, gate2, out)
+
+    @classmethod
     def from_ac(cls, driver, output, frequency, gate1, gate2, out):
-        """Transfer functions from one AC run of the chain driven by its source (1 V open circuit)."""
+        """Transfer functions from the chain's gates and load per volt of open-circuit source."""
         frequency = np.asarray(frequency, dtype=float)
         expected = GRID_HZ * np.arange(1, SAMPLES // 2)
         if frequency.shape != expected.shape or np.max(np.abs(frequency - expected)) > 1.0:
@@ -233,45 +351,6 @@ class Chain:
         k = self._bin(frequency)
         return (np.fft.rfft(gate1)[k] * 2 / SAMPLES, np.fft.rfft(gate2)[k] * 2 / SAMPLES, out[k])
 
-    def fit_envelopes(self, levels, gate1, gate2, out, passes=3):
-        """Fit both stages' envelope terms to a single-tone run of the chain.
-
-        levels are the tone's available powers (dBm), the first one small; gate1, gate2 and out
-        the complex fundamentals that the run gave at each. Each stage's gain (source to g2 for
-        the driver, which takes the input's own small change along, g2 to the load for the
-        output stage) against its small-signal value is matched at every level."""
-        levels = np.asarray(levels, dtype=float)
-        gate1, gate2, out = (np.asarray(v, dtype=complex) for v in (gate1, gate2, out))
-        if not (len(levels) == len(gate1) == len(gate2) == len(out)):
-            raise ModelError("each tone level needs its three fundamentals")
-        if len(levels) < ENVELOPE_TERMS + 1:
-            raise ModelError(f"{len(levels)} tone levels are too few for {ENVELOPE_TERMS} envelope terms")
-        if not all(np.all(np.isfinite(v)) and np.all(v != 0) for v in (gate1, gate2, out)):
-            raise ModelError("a tone level has no fundamental")
-        if np.any(levels[1:] <= levels[0] + 10):
-            raise ModelError("the first tone level must be small, 10 dB under the others")
-        small = self.tone(levels[0])
-        for name, measured, modelled in (("driver's gate", gate1[0], small[0]), ("load", out[0], small[2])):
-            if abs(20 * np.log10(abs(measured / modelled))) > SMALL_SIGNAL_DB:
-                raise ModelError(f"at the small tone the {name} reads {abs(measured):.4g} V in the run and "
-                                 f"{abs(modelled):.4g} V in the AC model: the two runs are not at one bias")
-        source = 10 ** (levels / 20)
-        measured_driver = gate2 / source / (gate2[0] / source[0])
-        measured_output = out / gate2 / (out[0] / gate2[0])
-        for _ in range(passes):
-            model = np.array([self.tone(level) for level in levels])
-            model_driver = model[:, 1] / source / (model[0, 1] / source[0])
-            model_output = model[:, 2] / model[:, 1] / (model[0, 2] / model[0, 1])
-            for stage, amplitude, miss in ((self.driver, np.abs(gate1), measured_driver - model_driver),
-                                           (self.output, np.abs(gate2), measured_output - model_output)):
-                powers = np.stack([amplitude[1:] ** (2 * (k + 1)) for k in range(ENVELOPE_TERMS)], axis=1)
-                stage.envelope = stage.envelope + np.linalg.lstsq(powers, miss[1:], rcond=None)[0]
-        model = np.array([self.tone(level) for level in levels])
-        model_driver = model[:, 1] / source / (model[0, 1] / source[0])
-        model_output = model[:, 2] / model[:, 1] / (model[0, 2] / model[0, 1])
-        return max(np.max(np.abs(measured_driver - model_driver)),
-                   np.max(np.abs(measured_output - model_output)))
-
 
 def fit_chain(blocks, peak_dbm, margin=1.3, order=ORDER):
     """A chain whose stages are fitted over the gate swings that peak_dbm of output per tone gives.
@@ -284,12 +363,9 @@ def fit_chain(blocks, peak_dbm, margin=1.3, order=ORDER):
 
     span1 = np.max(np.abs(blocks.driver.offset))
     span2 = np.max(np.abs(blocks.output.offset))
-    chain = None
     for _ in range(2):
-        driver, output = stages(span1, span2)
-        chain = Chain.from_ac(driver, output, blocks.frequency, blocks.gate1, blocks.gate2, blocks.out)
+        chain = Chain.from_blocks(*stages(span1, span2), blocks.driver_side, blocks.output_side)
         peak1, peak2 = chain.gate_peaks(chain.drive_for(peak_dbm))
         span1 = min(margin * peak1, np.max(np.abs(blocks.driver.offset)))
         span2 = min(margin * peak2, np.max(np.abs(blocks.output.offset)))
-    driver, output = stages(span1, span2)
-    return Chain.from_ac(driver, output, blocks.frequency, blocks.gate1, blocks.gate2, blocks.out)
+    return Chain.from_blocks(*stages(span1, span2), blocks.driver_side, blocks.output_side)

@@ -1,8 +1,11 @@
 import numpy as np
 import pytest
 
+from bench.deck import SimulationError, inline
+from model import blocks
 from model.blocks import fundamental
-from model.chain import F1_HZ, F2_HZ, GRID_HZ, SAMPLES, Chain, ModelError, Stage
+from model.chain import (F1_HZ, F2_HZ, GRID_HZ, SAMPLES, Chain, DriverSide, ModelError, OutputSide, Stage,
+                         joined)
 
 GRID = GRID_HZ * np.arange(1, SAMPLES // 2)
 VOLTS_PER_AVAILABLE = 2 * np.sqrt(2 * 50 * 1e-3)   # source amplitude at 0 dBm
@@ -187,64 +190,201 @@ def test_chain_refuses_nan_in_the_ac_run():
         Chain.from_ac(linear(), linear(), GRID, ones, broken, ones)
 
 
-# envelope terms
+# the cut: each side's linear network and the two joined
 
-def single_tone_run(chain, levels):
-    rows = np.array([chain.tone(level) for level in levels])
-    return rows[:, 0], rows[:, 1], rows[:, 2]
+def ladder(frequency, termination):
+    """A known driver side: 1 V behind 50 ohm into g1 (shunt C and R), then a series R-L to the cut.
 
-
-def test_envelope_fit_recovers_known_terms_in_both_stages():
-    truth = flat_chain(cubic(1.5), cubic(-0.4), h_v=2.0, h_out=3.0)
-    truth.driver.envelope = np.array([-0.9 + 0.3j, 4.0 - 1.0j, -20.0 + 6.0j])
-    truth.output.envelope = np.array([-0.2 - 0.1j, 0.5 + 0.2j, -1.5 + 0.5j])
-    levels = [level_for(1e-3)] + [level_for(a) for a in (0.02, 0.04, 0.06, 0.08, 0.1)]
-    gate1, gate2, out = single_tone_run(truth, levels)
-
-    model = flat_chain(cubic(1.5), cubic(-0.4), h_v=2.0, h_out=3.0)
-    residual = model.fit_envelopes(levels, gate1, gate2, out)
-    assert residual < 1e-6
-    assert model.driver.envelope == pytest.approx(truth.driver.envelope, rel=1e-3, abs=1e-4)
-    assert model.output.envelope == pytest.approx(truth.output.envelope, rel=1e-3, abs=1e-4)
+    Returns v(cut), i(cut) into the termination and v(g1) for a termination admittance."""
+    omega = 2 * np.pi * frequency
+    source, shunt, series = 50.0, 1 / 400 + 1j * omega * 0.6e-12, 12.0 + 1j * omega * 2e-9
+    nodal = np.zeros((len(frequency), 2, 2), dtype=complex)
+    nodal[:, 0, 0] = 1 / source + shunt + 1 / series
+    nodal[:, 0, 1] = nodal[:, 1, 0] = -1 / series
+    nodal[:, 1, 1] = 1 / series + termination
+    drive = np.zeros((len(frequency), 2), dtype=complex)
+    drive[:, 0] = 1 / source
+    gate1, cut = np.linalg.solve(nodal, drive[..., None])[..., 0].T
+    return cut, termination * cut, gate1
 
 
-def test_envelope_term_acts_on_imd3_as_a_cubic_would():
+def ladder_thevenin(frequency):
+    omega = 2 * np.pi * frequency
+    source, shunt, series = 50.0, 1 / 400 + 1j * omega * 0.6e-12, 12.0 + 1j * omega * 2e-9
+    front = 1 / (1 / source + shunt)
+    return front / source, series + front, front
+
+
+def stage_input(frequency):
+    """A known output side: 3 ohm into a gate of 0.9 pF and 800 ohm, 40 mS into 50 ohm beside 1 pF."""
+    omega = 2 * np.pi * frequency
+    gate = 1 / 800 + 1j * omega * 0.9e-12
+    admittance = 1 / (3.0 + 1 / gate)
+    ratio = 1 / (1 + 3.0 * gate)
+    out = -0.04 / (1 / 50 + 1j * omega * 1e-12)
+    return admittance, ratio, out
+
+
+def test_thevenin_from_two_terminations_of_a_known_network():
+    open_voltage, impedance, front = ladder_thevenin(GRID)
+    runs = [ladder(GRID, np.full(len(GRID), 1 / r, dtype=complex)) for r in (50.0, 1000.0)]
+    side = DriverSide.from_terminations(GRID, *runs)
+    assert side.open_voltage == pytest.approx(open_voltage, rel=1e-9)
+    assert side.impedance == pytest.approx(impedance, rel=1e-9)
+    assert side.gate_open == pytest.approx(open_voltage, rel=1e-9)
+    assert side.gate_per_amp == pytest.approx(-front, rel=1e-9)
+
+
+def test_thevenin_is_the_same_from_the_terminations_in_either_order():
+    runs = [ladder(GRID, np.full(len(GRID), 1 / r + 1j * 1e-3, dtype=complex)) for r in (30.0, 700.0)]
+    one, other = DriverSide.from_terminations(GRID, *runs), DriverSide.from_terminations(GRID, *runs[::-1])
+    assert one.impedance == pytest.approx(other.impedance, rel=1e-9)
+    assert one.open_voltage == pytest.approx(other.open_voltage, rel=1e-9)
+
+
+def test_joined_sides_give_the_direct_answer_of_the_whole_network():
+    admittance, ratio, transfer = stage_input(GRID)
+    driver = DriverSide.from_terminations(
+        GRID, *[ladder(GRID, np.full(len(GRID), 1 / r, dtype=complex)) for r in (50.0, 1000.0)])
+    # the output side as its own run would read it: 1 V at the cut
+    output = OutputSide.from_port(GRID, np.ones(len(GRID)), admittance, ratio, ratio * transfer)
+    cut, gate1, gate2, out = joined(driver, output)
+    direct_cut, _, direct_gate1 = ladder(GRID, admittance)
+    assert cut == pytest.approx(direct_cut, rel=1e-9)
+    assert gate1 == pytest.approx(direct_gate1, rel=1e-9)
+    assert gate2 == pytest.approx(direct_cut * ratio, rel=1e-9)
+    assert out == pytest.approx(direct_cut * ratio * transfer, rel=1e-9)
+    chain = Chain.from_blocks(linear(), linear(), driver, output)
+    assert chain.h_v == pytest.approx(direct_cut * ratio / direct_gate1, rel=1e-9)
+    k = int(round(2.4e9 / GRID_HZ)) - 1
+    assert chain.gain() == pytest.approx(20 * np.log10(2 * abs(out[k])), abs=1e-9)
+
+
+def test_terminations_that_draw_the_same_current_are_refused():
+    run = ladder(GRID, np.full(len(GRID), 1 / 50.0, dtype=complex))
+    with pytest.raises(ModelError, match="same current"):
+        DriverSide.from_terminations(GRID, run, run)
+
+
+def test_a_short_or_broken_termination_run_is_refused():
+    first, second = (ladder(GRID, np.full(len(GRID), 1 / r, dtype=complex)) for r in (50.0, 1000.0))
+    with pytest.raises(ModelError):
+        DriverSide.from_terminations(GRID, first, tuple(v[:-1] for v in second))
+    broken = tuple(v.copy() for v in second)
+    broken[1][300] = np.nan
+    with pytest.raises(ModelError):
+        DriverSide.from_terminations(GRID, first, broken)
+
+
+def test_an_output_run_with_no_voltage_or_a_nan_is_refused():
+    ones = np.ones(len(GRID), dtype=complex)
+    cut = ones.copy()
+    cut[10] = 0
+    with pytest.raises(ModelError):
+        OutputSide.from_port(GRID, cut, ones, ones, ones)
+    out = ones.copy()
+    out[10] = np.nan
+    with pytest.raises(ModelError):
+        OutputSide.from_port(GRID, ones, ones, ones, out)
+    with pytest.raises(ModelError):
+        OutputSide.from_port(GRID, ones[:-1], ones[:-1], ones[:-1], ones[:-1])
+
+
+def test_sides_on_different_bins_are_not_joined():
+    driver = DriverSide.from_terminations(
+        GRID, *[ladder(GRID, np.full(len(GRID), 1 / r, dtype=complex)) for r in (50.0, 1000.0)])
+    ones = np.ones(len(GRID) - 1, dtype=complex)
+    with pytest.raises(ModelError):
+        joined(driver, OutputSide.from_port(GRID[:-1], ones, ones, ones, ones))
+
+
+# envelope terms, each stage from its own block
+
+AMPLITUDES = np.array([1e-3, 0.05, 0.08, 0.12, 0.15, 0.2, 0.25, 0.3])
+
+
+def test_describing_function_of_a_cubic_and_of_an_envelope_term():
+    stage = Stage(np.array([0.0, 1.0, 0.4, 0.8]))
+    assert stage.describe(AMPLITUDES) == pytest.approx(1 + 0.75 * 0.8 * AMPLITUDES ** 2, rel=1e-9)
+    stage = Stage(np.array([0.0, 1.0]), envelope=np.array([-2.0 + 1.0j, 0.0, 0.0, 0.0]))
+    assert stage.describe(AMPLITUDES) == pytest.approx(1 + (-2.0 + 1.0j) * AMPLITUDES ** 2, rel=1e-9)
+
+
+def test_envelope_fit_recovers_a_known_stage_behind_any_linear_gain():
+    truth = Stage(np.array([1e-3, 0.05, 0.02, 0.04, -0.03]),
+                  envelope=np.array([-0.9 + 0.3j, 4.0 - 1.0j, -20.0 + 6.0j, 60.0 - 30.0j]))
+    block = 3.2 * np.exp(0.7j)
+    gain = block * truth.describe(AMPLITUDES) / truth.describe(AMPLITUDES[:1])
+    model = Stage(truth.coefficients.copy())
+    residual = model.fit_envelope(AMPLITUDES, gain, block)
+    assert residual < 1e-9
+    assert model.envelope == pytest.approx(truth.envelope, rel=1e-6)
+
+
+def test_envelope_fit_reads_the_sign_of_b3():
+    for b3 in (-1.5, 1.5):
+        gain = 1 + b3 * AMPLITUDES ** 2
+        model = Stage(np.array([0.0, 1.0]))
+        model.fit_envelope(AMPLITUDES, gain, gain[0])
+        assert model.envelope[0].real == pytest.approx(b3, rel=1e-3)
+
+
+def test_envelope_fit_takes_the_polynomials_share_first():
+    # a stage whose block compresses exactly as its cubic says needs no envelope term
+    stage = Stage(np.array([0.0, 1.0, 0.0, -2.0]))
+    gain = 5.0 * stage.describe(AMPLITUDES)
+    assert stage.fit_envelope(AMPLITUDES, gain, gain[0]) < 1e-12
+    assert np.max(np.abs(stage.envelope)) < 1e-6
+
+
+def test_envelope_fit_leaves_a_residual_where_three_terms_cant_follow():
+    # levels that alternate 1% up and down: no even power series of the amplitude follows them
+    gain = 1 + 0.01 * np.array([0, 1, -1, 1, -1, 1, -1, 1])
+    stage = Stage(np.array([0.0, 1.0]))
+    assert 2e-3 < stage.fit_envelope(AMPLITUDES, gain, gain[0]) < 0.02
+
+
+def test_envelope_fit_refuses_a_block_at_another_bias():
+    gain = 1 - 2 * AMPLITUDES ** 2
+    stage = Stage(np.array([0.0, 1.0]))
+    with pytest.raises(ModelError, match="not of one circuit"):
+        stage.fit_envelope(AMPLITUDES, gain, 10 ** (0.5 / 20))
+    with pytest.raises(ModelError, match="not of one circuit"):
+        stage.fit_envelope(AMPLITUDES, gain, np.exp(0.1j))
+
+
+def test_envelope_fit_refuses_a_large_first_level():
+    amplitude = AMPLITUDES.copy()
+    amplitude[0] = 0.03
+    with pytest.raises(ModelError, match="small"):
+        Stage(np.array([0.0, 1.0])).fit_envelope(amplitude, np.ones(len(amplitude)), 1.0)
+
+
+def test_envelope_fit_refuses_missing_or_garbled_levels():
+    gain = 1 - 2 * AMPLITUDES ** 2
+    stage = Stage(np.array([0.0, 1.0]))
+    with pytest.raises(ModelError):
+        stage.fit_envelope(AMPLITUDES, gain[:-1], 1.0)
+    with pytest.raises(ModelError):
+        stage.fit_envelope(AMPLITUDES[:4], gain[:4], 1.0)
+    broken = gain.astype(complex)
+    broken[3] = np.nan
+    with pytest.raises(ModelError):
+        stage.fit_envelope(AMPLITUDES, broken, 1.0)
+    broken[3] = 0
+    with pytest.raises(ModelError):
+        stage.fit_envelope(AMPLITUDES, broken, 1.0)
+
+
+def test_an_envelope_term_acts_on_imd3_as_a_cubic_would():
     # b3 A^2 on one tone is 3/4 a3 A^2, so b3 = 3/4 a3 gives the same IM3 as the polynomial
     a3, amplitude = 0.8, 0.05
     polynomial = flat_chain(cubic(a3), linear())
     envelope = flat_chain(cubic(0.0), linear())
-    envelope.driver.envelope = np.array([0.75 * a3, 0.0, 0.0])
+    envelope.driver.envelope = np.array([0.75 * a3, 0.0, 0.0, 0.0])
     level = level_for(amplitude)
     assert envelope.two_tone(level)["imd3_dbc"] == pytest.approx(
         polynomial.two_tone(level)["imd3_dbc"], abs=0.1)
-
-
-def test_envelope_fit_refuses_a_large_first_level():
-    chain = flat_chain(cubic(1.0), linear())
-    levels = [level_for(a) for a in (0.02, 0.03, 0.04, 0.06, 0.08, 0.1)]
-    with pytest.raises(ModelError):
-        chain.fit_envelopes(levels, *single_tone_run(chain, levels))
-
-
-def test_envelope_fit_refuses_runs_at_another_bias():
-    truth = flat_chain(cubic(1.0), linear(), h_out=2.0)
-    levels = [level_for(1e-3)] + [level_for(a) for a in (0.02, 0.04, 0.06, 0.08, 0.1)]
-    gate1, gate2, out = single_tone_run(truth, levels)
-    model = flat_chain(cubic(1.0), linear(), h_out=2.6)
-    with pytest.raises(ModelError):
-        model.fit_envelopes(levels, gate1, gate2, out)
-
-
-def test_envelope_fit_refuses_a_missing_level():
-    chain = flat_chain(cubic(1.0), linear())
-    levels = [level_for(1e-3)] + [level_for(a) for a in (0.02, 0.04, 0.06, 0.08, 0.1)]
-    gate1, gate2, out = single_tone_run(chain, levels)
-    with pytest.raises(ModelError):
-        chain.fit_envelopes(levels, gate1[:-1], gate2, out)
-    gate2 = gate2.copy()
-    gate2[3] = np.nan
-    with pytest.raises(ModelError):
-        chain.fit_envelopes(levels, gate1, gate2, out)
 
 
 # the single-tone run's reading
@@ -258,7 +398,6 @@ def test_fundamental_reads_amplitude_and_phase():
 
 
 def test_fundamental_refuses_a_window_past_the_run():
-    from bench.deck import SimulationError
     time = np.linspace(0, 10e-9, 10001)
     with pytest.raises(SimulationError):
         fundamental(time, np.sin(time), 5e-9, 15e-9)
@@ -276,19 +415,73 @@ class HalfSweep:
 
 
 def test_sweep_joins_its_halves_in_rising_order():
-    from model.blocks import sweep
     down = HalfSweep(np.linspace(0, -0.5, 251), 0.005 + 0.05 * np.linspace(0, -0.5, 251))
     up = HalfSweep(np.linspace(0, 0.5, 251), 0.005 + 0.05 * np.linspace(0, 0.5, 251))
-    joined = sweep(down, up, "i")
-    assert np.all(np.diff(joined.offset) > 0)
-    assert len(joined.offset) == 501
-    assert joined.current[250] == pytest.approx(0.005)
+    whole = blocks.sweep(down, up, "i")
+    assert np.all(np.diff(whole.offset) > 0)
+    assert len(whole.offset) == 501
+    assert whole.current[250] == pytest.approx(0.005)
 
 
 def test_sweep_refuses_halves_that_start_at_different_biases():
-    from bench.deck import SimulationError
-    from model.blocks import sweep
     down = HalfSweep(np.linspace(0, -0.5, 251), 0.00496 + 0.05 * np.linspace(0, -0.5, 251))
     up = HalfSweep(np.linspace(0, 0.5, 251), 0.005 + 0.05 * np.linspace(0, 0.5, 251))
     with pytest.raises(SimulationError):
-        sweep(down, up, "i")
+        blocks.sweep(down, up, "i")
+
+
+def test_tone_gain_is_per_volt_of_the_generators_sine():
+    # the generator runs as a sine, so a wave of twice its amplitude and in phase reads 2
+    time = np.linspace(0, 30e-9, 60001)
+    level = -10.0
+    amplitude = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10))
+    wave = 2 * amplitude * np.sin(2 * np.pi * 2.4e9 * time)
+    run = blocks.Tone(np.array([level]), {"out": np.array([fundamental(time, wave, 10e-9, 20e-9)])})
+    assert run.gain("out")[0] == pytest.approx(2.0, rel=1e-3)
+    assert run.gain("out", 4.0)[0] == pytest.approx(0.5, rel=1e-3)
+
+
+# the block decks' sources and loads at 2.4 GHz
+
+def test_termination_loads_the_cut_with_the_admittance_asked_for():
+    omega = 2 * np.pi * 2.4e9
+    asked = 1.3e-3 + 13.3e-3j
+    resistance, capacitance = blocks.termination_of(asked)
+    behind = 1 / resistance + 1j * omega * capacitance
+    assert 1 / (1 / behind + 1 / (1j * omega * blocks.BLOCK_F)) == pytest.approx(asked, rel=1e-9)
+    assert resistance == pytest.approx(1 / 1.3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("admittance", [-1e-3 + 10e-3j, 1e-3 - 10e-3j])
+def test_termination_refuses_what_r_and_c_cant_give(admittance):
+    with pytest.raises(SimulationError):
+        blocks.termination_of(admittance)
+
+
+@pytest.mark.parametrize("impedance", [13.6 + 31.7j, 20.0 - 45.0j, 8.0 - 0.5j])
+def test_source_gives_the_interstages_impedance_in_either_sign(impedance):
+    omega = 2 * np.pi * 2.4e9
+    resistance, inductance, capacitance = blocks.source_of(impedance)
+    assert inductance > 0 and capacitance > 0
+    made = resistance + 1 / (1 / (1j * omega * inductance) + 1j * omega * capacitance)
+    assert made == pytest.approx(impedance, rel=1e-6, abs=1e-6)
+
+
+def test_source_refuses_a_resistance_that_is_not_positive():
+    with pytest.raises(SimulationError):
+        blocks.source_of(-5.0 + 30.0j)
+
+
+def test_block_edits_each_match_one_line_of_the_chain():
+    for deck, edits in ((blocks.DRIVER_DECK, blocks.DRIVER_SWEEP), (blocks.OUTPUT_DECK, blocks.OUTPUT_SWEEP)):
+        text = blocks.edited("\n".join(inline(deck)), blocks.CUT + edits)
+        assert "Xstrap2 g2cut g2 " in text
+        assert text.count("Xtac ") == 0
+
+
+def test_an_edit_that_matches_no_line_or_two_fails():
+    with pytest.raises(SimulationError, match="matched 0"):
+        blocks.edited("Xa 1 2 r\n", ((r"^Xb .*$", "Xc"),))
+    with pytest.raises(SimulationError, match="matched 2"):
+        blocks.edited("Xa 1 2 r\nXa 3 4 r\n", ((r"^Xa .*$", "Xc"),))
+

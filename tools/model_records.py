@@ -69,12 +69,12 @@ def code_point(folder, envelopes, drive_code, output_code):
     """IMD3 at the target for one pair of codes; the envelope terms stay those of the nominal codes."""
     params = {"trim_d_code": drive_code, "trim_o_code": output_code}
     try:
-        sweeps = block_runs.simulate(os.path.join(folder, f"code_d{drive_code:02d}_o{output_code:02d}"), params)
-        chain = fit_chain(sweeps, FIT_DBM)
+        blocks = block_runs.simulate(os.path.join(folder, f"code_d{drive_code:02d}_o{output_code:02d}"), params)
+        chain = fit_chain(blocks, FIT_DBM)
         chain.driver.envelope, chain.output.envelope = (np.array(e) for e in envelopes)
         result = chain.two_tone(chain.drive_for(TARGET_DBM))
-        driver_ma = np.interp(0.0, sweeps.driver.offset, sweeps.driver.current) * 1e3
-        output_ma = np.interp(0.0, sweeps.output.offset, sweeps.output.current) * 1e3
+        driver_ma = np.interp(0.0, blocks.driver.offset, blocks.driver.current) * 1e3
+        output_ma = np.interp(0.0, blocks.output.offset, blocks.output.current) * 1e3
         return [drive_code, output_code, f"{driver_ma:.4f}", f"{output_ma:.4f}",
                 f"{result['imd3_dbc']:.2f}", f"{chain.chain_ratio():+.4f}", "ok"]
     except (ModelError, block_runs.SimulationError) as error:
@@ -108,9 +108,10 @@ def nominal(folder, drive_code, output_code):
     second = chain.two_tone(TARGET_DBM - chain.gain() + 1)
     change = second["tone_dbm"] - first["tone_dbm"] - 2
     write("model", ["trim_d_code", "trim_o_code", "imd3_dbc", "gain_change_db", "chain_a3_a1",
-                    "driver_a3_a1", "output_a3_a1", "fit_residual", "status"],
+                    "driver_a3_a1", "output_a3_a1", "fit_residual_driver", "fit_residual_output", "status"],
           [[drive_code, output_code, f"{result['imd3_dbc']:.2f}", f"{change:+.4f}", f"{chain.chain_ratio():+.4f}",
-            f"{chain.driver.rf_ratio():+.4f}", f"{chain.output.rf_ratio():+.4f}", f"{residual:.4f}", "ok"]],
+            f"{chain.driver.rf_ratio():+.4f}", f"{chain.output.rf_ratio():+.4f}", f"{residual['driver']:.4f}",
+            f"{residual['output']:.4f}", "ok"]],
           "the model at the target, as the model bench builds it; gain change between two-tone drives "
           "1 dB under and over the linear one")
     print(f"imd3_model_dbc = {result['imd3_dbc']:.4f}")
@@ -138,12 +139,14 @@ def main():
 
     pairs = [(code, output_code) for code in range(16)] + \
             [(drive_code, code) for code in range(16) if code != output_code]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    # each code point runs its own blocks side by side
+    with ThreadPoolExecutor(max(1, WORKERS // block_runs.WORKERS)) as pool:
         rows = list(pool.map(lambda pair: code_point(folder, envelopes, *pair), pairs))
     write("imd3_trim", ["trim_d_code", "trim_o_code", "driver_ma", "output_ma", "imd3_dbc",
                         "chain_a3_a1", "status"], rows,
           f"IMD3 at {TARGET_DBM} dBm per tone; polynomials refitted at every code, envelope terms "
-          f"from codes {drive_code}/{output_code} (single-tone fit residual {residual:.4f})")
+          f"from codes {drive_code}/{output_code} (single-tone fit residuals {residual['driver']:.4f} "
+          f"driver, {residual['output']:.4f} output stage)")
 
     if corner == "tt":
         points = transistor_points(folder, TARGET_DBM - chain.gain())
