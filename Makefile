@@ -10,7 +10,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv tac test logic sizing trim words imd3-schematic crossings model-spread model-records layout layout-picture flow ci clean
+.PHONY: all venv tac test logic sizing trim words imd3-schematic crossings model-spread model-records model-check layout layout-picture flow ci clean
 
 all: venv tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -69,6 +69,13 @@ model-spread: venv tac
 model-records: venv tac
 	$(SIGNOFF) sim tools/model.toml records --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
 	$(PYTHON) tools/model_plots.py
+
+# the model against the imd3 bench's two-tone run at points that it was not fitted on (driver codes
+# 5 and 10, and 5 dBm per tone at the nominal codes) at tt and ss_hot, three ngspice runs at a time:
+# doc/records/model_check.csv
+model-check: venv tac layout
+	$(SIGNOFF) sim tools/model.toml check --corner tt,ss_hot -j 1 --out build/model-check
+	$(PYTHON) tools/model_check.py --collect build/model-check
 
 # the imd3 bench's two-tone timing beside 100 ns windows and the earlier 2.39/2.41 GHz run, at tt and
 # ss_hot, three ngspice runs at a time: doc/records/twotone_windows.csv

@@ -485,3 +485,61 @@ def test_an_edit_that_matches_no_line_or_two_fails():
     with pytest.raises(SimulationError, match="matched 2"):
         blocks.edited("Xa 1 2 r\nXa 3 4 r\n", ((r"^Xa .*$", "Xc"),))
 
+
+# the out-of-sample record
+
+def test_check_row_gives_model_minus_transistor_for_each_variant():
+    from tools import model_check
+    line = model_check.row("tt", (5, 8), 2.0, -47.0, -44.5, -45.0, {"driver": 1e-4, "output": 2e-5})
+    record = dict(zip(model_check.COLUMNS, line))
+    assert record["diff_full_db"] == "-2.00"
+    assert record["diff_kept_db"] == "0.50"
+    assert record["imd3_transistor_dbc"] == "-45.00"
+    assert record["status"] == "ok"
+
+
+def test_check_row_of_a_failed_point_holds_no_figures():
+    from tools import model_check
+    line = model_check.row("ss_hot", (10, 8), 2.0, None, None, None, {}, "failed: no run")
+    record = dict(zip(model_check.COLUMNS, line))
+    assert all(record[name] == "" for name in model_check.COLUMNS
+               if name.startswith(("imd3_", "diff_", "fit_")))
+    assert record["status"].startswith("failed")
+
+
+def write_table(folder, corner, rows, columns=None):
+    from tools import model_check
+    import csv
+    where = folder / "spec" / "check" / corner
+    where.mkdir(parents=True)
+    with open(where / model_check.TABLE, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns or model_check.COLUMNS)
+        writer.writerows(rows)
+
+
+def check_rows(corner):
+    from tools import model_check
+    return [model_check.row(corner, codes, power, -47.0, -47.5, -46.0, {"driver": 1e-4, "output": 1e-5})
+            for codes, power in (((14, 8), 5.0), ((5, 8), 2.0), ((10, 8), 2.0))]
+
+
+def test_check_collect_refuses_a_missing_corner(tmp_path):
+    from tools import model_check
+    write_table(tmp_path, "tt", check_rows("tt"))
+    with pytest.raises(SimulationError, match="missing"):
+        model_check.collect(str(tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["short", "columns", "corner"])
+def test_check_collect_refuses_a_table_that_is_not_whole(tmp_path, damage):
+    from tools import model_check
+    write_table(tmp_path, "tt", check_rows("tt"))
+    rows = check_rows("ss_hot")
+    if damage == "short":
+        rows = rows[:-1]
+    elif damage == "corner":
+        rows[1][0] = "tt"
+    write_table(tmp_path, "ss_hot", rows, model_check.COLUMNS[:-1] if damage == "columns" else None)
+    with pytest.raises(SimulationError, match="not a whole table"):
+        model_check.collect(str(tmp_path))
