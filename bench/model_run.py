@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench.deck import command  # noqa: E402
 from bench.imd3_run import STEP_DB, TARGET_DBM, imd3  # noqa: E402
+from meas.twotone import interpolate  # noqa: E402
 from model import blocks as block_runs  # noqa: E402
 from model.chain import GRID_HZ, TONE_HZ, ModelError, fit_chain, joined  # noqa: E402
 
@@ -70,6 +71,9 @@ def predict(chain, first_dbm):
         "im3_low_model_dbc": result["im3_low_dbc"],
         "im3_high_model_dbc": result["im3_high_dbc"],
         "pin_model_dbm": drive,
+        # the model read as the imd3 bench reads the transistors: two drives, interpolated
+        "imd3_model_windows_dbc": interpolate([first["tone_dbm"], second["tone_dbm"]],
+                                              [first["imd3_dbc"], second["imd3_dbc"]], TARGET_DBM),
         "gain_change_model_db": second["tone_dbm"] - first["tone_dbm"] - STEP_DB,
         "driver_a3_a1_dc": chain.driver.ratio(3),
         "output_a3_a1_dc": chain.output.ratio(3),

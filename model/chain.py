@@ -52,7 +52,9 @@ F2_HZ = 2.42e9
 ORDER = 7
 MIN_POINTS = 20
 BAND_HZ = (1.2e9, 3.6e9)   # the in-band part that the envelope term acts on
-ENVELOPE_TERMS = 4          # b3, b5, b7 and b9
+# Four terms, b3 to b9: at ss_hot three left the driver block's fit up to 0.014 dB off its run at
+# the seven levels, 15% of its gain change at the lowest; four leave it within 0.0013 dB.
+ENVELOPE_TERMS = 4
 SMALL_SIGNAL_DB = 0.2       # a block's small-tone gain against its linear network's
 TONE_HZ = 2.4e9             # the blocks' single tone
 
