@@ -34,11 +34,15 @@ Rhold n2 g2cut 1meg
 Chold g2cut 0 1u
 
 * the cut's termination behind a DC block, set by the bench
-.param rterm=50 cterm=0
+* Shunt R and C beside a series R and C: for the single tone the bench fits them to the output
+* stage's input admittance at 2.4, 4.8 and 7.2 GHz, and the AC runs leave the series branch open.
+.param rterm=50 cterm=0 rser=1 cser=1a
 Cblock g2in term 1u
 Vterm term termr dc 0
 Rterm termr 0 {rterm}
 Cterm termr 0 {cterm}
+Rser termr terms {rser}
+Cser terms 0 {cser}
 
 .control
 set num_threads=1

@@ -23,11 +23,12 @@ Rload rfout 0 50
 * interstage's Thevenin source at the cut
 * Eight levels, each held for tstep and read over its last 10 ns, are the chain's source levels
 * (dBm available from 50 ohm), and thgain is the interstage's open-circuit voltage per volt of
-* the chain's source. Its impedance at 2.4 GHz is rth in series
-* with lth parallel cth, which the bench sets, with no DC block. The source returns to a copy of
-* the interstage's bias node, so the gate's DC follows n2 as it does through L2 in the chain: fed
-* through a large resistor behind a DC block, it held still while n2 fell 1.5 mV at ss_hot.
-.param l0=-40 l1=-26 l2=-23 l3=-20 l4=-18 l5=-16 l6=-14 l7=-12 tstep=22n thgain=1 rth=50 lth=1n cth=1a
+* the chain's source. Its impedance is a shunt L parallel R beside a series C into a parallel
+* tank, the interstage's own shape, which the bench fits at 2.4, 4.8, 7.2 and 9.6 GHz. The source
+* returns to a copy of the interstage's bias node and carries DC through its shunt L, so the
+* gate's DC follows n2 as it does through L2 in the chain.
+.param l0=-40 l1=-26 l2=-23 l3=-20 l4=-18 l5=-16 l6=-14 l7=-12 tstep=22n thgain=1
+.param lsh=1n rsh=1k cse=10p ltank=1n ctank=2p rtank=150
 .csparam tstop={8*tstep}
 Vlvl lvl 0 pwl(0 {l0} {tstep} {l0} {tstep+0.2n} {l1} {2*tstep} {l1} {2*tstep+0.2n} {l2}
 + {3*tstep} {l2} {3*tstep+0.2n} {l3} {4*tstep} {l3} {4*tstep+0.2n} {l4} {5*tstep} {l4}
@@ -37,10 +38,13 @@ Bgen gen nref V = {thgain}*2*sqrt(2*50*1e-3*pow(10, v(lvl)/10))*sin(2*3.14159265
 Vac gen_ac gen dc 0 ac 1
 * The current sense sits at the generator's end: next to g2cut, KLU stopped the transient at
 * its first step with 'timestep too small' there.
-Vcut gen_ac thi dc 0
-Rth thi th {rth}
-Lth th g2cut {lth}
-Cth th g2cut {cth}
+Vcut gen_ac th dc 0
+Lsh th g2cut {lsh}
+Rsh th g2cut {rsh}
+Cse th tank {cse}
+Ltank tank g2cut {ltank}
+Ctank tank g2cut {ctank}
+Rtank tank g2cut {rtank}
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 The model takes every term from runs of each stage alone with its real source and load
 (model/blocks.py); no run of the whole chain enters it."""
 
+import copy
 import os
 import sys
 import time
@@ -36,22 +37,38 @@ def tone_levels(driver_side, output_side):
 
 
 def fit_envelopes(chain, blocks):
-    """Each stage's envelope terms from its own block's single tone; the fit residual of each.
+    """Each stage's terms at RF from its own block's single tone, and the fit residual of each.
 
     The driver is fitted on v(cut)/source, so the input network's own change with level goes
     with it. The output stage is fitted on v(rfout)/source from the interstage's Thevenin source,
     so its gate's own change goes with it, which the linear h_v otherwise misses. Each takes the
-    model's linear gate amplitude at the level as its abscissa."""
+    model's linear gate amplitude at the level as its abscissa. The driver's second harmonic at
+    the cut, referred back through the block's own network at 4.8 GHz, gives its even term; the
+    output stage's second harmonic reaches no other stage, so it has none."""
     cut, _, _, out = (values[TONE_INDEX] for values in joined(blocks.driver_side, blocks.output_side))
     open_voltage = blocks.driver_side.open_voltage[TONE_INDEX]
-    source = np.abs(block_runs.source_phasor(blocks.driver_tone.levels))
-    if not np.array_equal(blocks.driver_tone.levels, blocks.output_tone.levels):
+    levels = blocks.driver_tone.levels
+    source = np.abs(block_runs.source_phasor(levels))
+    if not np.array_equal(levels, blocks.output_tone.levels):
         raise ModelError("the two blocks' single tones were run at different levels")
-    driver = chain.driver.fit_envelope(abs(chain.h_in[TONE_INDEX]) * source,
-                                       blocks.driver_tone.gain("g2in"), cut)
-    output = chain.output.fit_envelope(abs(chain.h_in[TONE_INDEX] * chain.h_v[TONE_INDEX]) * source,
-                                       blocks.output_tone.gain("rfout", abs(open_voltage)), out / open_voltage)
-    return {"driver": driver, "output": output}
+    gate1 = abs(chain.h_in[TONE_INDEX]) * source
+    gate2 = abs(chain.h_in[TONE_INDEX] * chain.h_v[TONE_INDEX]) * source
+    residuals = {
+        "tone_fit_residual_driver": chain.driver.fit_envelope(gate1, blocks.driver_tone.gain("g2in"), cut),
+        "tone_fit_residual_output": chain.output.fit_envelope(
+            gate2, blocks.output_tone.gain("rfout", abs(open_voltage)), out / open_voltage),
+    }
+
+    side = blocks.driver_side
+    index = 2 * (TONE_INDEX + 1) - 1
+    load = block_runs.load_admittance(blocks.driver_tone.termination, side.frequency[index])
+    second_cut = side.open_voltage[index] / (1 + side.impedance[index] * load)
+    transfer = second_cut / (side.gate_open[index] + side.gate_per_amp[index] * load * second_cut)
+    # the gate's tone carries h_in's phase and the generator's sine
+    rotation = np.exp(-2j * (np.angle(chain.h_in[TONE_INDEX]) - np.pi / 2))
+    second = blocks.driver_tone.seconds["g2in"] / transfer * rotation
+    residuals["second_fit_residual_driver"] = chain.driver.fit_second(gate1[1:], second[1:])
+    return residuals
 
 
 def characterise(folder, params=None):
@@ -59,6 +76,15 @@ def characterise(folder, params=None):
     blocks = block_runs.simulate(os.path.join(folder, "blocks"), params, tone_levels)
     chain = fit_chain(blocks, FIT_DBM)
     return chain, fit_envelopes(chain, blocks)
+
+
+def second_ratio(chain):
+    """The driver's second harmonic against its polynomial's alone, at the level that gives the
+    target linearly."""
+    swing = abs(chain.h_in[TONE_INDEX]) * abs(block_runs.source_phasor(TARGET_DBM - chain.gain()))
+    polynomial = copy.copy(chain.driver)
+    polynomial.second = 0j
+    return abs(chain.driver.describe_second(swing)[0] / polynomial.describe_second(swing)[0])
 
 
 def predict(chain, first_dbm):
@@ -80,6 +106,7 @@ def predict(chain, first_dbm):
         "driver_a3_a1": chain.driver.rf_ratio(),
         "output_a3_a1": chain.output.rf_ratio(),
         "interstage_gain": chain.interstage(),
+        "driver_second_ratio": second_ratio(chain),
         "chain_a3_a1": chain.chain_ratio(),
     }
 
@@ -108,8 +135,7 @@ def main():
     figures = predict(chain, transistor["pin_tone_dbm"])
     model_cpu = time.process_time() - model_cpu
 
-    for stage, value in residual.items():
-        figures[f"tone_fit_residual_{stage}"] = value
+    figures.update(residual)
     figures["imd3_transistor_dbc"] = transistor["imd3_dbc"]
     figures["gain_change_transistor_db"] = transistor["gain_change_db"]
     figures["imd3_err_db"] = abs(figures["imd3_model_dbc"] - transistor["imd3_dbc"])

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from bench.deck import SimulationError, compose, run
 from meas import rawfile
@@ -39,11 +40,20 @@ DRIVER_SPAN = 0.5
 OUTPUT_SPAN = 0.9
 SWEEP_STEP = 0.002
 
-# the driver deck's two terminations for the interstage's Thevenin source (ohm, farad)
-TERMINATIONS = ((50.0, 0.0), (1000.0, 0.0))
-# the driver deck's DC block at the cut, and the output deck's tank capacitor where there is none
-BLOCK_F = 1e-6
+# the driver deck's two terminations for the interstage's Thevenin source: shunt R and C, then
+# the series branch's R and C (ohm, farad), which the AC runs leave open
 OPEN_F = 1e-18
+TERMINATIONS = ((50.0, 0.0, 1.0, OPEN_F), (1000.0, 0.0, 1.0, OPEN_F))
+# the driver deck's DC block at the cut
+BLOCK_F = 1e-6
+# The single tones' sources and loads match the chain's at 2.4 GHz and at the harmonics that the
+# stage itself makes there. The interstage reads about -27j ohm at 4.8 GHz, where a series R and
+# L right at 2.4 GHz read +63j, and the output stage's b3 moved by a third between the two.
+LOAD_HARMONICS = (1, 2, 3)
+SOURCE_HARMONICS = (1, 2, 3, 4)
+# largest miss of a fitted network, relative, at 2.4 GHz and at the harmonics
+MATCH_FUNDAMENTAL = 0.005
+MATCH_HARMONIC = 0.1
 
 # The strap's end at the output stage's gate is cut from the interstage, and both sides of the
 # cut and the interstage's bias node come out as ports of the chain.
@@ -120,9 +130,11 @@ class Sweep:
 
 @dataclass
 class Tone:
-    """Complex fundamentals of one block's single-tone run at each of its levels."""
+    """Complex fundamentals (and second harmonics) of one block's single-tone run at each level."""
     levels: np.ndarray
     waves: dict
+    seconds: dict = None
+    termination: tuple = None
 
     def gain(self, name, scale=1.0):
         """The named fundamental per volt of the chain's source (times scale) at each level."""
@@ -200,9 +212,8 @@ def ac(folder, deck, params, vectors):
 
 
 def driver_ac(folder, params, termination):
-    """The driver deck's AC run with the cut terminated by R parallel C: v(cut), i(cut), v(g1)."""
-    resistance, capacitance = termination
-    params = dict(params or {}, rterm=f"{resistance:.6g}", cterm=f"{capacitance:.6g}")
+    """The driver deck's AC run with the cut terminated as termination gives: v(cut), i(cut), v(g1)."""
+    params = dict(params or {}, **termination_params(termination))
     frequency, (gate1, cut, current) = ac(folder, DRIVER_DECK, params, DRIVER_AC)
     return frequency, cut, current, gate1
 
@@ -226,8 +237,10 @@ def source_phasor(levels):
     return -1j * 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(levels, dtype=float) / 10))
 
 
-def tone(folder, deck, params, levels, names, step, settle):
-    """A block deck's single-tone run at its eight available powers (dBm), the first one small."""
+def tone(folder, deck, params, levels, names, step, settle, second=False):
+    """A block deck's single-tone run at its eight available powers (dBm), the first one small.
+
+    With second set, each vector's second harmonic is read as well."""
     if len(levels) != TONE_LEVELS:
         raise SimulationError(f"model tone: the decks step through exactly {TONE_LEVELS} levels")
     params = dict(params or {})
@@ -239,49 +252,102 @@ def tone(folder, deck, params, levels, names, step, settle):
     plot = rawfile.read(raw)
     time = plot.real("time")
     windows = [(k * step + settle, (k + 1) * step) for k in range(len(levels))]
-    waves = {}
+    waves, seconds = {}, {}
     for vector in names:
         wave = plot.real(f"v({vector})")
         waves[vector] = np.array([fundamental(time, wave, *window) for window in windows])
-    return Tone(np.asarray(levels, dtype=float), waves)
+        if second:
+            seconds[vector] = np.array([fundamental(time, wave, *window, 2 * TONE_HZ) for window in windows])
+    return Tone(np.asarray(levels, dtype=float), waves, seconds)
+
+
+def harmonics(values, frequency, orders):
+    """The values at the tone's harmonics of the given orders, off the model's grid."""
+    indices = [int(round(order * TONE_HZ / GRID_HZ)) - 1 for order in orders]
+    if max(indices) >= len(values) or np.max(np.abs(np.asarray(frequency)[indices] - np.array(orders) * TONE_HZ)) > 1.0:
+        raise SimulationError("model blocks: the AC run does not reach the tone's harmonics")
+    return np.asarray(values)[indices]
+
+
+def load_admittance(termination, frequency):
+    """The driver deck's termination as the cut sees it behind the DC block."""
+    resistance, capacitance, series_resistance, series_capacitance = termination
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    shunt = 1 / resistance + 1j * omega * capacitance + 1 / (series_resistance + 1 / (1j * omega * series_capacitance))
+    return 1 / (1 / shunt + 1 / (1j * omega * BLOCK_F))
+
+
+def source_impedance(source, frequency):
+    """The output deck's source: a shunt branch, L parallel R, beside a series C into a tank."""
+    shunt_inductance, shunt_resistance, series_capacitance, tank_inductance, tank_capacitance, tank_resistance = source
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    shunt = 1 / (1 / (1j * omega * shunt_inductance) + 1 / shunt_resistance)
+    tank = 1 / (1 / (1j * omega * tank_inductance) + 1j * omega * tank_capacitance + 1 / tank_resistance)
+    return 1 / (1 / shunt + 1 / (1 / (1j * omega * series_capacitance) + tank))
+
+
+def matched(network, target, orders, starts, what):
+    """The element values (all positive) whose network meets target at the tone's harmonics."""
+    target = np.asarray(target, dtype=complex)
+    frequency = np.array(orders) * TONE_HZ
+    weights = np.where(np.array(orders) == 1, 10.0, 1.0)
+
+    def miss(logs):
+        error = (network(np.exp(logs), frequency) - target) / np.abs(target) * weights
+        return np.concatenate([error.real, error.imag])
+
+    best = min((least_squares(miss, np.log(start)) for start in starts), key=lambda fit: fit.cost)
+    values = np.exp(best.x)
+    relative = np.abs(network(values, frequency) / target - 1)
+    if relative[0] > MATCH_FUNDAMENTAL or np.max(relative[1:]) > MATCH_HARMONIC:
+        raise SimulationError(f"model blocks: no {what} meets the chain's at 2.4 GHz and its harmonics "
+                              f"(misses {', '.join(f'{value:.3f}' for value in relative)})")
+    return tuple(values)
 
 
 def termination_of(admittance):
-    """R and C in parallel behind the DC block that load the cut with admittance at 2.4 GHz."""
-    behind = 1 / (1 / admittance - 1 / (1j * OMEGA * BLOCK_F))
-    if behind.real <= 0 or behind.imag <= 0:
-        raise SimulationError(f"model blocks: the output stage's input admittance {admittance:.4g} S "
-                              "at 2.4 GHz is not a resistor and a capacitor")
-    return 1 / behind.real, behind.imag / OMEGA
+    """The driver deck's termination for the output stage's input admittance at LOAD_HARMONICS."""
+    scale = abs(admittance[0])
+    capacitance = scale / OMEGA
+    starts = [(scale * g, capacitance * c, r / scale, capacitance * s)
+              for g in (0.01, 0.1) for c in (0.3, 1.0) for r in (0.03, 0.3) for s in (0.3, 1.0)]
+    return matched(load_admittance, admittance, LOAD_HARMONICS, starts, "termination")
 
 
 def source_of(impedance):
-    """The output deck's R in series with L parallel C for the interstage's impedance at 2.4 GHz.
+    """The output deck's source network for the interstage's impedance at SOURCE_HARMONICS."""
+    scale = abs(impedance[0])
+    inductance, capacitance = scale / OMEGA, 1 / (OMEGA * scale)
+    starts = [(inductance * a, scale * 20, capacitance * b, inductance * c, capacitance * d, scale * 10)
+              for a in (0.03, 0.3) for b in (1.0, 5.0) for c in (0.3, 1.0) for d in (0.3, 1.0)]
+    return matched(source_impedance, impedance, SOURCE_HARMONICS, starts, "source")
 
-    A positive reactance is L alone. A negative one is the tank above its resonance, with L at
-    the reactance's size, so the source still carries the gate's DC."""
-    if impedance.real <= 0:
-        raise SimulationError(f"model blocks: the interstage's source impedance {impedance:.4g} ohm "
-                              "at 2.4 GHz has no positive resistance")
-    reactance = impedance.imag
-    if reactance > 0:
-        return impedance.real, reactance / OMEGA, OPEN_F
-    inductance = max(-reactance, 1.0) / OMEGA
-    return impedance.real, inductance, (1 - OMEGA * inductance / reactance) / (OMEGA ** 2 * inductance)
+
+def termination_params(termination):
+    names = ("rterm", "cterm", "rser", "cser")
+    return {name: f"{value:.8g}" for name, value in zip(names, termination)}
 
 
 def driver_tone(folder, params, levels, admittance):
-    """The driver deck's single tone with the cut loaded by the output stage's input admittance."""
-    resistance, capacitance = termination_of(admittance)
-    params = dict(params or {}, rterm=f"{resistance:.8g}", cterm=f"{capacitance:.8g}")
-    return tone(folder, DRIVER_DECK, params, levels, ("g2in",), DRIVER_STEP, DRIVER_SETTLE)
+    """The driver deck's single tone with the cut loaded as the output stage loads it.
+
+    admittance is the output stage's input admittance at LOAD_HARMONICS. The run keeps the
+    termination it was made with, for the cut's response at the second harmonic."""
+    termination = termination_of(admittance)
+    run = tone(folder, DRIVER_DECK, dict(params or {}, **termination_params(termination)), levels,
+               ("g2in",), DRIVER_STEP, DRIVER_SETTLE, second=True)
+    run.termination = termination
+    return run
 
 
 def output_tone(folder, params, levels, open_voltage, impedance):
-    """The output deck's single tone from the interstage's Thevenin source at the chain's levels."""
-    resistance, inductance, capacitance = source_of(impedance)
-    params = dict(params or {}, thgain=f"{abs(open_voltage):.8g}", rth=f"{resistance:.8g}",
-                  lth=f"{inductance:.8g}", cth=f"{capacitance:.8g}")
+    """The output deck's single tone from the interstage's Thevenin source at the chain's levels.
+
+    impedance is the interstage's source impedance at SOURCE_HARMONICS."""
+    source = source_of(impedance)
+    names = ("lsh", "rsh", "cse", "ltank", "ctank", "rtank")
+    params = dict(params or {}, thgain=f"{abs(open_voltage):.8g}",
+                  **{name: f"{value:.8g}" for name, value in zip(names, source)})
     return tone(folder, OUTPUT_DECK, params, levels, ("xdut.g2", "rfout"), OUTPUT_STEP, OUTPUT_SETTLE)
 
 
@@ -307,9 +373,11 @@ def simulate(folder, params=None, levels=None):
         if levels is not None:
             chosen = levels(driver_side, output_side)
             k = int(round(TONE_HZ / GRID_HZ)) - 1
-            tones = [pool.submit(driver_tone, where("driver_tone"), params, chosen, output_side.admittance[k]),
+            load = harmonics(output_side.admittance, frequency, LOAD_HARMONICS)
+            source = harmonics(driver_side.impedance, frequency, SOURCE_HARMONICS)
+            tones = [pool.submit(driver_tone, where("driver_tone"), params, chosen, load),
                      pool.submit(output_tone, where("output_tone"), params, chosen,
-                                 driver_side.open_voltage[k], driver_side.impedance[k])]
+                                 driver_side.open_voltage[k], source)]
             sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]
         driver, output = (run.result() for run in sweeps)
         tones = [run if run is None else run.result() for run in tones]

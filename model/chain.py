@@ -79,6 +79,7 @@ class Stage:
     coefficients: np.ndarray   # c0 ... cN in A/V^k
     envelope: np.ndarray = None   # b3, b5, b7, b9 in 1/V^2, 1/V^4, 1/V^6, 1/V^8
     span: float = np.inf       # the gate offsets that the fit covered, +/- V
+    second: complex = 0j       # d2 in 1/V, the even term at twice the carrier
 
     def __post_init__(self):
         if self.envelope is None:
@@ -124,11 +125,11 @@ class Stage:
         return Polynomial(np.concatenate([[0.0], self.coefficients[1:] / self.gm]))(v)
 
     def output(self, v):
-        """The polynomial's output and the envelope term."""
+        """The polynomial's output, the envelope term and the even term at twice the carrier."""
         u = analytic(v)
         magnitude = np.abs(u) ** 2
         gain = sum(b * magnitude ** (k + 1) for k, b in enumerate(self.envelope))
-        return self.normalized(v) + np.real(gain * u)
+        return self.normalized(v) + np.real(gain * u + self.second * u ** 2)
 
     def describe(self, amplitude, frequency=TONE_HZ):
         """Fundamental out per volt of a single tone's amplitude at the gate, at each amplitude."""
@@ -136,6 +137,32 @@ class Stage:
         phase = 2 * np.pi * k * np.arange(SAMPLES) / SAMPLES
         return np.array([np.fft.rfft(self.output(a * np.cos(phase)))[k] * 2 / SAMPLES / a
                          for a in np.atleast_1d(amplitude)])
+
+    def describe_second(self, amplitude, frequency=TONE_HZ):
+        """Second harmonic out for a single tone of each amplitude at the gate, in phase zero."""
+        k = int(round(frequency / GRID_HZ))
+        phase = 2 * np.pi * k * np.arange(SAMPLES) / SAMPLES
+        return np.array([np.fft.rfft(self.output(a * np.cos(phase)))[2 * k] * 2 / SAMPLES
+                         for a in np.atleast_1d(amplitude)])
+
+    def fit_second(self, amplitude, second):
+        """Fit d2 to one block's second harmonic at each level; the largest relative miss left.
+
+        amplitude is the stage's linear gate amplitude at each level and second the block's second
+        harmonic referred to the stage's output, in the phase of a gate tone at phase zero. The
+        polynomial gives (c2/c1) A^2 / 2 there and more from its higher even terms; d2 A^2 is
+        what the block adds at RF."""
+        amplitude = np.asarray(amplitude, dtype=float)
+        second = np.asarray(second, dtype=complex)
+        if amplitude.shape != second.shape or amplitude.ndim != 1 or len(amplitude) < 2:
+            raise ModelError("the second harmonic's fit needs one value for each of two levels or more")
+        if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(second))) or \
+                np.any(amplitude <= 0) or np.any(second == 0):
+            raise ModelError("a tone level has no second harmonic")
+        self.second = 0j
+        miss = second - self.describe_second(amplitude)
+        self.second = complex(np.sum(amplitude ** 2 * miss) / np.sum(amplitude ** 4))
+        return float(np.max(np.abs(self.describe_second(amplitude) / second - 1)))
 
     def fit_envelope(self, amplitude, gain, small_signal):
         """Fit the envelope terms to one block's single-tone run; the largest miss that is left.

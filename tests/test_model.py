@@ -376,6 +376,47 @@ def test_envelope_fit_refuses_missing_or_garbled_levels():
         stage.fit_envelope(AMPLITUDES, broken, 1.0)
 
 
+def test_second_harmonic_of_a_square_law_and_of_its_even_term():
+    stage = Stage(np.array([0.0, 1.0, 0.6]))
+    assert stage.describe_second(AMPLITUDES) == pytest.approx(0.3 * AMPLITUDES ** 2, rel=1e-9)
+    stage.second = 0.1 - 0.2j
+    assert stage.describe_second(AMPLITUDES) == pytest.approx((0.4 - 0.2j) * AMPLITUDES ** 2, rel=1e-9)
+    # the even term adds nothing at the carrier
+    assert stage.describe(AMPLITUDES) == pytest.approx(np.ones(len(AMPLITUDES)), abs=1e-12)
+
+
+def test_second_harmonic_fit_recovers_a_known_even_term_in_both_signs():
+    for d2 in (-0.07 + 0.02j, 0.05 - 0.03j):
+        truth = Stage(np.array([0.0, 1.0, 0.6, 0.2, -0.5]), second=d2)
+        measured = truth.describe_second(AMPLITUDES)
+        model = Stage(truth.coefficients.copy())
+        assert model.fit_second(AMPLITUDES, measured) < 1e-9
+        assert model.second == pytest.approx(d2, rel=1e-6)
+
+
+def test_second_harmonic_fit_refuses_missing_or_garbled_levels():
+    stage = Stage(np.array([0.0, 1.0, 0.6]))
+    measured = stage.describe_second(AMPLITUDES)
+    with pytest.raises(ModelError):
+        stage.fit_second(AMPLITUDES, measured[:-1])
+    with pytest.raises(ModelError):
+        stage.fit_second(AMPLITUDES[:1], measured[:1])
+    broken = measured.copy()
+    broken[2] = np.nan
+    with pytest.raises(ModelError):
+        stage.fit_second(AMPLITUDES, broken)
+
+
+def test_an_even_term_moves_imd3_only_through_the_next_stage():
+    # the driver's second-order products reach the output stage's square law through the interstage
+    plain = flat_chain(Stage(np.array([0.0, 1.0, 0.5])), Stage(np.array([0.0, 1.0, 0.5])))
+    even = flat_chain(Stage(np.array([0.0, 1.0, 0.5]), second=-0.125), Stage(np.array([0.0, 1.0, 0.5])))
+    alone = flat_chain(Stage(np.array([0.0, 1.0, 0.5]), second=-0.125), linear())
+    level = level_for(0.05)
+    assert even.two_tone(level)["imd3_dbc"] < plain.two_tone(level)["imd3_dbc"] - 1
+    assert alone.two_tone(level)["imd3_dbc"] < -200
+
+
 def test_an_envelope_term_acts_on_imd3_as_a_cubic_would():
     # b3 A^2 on one tone is 3/4 a3 A^2, so b3 = 3/4 a3 gives the same IM3 as the polynomial
     a3, amplitude = 0.8, 0.05
@@ -443,33 +484,45 @@ def test_tone_gain_is_per_volt_of_the_generators_sine():
 
 # the block decks' sources and loads at 2.4 GHz
 
-def test_termination_loads_the_cut_with_the_admittance_asked_for():
-    omega = 2 * np.pi * 2.4e9
-    asked = 1.3e-3 + 13.3e-3j
-    resistance, capacitance = blocks.termination_of(asked)
-    behind = 1 / resistance + 1j * omega * capacitance
-    assert 1 / (1 / behind + 1 / (1j * omega * blocks.BLOCK_F)) == pytest.approx(asked, rel=1e-9)
-    assert resistance == pytest.approx(1 / 1.3e-3, rel=1e-3)
+def test_termination_meets_a_known_load_at_its_harmonics():
+    known = (1e4, 0.43e-12, 25.0, 0.47e-12)
+    frequency = np.array(blocks.LOAD_HARMONICS) * 2.4e9
+    asked = blocks.load_admittance(known, frequency)
+    fitted = blocks.termination_of(asked)
+    assert blocks.load_admittance(fitted, frequency) == pytest.approx(asked, rel=1e-4)
+    assert all(value > 0 for value in fitted)
 
 
-@pytest.mark.parametrize("admittance", [-1e-3 + 10e-3j, 1e-3 - 10e-3j])
-def test_termination_refuses_what_r_and_c_cant_give(admittance):
+def test_termination_refuses_a_load_that_gives_power_back():
+    frequency = np.array(blocks.LOAD_HARMONICS) * 2.4e9
+    asked = blocks.load_admittance((1e4, 0.43e-12, 25.0, 0.47e-12), frequency)
+    asked[0] = -asked[0].real + 1j * asked[0].imag
+    with pytest.raises(SimulationError, match="termination"):
+        blocks.termination_of(asked)
+
+
+def test_source_meets_the_interstages_shape_at_its_harmonics():
+    # a shunt coil beside a coupling capacitor into a drain tank, as the interstage is built
+    known = (1.9e-9, 600.0, 2.4e-12, 0.85e-9, 5e-12, 200.0)
+    frequency = np.array(blocks.SOURCE_HARMONICS) * 2.4e9
+    asked = blocks.source_impedance(known, frequency)
+    fitted = blocks.source_of(asked)
+    assert blocks.source_impedance(fitted, frequency) == pytest.approx(asked, rel=2e-3)
+
+
+def test_source_refuses_an_impedance_with_negative_resistance():
+    frequency = np.array(blocks.SOURCE_HARMONICS) * 2.4e9
+    asked = blocks.source_impedance((1.9e-9, 600.0, 2.4e-12, 0.85e-9, 5e-12, 200.0), frequency)
+    asked[1] = -5.0 + 1j * asked[1].imag
+    with pytest.raises(SimulationError, match="source"):
+        blocks.source_of(asked)
+
+
+def test_harmonics_are_read_off_the_grid_in_order():
+    values = GRID.astype(complex)
+    assert blocks.harmonics(values, GRID, (1, 2, 4)) == pytest.approx([2.4e9, 4.8e9, 9.6e9])
     with pytest.raises(SimulationError):
-        blocks.termination_of(admittance)
-
-
-@pytest.mark.parametrize("impedance", [13.6 + 31.7j, 20.0 - 45.0j, 8.0 - 0.5j])
-def test_source_gives_the_interstages_impedance_in_either_sign(impedance):
-    omega = 2 * np.pi * 2.4e9
-    resistance, inductance, capacitance = blocks.source_of(impedance)
-    assert inductance > 0 and capacitance > 0
-    made = resistance + 1 / (1 / (1j * omega * inductance) + 1j * omega * capacitance)
-    assert made == pytest.approx(impedance, rel=1e-6, abs=1e-6)
-
-
-def test_source_refuses_a_resistance_that_is_not_positive():
-    with pytest.raises(SimulationError):
-        blocks.source_of(-5.0 + 30.0j)
+        blocks.harmonics(values[:200], GRID[:200], (1, 2))
 
 
 def test_block_edits_each_match_one_line_of_the_chain():
@@ -490,7 +543,7 @@ def test_an_edit_that_matches_no_line_or_two_fails():
 
 def test_check_row_gives_model_minus_transistor_for_each_variant():
     from tools import model_check
-    line = model_check.row("tt", (5, 8), 2.0, -47.0, -44.5, -45.0, {"driver": 1e-4, "output": 2e-5})
+    line = model_check.row("tt", (5, 8), 2.0, -47.0, -44.5, -45.0, {"tone_fit_residual_driver": 1e-4, "tone_fit_residual_output": 2e-5})
     record = dict(zip(model_check.COLUMNS, line))
     assert record["diff_full_db"] == "-2.00"
     assert record["diff_kept_db"] == "0.50"
@@ -520,7 +573,7 @@ def write_table(folder, corner, rows, columns=None):
 
 def check_rows(corner):
     from tools import model_check
-    return [model_check.row(corner, codes, power, -47.0, -47.5, -46.0, {"driver": 1e-4, "output": 1e-5})
+    return [model_check.row(corner, codes, power, -47.0, -47.5, -46.0, {"tone_fit_residual_driver": 1e-4, "tone_fit_residual_output": 1e-5})
             for codes, power in (((14, 8), 5.0), ((5, 8), 2.0), ((10, 8), 2.0))]
 
 
@@ -543,3 +596,50 @@ def test_check_collect_refuses_a_table_that_is_not_whole(tmp_path, damage):
     write_table(tmp_path, "ss_hot", rows, model_check.COLUMNS[:-1] if damage == "columns" else None)
     with pytest.raises(SimulationError, match="not a whole table"):
         model_check.collect(str(tmp_path))
+
+
+def test_bench_fit_recovers_both_stages_from_their_own_blocks():
+    from bench import model_run
+    index = model_run.TONE_INDEX
+    load_network = (1e4, 0.43e-12, 25.0, 0.47e-12)
+    load = blocks.load_admittance(load_network, GRID)
+    driver_side = DriverSide.from_terminations(
+        GRID, *[ladder(GRID, np.full(len(GRID), 1 / r, dtype=complex)) for r in (50.0, 1000.0)])
+    _, ratio, transfer = stage_input(GRID)
+    output_side = OutputSide.from_port(GRID, np.ones(len(GRID)), load, ratio, ratio * transfer)
+    truth = Chain.from_blocks(Stage(np.array([4e-3, 0.05, 0.15, 0.2]), envelope=np.array([-0.5 + 0.2j, 3.0, 0, 0]),
+                                    second=-0.3 + 0.1j),
+                              Stage(np.array([0.02, 0.06, 0.03, -0.02]), envelope=np.array([-0.15 - 0.1j, 0.2j, 0, 0])),
+                              driver_side, output_side)
+    levels = np.array([-60.0, -30.0, -27.0, -24.0, -22.0, -20.0, -18.0, -16.0])
+    source = blocks.source_phasor(levels)
+    cut, gate1, gate2, out = joined(driver_side, output_side)
+    phase = 2 * np.pi * 120 * np.arange(SAMPLES) / SAMPLES
+
+    def through(stage, phasor):
+        wave = np.abs(phasor) * np.cos(phase + np.angle(phasor))
+        spectrum = np.fft.rfft(stage.output(wave)) * 2 / SAMPLES
+        return spectrum[120], spectrum[240]
+
+    first, second, outs = [], [], []
+    for s in source:
+        y1, y1_second = through(truth.driver, gate1[index] * s)
+        first.append(y1 * cut[index] / gate1[index])
+        second_cut = driver_side.open_voltage[239] / (1 + driver_side.impedance[239] * load[239])
+        second_gate = driver_side.gate_open[239] + driver_side.gate_per_amp[239] * load[239] * second_cut
+        second.append(y1_second * second_cut / second_gate)
+        y2, _ = through(truth.output, gate2[index] * abs(driver_side.open_voltage[index]) * s
+                        / driver_side.open_voltage[index])
+        outs.append(y2 * out[index] / gate2[index])
+    measured = blocks.Blocks(None, None, driver_side, output_side,
+                             blocks.Tone(levels, {"g2in": np.array(first)}, {"g2in": np.array(second)}, load_network),
+                             blocks.Tone(levels, {"rfout": np.array(outs)}))
+    model = Chain.from_blocks(Stage(truth.driver.coefficients.copy()), Stage(truth.output.coefficients.copy()),
+                              driver_side, output_side)
+    residuals = model_run.fit_envelopes(model, measured)
+    assert max(residuals.values()) < 1e-6
+    for fitted, known in ((model.driver, truth.driver), (model.output, truth.output)):
+        assert fitted.envelope[0] == pytest.approx(known.envelope[0], rel=1e-3)
+        swing = np.linspace(0.01, 0.3, 7)
+        assert fitted.describe(swing) == pytest.approx(known.describe(swing), rel=1e-5)
+    assert model.driver.second == pytest.approx(truth.driver.second, rel=1e-6)

@@ -53,7 +53,7 @@ def row(corner, codes, power, full, kept, transistor, residual, status="ok"):
 
     return [corner, codes[0], codes[1], f"{power:.2f}", number(full), number(kept), number(transistor),
             number(difference(full)), number(difference(kept)),
-            number(residual.get("driver"), 5), number(residual.get("output"), 5), status]
+            number(residual.get("tone_fit_residual_driver"), 5), number(residual.get("tone_fit_residual_output"), 5), status]
 
 
 def point(folder, codes, power):

@@ -110,8 +110,8 @@ def nominal(folder, drive_code, output_code):
     write("model", ["trim_d_code", "trim_o_code", "imd3_dbc", "gain_change_db", "chain_a3_a1",
                     "driver_a3_a1", "output_a3_a1", "fit_residual_driver", "fit_residual_output", "status"],
           [[drive_code, output_code, f"{result['imd3_dbc']:.2f}", f"{change:+.4f}", f"{chain.chain_ratio():+.4f}",
-            f"{chain.driver.rf_ratio():+.4f}", f"{chain.output.rf_ratio():+.4f}", f"{residual['driver']:.4f}",
-            f"{residual['output']:.4f}", "ok"]],
+            f"{chain.driver.rf_ratio():+.4f}", f"{chain.output.rf_ratio():+.4f}",
+            f"{residual['tone_fit_residual_driver']:.4f}", f"{residual['tone_fit_residual_output']:.4f}", "ok"]],
           "the model at the target, as the model bench builds it; gain change between two-tone drives "
           "1 dB under and over the linear one")
     print(f"imd3_model_dbc = {result['imd3_dbc']:.4f}")
@@ -145,8 +145,8 @@ def main():
     write("imd3_trim", ["trim_d_code", "trim_o_code", "driver_ma", "output_ma", "imd3_dbc",
                         "chain_a3_a1", "status"], rows,
           f"IMD3 at {TARGET_DBM} dBm per tone; polynomials refitted at every code, envelope terms "
-          f"from codes {drive_code}/{output_code} (single-tone fit residuals {residual['driver']:.4f} "
-          f"driver, {residual['output']:.4f} output stage)")
+          f"from codes {drive_code}/{output_code} (single-tone fit residuals {residual['tone_fit_residual_driver']:.4f} "
+          f"driver, {residual['tone_fit_residual_output']:.4f} output stage)")
 
     if corner == "tt":
         points = transistor_points(folder, TARGET_DBM - chain.gain())
