@@ -4,7 +4,16 @@ The chain is cut between the interstage and the output stage's gate strap. The d
 the chain's source, input match, driver and interstage up to the cut, with the cut terminated
 behind a DC block; the output deck drives the strap's cut end as the interstage drives it, into
 the output match and 50 ohm. Both keep the rest of the chain (mirrors, references, controller,
-mux idle), so every stage sits at its own bias."""
+mux idle), so every stage sits at its own bias.
+
+| Run | Deck | Gives |
+|---|---|---|
+| two AC runs, cut at 50 ohm and 1 kohm | driver | the interstage's Thevenin source at the cut, v(g1)'s dependence on the cut current |
+| AC run, driven at the cut | output | the output stage's input admittance, v(g2)/v(cut), v(rfout)/v(g2) |
+| DC sweep of each gate | its own | each stage's polynomial |
+| single tone, cut loaded as the output stage loads it | driver | the driver's envelope and even terms |
+| single tone from the interstage's source | output | the output stage's envelope terms |
+"""
 
 import os
 import re

@@ -33,9 +33,15 @@ detunes the interstage, and the drains' swing. Each stage therefore adds an odd 
 where u is the analytic in-band part of its gate voltage and the b are complex (gain and phase
 change with amplitude). A single tone of amplitude A sees the stage's gain scaled by
 1 + b3 A^2 + ... + b9 A^8 beyond its polynomial's share, so each stage's b are fitted to a
-single-tone run of its own block at seven levels above a small one: the driver's with the cut
-loaded by the output stage's input admittance at 2.4 GHz, the output stage's driven from the
-interstage's Thevenin source at 2.4 GHz, both at the chain's source levels.
+single-tone run of its own block at seven levels above a small one, at the chain's source
+levels: the driver's with the cut loaded as the output stage's input loads it, the output
+stage's driven from the interstage's Thevenin source, each network matched at 2.4 GHz and at
+the harmonics that the stage makes there.
+
+The driver's second-order products near 2f reach the output stage's gate and mix there. Its
+block's second harmonic at the cut reads about three quarters of what the DC sweep's square law
+gives, so the driver adds an even term Re{ d2 u^2 }, fitted to that harmonic. It acts on the
+products near 2f alone; those at f2 - f1 stay as the DC sweep gives them.
 """
 
 from dataclasses import dataclass

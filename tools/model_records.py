@@ -66,12 +66,13 @@ def power_record(chain):
 
 
 def code_point(folder, envelopes, drive_code, output_code):
-    """IMD3 at the target for one pair of codes; the envelope terms stay those of the nominal codes."""
+    """IMD3 at the target for one pair of codes; the single tones' terms stay those of the nominal codes."""
     params = {"trim_d_code": drive_code, "trim_o_code": output_code}
     try:
         blocks = block_runs.simulate(os.path.join(folder, f"code_d{drive_code:02d}_o{output_code:02d}"), params)
         chain = fit_chain(blocks, FIT_DBM)
-        chain.driver.envelope, chain.output.envelope = (np.array(e) for e in envelopes)
+        for stage, (envelope, second) in zip((chain.driver, chain.output), envelopes):
+            stage.envelope, stage.second = np.array(envelope), second
         result = chain.two_tone(chain.drive_for(TARGET_DBM))
         driver_ma = np.interp(0.0, blocks.driver.offset, blocks.driver.current) * 1e3
         output_ma = np.interp(0.0, blocks.output.offset, blocks.output.current) * 1e3
@@ -128,7 +129,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     drive_code, output_code = nominal_codes()
     chain, residual = nominal(folder, drive_code, output_code)
-    envelopes = (chain.driver.envelope.copy(), chain.output.envelope.copy())
+    envelopes = [(stage.envelope.copy(), stage.second) for stage in (chain.driver, chain.output)]
 
     # The model fitted at the target carries the power record. One fitted up to 9.5 dBm per tone
     # read 5 dB less IMD3 than the transistors at -7 dBm, where this one is within 0.3 dB, and
