@@ -520,3 +520,9 @@ against -44.18 at code 14), so its IMD3 is not set by the third-order residual a
 worst corner at each code is ss_hot at codes 0 and 5 and ss_cold at 10 and 14; the two cross
 near code 5.7 at about -46.2 dBc, 2 dB better than code 14. The fix is a wider, re-centred range
 and a fixed code chosen from the corners' IMD3 rather than from their gain changes.
+
+## Two codes in one sweep argument
+`--at trim_d_code=5,trim_o_code=12` is not two overrides: signoff reads the comma as a sweep of
+trim_d_code, so the second run's header held `.param trim_d_code=trim_o_code=12`, and ngspice ran
+it at driver code 0 without an error. The trimread bench prints the codes that the simulator used
+beside those that were asked for, which showed it at once. One parameter goes in each `--at`.
