@@ -56,8 +56,9 @@ TERMINATIONS = ((50.0, 0.0, 1.0, OPEN_F), (1000.0, 0.0, 1.0, OPEN_F))
 # the driver deck's DC block at the cut
 BLOCK_F = 1e-6
 # The single tones' sources and loads match the chain's at 2.4 GHz and at the harmonics that the
-# stage itself makes there. The interstage reads about -27j ohm at 4.8 GHz, where a series R and
-# L right at 2.4 GHz read +63j, and the output stage's b3 moved by a third between the two.
+# stage itself makes there. At tt the interstage reads 7.4-30j ohm at 4.8 GHz, where a series R
+# and L matched at 2.4 GHz alone read 13.6+63j, and the output stage's b3 moved by about a third
+# between the two.
 LOAD_HARMONICS = (1, 2, 3)
 SOURCE_HARMONICS = (1, 2, 3, 4)
 # largest miss of a fitted network, relative, at 2.4 GHz and at the harmonics
@@ -273,7 +274,8 @@ def tone(folder, deck, params, levels, names, step, settle, second=False):
 def harmonics(values, frequency, orders):
     """The values at the tone's harmonics of the given orders, off the model's grid."""
     indices = [int(round(order * TONE_HZ / GRID_HZ)) - 1 for order in orders]
-    if max(indices) >= len(values) or np.max(np.abs(np.asarray(frequency)[indices] - np.array(orders) * TONE_HZ)) > 1.0:
+    if max(indices) >= len(values) or \
+            np.max(np.abs(np.asarray(frequency)[indices] - np.array(orders) * TONE_HZ)) > 1.0:
         raise SimulationError("model blocks: the AC run does not reach the tone's harmonics")
     return np.asarray(values)[indices]
 
@@ -343,10 +345,10 @@ def driver_tone(folder, params, levels, admittance):
     admittance is the output stage's input admittance at LOAD_HARMONICS. The run keeps the
     termination it was made with, for the cut's response at the second harmonic."""
     termination = termination_of(admittance)
-    run = tone(folder, DRIVER_DECK, dict(params or {}, **termination_params(termination)), levels,
-               ("g2in",), DRIVER_STEP, DRIVER_SETTLE, second=True)
-    run.termination = termination
-    return run
+    result = tone(folder, DRIVER_DECK, dict(params or {}, **termination_params(termination)), levels,
+                  ("g2in",), DRIVER_STEP, DRIVER_SETTLE, second=True)
+    result.termination = termination
+    return result
 
 
 def output_tone(folder, params, levels, open_voltage, impedance):
@@ -375,7 +377,7 @@ def simulate(folder, params=None, levels=None):
         port = pool.submit(output_ac, where("output_ac"), params)
         if levels is None:
             sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]
-        (frequency, *first), (_, *second) = (run.result() for run in terminated)
+        (frequency, *first), (_, *second) = (job.result() for job in terminated)
         driver_side = DriverSide.from_terminations(frequency, first, second)
         output_side = OutputSide.from_port(*port.result())
         tones = [None, None]
@@ -388,6 +390,6 @@ def simulate(folder, params=None, levels=None):
                      pool.submit(output_tone, where("output_tone"), params, chosen,
                                  driver_side.open_voltage[k], source)]
             sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]
-        driver, output = (run.result() for run in sweeps)
-        tones = [run if run is None else run.result() for run in tones]
+        driver, output = (job.result() for job in sweeps)
+        tones = [job if job is None else job.result() for job in tones]
     return Blocks(driver, output, driver_side, output_side, *tones)
