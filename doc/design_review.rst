@@ -280,14 +280,26 @@ names another run.
      - The model's envelope terms are fitted to a single-tone run of the same chain that it is
        compared with, so model_imd3 is an in-sample residual.
      - medium
-     - Open: each stage's terms from runs of that stage alone, and a check at points not fitted on.
-     - Pending (signoff/pending).
+     - The chain is cut between the interstage and the output stage's gate strap. Each stage's
+       sweep, AC run and single tone come from a deck of that stage alone with its real source
+       and load (bench/model_driver.sp, bench/model_output.sp); no run of the whole chain enters
+       the fit. make model-check compares the model with the transistors at driver codes 5 and 10
+       and at 5 dBm per tone.
+     - Row model_imd3 (signoff sim of the model bench at b3d10f5, extracted core): 0.93 dB at tt,
+       2.02 dB at ss_hot, 0.54 dB at ff_cold. make model-check at tt: 1.38 dB at 5 dBm per tone,
+       1.20 and 1.13 dB at codes 5 and 10 with the blocks rerun, 0.38 and 0.44 dB with the
+       envelope terms kept from code 14; at ss_hot 1.02, 0.43 and 1.11 dB, or 0.43 and 0.42 dB
+       kept (doc/records/model_check.csv, 73018d6).
    * - R28
      - The datasheet's DC trim holds the driver current and not the cancellation; the RF-best
        driver code sits at the end of the range at four of five corners.
      - medium
-     - Open: a centred range and a tester's rule aimed at the cancellation.
-     - Pending (signoff/pending).
+     - Open: a centred range and a tester's rule aimed at the cancellation. Two-tone runs at
+       driver codes 0, 5 and 10 put the best code below code 0 at tt, ss_cold and ff_cold and
+       beyond code 15 at ss_hot, ff_hot_low and ss_hot_bcs, and show that the fixed code 14 is
+       2 dB worse than the corners' best common code (doc/failures.md). The tester's reading
+       (trimread) is built; the range, the rule and its benches are not.
+     - Pending (signoff/pending, trim-rule).
    * - R29
      - Quiescent power follows 1/rppd, about 99 mW at tt with rppd at bcs.
      - medium

@@ -167,19 +167,30 @@ both views (doc/failures.md). The views bench reads S21 23.818/23.813 dB and S11
 circuit (tt, code 14/8, 9 ohm drain feed): IMD3 -45.556 dBc on the schematic against -45.527 dBc
 on the extraction.
 
-The model (model/chain.py) reads IMD3 at 2 dBm per tone within 0.25-2.42 dB of the transistors
-at the five corners in the CI run (model/transistors): -47.51/-48.09 dBc at tt, -51.30/-53.72 at
-ss_hot, -43.68/-44.18 at ss_cold, -47.46/-47.70 at ff_cold and -60.29/-59.64 at ff_hot. Before the
-drain feed and the tones moved it read 11.72 dB off at ss_hot (CI run of 16b2aca), where the
-model placed a near-null of IMD3 that the transistors did not have; the row is met now, but its
-envelope terms are still fitted on a single-tone run of the same chain, so the agreement is an
-in-sample figure (signoff/pending, model-from-blocks). Each stage is a seventh-order polynomial
-from a DC sweep of its gate with the real bias network, the stages are joined by the chain's AC
-transfer functions on a 20 MHz grid, and each stage adds an odd envelope term (b3, b5, b7) with
-complex coefficients, fitted to a single-tone run of the chain, for what acts only at RF. From DC
-sweeps alone the model read 9 to 14 dB too much IMD3 (doc/failures.md). The model bench runs its
-block and single-tone runs beside its own two-tone transistor run. The long records in
-doc/records were made on the schematic before these changes (`make model-records`, pending).
+The model (model/chain.py) is built from its blocks alone. The chain is cut between the
+interstage and the output stage's gate strap. The driver's deck runs the source, input match,
+driver and interstage with the cut loaded as the output stage loads it, and the output stage's
+deck drives the cut from the interstage's Thevenin source into the output match and 50 ohm.
+Each stage is a seventh-order polynomial from a DC sweep of its gate in its own deck, the stages
+are joined by transfer functions from the two decks' AC runs on a 20 MHz grid, and each stage adds
+an odd envelope term (b3 to b9) with complex coefficients, fitted to a single tone of its own
+deck, for what acts only at RF; the driver also carries an even term from its block's second
+harmonic. No run of the whole chain enters the fit. From DC sweeps alone the model read 9 to 14 dB
+too much IMD3 (doc/failures.md). The model bench runs its block runs, two at a time, beside its
+own two-tone transistor run. Figures of the model against the extracted core: MODEL_FIGURES
+
+`make model-check` compares the model with the imd3 bench's transistor run at points that no
+fit saw (doc/records/model_check.csv, at 73018d6, extracted core, model minus transistor):
+
+| Corner | Point | Blocks rerun at the point | Envelope terms kept from 14/8 |
+|---|---|---|---|
+| tt | codes 14/8, 5 dBm per tone | -1.38 dB | -1.38 dB |
+| tt | codes 5/8, 2 dBm | +1.20 dB | -0.38 dB |
+| tt | codes 10/8, 2 dBm | +1.13 dB | +0.44 dB |
+| ss_hot | codes 14/8, 5 dBm per tone | +1.02 dB | +1.02 dB |
+| ss_hot | codes 5/8, 2 dBm | -0.43 dB | +0.43 dB |
+| ss_hot | codes 10/8, 2 dBm | -1.11 dB | -0.42 dB | The long records in doc/records were made on the
+schematic before these changes (`make model-records`, pending).
 
 The two-tone run uses tones at 2.40 and 2.42 GHz, both inside the 2.400-2.4835 GHz band, so one
 coherent window is 50 ns; it settles 25 ns after the start and 20 ns after the level step and
@@ -231,6 +242,7 @@ CI prints.
 | `make trim` | the trim search at tt and 27 C, aimed at the model's corner spread; rewrites ip/trim.spice |
 | `make model-spread` | the chain model at five corners; rewrites tools/trim_spread.toml, the trim search's target |
 | `make model-records` | the model's long records at five corners: doc/records/*.csv and their plots |
+| `make model-check` | the model against the transistors at tt and ss_hot at points no fit saw (doc/records/model_check.csv) |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, then its timing and checks (build/flow) |
 | `make words` | rewrites the tester's word files bench/tester_*.spice from bench/tester.py |

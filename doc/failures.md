@@ -526,3 +526,24 @@ and a fixed code chosen from the corners' IMD3 rather than from their gain chang
 trim_d_code, so the second run's header held `.param trim_d_code=trim_o_code=12`, and ngspice ran
 it at driver code 0 without an error. The trimread bench prints the codes that the simulator used
 beside those that were asked for, which showed it at once. One parameter goes in each `--at`.
+
+## Chain model from its blocks, 4.1 dB off at ss_hot
+The first model built from each stage alone (a series R and L source and a shunt R and C load
+matched at 2.4 GHz, three envelope terms) read 1.18 dB off at tt and 4.14 dB off at ss_hot
+(development runs of the blocks against the CI run's transistor figures). Three causes: three
+terms left the driver block's fit up to 0.014 dB off its own run at ss_hot, 15% of its gain
+change at the lowest level; a source matched at 2.4 GHz alone reads +63j ohm at 4.8 GHz where
+the interstage reads -30j, which moved the output stage's b3 by a third; and the driver's second
+harmonic is about 0.76 of what its DC sweep's square law gives. The fixes, each judged on its
+block's own run: four terms at seven levels (3.18 dB at ss_hot), then networks matched at the
+harmonics and an even term for the driver from its block's second harmonic (2.02 dB). The fourth
+term was refused before as a fit to the outcome, when it was fitted to the whole chain; here it
+is fitted to a block's own run, and make model-check then ran once on the frozen model. Near the
+ss_hot null IMD3 still swings by about 3 dB with such details.
+
+## Output block's gate held at a frozen bias
+In the output stage's deck a 1 Mohm feed behind a 1 uF block froze the gate's DC, and with the
+current probe between the block and the gate KLU stopped at its first step ("timestep too
+small"). The source now returns to a voltage copy of n2 without a DC block, and the probe sits
+at the generator's end. The chain's own g2 shift with level (-1.5 mV at ss_hot, 2 dB over the
+linear level) comes mostly from the driver side and is in neither block.
