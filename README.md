@@ -100,7 +100,7 @@ curves and the per-corner figures.
 | Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
 | PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 2.42 dB | ss_hot | model against extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 2.00 dB | ss_hot | model from its blocks against extracted core (CI rehearsal of a183316) | met |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -177,7 +177,10 @@ an odd envelope term (b3 to b9) with complex coefficients, fitted to a single to
 deck, for what acts only at RF; the driver also carries an even term from its block's second
 harmonic. No run of the whole chain enters the fit. From DC sweeps alone the model read 9 to 14 dB
 too much IMD3 (doc/failures.md). The model bench runs its block runs, two at a time, beside its
-own two-tone transistor run. Figures of the model against the extracted core: MODEL_FIGURES
+own two-tone transistor run. In the CI rehearsal of a183316 (extracted core, codes 14/8) the model read, against the
+transistors, -47.16/-48.09 dBc at tt, -55.72/-53.72 at ss_hot, -43.41/-44.18 at ss_cold,
+-47.16/-47.70 at ff_cold and -59.22/-59.64 at ff_hot: within 0.42-2.00 dB, worst at ss_hot, where
+the transistors' IMD3 moves by 12 dB between the run's two drives.
 
 `make model-check` compares the model with the imd3 bench's transistor run at points that no
 fit saw (doc/records/model_check.csv, at 73018d6, extracted core, model minus transistor):

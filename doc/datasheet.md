@@ -100,7 +100,7 @@ in this table comes from the model, except the model's own agreement.
 | Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
 | PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
 | IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 2.42 dB | ss_hot | model against extracted core | met |
+| Model IMD3 against transistors | within 3 dB | 2.00 dB | ss_hot | model from its blocks against extracted core (CI rehearsal of a183316) | met |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -138,15 +138,16 @@ The project's own rows:
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
-Per corner, from the same run:
+Per corner, from the same run, except the two model columns, which come from the CI rehearsal of
+a183316 with the model built from its blocks (the transistor figures are the same in both runs):
 
 | Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 23.81 | -12.84 | 26.15 at 1.8 | 15.14 | 26.00 | -48.09 | +0.0291 | -47.51 | 0.58 |
-| ss_hot | 21.60 | -10.95 | 22.90 at 1.7 | 13.17 | 21.54 | -53.72 | -0.0073 | -51.30 | 2.42 |
-| ss_cold | 25.11 | -12.32 | 26.35 at 1.7 | 14.35 | 26.96 | -44.18 | +0.0035 | -43.68 | 0.49 |
-| ff_cold | 26.21 | -15.97 | 29.21 at 1.9 | 15.38 | 24.98 | -47.70 | +0.0335 | -47.46 | 0.25 |
-| ff_hot | 23.15 | -12.54 | 26.32 at 1.9 | 15.09 | 22.67 | -59.64 | +0.0031 | -60.29 | 0.65 |
+| tt | 23.81 | -12.84 | 26.15 at 1.8 | 15.14 | 26.00 | -48.09 | +0.0291 | -47.16 | 0.93 |
+| ss_hot | 21.60 | -10.95 | 22.90 at 1.7 | 13.17 | 21.54 | -53.72 | -0.0073 | -55.72 | 2.00 |
+| ss_cold | 25.11 | -12.32 | 26.35 at 1.7 | 14.35 | 26.96 | -44.18 | +0.0035 | -43.41 | 0.76 |
+| ff_cold | 26.21 | -15.97 | 29.21 at 1.9 | 15.38 | 24.98 | -47.70 | +0.0335 | -47.16 | 0.54 |
+| ff_hot | 23.15 | -12.54 | 26.32 at 1.9 | 15.09 | 22.67 | -59.64 | +0.0031 | -59.22 | 0.42 |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
@@ -209,23 +210,26 @@ records, schematic, before the retune to code 2):
 
 ## Model
 
-The chain model (model/chain.py) gives gain and two-tone distortion from block simulations at the
-corner: a seventh-order polynomial per stage fitted to a DC sweep of its gate with the real bias
-network, the chain's AC transfer functions on a 20 MHz grid between the stages, and an odd
-envelope term per stage with complex coefficients, fitted to a single-tone run of the chain at
-six levels, for what acts only at RF (the gate capacitances' bias dependence and the drains'
-swing). The model bench fits it at every corner and compares it with the imd3 bench's transistor
-run in the same folder. It sets the trim search's target and carries the long records above.
+The chain model (model/chain.py) gives gain and two-tone distortion from runs of each stage
+alone at the corner. The chain is cut between the interstage and the output stage's gate strap.
+The driver's deck holds the source, input match, driver and interstage, with the cut loaded as
+the output stage loads it; the output stage's deck drives the cut from the interstage's Thevenin
+source into the output match and 50 ohm. Each stage is a seventh-order polynomial fitted to a DC
+sweep of its gate in its own deck, the two decks' AC runs give the transfer functions on a 20 MHz
+grid, and each stage adds an odd envelope term with complex coefficients (b3 to b9), fitted to a
+single tone of its own deck at seven levels, for what acts only at RF. The driver also carries an
+even term from its block's second harmonic. No run of the whole chain enters the fit. The model
+bench compares the model with the imd3 bench's transistor run in the same folder.
 
-In the CI run of commit 09d2b42 (extracted core, up to eight runs side by side) one model run
-took 791-1000 s of wall time, its block runs and fits beside the transistors' two-tone run, and
-0.01 s of CPU for the model's prediction. At that rate a 19-point power sweep costs the model
-about 0.2 s once its block runs are done, where the transistors need one two-tone transient for
-every two points. The model reads IMD3 within 0.25-2.42 dB of the transistors at the five
-corners; ss_hot is the worst, -51.30 against -53.72 dBc, with a single-tone fit residual of 0.001
-against 0.0001-0.0003 at the other corners. Before the drain feed and the tones moved (CI run of
-16b2aca) it read 11.72 dB off there. Its envelope terms are still fitted on the same chain that it
-is compared with, so this agreement is in-sample (pending list, model-from-blocks).
+In the CI rehearsal of a183316 (extracted core, codes 14/8) the model reads IMD3 within
+0.42-2.00 dB of the transistors at the five corners, worst at ss_hot (-55.72 against -53.72 dBc).
+At points that no fit saw (make model-check, doc/records/model_check.csv at 73018d6) it reads
+within 1.38 dB at tt and ss_hot: at 5 dBm per tone, and at driver codes 5 and 10 either with its
+blocks rerun at the code or with the envelope terms kept from code 14 (0.38-0.44 dB kept). In the
+CI run of 09d2b42 a model run took 791-1000 s of wall time beside the transistors' two-tone run,
+and 0.01 s of CPU for the model's prediction, so a 19-point power sweep costs the model about
+0.2 s once its block runs are done, where the transistors need one two-tone transient for every
+two points.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
 driver's gate, in 1/V^2 (model bench, same run). The chain's small-signal cubic is expansive at
