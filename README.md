@@ -280,6 +280,13 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 ## Cost
 
+The CI rehearsal of a183316 (fresh clone, empty HOME, bare PATH, 8 cores; 2026-12-25) ended
+exit 0 in 93 minutes, signoff/dablin.toml's spec check taking 4930 s, with 47 of 47 rows met and
+3 of 3 faults caught in 595 s. That run shared the machine with three to six other ngspice
+runs (the model check and trim work), and the model bench now runs three ngspice processes side
+by side (its two block runs beside the transistor run), so its time is not comparable with the
+run below; the next clean CI run sets the figure.
+
 In the CI run of commit 09d2b42 (fresh clone, empty HOME, PATH holding only the system's
 folders, 8 cores) installation, pytest and the layout took about three minutes, signoff/core.toml
 under a minute, the spec check of signoff/dablin.toml 3185 s and its three faults 595 s:
