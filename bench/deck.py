@@ -1,5 +1,6 @@
 """Decks for command benches: the corner's header, the cells signoff supplies, and our bench."""
 
+import csv
 import os
 import re
 import subprocess
@@ -63,6 +64,24 @@ def drop_subcircuits(lines, names):
 
 
 CORE_LOADS = os.path.join(ROOT, "bench", "core_loads.spice")
+
+
+def corner_tables(folder, bench, corners, table, columns, rows):
+    """The rows of one record tool's table from each corner of a signoff run folder, in order.
+
+    Each corner's table must hold the header columns and exactly rows lines of that corner."""
+    lines = []
+    for corner in corners:
+        path = os.path.join(folder, "spec", bench, corner, table)
+        if not os.path.exists(path):
+            raise SimulationError(f"{path} is missing: the run at {corner} did not finish")
+        with open(path, newline="") as handle:
+            found = list(csv.reader(handle))
+        if not found or found[0] != list(columns) or len(found) != 1 + rows or \
+                any(len(line) != len(columns) or line[0] != corner for line in found[1:]):
+            raise SimulationError(f"{path} is not a whole table of this tool at {corner}")
+        lines += found[1:]
+    return lines
 
 
 def compose(bench, params=None, schematic=False):

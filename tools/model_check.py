@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, revision  # noqa: E402
+from bench.deck import SimulationError, command, corner_tables, revision  # noqa: E402
 from bench.imd3_run import TARGET_DBM, imd3  # noqa: E402
 from bench.model_run import characterise  # noqa: E402
 from model.chain import ModelError  # noqa: E402
@@ -124,17 +124,7 @@ def corner_table():
 
 def collect(folder):
     """The corners' tables from a signoff run folder, in one record with the command that made it."""
-    rows = []
-    for corner in CORNERS:
-        path = os.path.join(folder, "spec", "check", corner, TABLE)
-        if not os.path.exists(path):
-            raise SimulationError(f"{path} is missing: the check's run at {corner} did not finish")
-        with open(path, newline="") as handle:
-            table = list(csv.reader(handle))
-        if not table or table[0] != COLUMNS or len(table) != 2 + len(DRIVER_CODES) or \
-                any(len(line) != len(COLUMNS) or line[0] != corner for line in table[1:]):
-            raise SimulationError(f"{path} is not a whole table of this tool at {corner}")
-        rows += table[1:]
+    rows = corner_tables(folder, "check", CORNERS, TABLE, COLUMNS, 1 + len(DRIVER_CODES))
     drive_code, output_code = nominal_codes()
     os.makedirs(os.path.dirname(RECORD), exist_ok=True)
     with open(RECORD, "w", newline="") as handle:

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, revision  # noqa: E402
+from bench.deck import SimulationError, command, corner_tables, revision  # noqa: E402
 from bench.imd3_run import Timing, imd3  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -104,16 +104,7 @@ def corner_table():
 
 def collect(folder):
     """The corners' tables from a signoff run folder, in one record with the command that made it."""
-    rows = []
-    for corner in CORNERS:
-        path = os.path.join(folder, "spec", "record", corner, TABLE)
-        if not os.path.exists(path):
-            raise SimulationError(f"{path} is missing: the record's run at {corner} did not finish")
-        with open(path, newline="") as handle:
-            table = list(csv.reader(handle))
-        if table[0] != COLUMNS or len(table) != 1 + len(CASES) + len(DIFFERENCES):
-            raise SimulationError(f"{path} is not a whole table of this tool")
-        rows += table[1:]
+    rows = corner_tables(folder, "record", CORNERS, TABLE, COLUMNS, len(CASES) + len(DIFFERENCES))
     with open(TRIM) as handle:
         codes = re.search(r"^\.param trim_d_code=(\d+) trim_o_code=(\d+)", handle.read(), re.MULTILINE)
     if not codes:
