@@ -8,19 +8,22 @@
 Xdriver d1 g1 vss driver
 Xcascode d3 vcas mid g2 vss cascode
 
-* driver mirror, 1:10 at code 8
-* Base plus bit 3 counts as 32 um against the driver's 320 um. Each pin that is high adds a
-* finger beside the diode, so a higher code means less stage current (code 0 +30%, code 15 -17%).
-* Eight base fingers, so the layout can split the diode into two halves about M1's centroid.
-XMB1 vg1 vg1 vss vss sg13_lv_nmos w=29.84u l=0.13u ng=8 rfmode=1
+* driver mirror, about 1:13 at code 8
+* Each pin that is high adds its fingers beside the diode, so a higher code means less stage
+* current: biastrim at tt reads code 0 at +32% and code 15 at -16% of code 8.
+* 26 um puts code 0 at 5.86 mA at tt. Eight fingers, so the layout can split the diode into two
+* halves about M1's centroid.
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=26u l=0.13u ng=8 rfmode=1
 * Every trim finger has the same width, so the binary weights hold. Narrow fingers carry less
 * current per micron than wide ones, and mixed widths made the code 7 to 8 step 2.5 LSB.
-* 0.90 um and not the 0.92 um of the fingers that had a switch under their source: with their
-* sources on vss they give the earlier codes' currents within 0.07 LSB at the five corners.
-XMT1a vg1 fg1a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 rfmode=1
-XMT1b vg1 fg1b vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 rfmode=1
-XMT1c vg1 fg1c vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 rfmode=1
-XMT1d vg1 fg1d vss vss sg13_lv_nmos w=7.2u l=0.13u ng=8 rfmode=1
+* 1.63 um fingers put code 2 at 5.40 mA and code 13 at 3.89 mA at tt, two codes inside the
+* driver currents at which the corners' gain change crosses zero (5.20 mA at ff_cold, about
+* 4.05 mA at ss_hot). The steps shrink with the code, since the current goes as the inverse
+* of the diode's width.
+XMT1a vg1 fg1a vss vss sg13_lv_nmos w=1.63u l=0.13u ng=1 rfmode=1
+XMT1b vg1 fg1b vss vss sg13_lv_nmos w=3.26u l=0.13u ng=2 rfmode=1
+XMT1c vg1 fg1c vss vss sg13_lv_nmos w=6.52u l=0.13u ng=4 rfmode=1
+XMT1d vg1 fg1d vss vss sg13_lv_nmos w=13.04u l=0.13u ng=8 rfmode=1
 
 * driver trim gates: joined to vg1 while the bit is high, held at vss while it is low
 * A pass carries no current, but it must hold an on finger's gate at vg1 against the kick of a
