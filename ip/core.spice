@@ -8,18 +8,18 @@
 Xdriver d1 g1 vss driver
 Xcascode d3 vcas mid g2 vss cascode
 
-* driver mirror, about 1:13 at code 8
+* driver mirror, about 1:14 at code 8
 * Each pin that is high adds its fingers beside the diode, so a higher code means less stage
 * current: biastrim at tt reads code 0 at +32% and code 15 at -16% of code 8.
-* 26 um puts code 0 at 5.86 mA at tt. Eight fingers, so the layout can split the diode into two
+* 26 um puts code 0 at 5.84 mA at tt. Eight fingers, so the layout can split the diode into two
 * halves about M1's centroid.
 XMB1 vg1 vg1 vss vss sg13_lv_nmos w=26u l=0.13u ng=8 rfmode=1
 * Every trim finger has the same width, so the binary weights hold. Narrow fingers carry less
 * current per micron than wide ones, and mixed widths made the code 7 to 8 step 2.5 LSB.
-* 1.63 um fingers put code 2 at 5.40 mA and code 13 at 3.89 mA at tt, two codes inside the
-* driver currents at which the corners' gain change crosses zero (5.20 mA at ff_cold, about
-* 4.05 mA at ss_hot). The steps shrink with the code, since the current goes as the inverse
-* of the diode's width.
+* 1.63 um fingers make the LSB 0.142 mA at tt. The codes at which the gain change crossed zero
+* at ff_cold and ss_hot with 0.9 um fingers, -1.4 and about 16, carry the currents of codes 2.9
+* and 11.7 here. The steps shrink with the code, from 1.66 to 0.60 LSB, since the current goes
+* as the inverse of the diode's width.
 XMT1a vg1 fg1a vss vss sg13_lv_nmos w=1.63u l=0.13u ng=1 rfmode=1
 XMT1b vg1 fg1b vss vss sg13_lv_nmos w=3.26u l=0.13u ng=2 rfmode=1
 XMT1c vg1 fg1c vss vss sg13_lv_nmos w=6.52u l=0.13u ng=4 rfmode=1
@@ -42,8 +42,9 @@ XMG1d fg1d trim_d3_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output mirror, 1:50 at code 8
 XMB2 vg2 vg2 vss vss sg13_hv_nmos w=6.16u l=0.45u ng=2
 * Trim fingers are at the hv minimum width of 0.3 um and longer than the base, so each counts
-* as about 0.23 um of it and one LSB stays near 3% of the stage current. 0.615 um and not
-* 0.6 um, for the same reason as the driver's 0.90 um.
+* as about 0.23 um of it and one LSB stays near 3% of the stage current. 0.615 um and not the
+* 0.6 um of the fingers that had a switch under their source: with their sources on vss they
+* give the earlier codes' currents within 0.07 LSB at the five corners.
 XMT2a vg2 fg2a vss vss sg13_hv_nmos w=0.3u l=0.615u ng=1
 XMT2b vg2 fg2b vss vss sg13_hv_nmos w=0.6u l=0.615u ng=2
 XMT2c vg2 fg2c vss vss sg13_hv_nmos w=1.2u l=0.615u ng=4

@@ -86,3 +86,15 @@ def test_project_rows_have_their_finger_counts():
     _, devices = read_core([os.path.join(root, "ip", name) for name in ("core.spice", "driver.spice", "cascode.spice")])
     assert [devices[name].ng for name in ("M1", "M2", "M3")] == [80, 100, 200]
     assert [devices[name].w for name in ("M1", "M2", "M3")] == pytest.approx([320.0, 400.0, 800.0])
+
+
+def test_project_trim_fingers_are_binary():
+    """Each mirror's trim fingers are 1, 2, 4 and 8 fingers of one width, and its base splits in two."""
+    root = os.path.dirname(os.path.dirname(__file__))
+    _, devices = read_core([os.path.join(root, "ip", name) for name in ("core.spice", "driver.spice", "cascode.spice")])
+    for mirror, gate in (("MB1", "vg1"), ("MB2", "vg2")):
+        base = devices[mirror]
+        assert base.ng % 2 == 0, mirror
+        fingers = sorted((d for d in devices.values() if d.name.startswith("MT") and d.drain == gate), key=lambda d: d.ng)
+        assert [d.ng for d in fingers] == [1, 2, 4, 8], mirror
+        assert {(round(d.w / d.ng, 4), d.l, d.model) for d in fingers} == {(fingers[0].w, fingers[0].l, fingers[0].model)}, mirror
