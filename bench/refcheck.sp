@@ -13,7 +13,7 @@ xref1 out1 vdd33 0 bias_ref n=4
 xref2 out2 vdd33 0 bias_ref n=5
 vmeter1 out1 load1 0
 vmeter2 out2 load2 0
-xdiode1 load1 load1 0 0 sg13_lv_nmos w=29.84u l=0.13u ng=8
+xdiode1 load1 load1 0 0 sg13_lv_nmos w=22u l=0.13u ng=8
 xdiode2 load2 load2 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 xdecap1 load1 0 cap_cmim w=115u l=115u
 xdecap2 load2 0 cap_cmim w=115u l=115u

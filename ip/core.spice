@@ -8,22 +8,22 @@
 Xdriver d1 g1 vss driver
 Xcascode d3 vcas mid g2 vss cascode
 
-* driver mirror, about 1:14 at code 8
+* driver mirror, about 1:13 at code 8
 * Each pin that is high adds its fingers beside the diode, so a higher code means less stage
-* current: biastrim at tt reads code 0 at +32% and code 15 at -16% of code 8.
-* 26 um puts code 0 at 5.84 mA at tt. Eight fingers, so the layout can split the diode into two
-* halves about M1's centroid.
-XMB1 vg1 vg1 vss vss sg13_lv_nmos w=26u l=0.13u ng=8 rfmode=1
+* current. The range holds every corner's and crossing's best code two codes inside either end,
+* from ff_cold's near 5.2 mA at tt's bias to ss_hot_bcs's near 3.45 mA.
+* 22 um and not the 26.4 um that would centre that span: code 8 then carries 4.15 mA at tt and
+* the mirror ratio at code 8 stays over 11 at ss_cold. Eight fingers, so the layout can split
+* the diode into two halves about M1's centroid.
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8 rfmode=1
 * Every trim finger has the same width, so the binary weights hold. Narrow fingers carry less
 * current per micron than wide ones, and mixed widths made the code 7 to 8 step 2.5 LSB.
-* 1.63 um fingers make the LSB 0.142 mA at tt. The codes at which the gain change crossed zero
-* at ff_cold and ss_hot with 0.9 um fingers, -1.4 and about 16, carry the currents of codes 2.9
-* and 11.7 here. The steps shrink with the code, from 1.66 to 0.60 LSB, since the current goes
-* as the inverse of the diode's width.
-XMT1a vg1 fg1a vss vss sg13_lv_nmos w=1.63u l=0.13u ng=1 rfmode=1
-XMT1b vg1 fg1b vss vss sg13_lv_nmos w=3.26u l=0.13u ng=2 rfmode=1
-XMT1c vg1 fg1c vss vss sg13_lv_nmos w=6.52u l=0.13u ng=4 rfmode=1
-XMT1d vg1 fg1d vss vss sg13_lv_nmos w=13.04u l=0.13u ng=8 rfmode=1
+* 2.55 um fingers bring code 13 under 3.4 mA at tt. The inverse of the current is close to
+* linear in the code, so the steps shrink as the code rises.
+XMT1a vg1 fg1a vss vss sg13_lv_nmos w=2.55u l=0.13u ng=1 rfmode=1
+XMT1b vg1 fg1b vss vss sg13_lv_nmos w=5.1u l=0.13u ng=2 rfmode=1
+XMT1c vg1 fg1c vss vss sg13_lv_nmos w=10.2u l=0.13u ng=4 rfmode=1
+XMT1d vg1 fg1d vss vss sg13_lv_nmos w=20.4u l=0.13u ng=8 rfmode=1
 
 * driver trim gates: joined to vg1 while the bit is high, held at vss while it is low
 * A pass carries no current, but it must hold an on finger's gate at vg1 against the kick of a
