@@ -41,9 +41,11 @@ sizing: venv tac
 	$(PYTHON) -m sizing.gm_tables
 	$(PYTHON) -m sizing.plot_gm
 
-# rewrites ip/trim.spice
-trim: venv tac
-	TRIM_OUT=$(CURDIR)/ip/trim.spice $(SIGNOFF) sim tools/trim.toml trim --corner tt
+# two-tone runs at a few driver codes at the five locked corners, one corner at a time with its
+# codes side by side, then the code with the lowest worst IMD3 into ip/trim.spice
+trim: venv tac layout
+	$(SIGNOFF) sim tools/trim.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out build/trim
+	$(PYTHON) tools/trim_search.py --collect build/trim
 
 # rewrites the tester's sources included by the plain decks (bench/tester_*.spice)
 words: venv
