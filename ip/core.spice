@@ -10,16 +10,17 @@ Xcascode d3 vcas mid g2 vss cascode
 
 * driver mirror, about 1:13 at code 8
 * Each pin that is high adds its fingers beside the diode, so a higher code means less stage
-* current. The range holds every corner's and crossing's best code two codes inside either end,
-* from ff_cold's near 5.2 mA at tt's bias to ss_hot_bcs's near 3.45 mA.
-* 22 um and not the 26.4 um that would centre that span: code 8 then carries 4.15 mA at tt and
-* the mirror ratio at code 8 stays over 11 at ss_cold. Eight fingers, so the layout can split
-* the diode into two halves about M1's centroid.
+* current: biastrim at tt reads 6.89 mA at code 0, 4.15 mA at code 8 and 3.18 mA at code 15.
+* The range holds the driver currents at which the corners' gain change crosses zero, from
+* ff_cold's 5.2 mA at tt's bias (code 3.7) to ss_hot_bcs's near 3.5 mA (code 12 to 12.7).
+* A 26.4 um base with 2.2 um fingers holds the same span in finer steps, but puts code 8 at
+* 3.98 mA and the mirror ratio at code 8 under 10.9 at ss_cold (10.57). Eight fingers, so the
+* layout can split the diode into two halves about M1's centroid.
 XMB1 vg1 vg1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8 rfmode=1
 * Every trim finger has the same width, so the binary weights hold. Narrow fingers carry less
 * current per micron than wide ones, and mixed widths made the code 7 to 8 step 2.5 LSB.
-* 2.55 um fingers bring code 13 under 3.4 mA at tt. The inverse of the current is close to
-* linear in the code, so the steps shrink as the code rises.
+* The current goes as the inverse of the diode's width, so the steps shrink as the code rises,
+* from 2.3 LSB at code 0 to 0.42 LSB at code 15 over the five corners.
 XMT1a vg1 fg1a vss vss sg13_lv_nmos w=2.55u l=0.13u ng=1 rfmode=1
 XMT1b vg1 fg1b vss vss sg13_lv_nmos w=5.1u l=0.13u ng=2 rfmode=1
 XMT1c vg1 fg1c vss vss sg13_lv_nmos w=10.2u l=0.13u ng=4 rfmode=1
