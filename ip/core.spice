@@ -8,19 +8,23 @@
 Xdriver d1 g1 vss driver
 Xcascode d3 vcas mid g2 vss cascode
 
-* driver mirror, 1:10 at code 8
-* Base plus bit 3 counts as 32 um against the driver's 320 um. Each pin that is high adds a
-* finger beside the diode, so a higher code means less stage current (code 0 +30%, code 15 -17%).
-* Eight base fingers, so the layout can split the diode into two halves about M1's centroid.
-XMB1 vg1 vg1 vss vss sg13_lv_nmos w=29.84u l=0.13u ng=8 rfmode=1
+* driver mirror, about 1:13 at code 8
+* Each pin that is high adds its fingers beside the diode, so a higher code means less stage
+* current: biastrim at tt reads 6.89 mA at code 0, 4.15 mA at code 8 and 3.18 mA at code 15.
+* The range holds the driver currents at which the corners' gain change crosses zero, from
+* ff_cold's 5.2 mA at tt's bias (code 3.7) to ss_hot_bcs's near 3.5 mA (code 12 to 12.7).
+* A 26.4 um base with 2.2 um fingers holds the same span in finer steps, but puts code 8 at
+* 3.98 mA and the mirror ratio at code 8 under 10.9 at ss_cold (10.57). Eight fingers, so the
+* layout can split the diode into two halves about M1's centroid.
+XMB1 vg1 vg1 vss vss sg13_lv_nmos w=22u l=0.13u ng=8 rfmode=1
 * Every trim finger has the same width, so the binary weights hold. Narrow fingers carry less
 * current per micron than wide ones, and mixed widths made the code 7 to 8 step 2.5 LSB.
-* 0.90 um and not the 0.92 um of the fingers that had a switch under their source: with their
-* sources on vss they give the earlier codes' currents within 0.07 LSB at the five corners.
-XMT1a vg1 fg1a vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 rfmode=1
-XMT1b vg1 fg1b vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 rfmode=1
-XMT1c vg1 fg1c vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 rfmode=1
-XMT1d vg1 fg1d vss vss sg13_lv_nmos w=7.2u l=0.13u ng=8 rfmode=1
+* The current goes as the inverse of the diode's width, so the steps shrink as the code rises,
+* from 2.3 LSB at code 0 to 0.42 LSB at code 15 over the five corners.
+XMT1a vg1 fg1a vss vss sg13_lv_nmos w=2.55u l=0.13u ng=1 rfmode=1
+XMT1b vg1 fg1b vss vss sg13_lv_nmos w=5.1u l=0.13u ng=2 rfmode=1
+XMT1c vg1 fg1c vss vss sg13_lv_nmos w=10.2u l=0.13u ng=4 rfmode=1
+XMT1d vg1 fg1d vss vss sg13_lv_nmos w=20.4u l=0.13u ng=8 rfmode=1
 
 * driver trim gates: joined to vg1 while the bit is high, held at vss while it is low
 * A pass carries no current, but it must hold an on finger's gate at vg1 against the kick of a
@@ -39,8 +43,9 @@ XMG1d fg1d trim_d3_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output mirror, 1:50 at code 8
 XMB2 vg2 vg2 vss vss sg13_hv_nmos w=6.16u l=0.45u ng=2
 * Trim fingers are at the hv minimum width of 0.3 um and longer than the base, so each counts
-* as about 0.23 um of it and one LSB stays near 3% of the stage current. 0.615 um and not
-* 0.6 um, for the same reason as the driver's 0.90 um.
+* as about 0.23 um of it and one LSB stays near 3% of the stage current. 0.615 um and not the
+* 0.6 um of the fingers that had a switch under their source: with their sources on vss they
+* give the earlier codes' currents within 0.07 LSB at the five corners.
 XMT2a vg2 fg2a vss vss sg13_hv_nmos w=0.3u l=0.615u ng=1
 XMT2b vg2 fg2b vss vss sg13_hv_nmos w=0.6u l=0.615u ng=2
 XMT2c vg2 fg2c vss vss sg13_hv_nmos w=1.2u l=0.615u ng=4
