@@ -10,7 +10,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv tac test logic sizing trim words imd3-schematic crossings model-spread model-records model-check layout layout-picture flow ci clean
+.PHONY: all venv tac test logic sizing trim trim-rule words imd3-schematic crossings model-spread model-records model-check layout layout-picture flow ci clean
 
 all: venv tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -46,6 +46,13 @@ sizing: venv tac
 trim: venv tac layout
 	$(SIGNOFF) sim tools/trim.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out build/trim
 	$(PYTHON) tools/trim_search.py --collect build/trim
+
+# the tester's driver rule: the model at every driver code at the locked corners and the crossings,
+# then the fit into bench/trim_rule.toml
+RULE_CORNERS = tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
+trim-rule: venv tac layout
+	$(SIGNOFF) sim tools/crossings.toml rulefit --corner $(RULE_CORNERS) --samples 0 -j 2 --out build/trim-rule
+	$(PYTHON) tools/trim_rule_fit.py --collect build/trim-rule
 
 # rewrites the tester's sources included by the plain decks (bench/tester_*.spice)
 words: venv

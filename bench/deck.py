@@ -64,6 +64,16 @@ def drop_subcircuits(lines, names):
 
 
 CORE_LOADS = os.path.join(ROOT, "bench", "core_loads.spice")
+TRIM = os.path.join(ROOT, "ip", "trim.spice")
+
+
+def nominal_codes(path=TRIM):
+    """The fixed driver and output-stage codes of ip/trim.spice."""
+    with open(path) as handle:
+        match = re.search(r"^\.param trim_d_code=(\d+) trim_o_code=(\d+)", handle.read(), re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{path} has no .param line of trim codes")
+    return int(match.group(1)), int(match.group(2))
 
 
 def corner_tables(folder, bench, corners, table, columns, rows):

@@ -12,14 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, corner_tables, revision  # noqa: E402
+from bench.deck import SimulationError, command, corner_tables, nominal_codes, revision  # noqa: E402
 from bench.imd3_run import TARGET_DBM, imd3  # noqa: E402
 from bench.model_run import characterise  # noqa: E402
 from model.chain import ModelError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORD = os.path.join(ROOT, "doc", "records", "model_check.csv")
-TRIM = os.path.join(ROOT, "ip", "trim.spice")
 REVISION_FOLDERS = ("ip", "bench", "meas", "model", "tools")
 TABLE = "model_check.csv"
 CORNERS = ("tt", "ss_hot")
@@ -29,14 +28,6 @@ COLUMNS = ["corner", "trim_d_code", "trim_o_code", "pout_tone_dbm", "imd3_model_
            "imd3_model_kept_dbc", "imd3_transistor_dbc", "diff_full_db", "diff_kept_db",
            "fit_residual_driver", "fit_residual_output", "status"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def nominal_codes():
-    with open(TRIM) as handle:
-        match = re.search(r"^\.param trim_d_code=(\d+) trim_o_code=(\d+)", handle.read(), re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{TRIM} has no .param line of trim codes")
-    return int(match.group(1)), int(match.group(2))
 
 
 def model_imd3(chain, power):

@@ -1,0 +1,228 @@
+"""The tester's driver rule from the chain's model (make trim-rule; writes bench/trim_rule.toml).
+
+As a command bench at the corner that signoff sets: the tester's reading at the nominal codes
+(bench/trimread.sp), the rule's output code from it, the model from its blocks at the nominal
+driver code and that output code, then the model's IMD3 at every driver code, each from that
+code's DC sweeps and AC runs with the single tones' envelope terms of the nominal code (the
+model check's 'kept' variant). With --collect it reads every corner's table and fits the driver
+code as a linear function of the readings, choosing the readings by the worst excess over the
+model's best code that each choice leaves at a corner it was not fitted on."""
+
+import copy
+import csv
+import itertools
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bench import trim_rule  # noqa: E402
+from bench.deck import SimulationError, command, corner_tables, nominal_codes, revision  # noqa: E402
+from bench.imd3_run import TARGET_DBM  # noqa: E402
+from bench.model_run import FIT_DBM, characterise  # noqa: E402
+from bench.trimread_run import reading  # noqa: E402
+from model import blocks as block_runs  # noqa: E402
+from model.chain import ModelError, fit_chain  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+REVISION_FOLDERS = ("ip", "bench", "meas", "model", "tools")
+BENCH = "rulefit"
+TABLE = "trim_rule_fit.csv"
+LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs", "ff_hot_split", "tt_res_wcs", "tt_res_bcs")
+CORNERS = LOCKED + CROSSINGS
+FEATURES = tuple(trim_rule.FEATURES)
+COLUMNS = ["corner", "trim_d_code", "trim_o_code", "imd3_model_dbc", "variant"] + list(FEATURES)
+# the driver code's sweep; each code's DC and AC runs run two at a time beside the nominal code's
+# whole characterisation
+SWEEP_WORKERS = 2
+# the linear rules tried: every single reading, and every pair of readings
+MAX_FEATURES = 2
+INTERCEPT_STEP = 0.05
+
+
+def kept(chain, nominal):
+    """chain with the nominal characterisation's envelope and even terms in place of its own."""
+    other = copy.deepcopy(chain)
+    for stage, source in zip((other.driver, other.output), (nominal.driver, nominal.output)):
+        stage.envelope, stage.second = source.envelope.copy(), source.second
+    return other
+
+
+def imd3_at(chain):
+    return chain.two_tone(chain.drive_for(TARGET_DBM))["imd3_dbc"]
+
+
+def dc_ac_chain(folder, params):
+    """The chain from one code's DC sweeps and AC runs, with no single tones."""
+    return fit_chain(block_runs.simulate(folder, params), FIT_DBM)
+
+
+def corner_table():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    read_codes = nominal_codes()
+    readings = reading(os.path.join(folder, "read"))
+    output = trim_rule.output_code(readings, read_codes[1])
+    values = [f"{trim_rule.feature(readings, name):.7g}" for name in FEATURES]
+
+    def params(code):
+        return {"trim_d_code": code, "trim_o_code": output}
+
+    others = [code for code in trim_rule.CODES if code != read_codes[0]]
+    with ThreadPoolExecutor(1 + SWEEP_WORKERS) as pool:
+        nominal_job = pool.submit(characterise, os.path.join(folder, f"d{read_codes[0]:02d}"), params(read_codes[0]))
+        jobs = {code: pool.submit(dc_ac_chain, os.path.join(folder, f"d{code:02d}"), params(code)) for code in others}
+        nominal, _ = nominal_job.result()
+        chains = {code: job.result() for code, job in jobs.items()}
+    figures = {read_codes[0]: (imd3_at(nominal), "full")}
+    figures.update({code: (imd3_at(kept(chain, nominal)), "kept") for code, chain in chains.items()})
+
+    with open(os.path.join(folder, TABLE), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for code in trim_rule.CODES:
+            value, variant = figures[code]
+            writer.writerow([corner, code, output, f"{value:.4f}", variant] + values)
+    print(f"rule_o_code = {output}")
+    for code in trim_rule.CODES:
+        print(f"imd3_model_d{code:02d}_dbc = {figures[code][0]:.4f}")
+    best = min(figures, key=lambda code: (figures[code][0], code))
+    print(f"best_model_d_code = {best}")
+
+
+def read_tables(folder, corners=CORNERS):
+    """IMD3 by corner and code (corners x codes) and each corner's readings (corners x features)."""
+    rows = corner_tables(folder, BENCH, corners, TABLE, COLUMNS, len(trim_rule.CODES))
+    imd3 = np.full((len(corners), len(trim_rule.CODES)), np.nan)
+    features = np.full((len(corners), len(FEATURES)), np.nan)
+    for row in rows:
+        i, code = corners.index(row[0]), int(row[1])
+        imd3[i, code] = float(row[3])
+        found = [float(value) for value in row[5:]]
+        if not np.all(np.isnan(features[i])) and not np.allclose(features[i], found):
+            raise SimulationError(f"the readings at {row[0]} differ between codes")
+        features[i] = found
+    if not np.all(np.isfinite(imd3)) or not np.all(np.isfinite(features)):
+        raise SimulationError("a corner's table lacks a code or a reading")
+    return imd3, features
+
+
+def excess(imd3, codes):
+    """Each corner's IMD3 at its code over its best code's, in dB."""
+    rows = np.arange(imd3.shape[0])
+    return imd3[rows, codes] - imd3.min(axis=1)
+
+
+def fit(imd3, x, steps=97):
+    """Intercept and slopes of code = round(intercept + x . slopes), clamped to the range, whose
+    worst excess over the corners is least (ties: least mean excess, then the flattest slopes).
+
+    x holds one column per reading, already centred; the slopes are searched on a grid of steps
+    points that spans up to 24 codes over each reading's spread, the intercept in
+    INTERCEPT_STEP steps."""
+    spans = np.ptp(x, axis=0)
+    if np.any(spans <= 0):
+        raise SimulationError("a reading is the same at every corner and can't set a slope")
+    grids = [np.linspace(-24, 24, steps) / span for span in spans]
+    intercepts = np.arange(0, 15 + INTERCEPT_STEP / 2, INTERCEPT_STEP)
+    floor = imd3.min(axis=1)
+    rows = np.arange(imd3.shape[0])
+    best = None
+    for slopes in itertools.product(*grids):
+        slopes = np.array(slopes)
+        codes = np.clip(np.rint(intercepts[:, None] + x @ slopes), 0, 15).astype(int)
+        over = imd3[rows, codes] - floor
+        worst, mean = over.max(axis=1), over.mean(axis=1)
+        k = np.lexsort((np.abs(intercepts - 7.5), mean, worst))[0]
+        key = (round(worst[k], 9), round(mean[k], 9), float(np.sum(np.abs(slopes * spans))))
+        if best is None or key < best[0]:
+            best = (key, intercepts[k], slopes)
+    return best[1], best[2]
+
+
+def predict(intercept, slopes, x):
+    return np.clip(np.rint(intercept + x @ slopes), 0, 15).astype(int)
+
+
+def leave_one_out(imd3, x):
+    """Each corner's excess at the code of a rule fitted on the other corners."""
+    result = np.empty(imd3.shape[0])
+    for i in range(imd3.shape[0]):
+        others = np.arange(imd3.shape[0]) != i
+        intercept, slopes = fit(imd3[others], x[others])
+        result[i] = excess(imd3[i:i + 1], predict(intercept, slopes, x[i:i + 1]))[0]
+    return result
+
+
+def choose(imd3, features, names=FEATURES, max_features=MAX_FEATURES):
+    """The set of readings whose rule leaves the least worst excess out of sample; its fit on all."""
+    centre = features.mean(axis=0)
+    trials = []
+    for count in range(1, max_features + 1):
+        for subset in itertools.combinations(range(len(names)), count):
+            x = features[:, subset] - centre[list(subset)]
+            if np.any(np.ptp(x, axis=0) <= 0):
+                continue
+            outside = leave_one_out(imd3, x)
+            trials.append(((outside.max(), outside.mean(), count), subset, outside))
+    if not trials:
+        raise SimulationError("no reading varies over the corners")
+    trials.sort(key=lambda trial: trial[0])
+    _, subset, outside = trials[0]
+    x = features[:, subset] - centre[list(subset)]
+    intercept, slopes = fit(imd3, x)
+    # in the rule's own terms: intercept + sum(slope * reading)
+    raw_intercept = intercept - float(slopes @ centre[list(subset)])
+    chosen = {names[k]: float(slope) for k, slope in zip(subset, slopes)}
+    return raw_intercept, chosen, predict(intercept, slopes, x), outside, trials
+
+
+def write_rule(path, intercept, slopes, corners, imd3, codes, outside, source):
+    best = imd3.argmin(axis=1)
+    lines = [
+        "# Generated by tools/trim_rule_fit.py --collect (make trim-rule); do not edit.",
+        f"# From {source}.",
+        "# The driver code is round(intercept + sum of slope * reading), clamped to 0-15; the readings",
+        "# are the tester's at the nominal codes (bench/trim_rule.py names them). The fit is the one of",
+        "# least worst excess over the model's best code at the corners below; the readings were chosen",
+        "# by that excess at each corner when the rule was fitted on the others (out of sample).",
+        "# corner          rule  best  model IMD3 at rule / best (dBc)  excess  out of sample (dB)",
+    ]
+    for i, corner in enumerate(corners):
+        lines.append(f"# {corner:15s} {codes[i]:4d}  {best[i]:4d}  {imd3[i, codes[i]]:8.2f} / {imd3[i, best[i]]:8.2f}"
+                     f"           {imd3[i, codes[i]] - imd3[i, best[i]]:5.2f}   {outside[i]:5.2f}")
+    lines += ["", "[driver]", f"intercept = {intercept:.6g}", "", "[driver.slopes]"]
+    lines += [f"{name} = {slope:.6g}" for name, slope in slopes.items()]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def collect(folder):
+    imd3, features = read_tables(folder)
+    intercept, slopes, codes, outside, trials = choose(imd3, features)
+    source = (f"signoff sim tools/trim.toml {BENCH} --corner {','.join(CORNERS)} at "
+              f"{revision(REVISION_FOLDERS)}, extracted core, the model from its blocks")
+    write_rule(trim_rule.RULE, intercept, slopes, CORNERS, imd3, codes, outside, source)
+    # the rule as the tester applies it must give the codes that the fit scored
+    driver = trim_rule.load()
+    for i, corner in enumerate(CORNERS):
+        readings = {trim_rule.FEATURES[name]: features[i, k] for k, name in enumerate(FEATURES)}
+        applied = trim_rule.clamp(round(trim_rule.driver_exact(readings, driver)))
+        if applied != codes[i]:
+            raise SimulationError(f"the written rule gives code {applied} at {corner}, the fit {codes[i]}")
+    for (worst, mean, _), subset, _ in trials[:5]:
+        print(f"# readings {', '.join(FEATURES[k] for k in subset)}: out-of-sample worst {worst:.2f} dB, mean {mean:.2f} dB")
+    print(f"rule: {trim_rule.RULE}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 3:
+        command("trim rule fit", lambda: collect(sys.argv[2]))
+    elif len(sys.argv) == 1:
+        command("trim rule fit", corner_table)
+    else:
+        sys.exit("usage: trim_rule_fit.py [--collect FOLDER]")
