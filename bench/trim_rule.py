@@ -19,12 +19,12 @@ import tomllib
 RULE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim_rule.toml")
 CODES = range(16)
 
-# the output stage's current at code 8 and tt as the tester infers it (trimread at tt, 21.26 mA;
-# biastrim's coil reads 21.43 mA)
-OUTPUT_TARGET_MA = 21.3
-# 1/I against the output code is a line that crosses zero 33.9 codes under code 0 (biastrim at
-# tt: 26.57 mA at code 0, 18.42 mA at code 15)
-OUTPUT_OFFSET = 33.9
+# the output stage's current at code 8 and tt as the tester infers it (trimread at tt on the
+# extracted core; the coil carries 21.43 mA)
+OUTPUT_TARGET_MA = 21.57
+# 1/I against the output code is a line that crosses zero 34 codes under code 0, within 0.25% at
+# every code (biastrim at tt: 26.57 mA at code 0, 18.42 mA at code 15)
+OUTPUT_OFFSET = 34.0
 # the readings that a driver rule may use, and where each comes from in the tester's record
 FEATURES = {
     "vg1": "tp_vg1",

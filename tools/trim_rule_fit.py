@@ -36,9 +36,9 @@ CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs", "ff_hot_
 CORNERS = LOCKED + CROSSINGS
 FEATURES = tuple(trim_rule.FEATURES)
 COLUMNS = ["corner", "trim_d_code", "trim_o_code", "imd3_model_dbc", "variant"] + list(FEATURES)
-# the driver code's sweep; each code's DC and AC runs run two at a time beside the nominal code's
+# the driver code's sweep; each code's DC and AC runs run one code at a time beside the nominal code's
 # whole characterisation
-SWEEP_WORKERS = 2
+SWEEP_WORKERS = 1
 # the linear rules tried: every single reading, and every pair of readings
 MAX_FEATURES = 2
 INTERCEPT_STEP = 0.05
