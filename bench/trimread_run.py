@@ -1,5 +1,5 @@
-"""The tester's DC reading of one part at the codes set, then its stage currents and quiescent
-power from a DC run at the codes picked from that reading."""
+"""The tester's DC reading of one part at the nominal codes, the trim rule's codes from it, and
+the part's stage currents and quiescent power from a DC run at those codes."""
 
 import math
 import os
@@ -9,7 +9,8 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, compose, run  # noqa: E402
+from bench import trim_rule  # noqa: E402
+from bench.deck import SimulationError, command, compose, nominal_codes, run  # noqa: E402
 
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(FOLDER, "trimread.sp")
@@ -114,8 +115,14 @@ def parse_quiescent(output, driver_code, output_code):
 
 
 def codes(readings):
-    """The driver and output-stage codes for the part. It returns the codes that the part was read at."""
-    return readings["trim_d_code"], readings["trim_o_code"]
+    """The rule's driver and output-stage codes for a part read at the nominal codes."""
+    read_codes = (readings["trim_d_code"], readings["trim_o_code"])
+    if read_codes != nominal_codes():
+        raise SimulationError(f"the part was read at codes {read_codes}, not at the nominal {nominal_codes()}")
+    try:
+        return trim_rule.codes(readings, read_codes)
+    except trim_rule.RuleError as error:
+        raise SimulationError(f"trim rule: {error}") from error
 
 
 def reading(folder):

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from bench import tester, trimread_run
+from bench import tester, trim_rule, trimread_run
 from bench.deck import SimulationError
 from tests_common import parse_figures
 
@@ -17,7 +17,7 @@ READING_MEAS = {
 READING_PRINT = {
     "cal_r_ohm": 1069.6, "i_drv_inferred_ma": 4.198, "i_drv_actual_ma": 4.154,
     "i_out_inferred_ma": 21.57, "i_out_actual_ma": 21.43, "err_drv_pct": 1.062,
-    "err_out_pct": 0.6473, "trim_d_code": 14.0, "trim_o_code": 8.0,
+    "err_out_pct": 0.6473, "trim_d_code": 6.0, "trim_o_code": 8.0,
 }
 QUIESCENT_PRINT = {
     "driver_ma": 4.16, "output_ma": 21.44, "vdd12_mw": 9.2, "vdd33_mw": 77.6, "pdc_mw": 86.8,
@@ -50,7 +50,7 @@ def test_good_reading():
     values = trimread_run.parse_reading(reading_output())
     for name, value in {**READING_MEAS, **READING_PRINT}.items():
         assert values[name] == pytest.approx(value, rel=1e-6), name
-    assert (values["trim_d_code"], values["trim_o_code"]) == (14, 8)
+    assert (values["trim_d_code"], values["trim_o_code"]) == (6, 8)
     assert all(type(values[name]) is int for name in trimread_run.CODES)
 
 
@@ -88,12 +88,28 @@ def test_bad_code(value):
         trimread_run.parse_reading(reading_output(printed={**READING_PRINT, "trim_o_code": value}))
 
 
-def test_codes_are_the_codes_read_at():
+@pytest.fixture
+def rule(monkeypatch):
+    # a driver rule of one reading: code 3 at tp_vg2 = 1.1954, two codes more for each 0.1 V
+    driver = {"intercept": 3 - 20 * 1.1954, "slopes": {"vg2": 20.0}}
+    monkeypatch.setattr(trim_rule, "load", lambda: driver)
+    monkeypatch.setattr(trimread_run, "nominal_codes", lambda: (6, 8))
+
+
+def test_codes_follow_the_rule(rule):
     values = trimread_run.parse_reading(reading_output())
-    assert trimread_run.codes(values) == (14, 8)
-    swapped = trimread_run.parse_reading(reading_output(printed={**READING_PRINT, "trim_d_code": 8.0,
-                                                                 "trim_o_code": 14.0}))
-    assert trimread_run.codes(swapped) == (8, 14)
+    assert trimread_run.codes(values) == (3, 8)
+    # an output stage 7% over the target's current and a higher vg2
+    other = trimread_run.parse_reading(reading_output(
+        meas={**READING_MEAS, "tp_vg2": 1.3954},
+        printed={**READING_PRINT, "i_out_inferred_ma": 21.57 * 45 / 42}))
+    assert trimread_run.codes(other) == (7, 11)
+
+
+def test_codes_need_the_nominal_read_codes(rule):
+    values = trimread_run.parse_reading(reading_output(printed={**READING_PRINT, "trim_d_code": 8.0}))
+    with pytest.raises(SimulationError, match="nominal"):
+        trimread_run.codes(values)
 
 
 # DC run
@@ -123,13 +139,13 @@ def test_quiescent_missing(name):
 
 # The bench end to end, ngspice replaced by the outputs above
 
-def test_bench_runs_dc_at_picked_codes(monkeypatch, tmp_path, capsys):
+def test_bench_runs_dc_at_picked_codes(rule, monkeypatch, tmp_path, capsys):
     decks = {}
 
     def fake_run(name, text, folder=None):
         decks[name] = text
         if name == "trimread":
-            return reading_output(printed={**READING_PRINT, "trim_d_code": 3.0, "trim_o_code": 11.0})
+            return reading_output(printed={**READING_PRINT, "i_out_inferred_ma": 21.57 * 45 / 42})
         return quiescent_output({**QUIESCENT_PRINT, "trim_d_code": 3.0, "trim_o_code": 11.0})
 
     def fake_compose(bench, params=None, schematic=False):
@@ -145,7 +161,7 @@ def test_bench_runs_dc_at_picked_codes(monkeypatch, tmp_path, capsys):
                                       if not line.startswith("#")))
     assert decks["quiescent"].endswith(".param trim_d_code=3\n.param trim_o_code=11\n")
     assert (figures["trim_d_code"], figures["trim_o_code"]) == (3, 11)
-    assert (figures["read_d_code"], figures["read_o_code"]) == (3, 11)
+    assert (figures["read_d_code"], figures["read_o_code"]) == (6, 8)
     assert figures["tp_cal"] == pytest.approx(READING_MEAS["tp_cal"], rel=1e-6)
     assert figures["dc_output_ma"] == pytest.approx(QUIESCENT_PRINT["output_ma"])
     assert figures["dc_pdc_mw"] == pytest.approx(QUIESCENT_PRINT["pdc_mw"])
