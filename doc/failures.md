@@ -547,3 +547,14 @@ current probe between the block and the gate KLU stopped at its first step ("tim
 small"). The source now returns to a voltage copy of n2 without a DC block, and the probe sits
 at the generator's end. The chain's own g2 shift with level (-1.5 mV at ss_hot, 2 dB over the
 linear level) comes mostly from the driver side and is in neither block.
+
+## Re-centred driver trim one step short
+The first re-centred range (commit be323ea: 26 um diode base, 1.63 um trim fingers) ran from
+5.86 mA at code 0 to 3.72 mA at code 15 at tt (biastrim). The code survey puts ss_hot_bcs's best
+current, taken at tt's bias, near 3.5 mA, under code 15, so the widest crossing still fell off
+the range. The current goes as the inverse of the diode's width, so the high codes' steps are the
+smallest and a range sized by equal steps falls short at its low-current end. A 26.4 um base with
+2.2 um fingers held the span in finer steps, but put code 8 at 3.98 mA and the driver mirror's
+ratio at code 8 under the core's 10.9 window at ss_cold (10.57). The range now is a 22 um base
+with 2.55 um fingers: 6.89 mA at code 0, 4.15 mA at code 8 and 3.18 mA at code 15 at tt, which
+puts every survey corner's best code between 3.7 and 12.7.
