@@ -94,6 +94,16 @@ def corner_tables(folder, bench, corners, table, columns, rows):
     return lines
 
 
+def write_record(path, header, columns, rows):
+    """A committed record: one comment line that says how it was made, then the table."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {header}\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
 def compose(bench, params=None, schematic=False):
     """Deck text for bench (a path) at the corner signoff set in the environment.
 
