@@ -71,11 +71,13 @@ def fit_envelopes(chain, blocks):
     return residuals
 
 
-def characterise(folder, params=None):
-    """Block runs and fits at this corner: the chain model and each stage's fit residual."""
+def characterise(folder, params=None, with_blocks=False):
+    """Block runs and fits at this corner: the chain model and each stage's fit residual, and
+    with with_blocks the block runs too."""
     blocks = block_runs.simulate(os.path.join(folder, "blocks"), params, tone_levels)
     chain = fit_chain(blocks, FIT_DBM)
-    return chain, fit_envelopes(chain, blocks)
+    residuals = fit_envelopes(chain, blocks)
+    return (chain, residuals, blocks) if with_blocks else (chain, residuals)
 
 
 def second_ratio(chain):

@@ -17,6 +17,7 @@ mux idle), so every stage sits at its own bias.
 
 import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -183,6 +184,24 @@ def fresh(folder, name):
     return path
 
 
+def solved(name, text, folder, raw, read):
+    """What read makes of the run's raw file, from a run with KLU or, where that run or its reading
+    fails, from a run with ngspice's default solver.
+
+    At ss_cold and ff_cold KLU lost the operating point at a few trim codes (singular matrix at
+    the senses' rppd nodes), or a sweep's first step off the bias jumped by 5-9% of its current,
+    where the default solver gave a smooth result."""
+    try:
+        fresh(folder, raw)
+        run(name, text, folder)
+        return read()
+    except SimulationError as error:
+        print(f"{name} in {folder}: {error}; running again without KLU", file=sys.stderr)
+    fresh(folder, raw)
+    run(name, text.replace("\noption klu\n", "\n"), folder)
+    return read()
+
+
 def sweep(down, up, sense):
     """One stage's sweep from its two halves, in rising order with the bias point once."""
     # Both halves start at the bias from a reset circuit. An operating point that fell back to a
@@ -193,6 +212,9 @@ def sweep(down, up, sense):
     current = np.concatenate([down.real(sense)[::-1], up.real(sense)[1:]])
     if len(offset) < 50 or not np.all(np.isfinite(current)) or np.any(np.diff(offset) <= 0):
         raise SimulationError(f"model blocks: the sweep read through {sense} is short or out of order")
+    # a stage's drain current rises with its gate, so a fall is a jump between solutions
+    if np.any(np.diff(current) <= 0):
+        raise SimulationError(f"model blocks: the current through {sense} falls as the gate rises")
     return Sweep(offset, current)
 
 
@@ -202,23 +224,27 @@ def stage_sweep(folder, params, stage):
         deck, edits, source, sense, span = DRIVER_DECK, DRIVER_SWEEP, "v.xdut.vsweep1", "i(v.xdut.vdrain1)", DRIVER_SPAN
     else:
         deck, edits, source, sense, span = OUTPUT_DECK, OUTPUT_SWEEP, "v.xdut.vsweep2", "i(v.xdut.vdrain3)", OUTPUT_SPAN
-    raw = fresh(folder, "sweep.raw")
-    run("sweep", body(deck, params, edits) + sweep_control(source, sense, span), folder)
-    plots = rawfile.read_plots(raw)
-    if len(plots) != 2:
-        raise SimulationError(f"model blocks: {raw} holds {len(plots)} plots, not 2")
-    return sweep(*plots, sense)
+    raw = os.path.join(folder, "sweep.raw")
+
+    def read():
+        plots = rawfile.read_plots(raw)
+        if len(plots) != 2:
+            raise SimulationError(f"model blocks: {raw} holds {len(plots)} plots, not 2")
+        return sweep(*plots, sense)
+
+    return solved("sweep", body(deck, params, edits) + sweep_control(source, sense, span), folder, "sweep.raw", read)
 
 
 def ac(folder, deck, params, vectors):
     """One AC run of a block deck on the model's grid: frequency and each vector."""
-    raw = fresh(folder, "ac.raw")
-    run("ac", body(deck, params) + ac_control(vectors), folder)
-    plot = rawfile.read(raw)
-    frequency = plot.real("frequency")
-    if len(frequency) != GRID_POINTS or abs(frequency[0] - GRID_HZ) > 1:
-        raise SimulationError(f"model blocks: the AC run in {folder} is not on the model's grid")
-    return frequency, [plot.vector(name) for name in vectors.split()]
+    def read():
+        plot = rawfile.read(os.path.join(folder, "ac.raw"))
+        frequency = plot.real("frequency")
+        if len(frequency) != GRID_POINTS or abs(frequency[0] - GRID_HZ) > 1:
+            raise SimulationError(f"model blocks: the AC run in {folder} is not on the model's grid")
+        return frequency, [plot.vector(name) for name in vectors.split()]
+
+    return solved("ac", body(deck, params) + ac_control(vectors), folder, "ac.raw", read)
 
 
 def driver_ac(folder, params, termination):
@@ -362,6 +388,24 @@ def output_tone(folder, params, levels, open_voltage, impedance):
     return tone(folder, OUTPUT_DECK, params, levels, ("xdut.g2", "rfout"), OUTPUT_STEP, OUTPUT_SETTLE)
 
 
+def terminations(pool, where, params):
+    """The driver deck's AC runs at both of TERMINATIONS, submitted to pool."""
+    return [pool.submit(driver_ac, where(f"driver_ac_{k}"), params, termination)
+            for k, termination in enumerate(TERMINATIONS)]
+
+
+def simulate_driver(folder, params=None):
+    """The driver's side of the cut alone: its DC sweep and its AC runs, WORKERS at a time."""
+    def where(name):
+        return os.path.join(folder, name)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        terminated = terminations(pool, where, params)
+        sweep_job = pool.submit(stage_sweep, where("driver_sweep"), params, "driver")
+        (frequency, *first), (_, *second) = (job.result() for job in terminated)
+        return sweep_job.result(), DriverSide.from_terminations(frequency, first, second)
+
+
 def simulate(folder, params=None, levels=None):
     """Every block run at this corner in folder, WORKERS at a time; trim codes and other .param in params.
 
@@ -372,8 +416,7 @@ def simulate(folder, params=None, levels=None):
         return os.path.join(folder, name)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        terminated = [pool.submit(driver_ac, where(f"driver_ac_{k}"), params, termination)
-                      for k, termination in enumerate(TERMINATIONS)]
+        terminated = terminations(pool, where, params)
         port = pool.submit(output_ac, where("output_ac"), params)
         if levels is None:
             sweeps = [pool.submit(stage_sweep, where(f"{stage}_sweep"), params, stage) for stage in ("driver", "output")]

@@ -3,8 +3,8 @@
 As a command bench at the corner that signoff sets: the tester's reading at the nominal codes
 (bench/trimread.sp), the rule's output code from it, the model from its blocks at the nominal
 driver code and that output code, then the model's IMD3 at every driver code, each from that
-code's DC sweeps and AC runs with the single tones' envelope terms of the nominal code (the
-model check's 'kept' variant). With --collect it reads every corner's table and fits the driver
+code's driver sweep and AC runs beside the nominal code's output side, with the single tones'
+envelope terms of the nominal code (the model check's 'kept' variant). With --collect it reads every corner's table and fits the driver
 code as a linear function of the readings, choosing the readings by the worst excess over the
 model's best code that each choice leaves at a corner it was not fitted on."""
 
@@ -56,9 +56,16 @@ def imd3_at(chain):
     return chain.two_tone(chain.drive_for(TARGET_DBM))["imd3_dbc"]
 
 
-def dc_ac_chain(folder, params):
-    """The chain from one code's DC sweeps and AC runs, with no single tones."""
-    return fit_chain(block_runs.simulate(folder, params), FIT_DBM)
+def driver_runs(folder, params):
+    return block_runs.simulate_driver(folder, params)
+
+
+def chain_at(driver_runs_result, nominal_blocks, nominal_chain):
+    """The chain from one driver code's sweep and AC runs beside the nominal code's output side,
+    with the nominal code's envelope and even terms."""
+    sweep, side = driver_runs_result
+    blocks = block_runs.Blocks(sweep, nominal_blocks.output, side, nominal_blocks.output_side)
+    return kept(fit_chain(blocks, FIT_DBM), nominal_chain)
 
 
 def corner_table():
@@ -72,14 +79,17 @@ def corner_table():
     def params(code):
         return {"trim_d_code": code, "trim_o_code": output}
 
+    # the driver code moves only the driver's bias, so each code reruns the driver's side alone
     others = [code for code in trim_rule.CODES if code != read_codes[0]]
     with ThreadPoolExecutor(1 + SWEEP_WORKERS) as pool:
-        nominal_job = pool.submit(characterise, os.path.join(folder, f"d{read_codes[0]:02d}"), params(read_codes[0]))
-        jobs = {code: pool.submit(dc_ac_chain, os.path.join(folder, f"d{code:02d}"), params(code)) for code in others}
-        nominal, _ = nominal_job.result()
-        chains = {code: job.result() for code, job in jobs.items()}
+        nominal_job = pool.submit(characterise, os.path.join(folder, f"d{read_codes[0]:02d}"),
+                                  params(read_codes[0]), True)
+        jobs = {code: pool.submit(driver_runs, os.path.join(folder, f"d{code:02d}"), params(code)) for code in others}
+        nominal, _, nominal_blocks = nominal_job.result()
+        runs = {code: job.result() for code, job in jobs.items()}
     figures = {read_codes[0]: (imd3_at(nominal), "full")}
-    figures.update({code: (imd3_at(kept(chain, nominal)), "kept") for code, chain in chains.items()})
+    figures.update({code: (imd3_at(chain_at(result, nominal_blocks, nominal)), "kept")
+                    for code, result in runs.items()})
 
     with open(os.path.join(folder, TABLE), "w", newline="") as handle:
         writer = csv.writer(handle)
