@@ -558,3 +558,15 @@ smallest and a range sized by equal steps falls short at its low-current end. A 
 ratio at code 8 under the core's 10.9 window at ss_cold (10.57). The range now is a 22 um base
 with 2.55 um fingers: 6.89 mA at code 0, 4.15 mA at code 8 and 3.18 mA at code 15 at tt, which
 puts every survey corner's best code between 3.7 and 12.7.
+
+## KLU's lost operating points in the model's block runs
+The trim rule's fit runs the model's block decks at every driver code (make trim-rule). At
+ff_cold the output deck's AC run at driver codes 2 and 12 ended with "timestep too small" after
+gmin and source stepping failed (singular matrix at the senses' rppd nodes). At ss_cold and
+ff_cold the output deck's DC sweep at codes 1, 2, 5, 8 and 10 (ss_cold) and 1, 2 and 8 (ff_cold)
+passed its check that both halves start at the same bias, but its first step down from the bias
+fell by 9% (ss_cold) and 5% (ff_cold) of the stage's current, which left the fitted stage with a
+negative transconductance. The same decks converged, and the sweep ran smooth, with ngspice's
+default solver. A block run now goes again without KLU when its run fails or its reading is
+refused, and a sweep whose current falls as the gate rises is refused. The fit also reruns only
+the driver's side at each driver code, since the code moves only the driver's bias.
