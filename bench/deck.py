@@ -245,3 +245,13 @@ def command(name, main):
     except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def record_tool(name, corner_table, collect):
+    """A record tool's entry: its corner's table as a command bench, or --collect FOLDER."""
+    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 3:
+        command(name, lambda: collect(sys.argv[2]))
+    elif len(sys.argv) == 1:
+        command(name, corner_table)
+    else:
+        sys.exit(f"usage: {os.path.basename(sys.argv[0])} [--collect FOLDER]")

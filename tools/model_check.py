@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, corner_tables, nominal_codes, revision, write_record  # noqa: E402
+from bench.deck import SimulationError, corner_tables, nominal_codes, record_tool, revision, write_record  # noqa: E402
 from bench.imd3_run import TARGET_DBM, imd3  # noqa: E402
 from bench.model_run import characterise  # noqa: E402
 from model.chain import ModelError  # noqa: E402
@@ -127,9 +127,4 @@ def collect(folder):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 3:
-        command("model check", lambda: collect(sys.argv[2]))
-    elif len(sys.argv) == 1:
-        command("model check", corner_table)
-    else:
-        sys.exit("usage: model_check.py [--collect FOLDER]")
+    record_tool("model check", corner_table, collect)

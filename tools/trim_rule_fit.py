@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import trim_rule  # noqa: E402
-from bench.deck import SimulationError, command, corner_tables, nominal_codes, revision  # noqa: E402
+from bench.deck import SimulationError, corner_tables, nominal_codes, record_tool, revision  # noqa: E402
 from bench.imd3_run import TARGET_DBM  # noqa: E402
 from bench.model_run import FIT_DBM, characterise  # noqa: E402
 from bench.trimread_run import reading  # noqa: E402
@@ -230,9 +230,4 @@ def collect(folder):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 3:
-        command("trim rule fit", lambda: collect(sys.argv[2]))
-    elif len(sys.argv) == 1:
-        command("trim rule fit", corner_table)
-    else:
-        sys.exit("usage: trim_rule_fit.py [--collect FOLDER]")
+    record_tool("trim rule fit", corner_table, collect)

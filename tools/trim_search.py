@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, revision  # noqa: E402
+from bench.deck import SimulationError, record_tool, revision  # noqa: E402
 from bench.imd3_run import imd3  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -130,9 +130,4 @@ def collect(folder):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 3:
-        command("trim search", lambda: collect(sys.argv[2]))
-    elif len(sys.argv) == 1:
-        command("trim search", corner_table)
-    else:
-        sys.exit("usage: trim_search.py [--collect FOLDER]")
+    record_tool("trim search", corner_table, collect)
