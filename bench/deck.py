@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -245,6 +246,13 @@ def command(name, main):
     except (SimulationError, MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def timed(task, *args):
+    """The task's result and its wall time."""
+    started = time.time()
+    result = task(*args)
+    return result, time.time() - started
 
 
 def record_tool(name, corner_table, collect):

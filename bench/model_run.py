@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import command  # noqa: E402
+from bench.deck import command, timed  # noqa: E402
 from bench.imd3_run import STEP_DB, TARGET_DBM, imd3  # noqa: E402
 from meas.twotone import interpolate  # noqa: E402
 from model import blocks as block_runs  # noqa: E402
@@ -111,13 +111,6 @@ def predict(chain, first_dbm):
         "driver_second_ratio": second_ratio(chain),
         "chain_a3_a1": chain.chain_ratio(),
     }
-
-
-def timed(task, *args):
-    """The task's result and its wall time."""
-    started = time.time()
-    result = task(*args)
-    return result, time.time() - started
 
 
 def main():

@@ -5,12 +5,11 @@ import math
 import os
 import re
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import trim_rule  # noqa: E402
-from bench.deck import SimulationError, command, compose, nominal_codes, run  # noqa: E402
+from bench.deck import SimulationError, command, compose, nominal_codes, run, timed  # noqa: E402
 
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(FOLDER, "trimread.sp")
@@ -135,12 +134,6 @@ def quiescent(folder, driver_code, output_code):
         handle.write(QUIESCENT_DECK.format(dut=os.path.join(FOLDER, "dut.spice")))
     deck = compose(bench, {"trim_d_code": driver_code, "trim_o_code": output_code})
     return parse_quiescent(run("quiescent", deck, folder), driver_code, output_code)
-
-
-def timed(task, *args):
-    started = time.time()
-    result = task(*args)
-    return result, time.time() - started
 
 
 def main():
