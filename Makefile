@@ -93,6 +93,15 @@ twotone-record: tac layout
 	$(SIGNOFF) sim tools/twotone.toml record --corner tt,ss_hot -j 1 --out build/twotone-record
 	$(PYTHON) tools/twotone_record.py --collect build/twotone-record
 
+# IMD3 at the trim rule's codes against the fixed codes and the best driver code near the rule's, at
+# the locked corners and the crossings, then ten mismatch samples at tt drawn apart from the imd3
+# row's; three ngspice runs at a time: doc/records/trim_record.csv and doc/trim_record.png
+.PHONY: trim-record
+trim-record: venv tac layout
+	$(SIGNOFF) sim tools/crossings.toml record --corner $(RULE_CORNERS) --samples 0 -j 1 --out build/trim-record
+	$(SIGNOFF) sim tools/crossings.toml record --corner tt --samples 10 --seed 1 -j 1 --out build/trim-record-samples
+	$(PYTHON) tools/trim_record.py --collect build/trim-record build/trim-record-samples
+
 # drawn core; the PCells come from KLayout's Python, the rest from gdstk
 layout: venv build/gds/dablin_core.gds
 

@@ -1,0 +1,227 @@
+import csv
+
+import pytest
+
+from bench.deck import SimulationError
+from tools import trim_record
+from tools.trim_record import COLUMNS, CORNERS, RECORD_COLUMNS, read_record, sample_seed, search, write_record
+
+SEEDS = range(10001, 10011)
+RULE = "6 +0*vg2"
+
+
+def valley(centre):
+    """IMD3 with its lowest point at centre, steeper above it than below, and every call counted."""
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return -50.0 + (1.0 if code > centre else 0.6) * (code - centre) ** 2
+
+    return measure, calls
+
+
+# search
+
+def test_minimum_at_the_rule_takes_no_extra_step():
+    measure, calls = valley(6)
+    best, found = search(6, measure)
+    assert best == 6
+    assert sorted(found) == [5, 6, 7]
+    assert sorted(calls) == [5, 6, 7]
+
+
+def test_minimum_below_the_rule():
+    measure, calls = valley(4)
+    best, found = search(6, measure)
+    assert best == 4
+    # 3 reads higher than 4, which ends the search
+    assert sorted(found) == [3, 4, 5, 6, 7]
+    assert sorted(calls) == sorted(set(calls))
+
+
+def test_minimum_above_the_rule():
+    measure, _ = valley(8)
+    best, found = search(6, measure)
+    assert best == 8
+    assert sorted(found) == [5, 6, 7, 8, 9]
+
+
+def test_at_most_three_extra_steps():
+    measure, _ = valley(0)
+    best, found = search(9, measure)
+    assert best == 5
+    assert sorted(found) == [5, 6, 7, 8, 9, 10]
+    measure, _ = valley(15)
+    best, found = search(3, measure)
+    assert best == 7
+    assert sorted(found) == [2, 3, 4, 5, 6, 7]
+
+
+def test_stops_at_code_zero():
+    measure, calls = valley(-3)
+    best, found = search(1, measure)
+    assert best == 0
+    assert sorted(found) == [0, 1, 2]
+    assert min(calls) == 0
+    best, found = search(0, measure)
+    assert best == 0
+    assert sorted(found) == [0, 1]
+
+
+def test_stops_at_code_fifteen():
+    measure, calls = valley(18)
+    best, found = search(14, measure)
+    assert best == 15
+    assert sorted(found) == [13, 14, 15]
+    assert max(calls) == 15
+    best, found = search(15, measure)
+    assert best == 15
+    assert sorted(found) == [14, 15]
+
+
+def test_minimum_one_step_off_the_end():
+    measure, _ = valley(1)
+    best, found = search(3, measure)
+    assert best == 1
+    assert sorted(found) == [0, 1, 2, 3, 4]
+
+
+# the record's seeds
+
+def test_seeds(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert sample_seed() is None
+    monkeypatch.setenv("SIGNOFF_SEED", "10004")
+    assert sample_seed() == 10004
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(SimulationError, match="imd3 row"):
+        sample_seed()
+
+
+# collect
+
+def corner_line(corner, fixed=-48.0, rule=-49.0, best=-50.0, status="ok"):
+    return [corner, "", 6, 8, f"{fixed:.2f}", "5.400", 5, 8, f"{rule:.2f}", 4, f"{best:.2f}",
+            f"4:{best:.2f} 5:{rule:.2f} 6:{fixed:.2f}", RULE, status]
+
+
+def sample_line(seed, fixed=-47.0, rule=-47.5):
+    return [f"tt_sample_{seed}", seed, 6, 8, f"{fixed:.2f}", "6.000", 6, 8, f"{rule:.2f}", "", "", "", RULE, "ok"]
+
+
+def write_table(folder, label, lines):
+    path = folder / "spec" / "record" / label
+    path.mkdir(parents=True, exist_ok=True)
+    with open(path / "trim_record.csv", "w", newline="") as handle:
+        csv.writer(handle).writerows([COLUMNS, *lines])
+
+
+@pytest.fixture
+def folders(tmp_path):
+    corners, samples = tmp_path / "corners", tmp_path / "samples"
+    for number, corner in enumerate(CORNERS):
+        write_table(corners, corner, [corner_line(corner, rule=-49.0 - number / 10)])
+    for seed in SEEDS:
+        write_table(samples, f"tt_sample_{seed}", [sample_line(seed)])
+    return corners, samples
+
+
+def test_whole_record_reads_in_order(folders):
+    entries = read_record(*folders)
+    assert [entry["corner"] for entry in entries] == list(CORNERS) + [f"tt_sample_{seed}" for seed in SEEDS]
+    assert entries[2]["imd3_rule_dbc"] == pytest.approx(-49.2)
+    assert entries[-1]["seed"] == 10010 and entries[-1]["best_d_code"] is None
+
+
+def test_failed_corner_is_kept(folders):
+    corners, samples = folders
+    line = ["ss_hot", "", 6, 8, "-47.00", "", "", "", "", "", "", "", RULE, "failed: reading: ngspice failed"]
+    write_table(corners, "ss_hot", [line])
+    entries = read_record(corners, samples)
+    assert entries[1]["status"].startswith("failed: ") and entries[1]["imd3_rule_dbc"] is None
+
+
+@pytest.mark.parametrize("lines", [[], [corner_line("ss_cold")[:-3]], [corner_line("ss_cold")] * 2])
+def test_truncated_table_fails(folders, lines):
+    corners, samples = folders
+    write_table(corners, "ss_cold", lines)
+    with pytest.raises(SimulationError, match="not a whole table"):
+        read_record(corners, samples)
+
+
+@pytest.mark.parametrize("column, text", [(4, "-4x.1"), (4, "nan"), (6, "16"), (7, "-1"), (13, "fine"), (12, "7 +0*vg2")])
+def test_garbled_table_fails(folders, column, text):
+    corners, samples = folders
+    line = corner_line("ff_hot")
+    line[column] = text
+    write_table(corners, "ff_hot", [line])
+    with pytest.raises(SimulationError):
+        read_record(corners, samples)
+
+
+def test_ok_row_lacking_a_figure_fails(folders):
+    corners, samples = folders
+    line = corner_line("tt")
+    line[10] = ""
+    write_table(corners, "tt", [line])
+    with pytest.raises(SimulationError, match="lacks"):
+        read_record(corners, samples)
+
+
+def test_missing_corner_fails(folders):
+    corners, samples = folders
+    (corners / "spec" / "record" / "tt_res_bcs" / "trim_record.csv").unlink()
+    with pytest.raises(SimulationError, match="missing"):
+        read_record(corners, samples)
+
+
+def test_missing_or_wrong_samples_fail(folders, tmp_path):
+    corners, samples = folders
+    with pytest.raises(SimulationError, match="not run"):
+        read_record(corners, tmp_path / "nowhere")
+    (samples / "spec" / "record" / "tt_sample_10005" / "trim_record.csv").unlink()
+    with pytest.raises(SimulationError, match="missing"):
+        read_record(corners, samples)
+    (samples / "spec" / "record" / "tt_sample_10005").rmdir()
+    with pytest.raises(SimulationError, match="9 samples"):
+        read_record(corners, samples)
+    write_table(samples, "tt_sample_5", [sample_line(5)])
+    with pytest.raises(SimulationError, match="imd3 row"):
+        read_record(corners, samples)
+
+
+def test_sample_seed_must_match_its_run(folders):
+    corners, samples = folders
+    line = sample_line(10003)
+    line[1] = 10004
+    write_table(samples, "tt_sample_10003", [line])
+    with pytest.raises(SimulationError, match="seed"):
+        read_record(corners, samples)
+
+
+# writer
+
+def test_record_and_plot(tmp_path):
+    entries = [
+        trim_record.parse_row([str(value) for value in corner_line("tt", fixed=-43.0, rule=-45.0, best=-47.5)]),
+        trim_record.parse_row([str(value) for value in corner_line("ss_hot", fixed=-50.0, rule=-48.0, best=-48.0)]),
+        trim_record.parse_row(["ff_hot", "", "6", "8", "", "", "", "", "", "", "", "", RULE, "failed: fixed codes: hung"]),
+        trim_record.parse_row([str(value) for value in sample_line(10001, fixed=-46.0, rule=-47.25)]),
+    ]
+    record, picture = tmp_path / "record.csv", tmp_path / "record.png"
+    write_record(entries, "Generated by a test", record, picture)
+    with open(record, newline="") as handle:
+        first = handle.readline()
+        rows = list(csv.DictReader(handle))
+    assert first == "# Generated by a test\n"
+    assert list(rows[0]) == RECORD_COLUMNS
+    assert [row["corner"] for row in rows] == ["tt", "ss_hot", "ff_hot", "tt_sample_10001"]
+    assert rows[0]["rule_minus_best_db"] == "2.50" and rows[0]["rule_minus_fixed_db"] == "-2.00"
+    assert rows[1]["rule_minus_best_db"] == "0.00" and rows[1]["rule_minus_fixed_db"] == "2.00"
+    assert rows[2]["rule_minus_best_db"] == "" and rows[2]["status"] == "failed: fixed codes: hung"
+    assert rows[3]["rule_minus_best_db"] == "" and rows[3]["rule_minus_fixed_db"] == "-1.25"
+    assert rows[3]["seed"] == "10001"
+    with open(picture, "rb") as handle:
+        assert handle.read(8) == b"\x89PNG\r\n\x1a\n"
+    assert picture.stat().st_size > 5000
