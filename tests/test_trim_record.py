@@ -4,7 +4,8 @@ import pytest
 
 from bench.deck import SimulationError
 from tools import trim_record
-from tools.trim_record import COLUMNS, CORNERS, RECORD_COLUMNS, read_record, sample_seed, search, write_record
+from tools.trim_record import (COLUMNS, CORNERS, RECORD_COLUMNS, read_record, sample_seed, search, search_end,
+                                write_record)
 
 SEEDS = range(10001, 10011)
 RULE = "6 +0*vg2"
@@ -87,6 +88,20 @@ def test_minimum_one_step_off_the_end():
     assert sorted(found) == [0, 1, 2, 3, 4]
 
 
+def test_search_end():
+    measure, _ = valley(4)
+    assert search_end(*search(6, measure)) == "minimum"
+    measure, _ = valley(0)
+    assert search_end(*search(9, measure)) == "step limit"
+    measure, _ = valley(15)
+    assert search_end(*search(3, measure)) == "step limit"
+    measure, _ = valley(-3)
+    assert search_end(*search(1, measure)) == "range end"
+    measure, _ = valley(18)
+    assert search_end(*search(15, measure)) == "range end"
+    assert search_end(None, {}) == ""
+
+
 # the record's seeds
 
 def test_seeds(monkeypatch):
@@ -101,9 +116,10 @@ def test_seeds(monkeypatch):
 
 # collect
 
-def corner_line(corner, fixed=-48.0, rule=-49.0, best=-50.0, status="ok"):
+def corner_line(corner, fixed=-48.0, rule=-49.0, best=None, status="ok"):
+    best = rule - 1.0 if best is None else best
     return [corner, "", 6, 8, f"{fixed:.2f}", "5.400", 5, 8, f"{rule:.2f}", 4, f"{best:.2f}",
-            f"4:{best:.2f} 5:{rule:.2f} 6:{fixed:.2f}", RULE, status]
+            f"3:{best + 0.5:.2f} 4:{best:.2f} 5:{rule:.2f} 6:{rule + 0.25:.2f}", RULE, status]
 
 
 def sample_line(seed, fixed=-47.0, rule=-47.5):
@@ -150,7 +166,9 @@ def test_truncated_table_fails(folders, lines):
         read_record(corners, samples)
 
 
-@pytest.mark.parametrize("column, text", [(4, "-4x.1"), (4, "nan"), (6, "16"), (7, "-1"), (13, "fine"), (12, "7 +0*vg2")])
+@pytest.mark.parametrize("column, text", [(4, "-4x.1"), (4, "nan"), (6, "16"), (7, "-1"), (13, "fine"), (12, "7 +0*vg2"),
+                                          (11, "3:-50.5 4:-5x"), (11, "3:-50.5 3:-50.0"), (11, "16:-50.0"),
+                                          (11, "3:-51.0 4:-50.0 5:-49.0"), (9, "5"), (10, "-49.50")])
 def test_garbled_table_fails(folders, column, text):
     corners, samples = folders
     line = corner_line("ff_hot")
@@ -191,6 +209,15 @@ def test_missing_or_wrong_samples_fail(folders, tmp_path):
         read_record(corners, samples)
 
 
+def test_sample_with_searched_codes_fails(folders):
+    corners, samples = folders
+    line = sample_line(10007)
+    line[11] = "6:-47.50"
+    write_table(samples, "tt_sample_10007", [line])
+    with pytest.raises(SimulationError, match="searched"):
+        read_record(corners, samples)
+
+
 def test_sample_seed_must_match_its_run(folders):
     corners, samples = folders
     line = sample_line(10003)
@@ -205,7 +232,7 @@ def test_sample_seed_must_match_its_run(folders):
 def test_record_and_plot(tmp_path):
     entries = [
         trim_record.parse_row([str(value) for value in corner_line("tt", fixed=-43.0, rule=-45.0, best=-47.5)]),
-        trim_record.parse_row([str(value) for value in corner_line("ss_hot", fixed=-50.0, rule=-48.0, best=-48.0)]),
+        trim_record.parse_row([str(value) for value in corner_line("ss_hot", fixed=-50.0, rule=-48.0, best=-48.5)]),
         trim_record.parse_row(["ff_hot", "", "6", "8", "", "", "", "", "", "", "", "", RULE, "failed: fixed codes: hung"]),
         trim_record.parse_row([str(value) for value in sample_line(10001, fixed=-46.0, rule=-47.25)]),
     ]
@@ -218,7 +245,9 @@ def test_record_and_plot(tmp_path):
     assert list(rows[0]) == RECORD_COLUMNS
     assert [row["corner"] for row in rows] == ["tt", "ss_hot", "ff_hot", "tt_sample_10001"]
     assert rows[0]["rule_minus_best_db"] == "2.50" and rows[0]["rule_minus_fixed_db"] == "-2.00"
-    assert rows[1]["rule_minus_best_db"] == "0.00" and rows[1]["rule_minus_fixed_db"] == "2.00"
+    assert rows[1]["rule_minus_best_db"] == "0.50" and rows[1]["rule_minus_fixed_db"] == "2.00"
+    assert rows[0]["search_end"] == "minimum" and rows[3]["search_end"] == ""
+    assert rows[0]["searched"] == "3:-47.00 4:-47.50 5:-45.00 6:-44.75"
     assert rows[2]["rule_minus_best_db"] == "" and rows[2]["status"] == "failed: fixed codes: hung"
     assert rows[3]["rule_minus_best_db"] == "" and rows[3]["rule_minus_fixed_db"] == "-1.25"
     assert rows[3]["seed"] == "10001"

@@ -46,7 +46,7 @@ EXTRA_STEPS = 3
 
 COLUMNS = ["corner", "seed", "fixed_d_code", "fixed_o_code", "imd3_fixed_dbc", "rule_d_exact", "rule_d_code",
            "rule_o_code", "imd3_rule_dbc", "best_d_code", "imd3_best_dbc", "searched", "driver_rule", "status"]
-RECORD_COLUMNS = COLUMNS[:11] + ["rule_minus_best_db", "rule_minus_fixed_db"] + COLUMNS[11:]
+RECORD_COLUMNS = COLUMNS[:11] + ["rule_minus_best_db", "rule_minus_fixed_db", "search_end"] + COLUMNS[11:]
 FAILURES = (SimulationError, MeasurementError, RawFileError, trim_rule.RuleError, KeyError, OSError)
 
 
@@ -76,6 +76,17 @@ def search(rule_code, measure, extra_steps=EXTRA_STEPS):
                 break
             code += step
     return lowest(found, rule_code), found
+
+
+def search_end(best, found):
+    """Whether the best code has higher IMD3 on both sides, or where the search stopped short of that."""
+    if best is None:
+        return ""
+    if any(code < best for code in found) and any(code > best for code in found):
+        return "minimum"
+    if best in (CODES[0], CODES[-1]):
+        return "range end"
+    return "step limit"
 
 
 class Runs:
@@ -209,6 +220,20 @@ def sample_labels(folder):
     return [f"{SAMPLE_CORNER}_sample_{seed}" for seed in seeds]
 
 
+def parse_searched(text, where):
+    found = {}
+    for item in text.split():
+        code, _, value = item.partition(":")
+        try:
+            code, value = int(code), float(value)
+        except ValueError:
+            raise SimulationError(f"{where}: searched reads {text!r}") from None
+        if code not in CODES or code in found or not math.isfinite(value):
+            raise SimulationError(f"{where}: searched reads {text!r}")
+        found[code] = value
+    return found
+
+
 def parse_row(line):
     """One table line as numbers; a number that does not parse, or an ok row that lacks one, fails."""
     def value(column, kind):
@@ -223,7 +248,7 @@ def parse_row(line):
             raise SimulationError(f"{line[0]}: {column} reads {text!r}")
         return result
 
-    entry = {"corner": line[0], "searched": line[COLUMNS.index("searched")],
+    entry = {"corner": line[0], "searched": parse_searched(line[COLUMNS.index("searched")], line[0]),
              "driver_rule": line[COLUMNS.index("driver_rule")], "status": line[COLUMNS.index("status")]}
     for column in ("seed", "fixed_d_code", "fixed_o_code", "rule_d_code", "rule_o_code", "best_d_code"):
         entry[column] = value(column, int)
@@ -238,8 +263,13 @@ def parse_row(line):
               "imd3_rule_dbc"] + ([] if sample else ["best_d_code", "imd3_best_dbc"])
     if entry["status"] == "ok" and any(entry[column] is None for column in wanted):
         raise SimulationError(f"{line[0]}: an ok row lacks a figure")
-    if not sample and entry["status"] == "ok" and not entry["searched"]:
-        raise SimulationError(f"{line[0]}: an ok row lists no searched codes")
+    if sample and entry["searched"]:
+        raise SimulationError(f"{line[0]}: a mismatch sample lists searched codes")
+    if not sample and entry["status"] == "ok":
+        found, best = entry["searched"], entry["best_d_code"]
+        if best not in found or best != lowest(found, entry["rule_d_code"]) or \
+                abs(found[best] - entry["imd3_best_dbc"]) > 0.006:
+            raise SimulationError(f"{line[0]}: the best code is not the lowest of the searched codes")
     return entry
 
 
@@ -268,7 +298,9 @@ def record_line(entry):
             number(entry["imd3_best_dbc"]),
             number(difference(entry["imd3_rule_dbc"], entry["imd3_best_dbc"])),
             number(difference(entry["imd3_rule_dbc"], entry["imd3_fixed_dbc"])),
-            entry["searched"], entry["driver_rule"], entry["status"]]
+            search_end(entry["best_d_code"], entry["searched"]),
+            " ".join(f"{code}:{value:.2f}" for code, value in sorted(entry["searched"].items())),
+            entry["driver_rule"], entry["status"]]
 
 
 def write_record(entries, header, path=RECORD, plot_path=PLOT):
@@ -321,7 +353,7 @@ def collect(corner_folder, sample_folder):
               f"two-tone run; driver rule {entries[0]['driver_rule']} (intercept and slopes of the readings); "
               f"mismatch samples at {SAMPLE_CORNER} with seeds {seeds[0]}-{seeds[-1]}, the imd3 row's are "
               f"{ROW_SEEDS[0]}-{ROW_SEEDS[-1]}; best is the lowest IMD3 of the driver codes searched at the "
-              f"rule's output code; differences in dB")
+              f"rule's output code, and search_end says whether it has higher IMD3 on both sides; differences in dB")
     write_record(entries, header)
     print(f"trim_record: {RECORD}, {PLOT}")
 
