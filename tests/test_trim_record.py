@@ -178,6 +178,14 @@ def test_garbled_table_fails(folders, column, text):
         read_record(corners, samples)
 
 
+def test_best_code_tied_after_rounding_reads(folders):
+    corners, samples = folders
+    line = corner_line("ff_cold", rule=-49.0, best=-50.0)
+    line[11] = "3:-50.00 4:-50.00 5:-49.00"
+    write_table(corners, "ff_cold", [line])
+    assert read_record(corners, samples)[3]["best_d_code"] == 4
+
+
 def test_ok_row_lacking_a_figure_fails(folders):
     corners, samples = folders
     line = corner_line("tt")

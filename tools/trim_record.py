@@ -267,7 +267,8 @@ def parse_row(line):
         raise SimulationError(f"{line[0]}: a mismatch sample lists searched codes")
     if not sample and entry["status"] == "ok":
         found, best = entry["searched"], entry["best_d_code"]
-        if best not in found or best != lowest(found, entry["rule_d_code"]) or \
+        # the table's two decimals can tie codes that the search told apart
+        if best not in found or found[best] > min(found.values()) + 0.006 or \
                 abs(found[best] - entry["imd3_best_dbc"]) > 0.006:
             raise SimulationError(f"{line[0]}: the best code is not the lowest of the searched codes")
     return entry
