@@ -182,11 +182,12 @@ def corner_table():
             failures.append(f"fixed codes: {error}")
     print(f"# {label}: {len(runs.jobs)} two-tone runs, {time.time() - started:.0f} s wall", file=sys.stderr)
 
-    row = [label, "" if seed is None else seed, fixed[0], fixed[1], number(values["fixed"]),
+    # four decimals here, so that the record's differences are rounded once
+    row = [label, "" if seed is None else seed, fixed[0], fixed[1], number(values["fixed"], 4),
            number(values["exact"], 3), "" if values["rule_d"] is None else values["rule_d"],
-           "" if values["rule_o"] is None else values["rule_o"], number(values["rule"]),
-           "" if values["best_d"] is None else values["best_d"], number(values["best"]),
-           " ".join(f"{code}:{searched[code]:.2f}" for code in sorted(searched)), rule_text(driver),
+           "" if values["rule_o"] is None else values["rule_o"], number(values["rule"], 4),
+           "" if values["best_d"] is None else values["best_d"], number(values["best"], 4),
+           " ".join(f"{code}:{searched[code]:.4f}" for code in sorted(searched)), rule_text(driver),
            "failed: " + "; ".join(failures) if failures else "ok"]
     with open(os.path.join(folder, TABLE), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -267,7 +268,7 @@ def parse_row(line):
         raise SimulationError(f"{line[0]}: a mismatch sample lists searched codes")
     if not sample and entry["status"] == "ok":
         found, best = entry["searched"], entry["best_d_code"]
-        # the table's two decimals can tie codes that the search told apart
+        # rounding in the table can tie codes that the search told apart
         if best not in found or found[best] > min(found.values()) + 0.006 or \
                 abs(found[best] - entry["imd3_best_dbc"]) > 0.006:
             raise SimulationError(f"{line[0]}: the best code is not the lowest of the searched codes")
