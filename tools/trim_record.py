@@ -148,6 +148,7 @@ def corner_table():
         runs = Runs(folder, pool)
         runs.start(fixed)
 
+        # tester's reading and the rule's codes
         try:
             readings = reading(os.path.join(folder, "read"))
             values["exact"] = trim_rule.driver_exact(readings, driver)
@@ -165,6 +166,7 @@ def corner_table():
                 values["rule"] = runs.imd3(rule)
             except FAILURES as error:
                 failures.append(f"rule's codes: {error}")
+            # driver codes around the rule's, at its output code
             if seed is None:
                 def measured(code):
                     searched[code] = runs.imd3((code, rule[1]))
@@ -176,13 +178,14 @@ def corner_table():
                 except FAILURES as error:
                     failures.append(f"search: {error}")
 
+        # fixed codes, started first
         try:
             values["fixed"] = runs.imd3(fixed)
         except FAILURES as error:
             failures.append(f"fixed codes: {error}")
     print(f"# {label}: {len(runs.jobs)} two-tone runs, {time.time() - started:.0f} s wall", file=sys.stderr)
 
-    # four decimals here, so that the record's differences are rounded once
+    # four decimals in the table, so that the record's differences are rounded once
     row = [label, "" if seed is None else seed, fixed[0], fixed[1], number(values["fixed"], 4),
            number(values["exact"], 3), "" if values["rule_d"] is None else values["rule_d"],
            "" if values["rule_o"] is None else values["rule_o"], number(values["rule"], 4),
@@ -322,12 +325,14 @@ def plot(entries, path):
 
     figure, axis = plt.subplots(figsize=(9, 3.6))
     positions = range(len(entries))
-    for key, label, marker, colour in (("imd3_fixed_dbc", "fixed codes", "s", "0.55"),
-                                       ("imd3_rule_dbc", "rule's codes", "o", "tab:blue"),
-                                       ("imd3_best_dbc", "best driver code", "v", "tab:green")):
+    # hollow and larger where the rule's codes are the fixed ones, so that neither hides the other
+    for key, label, marker, colour, size, face in (("imd3_fixed_dbc", "fixed codes", "s", "0.4", 10, "none"),
+                                                   ("imd3_rule_dbc", "rule's codes", "o", "tab:blue", 5, None),
+                                                   ("imd3_best_dbc", "best driver code", "v", "tab:green", 6, None)):
         points = [(x, entry[key]) for x, entry in zip(positions, entries) if entry[key] is not None]
         if points:
-            axis.plot(*zip(*points), linestyle="none", marker=marker, color=colour, label=label)
+            axis.plot(*zip(*points), linestyle="none", marker=marker, color=colour, markersize=size,
+                      markerfacecolor=face, label=label)
     failed = [x for x, entry in zip(positions, entries) if entry["status"] != "ok"]
     for x in failed:
         axis.axvspan(x - 0.4, x + 0.4, color="tab:red", alpha=0.15, linewidth=0,
