@@ -98,9 +98,9 @@ twotone-record: tac layout
 # row's; three ngspice runs at a time: doc/records/trim_record.csv and doc/trim_record.png
 .PHONY: trim-record
 trim-record: venv tac layout
-	$(SIGNOFF) sim tools/crossings.toml record --corner $(RULE_CORNERS) --samples 0 -j 1 --out build/trim-record
-	$(SIGNOFF) sim tools/crossings.toml record --corner tt --samples 10 --seed 1 -j 1 --out build/trim-record-samples
-	$(PYTHON) tools/trim_record.py --collect build/trim-record build/trim-record-samples
+	$(SIGNOFF) sim tools/crossings.toml record --corner $(RULE_CORNERS) --samples 0 -j 1 --out build/trim-record/corners
+	$(SIGNOFF) sim tools/crossings.toml record --corner tt --samples 10 --seed 1 -j 1 --out build/trim-record/samples
+	$(PYTHON) tools/trim_record.py --collect build/trim-record
 
 # drawn core; the PCells come from KLayout's Python, the rest from gdstk
 layout: venv build/gds/dablin_core.gds

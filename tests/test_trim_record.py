@@ -4,8 +4,7 @@ import pytest
 
 from bench.deck import SimulationError
 from tools import trim_record
-from tools.trim_record import (COLUMNS, CORNERS, RECORD_COLUMNS, read_record, sample_seed, search, search_end,
-                                write_record)
+from tools.trim_record import COLUMNS, CORNERS, RECORD_COLUMNS, read_record, sample_seed, search, search_end, write
 
 SEEDS = range(10001, 10011)
 RULE = "6 +0*vg2"
@@ -102,6 +101,75 @@ def test_search_end():
     assert search_end(None, {}) == ""
 
 
+# one corner's or sample's parts
+
+class FakeRuns:
+    """Two-tone runs by codes, from a function of the driver code; failing codes raise."""
+
+    def __init__(self, imd3_of, failing=()):
+        self.folder, self.imd3_of, self.failing, self.started = "nowhere", imd3_of, failing, []
+
+    def start(self, codes):
+        if codes not in self.started:
+            self.started.append(codes)
+
+    def imd3(self, codes):
+        self.start(codes)
+        if codes in self.failing:
+            raise SimulationError(f"ngspice failed at {codes}")
+        return self.imd3_of(codes[0]) + (0.5 if codes[1] != 8 else 0.0)
+
+
+DRIVER = {"intercept": 7.2, "slopes": {}}
+
+
+@pytest.fixture
+def tester(monkeypatch):
+    # 21.57 mA read at output code 8 asks for code 8 again
+    monkeypatch.setattr(trim_record, "reading", lambda folder: {"i_out_inferred_ma": 21.57})
+
+
+def test_corner_parts(tester):
+    measure, _ = valley(4)
+    runs = FakeRuns(measure)
+    values, searched, failures = trim_record.record_codes(runs, None, DRIVER, (6, 8))
+    assert failures == []
+    assert (values["rule_d"], values["rule_o"], values["exact"]) == (7, 8, pytest.approx(7.2))
+    assert values["fixed"] == measure(6) and values["rule"] == measure(7)
+    assert values["best_d"] == 4 and values["best"] == measure(4)
+    assert sorted(searched) == [3, 4, 5, 6, 7, 8]
+    # the fixed codes are a searched code here, and run once
+    assert sorted(runs.started) == [(code, 8) for code in range(3, 9)]
+
+
+def test_sample_parts_run_no_search(tester):
+    measure, _ = valley(4)
+    runs = FakeRuns(measure)
+    values, searched, failures = trim_record.record_codes(runs, 10001, DRIVER, (6, 8))
+    assert failures == [] and searched == {} and values["best_d"] is None
+    assert values["rule"] == measure(7) and values["fixed"] == measure(6)
+    assert sorted(runs.started) == [(6, 8), (7, 8)]
+
+
+def test_failed_run_leaves_the_other_parts(tester):
+    measure, _ = valley(4)
+    values, searched, failures = trim_record.record_codes(FakeRuns(measure, [(5, 8)]), None, DRIVER, (6, 8))
+    assert len(failures) == 1 and failures[0].startswith("search: ")
+    assert values["best_d"] is None and values["rule"] == measure(7) and values["fixed"] == measure(6)
+    assert sorted(searched) == [6, 7, 8]
+
+
+def test_failed_reading_leaves_the_fixed_codes(monkeypatch):
+    def broken(folder):
+        raise SimulationError("trimread: ngspice failed")
+
+    monkeypatch.setattr(trim_record, "reading", broken)
+    measure, _ = valley(4)
+    values, searched, failures = trim_record.record_codes(FakeRuns(measure), None, DRIVER, (6, 8))
+    assert failures == ["reading: trimread: ngspice failed"]
+    assert values["fixed"] == measure(6) and values["rule"] is None and searched == {}
+
+
 # the record's seeds
 
 def test_seeds(monkeypatch):
@@ -140,99 +208,101 @@ def folders(tmp_path):
         write_table(corners, corner, [corner_line(corner, rule=-49.0 - number / 10)])
     for seed in SEEDS:
         write_table(samples, f"tt_sample_{seed}", [sample_line(seed)])
-    return corners, samples
+    return tmp_path, corners, samples
 
 
 def test_whole_record_reads_in_order(folders):
-    entries = read_record(*folders)
+    entries = read_record(folders[0])
     assert [entry["corner"] for entry in entries] == list(CORNERS) + [f"tt_sample_{seed}" for seed in SEEDS]
     assert entries[2]["imd3_rule_dbc"] == pytest.approx(-49.2)
     assert entries[-1]["seed"] == 10010 and entries[-1]["best_d_code"] is None
 
 
 def test_failed_corner_is_kept(folders):
-    corners, samples = folders
+    root, corners, _ = folders
     line = ["ss_hot", "", 6, 8, "-47.00", "", "", "", "", "", "", "", RULE, "failed: reading: ngspice failed"]
     write_table(corners, "ss_hot", [line])
-    entries = read_record(corners, samples)
+    entries = read_record(root)
     assert entries[1]["status"].startswith("failed: ") and entries[1]["imd3_rule_dbc"] is None
 
 
 @pytest.mark.parametrize("lines", [[], [corner_line("ss_cold")[:-3]], [corner_line("ss_cold")] * 2])
 def test_truncated_table_fails(folders, lines):
-    corners, samples = folders
+    root, corners, _ = folders
     write_table(corners, "ss_cold", lines)
     with pytest.raises(SimulationError, match="not a whole table"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 @pytest.mark.parametrize("column, text", [(4, "-4x.1"), (4, "nan"), (6, "16"), (7, "-1"), (13, "fine"), (12, "7 +0*vg2"),
                                           (11, "3:-50.5 4:-5x"), (11, "3:-50.5 3:-50.0"), (11, "16:-50.0"),
                                           (11, "3:-51.0 4:-50.0 5:-49.0"), (9, "5"), (10, "-49.50")])
 def test_garbled_table_fails(folders, column, text):
-    corners, samples = folders
+    root, corners, _ = folders
     line = corner_line("ff_hot")
     line[column] = text
     write_table(corners, "ff_hot", [line])
     with pytest.raises(SimulationError):
-        read_record(corners, samples)
+        read_record(root)
 
 
 def test_best_code_tied_after_rounding_reads(folders):
-    corners, samples = folders
+    root, corners, _ = folders
     line = corner_line("ff_cold", rule=-49.0, best=-50.0)
     line[11] = "3:-50.00 4:-50.00 5:-49.00"
     write_table(corners, "ff_cold", [line])
-    assert read_record(corners, samples)[3]["best_d_code"] == 4
+    assert read_record(root)[3]["best_d_code"] == 4
 
 
 def test_ok_row_lacking_a_figure_fails(folders):
-    corners, samples = folders
+    root, corners, _ = folders
     line = corner_line("tt")
     line[10] = ""
     write_table(corners, "tt", [line])
     with pytest.raises(SimulationError, match="lacks"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 def test_missing_corner_fails(folders):
-    corners, samples = folders
+    root, corners, _ = folders
     (corners / "spec" / "record" / "tt_res_bcs" / "trim_record.csv").unlink()
     with pytest.raises(SimulationError, match="missing"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 def test_missing_or_wrong_samples_fail(folders, tmp_path):
-    corners, samples = folders
+    root, _, samples = folders
+    (samples / "spec" / "record").rename(tmp_path / "elsewhere")
     with pytest.raises(SimulationError, match="not run"):
-        read_record(corners, tmp_path / "nowhere")
+        read_record(root)
+    (tmp_path / "elsewhere").rename(samples / "spec" / "record")
     (samples / "spec" / "record" / "tt_sample_10005" / "trim_record.csv").unlink()
     with pytest.raises(SimulationError, match="missing"):
-        read_record(corners, samples)
+        read_record(root)
     (samples / "spec" / "record" / "tt_sample_10005").rmdir()
     with pytest.raises(SimulationError, match="9 samples"):
-        read_record(corners, samples)
+        read_record(root)
     write_table(samples, "tt_sample_5", [sample_line(5)])
     with pytest.raises(SimulationError, match="imd3 row"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 def test_sample_with_searched_codes_fails(folders):
-    corners, samples = folders
+    root, _, samples = folders
     line = sample_line(10007)
     line[11] = "6:-47.50"
     write_table(samples, "tt_sample_10007", [line])
     with pytest.raises(SimulationError, match="searched"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 def test_sample_seed_must_match_its_run(folders):
-    corners, samples = folders
+    root, _, samples = folders
     line = sample_line(10003)
     line[1] = 10004
     write_table(samples, "tt_sample_10003", [line])
     with pytest.raises(SimulationError, match="seed"):
-        read_record(corners, samples)
+        read_record(root)
 
 
 # writer
@@ -245,7 +315,7 @@ def test_record_and_plot(tmp_path):
         trim_record.parse_row([str(value) for value in sample_line(10001, fixed=-46.0, rule=-47.25)]),
     ]
     record, picture = tmp_path / "record.csv", tmp_path / "record.png"
-    write_record(entries, "Generated by a test", record, picture)
+    write(entries, "Generated by a test", record, picture)
     with open(record, newline="") as handle:
         first = handle.readline()
         rows = list(csv.DictReader(handle))

@@ -9,13 +9,13 @@ import math
 import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import trim_rule  # noqa: E402
-from bench.deck import SimulationError, command, corner_tables, nominal_codes, revision  # noqa: E402
+from bench import deck  # noqa: E402
+from bench.deck import SimulationError, corner_tables, nominal_codes, record_tool, revision, timed  # noqa: E402
 from bench.imd3_run import imd3  # noqa: E402
 from bench.trimread_run import reading  # noqa: E402
 from meas.rawfile import RawFileError  # noqa: E402
@@ -27,6 +27,9 @@ PLOT = os.path.join(ROOT, "doc", "trim_record.png")
 REVISION_FOLDERS = ("ip", "bench", "meas", "tools")
 BENCH = "record"
 TABLE = "trim_record.csv"
+# the two signoff runs' folders under the record's folder
+CORNER_RUNS = "corners"
+SAMPLE_RUNS = "samples"
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs", "ff_hot_split", "tt_res_wcs", "tt_res_bcs")
 CORNERS = LOCKED + CROSSINGS
@@ -129,6 +132,52 @@ def number(value, digits=2):
     return "" if value is None else f"{value:.{digits}f}"
 
 
+def record_codes(runs, seed, driver, fixed):
+    """IMD3 at each kind of code, every searched code's IMD3, and each part that failed with its reason.
+
+    A part that fails leaves its figures None and the others go on."""
+    values = dict.fromkeys(("fixed", "exact", "rule_d", "rule_o", "rule", "best_d", "best"))
+    searched, failures = {}, []
+    runs.start(fixed)
+
+    # tester's reading and the rule's codes
+    try:
+        readings = reading(os.path.join(runs.folder, "read"))
+        values["exact"] = trim_rule.driver_exact(readings, driver)
+        values["rule_d"], values["rule_o"] = trim_rule.codes(readings, fixed, driver)
+    except FAILURES as error:
+        failures.append(f"reading: {error}")
+
+    if values["rule_d"] is not None:
+        rule = (values["rule_d"], values["rule_o"])
+        runs.start(rule)
+        if seed is None:
+            for code in neighbours(rule[0]):
+                runs.start((code, rule[1]))
+        try:
+            values["rule"] = runs.imd3(rule)
+        except FAILURES as error:
+            failures.append(f"rule's codes: {error}")
+        # driver codes around the rule's, at its output code
+        if seed is None:
+            def measured(code):
+                searched[code] = runs.imd3((code, rule[1]))
+                return searched[code]
+
+            try:
+                values["best_d"], _ = search(rule[0], measured)
+                values["best"] = searched[values["best_d"]]
+            except FAILURES as error:
+                failures.append(f"search: {error}")
+
+    # fixed codes, started first
+    try:
+        values["fixed"] = runs.imd3(fixed)
+    except FAILURES as error:
+        failures.append(f"fixed codes: {error}")
+    return values, searched, failures
+
+
 def corner_table():
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -139,51 +188,10 @@ def corner_table():
     except trim_rule.RuleError as error:
         raise SimulationError(str(error)) from None
     fixed = nominal_codes()
-    failures = []
-    values = dict.fromkeys(("fixed", "exact", "rule_d", "rule_o", "rule", "best_d", "best"))
-    searched = {}
-
-    started = time.time()
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = Runs(folder, pool)
-        runs.start(fixed)
-
-        # tester's reading and the rule's codes
-        try:
-            readings = reading(os.path.join(folder, "read"))
-            values["exact"] = trim_rule.driver_exact(readings, driver)
-            values["rule_d"], values["rule_o"] = trim_rule.codes(readings, fixed, driver)
-        except FAILURES as error:
-            failures.append(f"reading: {error}")
-
-        if values["rule_d"] is not None:
-            rule = (values["rule_d"], values["rule_o"])
-            runs.start(rule)
-            if seed is None:
-                for code in neighbours(rule[0]):
-                    runs.start((code, rule[1]))
-            try:
-                values["rule"] = runs.imd3(rule)
-            except FAILURES as error:
-                failures.append(f"rule's codes: {error}")
-            # driver codes around the rule's, at its output code
-            if seed is None:
-                def measured(code):
-                    searched[code] = runs.imd3((code, rule[1]))
-                    return searched[code]
-
-                try:
-                    values["best_d"], _ = search(rule[0], measured)
-                    values["best"] = searched[values["best_d"]]
-                except FAILURES as error:
-                    failures.append(f"search: {error}")
-
-        # fixed codes, started first
-        try:
-            values["fixed"] = runs.imd3(fixed)
-        except FAILURES as error:
-            failures.append(f"fixed codes: {error}")
-    print(f"# {label}: {len(runs.jobs)} two-tone runs, {time.time() - started:.0f} s wall", file=sys.stderr)
+        (values, searched, failures), wall = timed(record_codes, runs, seed, driver, fixed)
+    print(f"# {label}: {len(runs.jobs)} two-tone runs, {wall:.0f} s wall", file=sys.stderr)
 
     # four decimals in the table, so that the record's differences are rounded once
     row = [label, "" if seed is None else seed, fixed[0], fixed[1], number(values["fixed"], 4),
@@ -278,10 +286,11 @@ def parse_row(line):
     return entry
 
 
-def read_record(corner_folder, sample_folder):
-    """Every corner's row, then every sample's, from the two signoff run folders."""
-    lines = corner_tables(corner_folder, BENCH, CORNERS, TABLE, COLUMNS, 1)
-    lines += corner_tables(sample_folder, BENCH, sample_labels(sample_folder), TABLE, COLUMNS, 1)
+def read_record(folder):
+    """Every corner's row, then every sample's, from the two signoff runs under folder."""
+    corners, samples = os.path.join(folder, CORNER_RUNS), os.path.join(folder, SAMPLE_RUNS)
+    lines = corner_tables(corners, BENCH, CORNERS, TABLE, COLUMNS, 1)
+    lines += corner_tables(samples, BENCH, sample_labels(samples), TABLE, COLUMNS, 1)
     entries = [parse_row(line) for line in lines]
     rules = {entry["driver_rule"] for entry in entries}
     if len(rules) != 1:
@@ -308,13 +317,8 @@ def record_line(entry):
             entry["driver_rule"], entry["status"]]
 
 
-def write_record(entries, header, path=RECORD, plot_path=PLOT):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {header}\n")
-        writer = csv.writer(handle)
-        writer.writerow(RECORD_COLUMNS)
-        writer.writerows(record_line(entry) for entry in entries)
+def write(entries, header, path=RECORD, plot_path=PLOT):
+    deck.write_record(path, header, RECORD_COLUMNS, [record_line(entry) for entry in entries])
     plot(entries, plot_path)
 
 
@@ -350,8 +354,8 @@ def plot(entries, path):
     plt.close(figure)
 
 
-def collect(corner_folder, sample_folder):
-    entries = read_record(corner_folder, sample_folder)
+def collect(folder):
+    entries = read_record(folder)
     seeds = [entry["seed"] for entry in entries if entry["seed"] is not None]
     header = (f"Generated by make trim-record (signoff sim tools/crossings.toml {BENCH} --corner "
               f"{','.join(CORNERS)} --samples 0, signoff sim tools/crossings.toml {BENCH} --corner "
@@ -361,14 +365,9 @@ def collect(corner_folder, sample_folder):
               f"mismatch samples at {SAMPLE_CORNER} with seeds {seeds[0]}-{seeds[-1]}, the imd3 row's are "
               f"{ROW_SEEDS[0]}-{ROW_SEEDS[-1]}; best is the lowest IMD3 of the driver codes searched at the "
               f"rule's output code, and search_end says whether it has higher IMD3 on both sides; differences in dB")
-    write_record(entries, header)
+    write(entries, header)
     print(f"trim_record: {RECORD}, {PLOT}")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--collect"] and len(sys.argv) == 4:
-        command("trim record", lambda: collect(sys.argv[2], sys.argv[3]))
-    elif len(sys.argv) == 1:
-        command("trim record", corner_table)
-    else:
-        sys.exit("usage: trim_record.py [--collect CORNER_FOLDER SAMPLE_FOLDER]")
+    record_tool("trim record", corner_table, collect)
