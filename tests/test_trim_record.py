@@ -170,6 +170,33 @@ def test_failed_reading_leaves_the_fixed_codes(monkeypatch):
     assert values["fixed"] == measure(6) and values["rule"] is None and searched == {}
 
 
+@pytest.mark.parametrize("seed", ["", "10003"])
+def test_corner_table_writes_a_row_that_collect_reads(tester, monkeypatch, tmp_path, capsys, seed):
+    measure, _ = valley(4)
+    monkeypatch.setattr(trim_record, "imd3", lambda folder, params: {"imd3_dbc": measure(params["trim_d_code"])})
+    monkeypatch.setattr(trim_record.trim_rule, "load", lambda: DRIVER)
+    monkeypatch.setattr(trim_record, "nominal_codes", lambda: (6, 8))
+    label = "tt_sample_10003" if seed else "tt"
+    folder = tmp_path / "spec" / "record" / label
+    folder.mkdir(parents=True)
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_SEED", seed)):
+        monkeypatch.setenv(name, value)
+    trim_record.corner_table()
+    with open(folder / "trim_record.csv", newline="") as handle:
+        lines = list(csv.reader(handle))
+    assert lines[0] == COLUMNS and len(lines) == 2
+    entry = trim_record.parse_row(lines[1])
+    assert entry["corner"] == label and entry["status"] == "ok"
+    assert entry["imd3_rule_dbc"] == pytest.approx(measure(7), abs=1e-4)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["rule_minus_fixed_db"]) == pytest.approx(measure(7) - measure(6), abs=1e-4)
+    if seed:
+        assert entry["seed"] == 10003 and entry["best_d_code"] is None and "rule_minus_best_db" not in figures
+    else:
+        assert entry["best_d_code"] == 4
+        assert float(figures["rule_minus_best_db"]) == pytest.approx(measure(7) - measure(4), abs=1e-4)
+
+
 # the record's seeds
 
 def test_seeds(monkeypatch):
