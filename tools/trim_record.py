@@ -14,8 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import trim_rule  # noqa: E402
-from bench import deck  # noqa: E402
-from bench.deck import SimulationError, corner_tables, nominal_codes, record_tool, revision, timed  # noqa: E402
+from bench.deck import (SimulationError, corner_tables, nominal_codes, record_tool, revision, timed,  # noqa: E402
+                        write_record)
 from bench.imd3_run import imd3  # noqa: E402
 from bench.trimread_run import reading  # noqa: E402
 from meas.rawfile import RawFileError  # noqa: E402
@@ -318,7 +318,7 @@ def record_line(entry):
 
 
 def write(entries, header, path=RECORD, plot_path=PLOT):
-    deck.write_record(path, header, RECORD_COLUMNS, [record_line(entry) for entry in entries])
+    write_record(path, header, RECORD_COLUMNS, [record_line(entry) for entry in entries])
     plot(entries, plot_path)
 
 
