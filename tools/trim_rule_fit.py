@@ -214,7 +214,7 @@ def write_rule(path, intercept, slopes, corners, imd3, codes, outside, source):
 def collect(folder):
     imd3, features = read_tables(folder)
     intercept, slopes, codes, outside, trials = choose(imd3, features)
-    source = (f"signoff sim tools/trim.toml {BENCH} --corner {','.join(CORNERS)} at "
+    source = (f"signoff sim tools/crossings.toml {BENCH} --corner {','.join(CORNERS)} at "
               f"{revision(REVISION_FOLDERS)}, extracted core, the model from its blocks")
     write_rule(trim_rule.RULE, intercept, slopes, CORNERS, imd3, codes, outside, source)
     # the rule as the tester applies it must give the codes that the fit scored
