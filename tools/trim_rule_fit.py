@@ -42,6 +42,9 @@ SWEEP_WORKERS = 1
 # the linear rules tried: every single reading, and every pair of readings
 MAX_FEATURES = 2
 INTERCEPT_STEP = 0.05
+# A corner's null can reach -70 dBc a code wide (ff_hot by the model), and chasing it would cost
+# the shallow corners the margin that the row needs, so IMD3 under this counts as this.
+FLOOR_DBC = -55.0
 
 
 def kept(chain, nominal):
@@ -121,15 +124,18 @@ def read_tables(folder, corners=CORNERS):
     return imd3, features
 
 
-def excess(imd3, codes):
-    """Each corner's IMD3 at its code over its best code's, in dB."""
+def excess(imd3, codes, floor=FLOOR_DBC):
+    """Each corner's IMD3 at its code over its best code's, in dB, with IMD3 under floor taken
+    as floor."""
     rows = np.arange(imd3.shape[0])
-    return imd3[rows, codes] - imd3.min(axis=1)
+    clipped = np.maximum(imd3, floor)
+    return clipped[rows, codes] - clipped.min(axis=1)
 
 
 def fit(imd3, x, steps=97):
     """Intercept and slopes of code = round(intercept + x . slopes), clamped to the range, whose
-    worst excess over the corners is least (ties: least mean excess, then the flattest slopes).
+    worst excess (excess) over the corners is least (ties: least mean excess, then the flattest
+    slopes).
 
     x holds one column per reading, already centred; the slopes are searched on a grid of steps
     points that spans up to 24 codes over each reading's spread, the intercept in
@@ -139,13 +145,14 @@ def fit(imd3, x, steps=97):
         raise SimulationError("a reading is the same at every corner and can't set a slope")
     grids = [np.linspace(-24, 24, steps) / span for span in spans]
     intercepts = np.arange(0, 15 + INTERCEPT_STEP / 2, INTERCEPT_STEP)
-    floor = imd3.min(axis=1)
+    clipped = np.maximum(imd3, FLOOR_DBC)
+    lowest = clipped.min(axis=1)
     rows = np.arange(imd3.shape[0])
     best = None
     for slopes in itertools.product(*grids):
         slopes = np.array(slopes)
         codes = np.clip(np.rint(intercepts[:, None] + x @ slopes), 0, 15).astype(int)
-        over = imd3[rows, codes] - floor
+        over = clipped[rows, codes] - lowest
         worst, mean = over.max(axis=1), over.mean(axis=1)
         k = np.lexsort((np.abs(intercepts - 7.5), mean, worst))[0]
         key = (round(worst[k], 9), round(mean[k], 9), float(np.sum(np.abs(slopes * spans))))
