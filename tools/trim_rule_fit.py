@@ -25,6 +25,7 @@ from bench.imd3_run import TARGET_DBM  # noqa: E402
 from bench.model_run import FIT_DBM, characterise  # noqa: E402
 from bench.trimread_run import reading  # noqa: E402
 from model import blocks as block_runs  # noqa: E402
+from meas.rawfile import RawFileError  # noqa: E402
 from model.chain import ModelError, fit_chain  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -42,6 +43,7 @@ SWEEP_WORKERS = 1
 # the linear rules tried: every single reading, and every pair of readings
 MAX_FEATURES = 2
 INTERCEPT_STEP = 0.05
+FAILURES = (SimulationError, ModelError, RawFileError)
 # A corner's null can reach -70 dBc a code wide (ff_hot by the model), and chasing it would cost
 # the shallow corners the margin that the row needs, so IMD3 under this counts as this.
 FLOOR_DBC = -55.0
@@ -84,25 +86,38 @@ def corner_table():
 
     # the driver code moves only the driver's bias, so each code reruns the driver's side alone
     others = [code for code in trim_rule.CODES if code != read_codes[0]]
+    figures = {}
     with ThreadPoolExecutor(1 + SWEEP_WORKERS) as pool:
         nominal_job = pool.submit(characterise, os.path.join(folder, f"d{read_codes[0]:02d}"),
                                   params(read_codes[0]), True)
         jobs = {code: pool.submit(driver_runs, os.path.join(folder, f"d{code:02d}"), params(code)) for code in others}
-        nominal, _, nominal_blocks = nominal_job.result()
-        runs = {code: job.result() for code, job in jobs.items()}
-    figures = {read_codes[0]: (imd3_at(nominal), "full")}
-    figures.update({code: (imd3_at(chain_at(result, nominal_blocks, nominal)), "kept")
-                    for code, result in runs.items()})
+        try:
+            nominal, _, nominal_blocks = nominal_job.result()
+            figures[read_codes[0]] = (imd3_at(nominal), "full")
+        except FAILURES as error:
+            nominal = None
+            figures = {code: (None, f"failed: the nominal code's model: {error}") for code in trim_rule.CODES}
+        for code, job in jobs.items():
+            try:
+                result = job.result()
+                if nominal is not None:
+                    figures[code] = (imd3_at(chain_at(result, nominal_blocks, nominal)), "kept")
+            except FAILURES as error:
+                figures[code] = (None, f"failed: {error}")
 
     with open(os.path.join(folder, TABLE), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for code in trim_rule.CODES:
             value, variant = figures[code]
-            writer.writerow([corner, code, output, f"{value:.4f}", variant] + values)
+            writer.writerow([corner, code, output, "" if value is None else f"{value:.4f}", variant] + values)
     print(f"rule_o_code = {output}")
     for code in trim_rule.CODES:
-        print(f"imd3_model_d{code:02d}_dbc = {figures[code][0]:.4f}")
+        if figures[code][0] is not None:
+            print(f"imd3_model_d{code:02d}_dbc = {figures[code][0]:.4f}")
+    failed = [code for code in trim_rule.CODES if figures[code][0] is None]
+    if failed:
+        raise SimulationError(f"the model failed at driver codes {failed}; see {TABLE}")
     best = min(figures, key=lambda code: (figures[code][0], code))
     print(f"best_model_d_code = {best}")
 
