@@ -9,7 +9,7 @@ from bench import trim_rule
 from bench.deck import SimulationError
 from bench.trim_rule import OUTPUT_OFFSET, OUTPUT_TARGET_MA, RuleError, codes, load, output_code
 from tools import trim_rule_fit
-from tools.trim_rule_fit import COLUMNS, FEATURES, TABLE, choose, excess, fit, predict, read_tables
+from tools.trim_rule_fit import COLUMNS, FEATURES, TABLE, choose, excess, filled, fit, predict, read_tables
 
 
 def part(current_at_8, **readings):
@@ -112,6 +112,14 @@ def test_excess_against_each_corners_best():
     assert np.allclose(excess(imd3, np.array([5, 9])), [1.6, 0.4])
 
 
+def test_excess_under_the_floor_counts_as_the_floor():
+    # a null 12 dB deep: codes under -55 dBc cost nothing, the code above it 2 dB
+    imd3 = np.array([[-53.0, -58.0, -67.0, -56.0]])
+    assert excess(imd3, np.array([1])).tolist() == [0.0]
+    assert excess(imd3, np.array([0])).tolist() == [2.0]
+    assert excess(imd3, np.array([0]), floor=-70.0).tolist() == [14.0]
+
+
 @pytest.mark.parametrize("slope", [12.0, -12.0])
 def test_fit_recovers_a_line_of_either_sign(slope):
     x = np.linspace(-0.3, 0.3, 9)[:, None]
@@ -168,9 +176,35 @@ def corner_rows(corner, best, reading):
 def test_read_tables(tmp_path):
     write_corner(str(tmp_path), "tt", corner_rows("tt", 4, "1.0"))
     write_corner(str(tmp_path), "ss_hot", corner_rows("ss_hot", 9, "2.0"))
-    imd3, features = read_tables(str(tmp_path), ("tt", "ss_hot"))
+    imd3, features, failures = read_tables(str(tmp_path), ("tt", "ss_hot"))
     assert imd3.argmin(axis=1).tolist() == [4, 9]
     assert features[:, 0].tolist() == [1.0, 2.0]
+    assert failures == {}
+
+
+def test_read_tables_keeps_failed_points(tmp_path):
+    rows = corner_rows("tt", 4, "1.0")
+    rows[7][3:5] = ["", "failed: ac: ngspice failed"]
+    write_corner(str(tmp_path), "tt", rows)
+    imd3, _, failures = read_tables(str(tmp_path), ("tt",))
+    assert np.isnan(imd3[0, 7]) and np.isfinite(imd3[0, 6])
+    assert failures == {("tt", 7): "ac: ngspice failed"}
+
+
+@pytest.mark.parametrize("cells", [["", "kept"], ["-50.1", "failed: x"], ["-50.1", "measured"]])
+def test_read_tables_refuses_mixed_rows(tmp_path, cells):
+    rows = corner_rows("tt", 4, "1.0")
+    rows[7][3:5] = cells
+    write_corner(str(tmp_path), "tt", rows)
+    with pytest.raises(SimulationError):
+        read_tables(str(tmp_path), ("tt",))
+
+
+def test_filled_joins_neighbours_and_drops_empty_corners():
+    imd3 = np.array([[-40.0, np.nan, -50.0, np.nan], [np.nan] * 4, [-45.0, -46.0, -47.0, -48.0]])
+    kept, result = filled(imd3)
+    assert kept.tolist() == [True, False, True]
+    assert result.tolist() == [[-40.0, -45.0, -50.0, -50.0], [-45.0, -46.0, -47.0, -48.0]]
 
 
 def test_read_tables_refuses_missing_corner(tmp_path):
