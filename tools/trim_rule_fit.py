@@ -221,7 +221,8 @@ def leave_one_out(imd3, x):
 
 
 def choose(imd3, features, names=FEATURES, max_features=MAX_FEATURES):
-    """The set of readings whose rule leaves the least worst excess out of sample; its fit on all."""
+    """The set of readings whose rule leaves the least worst excess out of sample (ties: fewer
+    readings, then the least mean excess out of sample); its fit on all corners."""
     centre = features.mean(axis=0)
     trials = []
     for count in range(1, max_features + 1):
@@ -230,7 +231,7 @@ def choose(imd3, features, names=FEATURES, max_features=MAX_FEATURES):
             if np.any(np.ptp(x, axis=0) <= 0):
                 continue
             outside = leave_one_out(imd3, x)
-            trials.append(((outside.max(), outside.mean(), count), subset, outside))
+            trials.append(((outside.max(), count, outside.mean()), subset, outside))
     if not trials:
         raise SimulationError("no reading varies over the corners")
     trials.sort(key=lambda trial: trial[0])
@@ -289,7 +290,7 @@ def collect(folder, corners=CORNERS):
         applied = trim_rule.clamp(round(trim_rule.driver_exact(readings, driver)))
         if applied != codes[i]:
             raise SimulationError(f"the written rule gives code {applied} at {corner}, the fit {codes[i]}")
-    for (worst, mean, _), subset, _ in trials[:5]:
+    for (worst, _, mean), subset, _ in trials[:5]:
         print(f"# readings {', '.join(FEATURES[k] for k in subset)}: out-of-sample worst {worst:.2f} dB, mean {mean:.2f} dB")
     print(f"rule: {trim_rule.RULE}")
 
