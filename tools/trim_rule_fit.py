@@ -4,9 +4,10 @@ As a command bench at the corner that signoff sets: the tester's reading at the 
 (bench/trimread.sp), the rule's output code from it, the model from its blocks at the nominal
 driver code and that output code, then the model's IMD3 at every driver code, each from that
 code's driver sweep and AC runs beside the nominal code's output side, with the single tones'
-envelope terms of the nominal code (the model check's 'kept' variant). With --collect it reads every corner's table and fits the driver
-code as a linear function of the readings, choosing the readings by the worst excess over the
-model's best code that each choice leaves at a corner it was not fitted on."""
+envelope terms of the nominal code (the model check's 'kept' variant). With --collect it reads
+every corner's table and fits the driver code as a linear function of the readings, choosing the
+readings by the worst excess over the model's best code that each choice leaves, and gives each
+corner's excess out of sample."""
 
 import copy
 import csv
@@ -43,6 +44,9 @@ COLUMNS = ["corner", "trim_d_code", "trim_o_code", "imd3_model_dbc", "variant"] 
 SWEEP_WORKERS = 1
 # the linear rules tried: every single reading, and every pair of readings
 MAX_FEATURES = 2
+# Eleven corners and a sharp null at ss_hot leave room to fit noise, so a second reading must
+# earn its place.
+SECOND_READING_DB = 1.0
 INTERCEPT_STEP = 0.05
 FAILURES = (SimulationError, ModelError, RawFileError)
 # A corner's null can reach -70 dBc a code wide (ff_hot by the model), and chasing it would cost
@@ -221,8 +225,9 @@ def leave_one_out(imd3, x):
 
 
 def choose(imd3, features, names=FEATURES, max_features=MAX_FEATURES):
-    """The set of readings whose rule leaves the least worst excess out of sample (ties: fewer
-    readings, then the least mean excess out of sample); its fit on all corners."""
+    """The set of readings whose rule leaves the least worst excess, a second reading counting
+    only where it lowers that by SECOND_READING_DB; its fit, codes, and each corner's excess when
+    the rule is fitted on the other corners (out of sample)."""
     centre = features.mean(axis=0)
     trials = []
     for count in range(1, max_features + 1):
@@ -230,14 +235,16 @@ def choose(imd3, features, names=FEATURES, max_features=MAX_FEATURES):
             x = features[:, subset] - centre[list(subset)]
             if np.any(np.ptp(x, axis=0) <= 0):
                 continue
-            outside = leave_one_out(imd3, x)
-            trials.append(((outside.max(), count, outside.mean()), subset, outside))
+            intercept, slopes = fit(imd3, x)
+            over = excess(imd3, predict(intercept, slopes, x))
+            trials.append(((over.max() + (count - 1) * SECOND_READING_DB, over.mean()), subset,
+                           (intercept, slopes, over)))
     if not trials:
         raise SimulationError("no reading varies over the corners")
     trials.sort(key=lambda trial: trial[0])
-    _, subset, outside = trials[0]
+    _, subset, (intercept, slopes, _) = trials[0]
     x = features[:, subset] - centre[list(subset)]
-    intercept, slopes = fit(imd3, x)
+    outside = leave_one_out(imd3, x)
     # in the rule's own terms: intercept + sum(slope * reading)
     raw_intercept = intercept - float(slopes @ centre[list(subset)])
     chosen = {names[k]: float(slope) for k, slope in zip(subset, slopes)}
@@ -252,8 +259,8 @@ def write_rule(path, intercept, slopes, corners, imd3, codes, outside, source, n
         "# The driver code is round(intercept + sum of slope * reading), clamped to 0-15; the readings",
         "# are the tester's at the nominal codes (bench/trim_rule.py names them). The fit is the one of",
         f"# least worst excess over the model's best code at the corners below, IMD3 under {FLOOR_DBC:.0f} dBc",
-        "# counted as that; the readings were chosen by that excess at each corner when the rule was",
-        "# fitted on the others (out of sample).",
+        f"# counted as that, and a second reading is used only where it lowers that by {SECOND_READING_DB:.0f} dB. The",
+        "# last column is each corner's excess when the rule is fitted on the other corners.",
         "# corner          rule  best  model IMD3 at rule / best (dBc)  excess  out of sample (dB)",
     ]
     over = excess(imd3, codes)
@@ -290,8 +297,8 @@ def collect(folder, corners=CORNERS):
         applied = trim_rule.clamp(round(trim_rule.driver_exact(readings, driver)))
         if applied != codes[i]:
             raise SimulationError(f"the written rule gives code {applied} at {corner}, the fit {codes[i]}")
-    for (worst, _, mean), subset, _ in trials[:5]:
-        print(f"# readings {', '.join(FEATURES[k] for k in subset)}: out-of-sample worst {worst:.2f} dB, mean {mean:.2f} dB")
+    for _, subset, (_, _, over) in trials[:5]:
+        print(f"# readings {', '.join(FEATURES[k] for k in subset)}: worst excess {over.max():.2f} dB, mean {over.mean():.2f} dB")
     print(f"rule: {trim_rule.RULE}")
 
 
