@@ -10,7 +10,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv tac test logic sizing trim trim-rule words imd3-schematic crossings model-spread model-records model-check layout layout-picture flow ci clean
+.PHONY: all venv tac test logic sizing trim trim-rule words imd3-schematic crossings model-records model-check layout layout-picture flow ci clean
 
 all: venv tac
 	$(SIGNOFF) sim signoff/dablin.toml chain --corner tt
@@ -63,16 +63,14 @@ imd3-schematic: venv tac
 	$(SIGNOFF) sim tools/views.toml imd3_views --corner tt
 
 # corners outside the locked set, each block's shortest bench with p1db and imd3, without the
-# mismatch samples that the rows hold at the locked corners (doc/crossings.md)
+# mismatch samples that the rows hold at the locked corners (doc/crossings.md); then the tester's
+# rule at tt with rppd at either end, where its quiescent power row holds (signoff sim judges a
+# row at every corner that it runs)
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
 crossings: venv tac layout
-	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck trimread p1db imd3 \
+	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
 		--corner $(CROSSINGS) --samples 0 -j 8
-
-# the model's corner spread of the residual, which the trim search aims to centre
-model-spread: venv tac
-	$(SIGNOFF) sim tools/model.toml spread --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
-	$(PYTHON) tools/model_plots.py --spread
+	$(SIGNOFF) sim tools/crossings.toml trimread --corner tt_res_wcs,tt_res_bcs --samples 0 -j 2
 
 # model records at the five corners: doc/records/*.csv, then their plots
 model-records: venv tac

@@ -3,7 +3,6 @@ tone power, IMD3 at 2 dBm per tone against both trim codes, and a few transistor
 
 import csv
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bench import imd3_run  # noqa: E402
-from bench.deck import command, compose, revision, run  # noqa: E402
+from bench.deck import command, compose, nominal_codes, revision, run  # noqa: E402
 from bench.imd3_run import TARGET_DBM  # noqa: E402
 from meas import rawfile  # noqa: E402
 from meas.steps import plateau_windows  # noqa: E402
@@ -23,21 +22,12 @@ from model.chain import ModelError, fit_chain  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORDS = os.path.join(ROOT, "doc", "records")
-TRIM = os.path.join(ROOT, "ip", "trim.spice")
 REVISION_FOLDERS = ("ip", "bench", "model")
 WORKERS = 3
 
 POWERS_DBM = np.arange(-10.0, 8.01, 1.0)
 # transistor two-tone runs at tt for the power record: first window's drive under the linear one
 TRANSISTOR_OFFSETS_DB = (-9.0, -3.0, 3.0)
-
-
-def nominal_codes():
-    with open(TRIM) as handle:
-        match = re.search(r"^\.param trim_d_code=(\d+) trim_o_code=(\d+)", handle.read(), re.MULTILINE)
-    if not match:
-        raise block_runs.SimulationError(f"{TRIM} has no .param line of trim codes")
-    return int(match.group(1)), int(match.group(2))
 
 
 def write(name, header, rows, note):
@@ -120,10 +110,6 @@ def nominal(folder, drive_code, output_code):
     return chain, residual
 
 
-def spread():
-    nominal(os.environ["SIGNOFF_DIR"], *nominal_codes())
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -158,7 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--spread"]:
-        command("spread", spread)
-    else:
-        command("records", main)
+    command("records", main)

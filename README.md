@@ -242,8 +242,9 @@ CI prints.
 | `make venv` | the Python packages of requirements.txt in build/venv, which every target puts first on PATH |
 | `make test` | builds the controller and runs the tests of the measurement and sizing code |
 | `make sizing` | iq at tt and three temperatures, the gm sweep, build/sizing tables and doc/gm_vgs.png |
-| `make trim` | the trim search at tt and 27 C, aimed at the model's corner spread; rewrites ip/trim.spice |
-| `make model-spread` | the chain model at five corners; rewrites tools/trim_spread.toml, the trim search's target |
+| `make trim` | two-tone runs at driver codes 5-7 at the five corners; writes the code of lowest worst IMD3 into ip/trim.spice |
+| `make trim-rule` | the model at every driver code at the five corners and seven crossings from the tester's reading; fits the tester's driver rule into bench/trim_rule.toml |
+| `make trim-record` | IMD3 at the fixed codes, the rule's codes and the best code near them at the corners and crossings, and over ten mismatch samples at tt (doc/records/trim_record.csv) |
 | `make model-records` | the model's long records at five corners: doc/records/*.csv and their plots |
 | `make model-check` | the model against the transistors at tt and ss_hot at points no fit saw (doc/records/model_check.csv) |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |

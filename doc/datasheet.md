@@ -53,8 +53,8 @@ core, as do the matching capacitors.
 | vdd12 | supply | 1.08-1.32 V | driver, controller, senses |
 | vdd33 | supply | 3.0-3.6 V | output stage, references, mux |
 | vss | supply | 0 V | ground |
-| trim_d[3:0] | in, static | 1.2 V CMOS | driver bias trim; code 0 is about +30% and code 15 about -17% of code 8's current |
-| trim_o[3:0] | in, static | 1.2 V CMOS | output-stage bias trim, the same way |
+| trim_d[3:0] | in, static | 1.2 V CMOS | driver bias trim, a higher code less current: code 0 is +66% and code 15 -23% of code 8's current (6.89, 4.15 and 3.18 mA at tt) |
+| trim_o[3:0] | in, static | 1.2 V CMOS | output-stage bias trim, the same way: code 0 +24% and code 15 -14% of code 8's (26.57, 21.43 and 18.42 mA at tt; both from biastrim on the extracted core, signoff sim at 66d08db) |
 | tck, tdi | in | 1.2 V CMOS, tck up to 10 MHz | test-access clock and data |
 | trst_n | in | 1.2 V CMOS, active low | test reset; low in mission mode |
 | tp | out | 0 to 3.1 V, DC | test pin, read into 10 Mohm |
@@ -68,7 +68,7 @@ core, as do the matching capacitors.
 | Temperature | -40 to 85 C |
 | Source and load | 50 ohm |
 | Carrier | 2.3 to 2.5 GHz |
-| Trim | set once at tt and 27 C: driver code 14, output-stage code 8 |
+| Trim | set for each part by the tester's rule from a DC reading at the fixed codes 6/8 (Test access) |
 | Test clock | up to 10 MHz, 1 ns edges through 50 ohm in the benches |
 
 The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0 V, 85 and
@@ -297,10 +297,34 @@ tester measures the unit resistance itself:
 3. Select code 2 and code 3 with no current forced and read vs1 and vs2.
 4. The driver current is 5 vs1 / R and the output stage's is 25 vs2 / R.
 
-The trim pins are static. The codes set at tt and 27 C (driver 14, output stage 8, chosen by the
-trim search on the extracted core, before the drain feed and the tones changed) are the design's nominal. A tester that trims by DC moves the driver code until the inferred driver
-current is the nominal current at that code; the trim table under the curves compares that code
-with the code of lowest IMD3 at each corner.
+The trim pins are static. The fixed codes 6/8 (driver code 6 from `make trim`, the code of
+lowest worst IMD3 over the five corners; output code 8 at mid-scale) are the design's nominal,
+and every sign-off row but two runs at them. A tester sets both codes for each part from one DC
+reading at the fixed codes, by the rule in bench/trim_rule.py:
+
+1. Power the part with the trim pins at 6/8 and let the biases settle (19 us in the trimread
+   bench, with the controller in reset).
+2. Read, one word per 4 us slot: idle (the tester's zero), code 5 and code 7 with 30 uA forced
+   (R, as above), then codes 0 to 4 (vg1, vg2, vs1, vs2, vcas), each as tp's mean over 0.5 us
+   starting 3 us into its slot.
+3. The output stage's current I2 = 25 (vs2 - zero) / R. The output code holds I2 at 21.57 mA,
+   its reading at tt and code 8: c_o = round(42 I2 / 21.57 mA - 34), clamped to 0-15. Each
+   output code adds the same width to the mirror's diode, so 1/I2 rises along a line that
+   crosses zero 34 codes under code 0 (biastrim at tt on the extracted core, within 0.25% at
+   every code).
+4. The driver code follows the output stage's gate bias: c_d = round(22.20 vg2 / V - 21.31),
+   clamped to 0-15 (bench/trim_rule.toml). vg2 carries the output stage's threshold, which
+   moves with process and temperature the way the cancellation's best driver current does.
+   The line is fitted on the model at the five corners and six crossings (`make trim-rule`); it
+   puts the model's IMD3 within 3.19 dB of the model's best code at each of them, or under
+   -55 dBc.
+5. Set the trim pins to c_d and c_o.
+
+A part takes 32 us of reading at 10 MHz tck: eight slots of 4 us, each a reset pulse and an
+800 ns frame, then tp settling into the tester's 10 Mohm and 10 pF. All channels but vcas come
+within 0.1 mV of their final value 0.46 us after the frame; vcas, behind its 2 kohm and 2 pF
+low-pass, takes up to 1.66 us (ss_hot). Readings in 4 us slots matched those in 8 us slots
+within 7 uV at all twelve corners.
 
 ## Controller
 
