@@ -570,3 +570,16 @@ negative transconductance. The same decks converged, and the sweep ran smooth, w
 default solver. A block run now goes again without KLU when its run fails or its reading is
 refused, and a sweep whose current falls as the gate rises is refused. The fit also reruns only
 the driver's side at each driver code, since the code moves only the driver's bias.
+
+## First rule fits chased a null and a lone corner
+The tester's driver rule is a line in the readings, fitted on the model's IMD3 at every driver
+code at the corners (make trim-rule). Fitted for the least worst excess over each corner's best
+code, the first fit bent to ff_hot's null, -70.9 dBc a code wide, and left tt 4.83 dB from its
+best. With IMD3 under -55 dBc counted as -55 dBc that went away, but the readings were then
+chosen by the worst excess with each corner left out in turn, and ss_hot, the only corner whose
+best code is high, set that figure for every choice (7.6 to 13 dB). The choice fell on vcas,
+which put ss_cold at code 8 and -42.96 dBc by the model, under the trimrule row's -45 dBc. The
+readings are now chosen by the worst excess of the fit on all corners, a second reading only
+where it gains 1 dB, and the left-out figures are recorded beside it. The rule follows vg2
+alone (worst excess 3.19 dB, at ff_cold_wcs), and the trimrule bench reads -47.84 dBc at
+ss_cold.
