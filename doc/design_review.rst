@@ -294,17 +294,30 @@ names another run.
      - The datasheet's DC trim holds the driver current and not the cancellation; the RF-best
        driver code sits at the end of the range at four of five corners.
      - medium
-     - Open: a centred range and a tester's rule aimed at the cancellation. Two-tone runs at
-       driver codes 0, 5 and 10 put the best code below code 0 at tt, ss_cold and ff_cold and
-       beyond code 15 at ss_hot, ff_hot_low and ss_hot_bcs, and show that the fixed code 14 is
-       2 dB worse than the corners' best common code (doc/failures.md). The tester's reading
-       (trimread) is built; the range, the rule and its benches are not.
-     - Pending (signoff/pending, trim-rule).
+     - The driver range is re-centred (22 um diode base, 2.55 um fingers: 6.89 mA at code 0,
+       4.15 mA at code 8, 3.18 mA at code 15 at tt) and the fixed driver code is the one of
+       lowest worst IMD3 over the five corners (make trim: code 6). A tester's rule sets both
+       codes from one DC reading at the fixed codes (bench/trim_rule.py): the output code holds
+       the inferred output current, and the driver code is round(22.20 vg2 - 21.31), fitted on
+       the model at every driver code at the five corners and six crossings (make trim-rule,
+       bench/trim_rule.toml). trimread applies the rule and the trimrule bench runs the two-tone
+       transient at its codes; a patch that turns the output ratio upside down is a planted
+       fault that trimread_output catches. The model's best codes run from 2 (tt_res_wcs) to 8
+       (ss_hot), so tt's best (3) is not at mid-scale. At ss_hot_bcs the model could not be
+       built, and the rule's code there is an extrapolation.
+     - Row trimrule_imd3 (signoff sim at 74466e8, extracted core): -51.61 dBc at tt, -53.28 at
+       ss_hot, -47.84 at ss_cold, -57.04 at ff_cold, -59.84 at ff_hot, against -50.30, -46.86,
+       -46.00, -52.02 and -59.01 at the fixed codes (make trim at ddfcf2e). make trim-record is
+       built but not run (signoff/pending).
    * - R29
      - Quiescent power follows 1/rppd, about 99 mW at tt with rppd at bcs.
      - medium
-     - Open: the tester sets the output code from the calibration resistor's reading.
-     - Pending (signoff/pending).
+     - The rule's output code holds the output stage's current at its tt reading, 21.57 mA
+       inferred, over rppd's spread: code 14 with rppd at bcs and 3 at wcs.
+     - Row trimread_output (signoff sim at 74466e8): 21.36-21.63 mA at the five corners, least
+       at ff_hot. Row trimread_pq_res in the crossing set (make crossings): 89.25 mW at
+       tt_res_bcs and 88.39 mW at tt_res_wcs, against 99.85 mW at tt_res_bcs at the fixed codes
+       (signoff sim of trimread at 66d08db).
    * - R30
      - S11 had 0.35 dB of margin at ss_cold; the calibrated sense reads 4.81% against 5%.
      - low
