@@ -96,3 +96,26 @@ Over these runs and the five locked corners the other stress figures stay within
 hv Vds 4.064 V, hv \|Vgd\| 3.226 V, hv \|Vgs\| 2.59 V, driver \|Vgs\| 1.089 V, and M2's headroom
 at the two-tone envelope 0.195 V at ss_hot_bcs. PAE at ss_hot_bcs fell from 19.74 to 19.24%
 with the larger drain drop, and stays on the pending list (crossings-pae).
+
+## The tester's rule at the crossings
+
+trimread applies the tester's rule at each crossing: the reading at the fixed codes 6/8, both
+codes from it, then a DC run at those codes (signoff sim tools/crossings.toml trimread at
+74466e8, extracted core). The output code holds the output stage's current near 21.4 mA at every
+crossing. With rppd at either end alone (tt_res_bcs and tt_res_wcs) quiescent power stays
+within the 90 mW of the row trimread_pq_res; at the fixed codes tt_res_bcs drew 99.85 mW
+(signoff sim of trimread at 66d08db). The ff crossings draw more, as ff_cold and ff_hot do at
+the locked corners, where the specification holds no power row.
+
+| Corner | Driver code | Output code | Output stage, mA | Quiescent power, mW |
+|---|---|---|---|---|
+| ss_cold_high | 5 | 5 | 21.42 | 95.51 |
+| ff_hot_low | 5 | 11 | 21.30 | 80.61 |
+| ss_hot_bcs | 10 | 15 | 21.18 | 78.76 |
+| ff_cold_wcs | 1 | 2 | 21.31 | 97.51 |
+| ff_hot_split | 5 | 13 | 21.36 | 96.09 |
+| tt_res_wcs | 4 | 3 | 21.65 | 88.39 |
+| tt_res_bcs | 6 | 14 | 21.38 | 89.25 |
+
+Two-tone runs at the rule's codes at the crossings belong to `make trim-record`, which has not
+been run (signoff/pending).
