@@ -104,8 +104,8 @@ codes from it, then a DC run at those codes (signoff sim tools/crossings.toml tr
 74466e8, extracted core). The output code holds the output stage's current near 21.4 mA at every
 crossing. With rppd at either end alone (tt_res_bcs and tt_res_wcs) quiescent power stays
 within the 90 mW of the row trimread_pq_res; at the fixed codes tt_res_bcs drew 99.85 mW
-(signoff sim of trimread at 66d08db). The ff crossings draw more, as ff_cold and ff_hot do at
-the locked corners, where the specification holds no power row.
+(signoff sim of trimread at 66d08db). The crossings with vdd33 at 3.6 V draw more, as ff_cold and
+ff_hot do at the locked corners, where the specification holds no power row.
 
 | Corner | Driver code | Output code | Output stage, mA | Quiescent power, mW |
 |---|---|---|---|---|
