@@ -15,9 +15,10 @@ current, and an 8:1 transmission-gate mux in sg13_hv brings the biases and sense
 DC test pin. The cascode gate carries RF, so the mux's channel 4 and the output sense read it
 through a 2 kohm, 2 pF low-pass (vcasdc), and the mux's gate rail is its own tap under vdd33. A
 small SystemVerilog controller selects the channel over a test clock and data line, so a
-production tester can sort parts and set the trim without RF equipment.
+production tester can sort parts and set the trim without RF equipment: a rule sets both trim
+codes from one DC reading of each part (bench/trim_rule.py, and the datasheet's Test access).
 
-The driver (320 um, about 4.15 mA at trim code 14) drives M2's gate through a high-pass L-section
+The driver (320 um, about 4.83 mA at the fixed trim code 6) drives M2's gate through a high-pass L-section
 that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 18.5 ohm of rppd with
 its own 80 pF return (ip/dablin.spice), a drop of about 80 mV at rest that grows to about 0.4 V
 with the driver's average current 3 dB past compression. That keeps the thin-oxide drain within
@@ -38,7 +39,7 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
   (50 ohm)      |  [M1 lv CS]      L2/Rd2 (step-up)      | vcas    snubber
              Rfeed1                |                [cas_bias: vdd33 - 0.46 V]
                 |               Rfeed2
-             [MB1 1:10]         [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
+             [MB1 ~1:13]        [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
                 ^ iref1            ^ iref2    vcas --2k/2p--> vcasdc
          [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> [trim_buffer] -> fingers
          [sense_drv] vs1      [sense_out] vs2  [sense_cal] vcal

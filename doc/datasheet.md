@@ -17,7 +17,7 @@ rfin --Cin/Lin--+--L1/Cd1--d1--Cs--+--[M2 hv CS]-mid-[M3 hv CG]--+--Cout-- rfout
   (50 ohm)      |  [M1 lv CS]      L2/Rd2 (step-up)      | vcas    snubber
              Rfeed1                |                [cas_bias: vdd33 - 0.46 V]
                 |               Rfeed2
-             [MB1 1:10]         [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
+             [MB1 ~1:13]        [MB2 1:50]    dablin_core (drawn): M1, M2, M3, MB1, MB2, trim
                 ^ iref1            ^ iref2    vcas --2k/2p--> vcasdc
          [bias_ref]           [bias_ref]      trim_d[3:0], trim_o[3:0] -> [trim_buffer] -> fingers
          [sense_drv] vs1      [sense_out] vs2  [sense_cal] vcal
@@ -30,11 +30,11 @@ The stage currents below are the iq bench's at tt (extracted core, CI run of 30c
 
 | Block | Devices | Function |
 |---|---|---|
-| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.21 mA at code 14 | common source, gm3 > 0 (moderate inversion) |
+| Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.83 mA at the fixed code 6 (biastrim at tt) | common source, gm3 > 0 (moderate inversion) |
 | Driver drain feed | Rdd1 18.5 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 80 mV of drop at rest, about 0.4 V at the driver's average current 3 dB past compression; keeps the driver's drain within 1.8 V and its gate-drain voltage within 1.65 V |
 | Interstage | L1 0.855 nH (0.8 nH with Cdd1 in series) with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
-| Bias | one self-biased Vgs/R reference on rppd per stage, mirrors 1:10 and 1:50 with four binary trim fingers each, every finger's gate switched by an hv pass and held at vss by a pull-down while its bit is low | gate biases vg1, vg2 |
+| Bias | one self-biased Vgs/R reference on rppd per stage, mirrors of about 1:13 (driver, at code 8) and 1:50 with four binary trim fingers each, every finger's gate switched by an hv pass and held at vss by a pull-down while its bit is low | gate biases vg1, vg2 |
 | Trim buffer | an lv inverter and a level shifter onto its own rail under vdd33 per pin | each pin's complement for the pull-downs, the pin for the passes |
 | Cascode gate | rppd drop from vdd33 that tracks the stage's current density; 2 kohm and 2 pF to a quiet copy | vcas = vdd33 - 0.46 V; vcasdc for the mux and the output sense |
 | Senses | a replica of each stage (1:5 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
