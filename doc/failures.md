@@ -583,3 +583,11 @@ readings are now chosen by the worst excess of the fit on all corners, a second 
 where it gains 1 dB, and the left-out figures are recorded beside it. The rule follows vg2
 alone (worst excess 3.19 dB, at ff_cold_wcs), and the trimrule bench reads -47.84 dBc at
 ss_cold.
+
+## The model's agreement lost at ff_hot at the fixed code 6
+With the re-centred driver trim and the fixed code 6, the model bench read 3.23 dB at ff_hot in
+the CI rehearsal of 920ec1b, over model_imd3's 3 dB. The transistors' IMD3 there is flat with
+drive (-58.64 and -59.51 dBc at the bench's two windows), while the model puts a null near
+2 dBm per tone (-62.24 dBc there, -58.08 dBc read at the windows' drives). At -59 dBc the
+products are about 0.1% of the tones, so a small error in the cancellation's residual moves the
+figure by decibels; at code 14 the same corner read 0.42 dB. The row is on the pending list.
