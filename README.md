@@ -74,34 +74,36 @@ resistance R. Then the driver current is 5 vs1/R and the output-stage current 25
 
 ## Results
 
-Figures are from the CI run of commit 09d2b42 (.ci/run in a fresh clone with an empty HOME and
-PATH holding only the system's folders, 2026-12-25): `signoff run signoff/dablin.toml` at the
+Figures are from the CI rehearsal of commit 920ec1b (.ci/run in a fresh clone with an empty HOME
+and PATH holding only the system's folders, 2026-12-25): `signoff run signoff/dablin.toml` at the
 five corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C
-with 1.32/3.6 V), trim code 14 for the driver and 8 for the output stage. Every bench runs one
+with 1.32/3.6 V), the fixed trim codes 6 for the driver and 8 for the output stage, except the
+two rows of the tester's rule, which run at the codes that the rule sets. Every bench runs one
 circuit: dablin_core from its extraction (C only), with the drawn gate straps' resistance beside
 it and the rest of the chain as schematic. The only figure that comes from the model is the
-model's own agreement with the transistors. signoff/core.toml and signoff/dablin.toml both ended
-SIGNOFF PASS (47 of 47 rows, 3 of 3 faults caught). doc/datasheet.md has the same tables with the
-curves and the per-corner figures.
+model's own agreement with the transistors. signoff/core.toml ended SIGNOFF PASS; in
+signoff/dablin.toml 48 of 49 rows were met, and model_imd3 missed at ff_hot (3.23 dB against
+3 dB) and stands on the pending list. doc/datasheet.md has the same tables with the curves and
+the per-corner figures.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 21.60 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 13.17 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -47.06 dBc | tt, seed 1 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.95 dB | ss_hot | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 3.34 | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 22.19 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 12.76 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -46.00 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -49.17 dBc | tt, seed 1 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -11.06 dB | ss_cold | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.17 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.97 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0011 dB | ss_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0017 dB | ss_hot | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 86.96 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 87.86 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 23.90 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 2.00 dB | ss_hot | model from its blocks against extracted core (CI rehearsal of a183316) | met |
+| Whole chain from power-up, tt | at least 16 dB | 24.50 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 22.28 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 20.20 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -46.00 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | **3.23 dB** | ff_hot | model from its blocks against extracted core | **missed, pending** |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -111,13 +113,13 @@ The project's own rows (same run):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.83 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.10 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.40 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.390 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.04 V | ss_hot | met |
-| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.503 V | ff_hot | met |
-| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.120 V | ff_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.76 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 2.98 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.32 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.385 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | met |
+| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.440 V | ff_hot | met |
+| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.121 V | ff_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
 | Test mux's gate rail | at most 3.3 V | 3.131 V | ff_hot | met |
 | Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.131 V | ff_hot vdd=1.08 | met |
@@ -128,21 +130,36 @@ The project's own rows (same run):
 | Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
 | Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
 | Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
-| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.35 mA | ss_cold, seed 8 | met |
-| Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
+| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.07 mA | ss_cold, seed 8 | met |
+| Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.64 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.29 % | tt, seed 7 | met |
+| Output-stage current at the tester rule's codes | at least 18 mA | 21.36 mA | ff_hot | met |
+| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -47.84 dBc | ss_cold | met |
+| Calibrated stage currents | at most 5% | 1.51 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 2.98 % | tt, seed 1 | met |
 | Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
-| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
-| Schematic against extraction, S11 at tt | within 1 dB | 0.0537 dB | tt | met |
+| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0055 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0699 dB | tt | met |
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
-IMD3 at 2 dBm per tone per corner, before this circuit and tone plan (CI run of 16b2aca: drain
-feed 9 ohm, tones 2.39/2.41 GHz, 100 ns windows) and now: tt -45.53 and -48.09 dBc, ss_hot
--52.77 and -53.72, ss_cold -43.25 and -44.18, ff_cold -46.36 and -47.70, ff_hot -54.40 and
--59.64; over the mismatch seeds -44.69 and -47.06 dBc worst.
+IMD3 at 2 dBm per tone per corner with the former driver range at its fixed code 14 (CI
+rehearsal of a183316) and with the re-centred range at code 6 now: tt -48.09 and -50.30 dBc, ss_hot -53.72
+and -46.86, ss_cold -44.18 and -46.00, ff_cold -47.70 and -52.02, ff_hot -59.64 and -59.01; over
+the mismatch seeds -47.06 and -49.17 dBc worst. At the codes that the tester's rule sets from
+each part's DC reading (row trimrule_imd3, same run): tt -51.61, ss_hot -53.28, ss_cold -47.84,
+ff_cold -57.04 and ff_hot -59.84 dBc.
+
+The tester's rule (bench/trim_rule.py) reads the part at the fixed codes and sets both. The
+output code holds the output stage's inferred current at its tt reading, 21.57 mA; trimread then
+runs the part at the rule's codes, and its row reads 21.36-21.63 mA at the five corners, where
+the fixed code 8 gives 18.86-23.88 mA. The driver code is round(22.20 vg2 / V - 21.31), a line
+in the output stage's gate bias fitted on the model at every driver code at the five corners and
+six crossings (`make trim-rule`, bench/trim_rule.toml); at ss_hot_bcs the model could not be
+built and the rule's code there is unchecked. With rppd at bcs alone, quiescent power at the
+rule's codes is 89.25 mW, against 99.85 mW at the fixed codes (doc/crossings.md). `make
+trim-record`, which compares the rule with the best code at the corners, crossings and ten
+mismatch samples, is built but has not been run (signoff/pending).
 
 The stress rows come from p1db, each device's peak interpolated at exactly P1dB + 3 dB of input
 between the two steps that bracket it (extracted core); the hv gate limit of 3.3 V is the kit's
@@ -150,10 +167,8 @@ between the two steps that bracket it (extracted core); the hv gate limit of 3.3
 (sections 2.1-2.6). The mux's figure is the largest gate-drain, gate-source, drain-source or
 gate-body voltage of any of its MOS devices, read from every node that they touch; it is channel 4's
 idle pass nmos at DC, since vcasdc carries about 20 mV of the cascode gate's RF. The imd3 bench
-also prints the gain change between its two windows, the sign of the residual cubic: -0.007 to
-+0.034 dB at the five corners. The trim was searched on the 9 ohm drain feed and 2.39/2.41 GHz
-tones and has not been searched again (code 14 then read +0.0408 dB against the search's aim of
-+0.0407 dB, and reads +0.0291 dB now at tt); the tester's trim rule will set both codes. p1db at
+also prints the gain change between its two windows, the sign of the residual cubic: -0.050 to
++0.020 dB at the five corners at code 6. p1db at
 the seven corner crossings (doc/crossings.md, on the drain feed and low-pass of this circuit,
 before the trim cells and the mux's own rail) puts the driver's gate-drain peak at 1.480 V and
 its drain at 1.478 V at worst (ff_cold_wcs), and PAE at ss_hot_bcs at 19.24% against the stretch
