@@ -77,30 +77,32 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 
 ## Characteristics
 
-The figures below come from the CI run of commit 09d2b42 (`signoff run signoff/dablin.toml` and
-`signoff run signoff/core.toml` in a fresh clone), at the five corners with trim codes 14/8. Every
-bench runs one circuit: dablin_core from its C-only extraction, with the drawn gate straps'
-resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as schematic. No figure
-in this table comes from the model, except the model's own agreement.
+The figures below come from the CI rehearsal of commit 920ec1b (`signoff run
+signoff/dablin.toml` and `signoff run signoff/core.toml` in a fresh clone), at the five corners
+with the fixed trim codes 6/8, except the two rows of the tester's rule, which run at the codes
+that it sets. Every bench runs one circuit: dablin_core from its C-only extraction, with the
+drawn gate straps' resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as
+schematic. No figure in this table comes from the model, except the model's own agreement, which
+missed at ff_hot and stands on the pending list.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz | at least 16 dB | 21.60 dB | ss_hot | extracted core | met |
-| Output P1dB | at least 10 dBm | 13.17 dBm | ss_hot | extracted core | met |
-| IMD3, 2 dBm per tone | at most -30 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| IMD3 over 10 mismatch seeds | at most -30 dBc | -47.06 dBc | tt, seed 1 | extracted core | met |
-| S11, 2.3-2.5 GHz | at most -8 dB | -10.95 dB | ss_hot | extracted core | met |
-| Rollett K, 0.1-10 GHz | above 1 | 3.34 | ff_cold | extracted core | met |
+| S21 at 2.4 GHz | at least 16 dB | 22.19 dB | ss_hot | extracted core | met |
+| Output P1dB | at least 10 dBm | 12.76 dBm | ss_hot | extracted core | met |
+| IMD3, 2 dBm per tone | at most -30 dBc | -46.00 dBc | ss_cold | extracted core | met |
+| IMD3 over 10 mismatch seeds | at most -30 dBc | -49.17 dBc | tt, seed 1 | extracted core | met |
+| S11, 2.3-2.5 GHz | at most -8 dB | -11.06 dB | ss_cold | extracted core | met |
+| Rollett K, 0.1-10 GHz | above 1 | 3.17 | ff_cold | extracted core | met |
 | Test-pin error | at most 10 mV | 2.97 mV | ff_hot | extracted core | met |
-| S21 shift on select | under 0.2 dB | 0.0011 dB | ss_hot | extracted core | met |
+| S21 shift on select | under 0.2 dB | 0.0017 dB | ss_hot | extracted core | met |
 | Stage-current shift on select | under 1% | 0.031 % | ss_hot | extracted core | met |
-| Quiescent power | at most 90 mW (tt) | 86.96 mW | tt | extracted core | met |
+| Quiescent power | at most 90 mW (tt) | 87.86 mW | tt | extracted core | met |
 | Start-up of both references | at least 90% | 100 % | ss_cold | extracted core | met |
-| Whole chain from power-up, tt | at least 16 dB | 23.90 dB | tt | extracted core | met |
-| Whole chain from power-up | at least 16 dB | 21.70 dB | ss_hot | extracted core | met |
-| PAE at P1dB (stretch) | at least 20% | 21.54 % | ss_hot | extracted core | met |
-| IMD3 (stretch) | at most -35 dBc | -44.18 dBc | ss_cold | extracted core | met |
-| Model IMD3 against transistors | within 3 dB | 2.00 dB | ss_hot | model from its blocks against extracted core (CI rehearsal of a183316) | met |
+| Whole chain from power-up, tt | at least 16 dB | 24.50 dB | tt | extracted core | met |
+| Whole chain from power-up | at least 16 dB | 22.28 dB | ss_hot | extracted core | met |
+| PAE at P1dB (stretch) | at least 20% | 20.20 % | ss_hot | extracted core | met |
+| IMD3 (stretch) | at most -35 dBc | -46.00 dBc | ss_cold | extracted core | met |
+| Model IMD3 against transistors | within 3 dB | **3.23 dB** | ff_hot | model from its blocks against extracted core | **missed, pending** |
 | Controller bench, failed checks | 0 | 0 | tt | Icarus | met |
 | Controller reset test, unknown outputs | 0 | 0 | tt | Icarus | met |
 | Controller flow violations | 0 | 0 | tt | stock OpenROAD flow | met |
@@ -110,13 +112,13 @@ The project's own rows:
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.83 V | ff_cold | met |
-| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 3.10 V | ff_cold | met |
-| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.40 V | ss_hot | met |
-| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.390 V | ff_hot | met |
-| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.04 V | ss_hot | met |
-| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.503 V | ff_hot | met |
-| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.120 V | ff_hot | met |
+| Peak hv Vds at P1dB + 3 dB | at most 4.8 V | 3.76 V | ff_cold | met |
+| Peak hv \|Vgd\| at P1dB + 3 dB | at most 3.3 V | 2.98 V | ff_cold | met |
+| Peak hv \|Vgs\| at P1dB + 3 dB | at most 3.3 V | 2.32 V | ss_hot | met |
+| Peak driver Vds at P1dB + 3 dB | at most 1.8 V | 1.385 V | ff_hot | met |
+| Peak driver \|Vgs\| at P1dB + 3 dB | at most 1.32 V | 1.00 V | ss_hot | met |
+| Peak driver \|Vgd\| at P1dB + 3 dB | at most 1.65 V | 1.440 V | ff_hot | met |
+| Test mux, largest terminal voltage at P1dB + 3 dB | at most 3.3 V | 3.121 V | ff_hot | met |
 | mid over M2's Vdsat at the two-tone envelope | at least 0.1 V | 0.28 V | ss_hot | met |
 | Test mux's gate rail | at most 3.3 V | 3.131 V | ff_hot | met |
 | Test mux's gate rail, vdd12 at 1.08 V | at most 3.3 V | 3.131 V | ff_hot vdd=1.08 | met |
@@ -127,33 +129,34 @@ The project's own rows:
 | Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
 | Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
 | Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
-| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.35 mA | ss_cold, seed 8 | met |
-| Driver trim steps | at least 0.25 LSB | 0.77 LSB | ff_cold | met |
+| Output-stage current, 10 mismatch seeds | at least 18 mA | 18.07 mA | ss_cold, seed 8 | met |
+| Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
-| Calibrated stage currents | at most 5% | 1.64 % | ff_cold | met |
-| Calibrated stage currents, 10 mismatch seeds | at most 5% | 4.29 % | tt, seed 7 | met |
+| Output-stage current at the tester rule's codes | at least 18 mA | 21.36 mA | ff_hot | met |
+| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -47.84 dBc | ss_cold | met |
+| Calibrated stage currents | at most 5% | 1.51 % | ff_cold | met |
+| Calibrated stage currents, 10 mismatch seeds | at most 5% | 2.98 % | tt, seed 1 | met |
 | Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
-| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0051 dB | tt | met |
-| Schematic against extraction, S11 at tt | within 1 dB | 0.0537 dB | tt | met |
+| Schematic against extraction, S21 at tt | within 0.5 dB | 0.0055 dB | tt | met |
+| Schematic against extraction, S11 at tt | within 1 dB | 0.0699 dB | tt | met |
 | Coil Q, lowest / highest | 9.5-10.5 | 10.0 | tt | met |
 | Choke DC resistance | at most 2.5 ohm | 1.35 ohm | tt | met |
 
-Per corner, from the same run, except the two model columns, which come from the CI rehearsal of
-a183316 with the model built from its blocks (the transistor figures are the same in both runs):
+Per corner, from the same run:
 
 | Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 23.81 | -12.84 | 26.15 at 1.8 | 15.14 | 26.00 | -48.09 | +0.0291 | -47.16 | 0.93 |
-| ss_hot | 21.60 | -10.95 | 22.90 at 1.7 | 13.17 | 21.54 | -53.72 | -0.0073 | -55.72 | 2.00 |
-| ss_cold | 25.11 | -12.32 | 26.35 at 1.7 | 14.35 | 26.96 | -44.18 | +0.0035 | -43.41 | 0.76 |
-| ff_cold | 26.21 | -15.97 | 29.21 at 1.9 | 15.38 | 24.98 | -47.70 | +0.0335 | -47.16 | 0.54 |
-| ff_hot | 23.15 | -12.54 | 26.32 at 1.9 | 15.09 | 22.67 | -59.64 | +0.0031 | -59.22 | 0.42 |
+| tt | 24.43 | -13.58 | 26.71 at 1.8 | 14.70 | 24.44 | -50.30 | +0.0116 | -49.05 | 1.25 |
+| ss_hot | 22.19 | -11.48 | 23.46 at 1.7 | 12.76 | 20.20 | -46.86 | -0.0495 | -47.45 | 0.60 |
+| ss_cold | 25.75 | -11.06 | 26.96 at 1.7 | 13.77 | 24.86 | -46.00 | -0.0162 | -45.39 | 0.62 |
+| ff_cold | 26.86 | -14.61 | 29.78 at 1.9 | 14.89 | 23.09 | -52.02 | +0.0196 | -51.21 | 0.81 |
+| ff_hot | 23.72 | -13.22 | 26.83 at 1.9 | 14.81 | 21.73 | -59.01 | -0.0067 | -62.24 | **3.23** |
 
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
 
-S21 is not centred on the band: it peaks at 1.7-1.9 GHz at all five corners, by up to 3.00 dB
-over its 2.4 GHz value (29.21 against 26.21 dB at ff_cold, same run). K stays at least 3.34 over
+S21 is not centred on the band: it peaks at 1.7-1.9 GHz at all five corners, by up to 3.11 dB
+over its 2.4 GHz value (26.83 against 23.72 dB at ff_hot, same run). K stays at least 3.17 over
 0.1-10 GHz; the peaking is on the pending list.
 
 The corner crossings outside the locked set are in doc/crossings.md. p1db ran at all seven on
