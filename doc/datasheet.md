@@ -170,14 +170,14 @@ changes.
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI run of commit 09d2b42). S21 has two humps, at 1.7-1.9 GHz and near 2.6 GHz;
+extracted core, CI rehearsal of commit 920ec1b). S21 has two humps, at 1.7-1.9 GHz and near 2.6 GHz;
 the first, over the band, is the gain peak that the pending list holds.
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
 Output power and PAE against the input power delivered, single tone at 2.4 GHz, from the p1db
-bench's stepped transient (extracted core, CI run of commit 09d2b42). P1dB lies between 13.17 dBm
-(ss_hot) and 15.38 dBm out.
+bench's stepped transient (extracted core, CI rehearsal of commit 920ec1b). P1dB lies between
+12.76 dBm (ss_hot) and 14.89 dBm (ff_cold) out.
 
 ![IMD3 and gain against output power](records/imd3_power.png)
 
@@ -199,17 +199,18 @@ the envelope terms are those of codes 3/8). Every code of either trim keeps IMD3
 every corner. At ss_cold five of the 31 code points did not converge in DC (driver code 4 and
 output codes 0, 5, 12 and 14 with driver code 3) and are in the record as failed.
 
-A tester that trims by DC moves the driver code until the inferred driver current equals its tt
-value at code 3 (5.04 mA). The model compares that code with the code of lowest IMD3 (same
-records, schematic, before the retune to code 2):
+The tester's rule against the fixed codes, from two-tone runs on the extracted core (CI
+rehearsal of 920ec1b: the imd3 bench at the fixed codes 6/8, the trimrule bench at the rule's
+codes), with the model's best driver code at the rule's output code (`make trim-rule` at
+744ecc8). The rule's code is the better one at every corner.
 
-| Corner | Lowest-IMD3 driver code | its IMD3 (dBc) | DC-trim code | its IMD3 (dBc) |
+| Corner | Rule's codes | IMD3 at the rule's codes (dBc) | IMD3 at 6/8 (dBc) | Model's best driver code |
 |---|---|---|---|---|
-| tt | 0 | -47.83 | 3 | -45.78 |
-| ss_hot | 1 | -49.23 | 0 | -49.11 |
-| ss_cold | 0 | -52.46 | 0 | -52.46 |
-| ff_cold | 0 | -58.48 | 9 | -47.60 |
-| ff_hot | 0 | -54.55 | 14 | -47.42 |
+| tt | 5/8 | -51.61 | -50.30 | 3 |
+| ss_hot | 8/4 | -53.28 | -46.86 | 8 |
+| ss_cold | 5/3 | -47.84 | -46.00 | 4 |
+| ff_cold | 3/12 | -57.04 | -52.02 | 4 |
+| ff_hot | 5/13 | -59.84 | -59.01 | 6 |
 
 ## Model
 
@@ -224,28 +225,30 @@ single tone of its own deck at seven levels, for what acts only at RF. The drive
 even term from its block's second harmonic. No run of the whole chain enters the fit. The model
 bench compares the model with the imd3 bench's transistor run in the same folder.
 
-In the CI rehearsal of a183316 (extracted core, codes 14/8) the model reads IMD3 within
-0.42-2.00 dB of the transistors at the five corners, worst at ss_hot (-55.72 against -53.72 dBc).
-At points that no fit saw (make model-check, doc/records/model_check.csv at 73018d6) it reads
-within 1.38 dB at tt and ss_hot: at 5 dBm per tone, and at driver codes 5 and 10 either with its
-blocks rerun at the code or with the envelope terms kept from code 14 (0.38-0.44 dB kept). In the
-CI run of 09d2b42 a model run took 791-1000 s of wall time beside the transistors' two-tone run,
-and 0.01 s of CPU for the model's prediction, so a 19-point power sweep costs the model about
-0.2 s once its block runs are done, where the transistors need one two-tone transient for every
-two points.
+In the CI rehearsal of 920ec1b (extracted core, codes 6/8) the model reads IMD3 within
+0.60-1.25 dB of the transistors at four corners and 3.23 dB off at ff_hot, over model_imd3's
+3 dB: there the transistors read -59.01 dBc, flat with drive, and the model -62.24 dBc on a null
+near 2 dBm per tone (on the pending list). At points that no fit saw (make model-check,
+doc/records/model_check.csv at 73018d6, before the driver range was re-centred) it read within
+1.38 dB at tt and ss_hot: at 5 dBm per tone, and at driver codes 5 and 10 of that range either
+with its blocks rerun at the code or with the envelope terms kept from code 14 (0.38-0.44 dB
+kept). In the same CI rehearsal a model run took 1233-1337 s of wall time beside the
+transistors' two-tone run, and 0.01 s of CPU for the model's prediction, so a 19-point power
+sweep costs the model about 0.2 s once its block runs are done, where the transistors need one
+two-tone transient for every two points.
 
 The model's signed a3/a1 at RF, referred to each stage's own gate and the chain's to the
 driver's gate, in 1/V^2 (model bench, same run). The chain's small-signal cubic is expansive at
 every corner, and at ss_hot, ss_cold and ff_hot the fifth-order terms turn the model's gain
-change at 2 dBm compressive.
+change at 2 dBm compressive (codes 6/8).
 
 | Corner | Driver | Output stage | Interstage gain (V/V) | Chain | Model gain change (dB) |
 |---|---|---|---|---|---|
-| tt | +4.79 | -0.56 | 1.68 | +3.53 | +0.0186 |
-| ss_hot | +2.91 | -0.59 | 1.60 | +1.67 | -0.0367 |
-| ss_cold | +5.36 | -0.76 | 1.84 | +3.20 | -0.0015 |
-| ff_cold | +5.13 | -0.67 | 1.83 | +3.31 | +0.0308 |
-| ff_hot | +2.95 | -0.45 | 1.66 | +2.00 | -0.0045 |
+| tt | +4.50 | -0.54 | 1.79 | +3.05 | +0.0063 |
+| ss_hot | +3.40 | -0.55 | 1.70 | +2.03 | -0.0485 |
+| ss_cold | +4.45 | -0.75 | 1.97 | +1.90 | -0.0212 |
+| ff_cold | +4.54 | -0.67 | 1.96 | +2.32 | +0.0172 |
+| ff_hot | +2.87 | -0.42 | 1.77 | +1.79 | -0.0113 |
 ## Test access
 
 The test pin tp carries one DC node at a time, through an sg13_hv transmission gate. With no
