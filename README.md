@@ -178,8 +178,8 @@ One circuit. The schematic writes every RF finger as its own instance, as the la
 so the kit's per-instance gate-resistance offset (40 ohm for sg13_lv_nmos with rfmode=1, 35 ohm
 for sg13_hv_nmos) comes to 0.5, 0.35 and 0.18 ohm over M1's 80, M2's 100 and M3's 200 fingers
 in both views, and the drawn Metal1 gate straps add 2.15, 4.36 and 8.71 ohm beside the core in
-both views (doc/failures.md). The views bench reads S21 23.818/23.813 dB and S11 -12.81/-12.84 dB
-(schematic/extraction) at tt in the CI run. `make imd3-schematic` was last run before this
+both views (doc/failures.md). The views bench reads S21 24.433/24.427 dB and S11 -13.55/-13.58 dB
+(schematic/extraction) at tt in the CI rehearsal. `make imd3-schematic` was last run before this
 circuit (tt, code 14/8, 9 ohm drain feed): IMD3 -45.556 dBc on the schematic against -45.527 dBc
 on the extraction.
 
@@ -193,13 +193,19 @@ an odd envelope term (b3 to b9) with complex coefficients, fitted to a single to
 deck, for what acts only at RF; the driver also carries an even term from its block's second
 harmonic. No run of the whole chain enters the fit. From DC sweeps alone the model read 9 to 14 dB
 too much IMD3 (doc/failures.md). The model bench runs its block runs, two at a time, beside its
-own two-tone transistor run. In the CI rehearsal of a183316 (extracted core, codes 14/8) the model read, against the
-transistors, -47.16/-48.09 dBc at tt, -55.72/-53.72 at ss_hot, -43.41/-44.18 at ss_cold,
--47.16/-47.70 at ff_cold and -59.22/-59.64 at ff_hot: within 0.42-2.00 dB, worst at ss_hot, where
-the transistors' IMD3 moves by 12 dB between the run's two drives.
+own two-tone transistor run. In the CI rehearsal of 920ec1b (extracted core, codes 6/8) the model
+read, against the transistors, -49.05/-50.30 dBc at tt, -47.45/-46.86 at ss_hot, -45.39/-46.00 at
+ss_cold, -51.21/-52.02 at ff_cold and -62.24/-59.01 at ff_hot: within 0.60-1.25 dB at four
+corners and 3.23 dB off at ff_hot, over the row's 3 dB. There the transistors' IMD3 is flat with
+drive (-58.64 and -59.51 dBc at the bench's two windows), and the model puts a null near 2 dBm
+per tone; read at the windows' two drives as the bench reads, it gives -58.08 dBc. At -59 dBc the
+products are about 0.1% of the tones. The row is on the pending list; with the former driver range
+at code 14 the model read within 0.42-2.00 dB (CI rehearsal of a183316).
 
 `make model-check` compares the model with the imd3 bench's transistor run at points that no
-fit saw (doc/records/model_check.csv, at 73018d6, extracted core, model minus transistor):
+fit saw (doc/records/model_check.csv, at 73018d6, extracted core, model minus transistor). Its
+codes are those of the former driver range; it has not been made again on the re-centred one
+(signoff/pending):
 
 | Corner | Point | Blocks rerun at the point | Envelope terms kept from 14/8 |
 |---|---|---|---|
