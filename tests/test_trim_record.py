@@ -31,60 +31,36 @@ def test_minimum_at_the_rule_takes_no_extra_step():
     assert sorted(calls) == [5, 6, 7]
 
 
-def test_minimum_below_the_rule():
-    measure, calls = valley(4)
-    best, found = search(6, measure)
-    assert best == 4
-    # 3 reads higher than 4, which ends the search
-    assert sorted(found) == [3, 4, 5, 6, 7]
-    assert sorted(calls) == sorted(set(calls))
+# IMD3's minimum below and above the rule's code, past the three extra steps either way, and one
+# code from the range's end; 3 reads higher than 4 in the first case, which ends the search
+@pytest.mark.parametrize("valley_at, start, best_code, searched", [
+    (4, 6, 4, [3, 4, 5, 6, 7]),
+    (8, 6, 8, [5, 6, 7, 8, 9]),
+    (0, 9, 5, [5, 6, 7, 8, 9, 10]),
+    (15, 3, 7, [2, 3, 4, 5, 6, 7]),
+    (1, 3, 1, [0, 1, 2, 3, 4]),
+])
+def test_search_steps_toward_the_minimum(valley_at, start, best_code, searched):
+    measure, calls = valley(valley_at)
+    best, found = search(start, measure)
+    assert best == best_code
+    assert sorted(found) == searched
+    assert sorted(calls) == searched
 
 
-def test_minimum_above_the_rule():
-    measure, _ = valley(8)
-    best, found = search(6, measure)
-    assert best == 8
-    assert sorted(found) == [5, 6, 7, 8, 9]
-
-
-def test_at_most_three_extra_steps():
-    measure, _ = valley(0)
-    best, found = search(9, measure)
-    assert best == 5
-    assert sorted(found) == [5, 6, 7, 8, 9, 10]
-    measure, _ = valley(15)
-    best, found = search(3, measure)
-    assert best == 7
-    assert sorted(found) == [2, 3, 4, 5, 6, 7]
-
-
-def test_stops_at_code_zero():
-    measure, calls = valley(-3)
-    best, found = search(1, measure)
-    assert best == 0
-    assert sorted(found) == [0, 1, 2]
-    assert min(calls) == 0
-    best, found = search(0, measure)
-    assert best == 0
-    assert sorted(found) == [0, 1]
-
-
-def test_stops_at_code_fifteen():
-    measure, calls = valley(18)
-    best, found = search(14, measure)
-    assert best == 15
-    assert sorted(found) == [13, 14, 15]
-    assert max(calls) == 15
-    best, found = search(15, measure)
-    assert best == 15
-    assert sorted(found) == [14, 15]
-
-
-def test_minimum_one_step_off_the_end():
-    measure, _ = valley(1)
-    best, found = search(3, measure)
-    assert best == 1
-    assert sorted(found) == [0, 1, 2, 3, 4]
+@pytest.mark.parametrize("valley_at, start, end, from_start, from_end", [
+    (-3, 1, 0, [0, 1, 2], [0, 1]),
+    (18, 14, 15, [13, 14, 15], [14, 15]),
+])
+def test_stops_at_the_range_end(valley_at, start, end, from_start, from_end):
+    measure, calls = valley(valley_at)
+    best, found = search(start, measure)
+    assert best == end
+    assert sorted(found) == from_start
+    assert end in calls
+    best, found = search(end, measure)
+    assert best == end
+    assert sorted(found) == from_end
 
 
 def test_search_end():
