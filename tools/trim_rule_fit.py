@@ -66,10 +66,6 @@ def imd3_at(chain):
     return chain.two_tone(chain.drive_for(TARGET_DBM))["imd3_dbc"]
 
 
-def driver_runs(folder, params):
-    return block_runs.simulate_driver(folder, params)
-
-
 def chain_at(driver_runs_result, nominal_blocks, nominal_chain):
     """The chain from one driver code's sweep and AC runs beside the nominal code's output side,
     with the nominal code's envelope and even terms."""
@@ -95,7 +91,8 @@ def corner_table():
     with ThreadPoolExecutor(1 + SWEEP_WORKERS) as pool:
         nominal_job = pool.submit(characterise, os.path.join(folder, f"d{read_codes[0]:02d}"),
                                   params(read_codes[0]), True)
-        jobs = {code: pool.submit(driver_runs, os.path.join(folder, f"d{code:02d}"), params(code)) for code in others}
+        jobs = {code: pool.submit(block_runs.simulate_driver, os.path.join(folder, f"d{code:02d}"), params(code))
+                for code in others}
         try:
             nominal, _, nominal_blocks = nominal_job.result()
             figures[read_codes[0]] = (imd3_at(nominal), "full")
@@ -183,7 +180,7 @@ def excess(imd3, codes, floor=FLOOR_DBC):
 
 def fit(imd3, x, steps=97):
     """Intercept and slopes of code = round(intercept + x . slopes), clamped to the range, whose
-    worst excess (excess) over the corners is least (ties: least mean excess, then the flattest
+    worst excess (as excess gives it) over the corners is least (ties: least mean excess, then the flattest
     slopes).
 
     x holds one column per reading, already centred; the slopes are searched on a grid of steps
@@ -284,8 +281,8 @@ def collect(folder, corners=CORNERS):
     if len(used) < len(LOCKED) + 2 or not set(LOCKED) <= set(used):
         raise SimulationError(f"the model ran at {', '.join(used)}, too few corners for the fit")
     intercept, slopes, codes, outside, trials = choose(imd3, features[kept])
-    source = (f"signoff sim tools/crossings.toml {BENCH} --corner {','.join(corners)} at "
-              f"{revision(REVISION_FOLDERS)}, extracted core, the model from its blocks")
+    source = (f"the tables of signoff sim tools/crossings.toml {BENCH} --corner {','.join(corners)} "
+              f"(extracted core, the model from its blocks), fitted at {revision(REVISION_FOLDERS)}")
     notes = [f"{corner} code {code}: {reason}" for (corner, code), reason in sorted(failures.items())
              if corner in used]
     notes += [f"{corner}: not fitted, {failures[corner, 0]}" for corner in corners if corner not in used]
