@@ -202,7 +202,7 @@ output codes 0, 5, 12 and 14 with driver code 3) and are in the record as failed
 The tester's rule against the fixed codes, from two-tone runs on the extracted core (CI
 rehearsal of 920ec1b: the imd3 bench at the fixed codes 6/8, the trimrule bench at the rule's
 codes), with the model's best driver code at the rule's output code (`make trim-rule` at
-744ecc8). The rule's code is the better one at every corner.
+ffeb9c6). The rule's code is the better one at every corner.
 
 | Corner | Rule's codes | IMD3 at the rule's codes (dBc) | IMD3 at 6/8 (dBc) | Model's best driver code |
 |---|---|---|---|---|
