@@ -303,36 +303,32 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 ## Cost
 
-The CI rehearsal of a183316 (fresh clone, empty HOME, bare PATH, 8 cores; 2026-12-25) ended
-exit 0 in 93 minutes, signoff/dablin.toml's spec check taking 4930 s, with 47 of 47 rows met and
-3 of 3 faults caught in 595 s. That run shared the machine with three to six other ngspice
-runs (the model check and trim work), and the model bench now runs three ngspice processes side
-by side (its two block runs beside the transistor run), so its time is not comparable with the
-run below; the next clean CI run sets the figure.
+The CI rehearsal of 72b5f1a (fresh clone, empty HOME, PATH holding only the system's folders,
+8 cores, nothing else running; 2026-12-25) ended exit 0 in 4547 s (76 minutes): installation,
+pytest and the layout about three minutes, signoff/core.toml SIGNOFF PASS, the spec check of
+signoff/dablin.toml 4067 s with 48 of 49 rows met and model_imd3 open on the pending list
+(SIGNOFF OPEN), and its four faults caught in 423 s. The run of 920ec1b before it (the same
+circuit and benches, model_imd3 not yet on the pending list) took 4032 s for the spec check of
+signoff/dablin.toml. The tester's benches add five trimrule runs (586-615 s each: the reading,
+then a two-tone run) and five trimread runs (113-207 s), and the fault of the tester's rule runs
+trimread at the five corners again. The model bench's block runs took 1234-1339 s beside its
+transistor run, against 791-1000 s in the CI run of 09d2b42, and set the run's tail. signoff
+starts its runs in the order of the rows, so the runs of the last rows set the tail. report.json
+gives only each check's total, so the time of each run below is read from the file times of its
+run folder, with up to eight runs side by side.
 
-In the CI run of commit 09d2b42 (fresh clone, empty HOME, PATH holding only the system's
-folders, 8 cores) installation, pytest and the layout took about three minutes, signoff/core.toml
-under a minute, the spec check of signoff/dablin.toml 3185 s and its three faults 595 s:
-64 minutes in all (3829 s, exit 0; both configurations ended SIGNOFF PASS). That is under CI's limit of 120 minutes and over the 55 minutes aimed at
-for this circuit (86 minutes for 16b2aca). The two-tone runs now take 145 ns of simulated time
-instead of 231 ns, the model bench runs its block and single-tone runs beside its own two-tone
-run, and the select bench's tone windows are 6 ns (doc/failures.md). What did not come down as
-planned: the gate-switched trim cells and their buffer made biastrim slower (214-244 s a run, and
-812 s at ss_cold), and the testpin rows at output codes 0 and 15 added four runs. signoff starts
-its runs in the order of the rows, so the runs of the last rows set the tail. report.json gives
-only each check's total, so the time of each run below is read from the file times of its run
-folder, with up to eight runs side by side.
-
-| Bench | Time of one run (CI run of 09d2b42) |
+| Bench | Time of one run (CI rehearsal of 920ec1b) |
 |---|---|
-| model (extracted core: block runs and single tone beside the two-tone transient) | 791-1000 s |
-| biastrim | 214-244 s, 812 s at ss_cold |
-| select (extracted core, one ngspice run a channel) | 532-629 s |
-| imd3 (extracted core, corners and mismatch samples) | 478-546 s |
-| p1db (extracted core) | 491-717 s |
-| startup | 205-307 s |
-| chain | 123-173 s |
-| testpin (five corners, and codes 0 and 15 at two) | 121-143 s |
-| sensecal | 65-97 s |
-| views (tt), flow, logic | 60 s, 56 s, 53 s |
-| iq, refcheck, sparam, coil | 33 s or less |
+| model (extracted core: block runs and single tone beside the two-tone transient) | 1234-1339 s |
+| p1db (extracted core) | 515-763 s |
+| select (extracted core, one ngspice run a channel) | 548-645 s |
+| trimrule (the tester's reading, then a two-tone run at the rule's codes) | 586-615 s |
+| imd3 (extracted core, corners and mismatch samples) | 486-569 s |
+| biastrim | 328-688 s |
+| startup | 218-269 s |
+| trimread (the tester's reading, then a DC run at the rule's codes) | 113-207 s |
+| chain | 112-208 s |
+| testpin (five corners, and codes 0 and 15 at two) | 133-147 s |
+| sensecal | 60-72 s |
+| views (tt), flow, logic | 52 s, 59 s, 75 s |
+| iq, refcheck, sparam, coil | 42 s or less |
