@@ -257,15 +257,6 @@ def test_best_code_tied_after_rounding_reads(folders):
     assert read_record(root)[3]["best_d_code"] == 4
 
 
-def test_ok_row_lacking_a_figure_fails(folders):
-    root, corners, _ = folders
-    line = corner_line("tt")
-    line[10] = ""
-    write_table(corners, "tt", [line])
-    with pytest.raises(SimulationError, match="lacks"):
-        read_record(root)
-
-
 def test_missing_corner_fails(folders):
     root, corners, _ = folders
     (corners / "spec" / "record" / "tt_res_bcs" / "trim_record.csv").unlink()
@@ -290,21 +281,19 @@ def test_missing_or_wrong_samples_fail(folders, tmp_path):
         read_record(root)
 
 
-def test_sample_with_searched_codes_fails(folders):
-    root, _, samples = folders
-    line = sample_line(10007)
-    line[11] = "6:-47.50"
-    write_table(samples, "tt_sample_10007", [line])
-    with pytest.raises(SimulationError, match="searched"):
-        read_record(root)
-
-
-def test_sample_seed_must_match_its_run(folders):
-    root, _, samples = folders
-    line = sample_line(10003)
-    line[1] = 10004
-    write_table(samples, "tt_sample_10003", [line])
-    with pytest.raises(SimulationError, match="seed"):
+# an ok corner row lacking its best figure, a sample row with searched codes, and a sample row
+# whose seed is not its run's
+@pytest.mark.parametrize("run, label, line, column, value, match", [
+    ("corners", "tt", lambda: corner_line("tt"), 10, "", "lacks"),
+    ("samples", "tt_sample_10007", lambda: sample_line(10007), 11, "6:-47.50", "searched"),
+    ("samples", "tt_sample_10003", lambda: sample_line(10003), 1, 10004, "seed"),
+])
+def test_garbled_row_fails(folders, run, label, line, column, value, match):
+    root, corners, samples = folders
+    row = line()
+    row[column] = value
+    write_table(corners if run == "corners" else samples, label, [row])
+    with pytest.raises(SimulationError, match=match):
         read_record(root)
 
 
