@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -66,6 +67,28 @@ def drop_subcircuits(lines, names):
 
 CORE_LOADS = os.path.join(ROOT, "bench", "core_loads.spice")
 TRIM = os.path.join(ROOT, "ip", "trim.spice")
+LIMITS = os.path.join(ROOT, "signoff", "dablin.limits.toml")
+# the corner at whose temperature and supplies the specification sets the trim
+TRIM_CORNER = "tt"
+
+
+def nominal_conditions(path=LIMITS):
+    """The temperature and supplies of the corner where the trim is set: temp, vdd and the
+    corner's other parameters (vdd33)."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    found = [corner for corner in corners if corner.get("name") == TRIM_CORNER]
+    if len(found) != 1:
+        raise SimulationError(f"{path} names the corner {TRIM_CORNER} {len(found)} times, not once")
+    corner = found[0]
+    values = {"temp": corner.get("temp"), "vdd": corner.get("vdd"), **corner.get("params", {})}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SimulationError(f"{path}: the corner {TRIM_CORNER} gives {name} as {value!r}, not a number")
+    return {name: float(value) for name, value in values.items()}
 
 
 def nominal_codes(path=TRIM):
@@ -105,13 +128,19 @@ def write_record(path, header, columns, rows):
         writer.writerows(rows)
 
 
-def compose(bench, params=None, schematic=False):
+def compose(bench, params=None, schematic=False, temp=None):
     """Deck text for bench (a path) at the corner signoff set in the environment.
 
     With schematic set, the cells come from ip/ in place of signoff's netlist, and the drawn
-    core's estimated wire loads are added."""
+    core's estimated wire loads are added. With temp set, it replaces the corner's temperature
+    (params can replace its supplies)."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read().splitlines()
+    if temp is not None:
+        lines = [i for i, line in enumerate(header) if re.match(r"\s*\.temp\s", line, re.IGNORECASE)]
+        if len(lines) != 1:
+            raise SimulationError(f"the corner's header sets .temp {len(lines)} times, not once")
+        header[lines[0]] = f".temp {temp:g}"
     netlist = []
     if not schematic:
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:

@@ -9,7 +9,8 @@ calibration resistor, the idle level, vg1, vg2, vs1, vs2 and vcas. From them:
   gives the target is c = (c_r + OFFSET) I(r) / I_target - OFFSET, rounded.
 - The driver code is a linear function of the readings, aimed at the gm3 cancellation rather than
   at a current: its coefficients come from the chain's model at the five locked corners and the
-  corner crossings (tools/trim_rule_fit.py writes bench/trim_rule.toml).
+  corner crossings (tools/trim_rule_fit.py writes bench/trim_rule.toml). The input match bounds it
+  from below (DRIVER_LOWEST).
 """
 
 import math
@@ -18,6 +19,13 @@ import tomllib
 
 RULE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim_rule.toml")
 CODES = range(16)
+# A lower driver code raises the driver's current and gm, and with them the real part of its
+# input, which detunes the input match; fast transistors, cold, with wcs passives leave the least
+# margin. There S11 over the band reads -7.74 dB at code 2 and -8.36 dB at code 3 (output code 2;
+# 0.13 dB better at output code 8), about 0.6 dB a code (rulesparam at ff_cold_wcs, extracted
+# core), so the rule sets no driver code under 3.
+DRIVER_LOWEST = 3
+DRIVER_CODES = range(DRIVER_LOWEST, CODES[-1] + 1)
 
 # the output stage's current at code 8 and tt as the tester infers it (trimread at tt on the
 # extracted core; the coil carries 21.43 mA)
@@ -42,8 +50,8 @@ class RuleError(ValueError):
     """A reading that the rule can't use, or a rule file that is not whole."""
 
 
-def clamp(code):
-    return min(max(code, CODES[0]), CODES[-1])
+def clamp(code, codes=CODES):
+    return min(max(code, codes[0]), codes[-1])
 
 
 def number(readings, name):
@@ -88,11 +96,15 @@ def load(path=RULE):
 
 
 def driver_exact(readings, driver):
-    """The driver code before rounding and the range's ends."""
+    """The driver code before rounding and the ends of DRIVER_CODES."""
     return driver["intercept"] + sum(slope * feature(readings, name) for name, slope in driver["slopes"].items())
+
+
+def driver_code(readings, driver):
+    return clamp(round(driver_exact(readings, driver)), DRIVER_CODES)
 
 
 def codes(readings, read_codes, driver=None):
     """Driver and output codes for the part read at read_codes (driver, output)."""
     driver = load() if driver is None else driver
-    return clamp(round(driver_exact(readings, driver))), output_code(readings, read_codes[1])
+    return driver_code(readings, driver), output_code(readings, read_codes[1])

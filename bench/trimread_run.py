@@ -124,8 +124,13 @@ def codes(readings):
         raise SimulationError(f"trim rule: {error}") from error
 
 
-def reading(folder):
-    return parse_reading(run("trimread", compose(BENCH), folder))
+def reading(folder, conditions=None):
+    """The tester's reading at the corner, or with conditions (temp and supplies, as
+    bench.deck.nominal_conditions gives them) in place of the corner's own."""
+    if conditions is None:
+        return parse_reading(run("trimread", compose(BENCH), folder))
+    supplies = {name: value for name, value in conditions.items() if name != "temp"}
+    return parse_reading(run("trimread", compose(BENCH, supplies, temp=conditions["temp"]), folder))
 
 
 def quiescent(folder, driver_code, output_code):

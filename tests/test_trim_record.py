@@ -31,14 +31,17 @@ def test_minimum_at_the_rule_takes_no_extra_step():
     assert sorted(calls) == [5, 6, 7]
 
 
-# IMD3's minimum below and above the rule's code, past the three extra steps either way, and one
-# code from the range's end; 3 reads higher than 4 in the first case, which ends the search
+# IMD3's minimum below and above the rule's code, past the three extra steps either way, and at the
+# lowest code that the rule may set (3); 3 reads higher than 4 in the first case, which ends the
+# search, and no code under 3 is run
 @pytest.mark.parametrize("valley_at, start, best_code, searched", [
     (4, 6, 4, [3, 4, 5, 6, 7]),
     (8, 6, 8, [5, 6, 7, 8, 9]),
     (0, 9, 5, [5, 6, 7, 8, 9, 10]),
-    (15, 3, 7, [2, 3, 4, 5, 6, 7]),
-    (1, 3, 1, [0, 1, 2, 3, 4]),
+    (15, 3, 7, [3, 4, 5, 6, 7]),
+    (15, 4, 8, [3, 4, 5, 6, 7, 8]),
+    (1, 4, 3, [3, 4, 5]),
+    (1, 3, 3, [3, 4]),
 ])
 def test_search_steps_toward_the_minimum(valley_at, start, best_code, searched):
     measure, calls = valley(valley_at)
@@ -49,7 +52,7 @@ def test_search_steps_toward_the_minimum(valley_at, start, best_code, searched):
 
 
 @pytest.mark.parametrize("valley_at, start, end, from_start, from_end", [
-    (-3, 1, 0, [0, 1, 2], [0, 1]),
+    (-3, 4, 3, [3, 4, 5], [3, 4]),
     (18, 14, 15, [13, 14, 15], [14, 15]),
 ])
 def test_stops_at_the_range_end(valley_at, start, end, from_start, from_end):
@@ -71,7 +74,7 @@ def test_search_end():
     measure, _ = valley(15)
     assert search_end(*search(3, measure)) == "step limit"
     measure, _ = valley(-3)
-    assert search_end(*search(1, measure)) == "range end"
+    assert search_end(*search(4, measure)) == "range end"
     measure, _ = valley(18)
     assert search_end(*search(15, measure)) == "range end"
     assert search_end(None, {}) == ""

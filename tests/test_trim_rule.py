@@ -9,7 +9,7 @@ from bench import trim_rule
 from bench.deck import SimulationError
 from bench.trim_rule import OUTPUT_OFFSET, OUTPUT_TARGET_MA, RuleError, codes, load, output_code
 from tools import trim_rule_fit
-from tools.trim_rule_fit import COLUMNS, FEATURES, TABLE, choose, excess, filled, fit, predict, read_tables
+from tools.trim_rule_fit import COLUMNS, FEATURES, TABLE, best_codes, choose, excess, filled, fit, predict, read_tables
 
 
 def part(current_at_8, **readings):
@@ -68,8 +68,10 @@ def test_driver_rule_applies_slopes(tmp_path):
     assert codes(readings, (6, 8), driver) == (14, 8)
     readings["tp_vg2"] = 0.8
     assert codes(readings, (6, 8), driver) == (6, 8)
-    readings["tp_vg2"] = 0.1
-    assert codes(readings, (6, 8), driver)[0] == 0
+    # the input match's bound: no driver code under 3, whatever the line gives
+    for vg2, code in ((0.1, 3), (0.6, 3), (0.65, 3), (0.7, 4), (2.0, 15)):
+        readings["tp_vg2"] = vg2
+        assert codes(readings, (6, 8), driver)[0] == code, vg2
 
 
 @pytest.mark.parametrize("text", [
@@ -113,11 +115,32 @@ def test_excess_against_each_corners_best():
 
 
 def test_excess_under_the_floor_counts_as_the_floor():
-    # a null 12 dB deep: codes under -55 dBc cost nothing, the code above it 2 dB
-    imd3 = np.array([[-53.0, -58.0, -67.0, -56.0]])
-    assert excess(imd3, np.array([1])).tolist() == [0.0]
-    assert excess(imd3, np.array([0])).tolist() == [2.0]
-    assert excess(imd3, np.array([0]), floor=-70.0).tolist() == [14.0]
+    # a null 12 dB deep from code 4: codes under -55 dBc cost nothing, the code above it 2 dB
+    imd3 = np.array([[-80.0, -80.0, -80.0, -53.0, -58.0, -67.0, -56.0] + [-40.0] * 9])
+    assert excess(imd3, np.array([4])).tolist() == [0.0]
+    assert excess(imd3, np.array([3])).tolist() == [2.0]
+    assert excess(imd3, np.array([3]), floor=-70.0).tolist() == [14.0]
+
+
+def test_best_code_only_among_the_codes_the_rule_may_set():
+    # the deepest point at code 2 lies under the input match's bound; code 5 is the best allowed
+    imd3 = bowls([2, 9])
+    imd3[0, 5] = -49.9
+    assert best_codes(imd3).tolist() == [5, 9]
+    assert excess(imd3, np.array([5, 9])) == pytest.approx([0.0, 0.0])
+    assert excess(imd3, np.array([3, 9])) == pytest.approx([0.3, 0.0])
+    # code 3 (-49.6 dBc) best once code 5 reads higher
+    imd3[0, 5] = -49.5
+    assert best_codes(imd3).tolist() == [3, 9]
+
+
+def test_fit_sets_no_code_under_the_bound():
+    # corners whose best codes run under 3 get code 3 at the least
+    x = np.linspace(-0.3, 0.3, 7)[:, None]
+    best = np.rint(4 + 10 * x[:, 0])
+    intercept, slopes = fit(bowls(best), x)
+    assert predict(intercept, slopes, x).tolist() == np.clip(best, 3, 15).tolist()
+    assert predict(intercept, slopes, x).min() == 3
 
 
 @pytest.mark.parametrize("slope", [12.0, -12.0])

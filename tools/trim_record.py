@@ -34,6 +34,8 @@ LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs", "ff_hot_split", "tt_res_wcs", "tt_res_bcs")
 CORNERS = LOCKED + CROSSINGS
 CODES = trim_rule.CODES
+# the driver codes that the rule may set, and so the search's range
+DRIVER_CODES = trim_rule.DRIVER_CODES
 
 # The samples are another draw than the imd3 row's, whose seeds are 1 to 10: signoff's --seed 1
 # gives seeds 10001 to 10010.
@@ -54,7 +56,7 @@ FAILURES = (SimulationError, MeasurementError, RawFileError, trim_rule.RuleError
 
 
 def neighbours(code):
-    return [step for step in (code, code - 1, code + 1) if step in CODES]
+    return [step for step in (code, code - 1, code + 1) if step in DRIVER_CODES]
 
 
 def lowest(found, centre):
@@ -72,7 +74,7 @@ def search(rule_code, measure, extra_steps=EXTRA_STEPS):
     if code != rule_code:
         step = 1 if code > rule_code else -1
         for _ in range(extra_steps):
-            if code + step not in CODES:
+            if code + step not in DRIVER_CODES:
                 break
             found[code + step] = measure(code + step)
             if found[code + step] >= found[code]:
@@ -87,7 +89,7 @@ def search_end(best, found):
         return ""
     if any(code < best for code in found) and any(code > best for code in found):
         return "minimum"
-    if best in (CODES[0], CODES[-1]):
+    if best in (DRIVER_CODES[0], DRIVER_CODES[-1]):
         return "range end"
     return "step limit"
 
