@@ -131,3 +131,60 @@ def test_schematic_view_keeps_the_bench_cell_and_adds_loads(tmp_path, monkeypatc
     assert "X0 a b drawn" in text and "extracted" not in text
     loads = text.index("cparasitic")
     assert text.index("Xdut a b core") < loads < text.index(".control")
+
+
+def corner_files(tmp_path, monkeypatch, header_text):
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt cell a b\n.ends\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return str(bench)
+
+
+def test_temperature_in_place_of_the_corners(tmp_path, monkeypatch):
+    bench = corner_files(tmp_path, monkeypatch, ".lib models.lib mos_ff\n.temp -40\n.param vdd=1.32\n.param vdd33=3.6\n")
+    text = deck.compose(bench, {"vdd": 1.2, "vdd33": 3.3}, temp=27.0)
+    assert ".temp 27\n" in text and ".temp -40" not in text
+    assert "mos_ff" in text
+    control = text.index(".control")
+    assert text.rindex(".param vdd33=3.3", 0, control) > text.rindex(".param vdd33=3.6", 0, control)
+    assert text.rindex(".param vdd=1.2", 0, control) > text.rindex(".param vdd=1.32", 0, control)
+    # without a temperature the corner's stays
+    assert ".temp -40\n" in deck.compose(bench)
+
+
+@pytest.mark.parametrize("header_text", [".param vdd=1.2\n", ".temp 85\n.param vdd=1.2\n.temp 27\n"])
+def test_temperature_needs_one_temp_line(tmp_path, monkeypatch, header_text):
+    bench = corner_files(tmp_path, monkeypatch, header_text)
+    with pytest.raises(deck.SimulationError, match=".temp"):
+        deck.compose(bench, temp=27.0)
+
+
+def test_nominal_conditions_from_the_typical_corner(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_hot"\nvdd = 1.08\ntemp = 85\nparams = {vdd33 = 3.0}\n\n'
+                      '[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\nparams = {vdd33 = 3.3}\n')
+    assert deck.nominal_conditions(str(limits)) == {"temp": 27.0, "vdd": 1.2, "vdd33": 3.3}
+    # the project's own limits
+    assert deck.nominal_conditions() == {"temp": 27.0, "vdd": 1.2, "vdd33": 3.3}
+
+
+@pytest.mark.parametrize("text", [
+    '[[corner]]\nname = "ss_hot"\nvdd = 1.08\ntemp = 85\n',
+    '[[corner]]\nname = "tt"\nvdd = 1.2\n',
+    '[[corner]]\nname = "tt"\nvdd = "1.2"\ntemp = 27\n',
+    '[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\n[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\n',
+    '[[corner]\nname = "tt"\n',
+])
+def test_nominal_conditions_refuse_a_bad_file(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(deck.SimulationError):
+        deck.nominal_conditions(str(limits))
+    with pytest.raises(deck.SimulationError):
+        deck.nominal_conditions(str(tmp_path / "missing.toml"))
