@@ -390,8 +390,8 @@ names another run.
      - low
      - A weak pull-down (about 60 nA, biased from vg2) on each channel's on node sets the level
        shifter's off state. Without it startup read vcas 160 mV low and tp at 308 mV (tt).
-     - Row mux_idle_unpowered: the largest pass-device drive in both vdd33-first cases, 0.19 mV
-       worst (ff_cold, CI run of 09d2b42).
+     - Row mux_idle_unpowered: the largest pass-device drive in both vdd33-first cases once
+       vdd33 has settled, 0.19 mV worst (ff_cold, CI run of 09d2b42).
    * - R37
      - vcas's drop follows the output code, and the mux rail followed vcas: at code 15 and ff_hot
        the rail and the selected gate reached 3.279 and 3.304 V each time a channel turned on.

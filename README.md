@@ -22,7 +22,8 @@ The driver (320 um, about 4.83 mA at the fixed trim code 6) drives M2's gate thr
 that steps its swing up about 2.4 times. Its drain is fed from vdd12 through 18.5 ohm of rppd with
 its own 80 pF return (ip/dablin.spice), a drop of about 80 mV at rest that grows to about 0.4 V
 with the driver's average current 3 dB past compression. That keeps the thin-oxide drain within
-1.8 V and its gate-drain voltage within the kit's 1.65 V at every corner and crossing. The cascode
+1.8 V and its gate-drain voltage within the kit's 1.65 V at every corner and crossing, up to
+P1dB + 3 dB of input; no higher drive is rated. The cascode
 gate sits a fixed 0.46 V under vdd33 (ip/cas_bias.spice): at 3.0 V that is M3's Vgs, M2's Vdsat
 and the 0.6 V that mid loses at the current crest, and at 3.6 V it keeps M3's gate-drain voltage
 near its rating. The driver, the cascode pair and both mirrors with their trim fingers, passes and
@@ -128,7 +129,7 @@ The project's own rows (same run):
 | Test-pin error at output codes 0 and 15 | at most 10 mV | 3.03 mV | ff_hot, code 0 | met |
 | Test mux's gate rail at output codes 0 and 15 | at most 3.3 V | 3.189 V | ff_hot, code 15 | met |
 | Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
-| Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
+| Mux pass-device drive, vdd12 at 0 V, vdd33 settled | at most 0.3 V | 0.19 mV | ff_cold | met |
 | Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
 | Output-stage current, 10 mismatch seeds | at least 18 mA | 18.07 mA | ss_cold, seed 8 | met |
 | Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
@@ -147,7 +148,8 @@ IMD3 at 2 dBm per tone per corner with the former driver range at its fixed code
 rehearsal of a183316) and with the re-centred range at code 6 now: tt -48.09 and -50.30 dBc, ss_hot -53.72
 and -46.86, ss_cold -44.18 and -46.00, ff_cold -47.70 and -52.02, ff_hot -59.64 and -59.01; over
 the mismatch seeds -47.06 and -49.17 dBc worst. At the codes that the tester's rule sets from
-each part's DC reading (row trimrule_imd3, same run): tt -51.61, ss_hot -53.28, ss_cold -47.84,
+each part's DC reading, taken at the corner's own temperature and supplies (row trimrule_imd3,
+same run): tt -51.61, ss_hot -53.28, ss_cold -47.84,
 ff_cold -57.04 and ff_hot -59.84 dBc.
 
 The tester's rule (bench/trim_rule.py) reads the part at the fixed codes and sets both. The

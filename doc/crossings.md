@@ -34,7 +34,7 @@ its limit is in bold.
 | sparam (chain) | S21 at 2.4 GHz, dB | at least 16 | 25.98 | 22.25 | 21.73 | 26.35 | 22.58 | 23.24 | 24.56 |
 | sparam (chain) | S11 worst, 2.3-2.5 GHz, dB | at most -8 | -12.53 | -12.77 | -12.02 | -11.64 | -12.74 | -11.76 | -13.87 |
 | sparam (chain) | K least, 0.1-10 GHz | above 1 | 4.98 | 4.98 | 5.59 | 4.64 | 4.89 | 5.09 | 4.76 |
-| sparam (chain) | S21 peak, dB at GHz |  | 26.99 at 1.7 | 25.19 at 1.9 | 24.82 at 1.9 | 27.24 at 1.7 | 25.56 at 1.9 | 25.38 at 1.8 | 26.70 at 1.8 |
+| sparam (chain) | S21 peak on the 100 MHz grid, dB at GHz |  | 26.99 at 1.7 | 25.19 at 1.9 | 24.82 at 1.9 | 27.24 at 1.7 | 25.56 at 1.9 | 25.38 at 1.8 | 26.70 at 1.8 |
 | p1db (chain) | OP1dB, dBm | at least 10 | 15.68 | 13.88 | 13.22 | 16.50 | 15.72 | 15.59 | 15.14 |
 | p1db (chain) | PAE at P1dB, % | at least 20 (stretch) | 26.57 | 22.85 | **19.74** | 29.43 | 25.43 | 27.57 | 25.16 |
 | p1db (stress) | driver Vds peak, V | at most 1.8 | 1.654 | 1.313 | 1.284 | 1.714 | 1.347 | 1.514 | 1.487 |
@@ -68,7 +68,8 @@ One figure misses at the crossings, and it is on the pending list:
 The driver's drain, which peaked at 1.852 V (ff_cold_wcs) and 1.807 V (ss_cold_high) at
 e1972a7, reads 1.714 V at worst (ff_cold_wcs): its feed drops through 9 ohm of rppd, and more as
 the driver's average current grows past compression (doc/failures.md). S21 still peaks below
-the band at every crossing, 0.9-3.1 dB over its 2.4 GHz value (signoff/pending, gain-peak).
+the band at every crossing, by at least 0.9-3.1 dB over its 2.4 GHz value on the sparam bench's
+100 MHz grid, which steps over the peak (signoff/pending, gain-peak).
 
 Quiescent power reads 98.58 mW at tt_res_bcs and 103.86 mW at ff_hot_split. The specification
 sets the 90 mW limit at the typical corner; with rppd 10% low both Vgs/R references run about

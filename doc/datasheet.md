@@ -31,14 +31,14 @@ The stage currents below are the iq bench's at tt (extracted core, CI run of 30c
 | Block | Devices | Function |
 |---|---|---|
 | Driver | sg13_lv_nmos, 80 x 4 um, L 0.13 um, 4.83 mA at the fixed code 6 (biastrim at tt) | common source, gm3 > 0 (moderate inversion) |
-| Driver drain feed | Rdd1 18.5 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 80 mV of drop at rest, about 0.4 V at the driver's average current 3 dB past compression; keeps the driver's drain within 1.8 V and its gate-drain voltage within 1.65 V |
+| Driver drain feed | Rdd1 18.5 ohm rppd from vdd12, Cdd1 80 pF under L1 | about 80 mV of drop at rest, about 0.4 V at the driver's average current 3 dB past compression; keeps the driver's drain within 1.8 V and its gate-drain voltage within 1.65 V, up to P1dB + 3 dB of input |
 | Interstage | L1 0.855 nH (0.8 nH with Cdd1 in series) with 5 pF at the drain, Cs 2.4 pF, L2 1.93 nH | steps the driver's swing up about 2.4 times to M2's gate |
 | Output stage | sg13_hv_nmos M2 400 um under M3 800 um, L 0.45 um, 21.4 mA at code 8 | cascode, gm3 < 0 |
 | Bias | one self-biased Vgs/R reference on rppd per stage, mirrors of about 1:13 (driver, at code 8) and 1:50 with four binary trim fingers each, every finger's gate switched by an hv pass and held at vss by a pull-down while its bit is low | gate biases vg1, vg2 |
 | Trim buffer | an lv inverter and a level shifter onto its own rail under vdd33 per pin | each pin's complement for the pull-downs, the pin for the passes |
 | Cascode gate | rppd drop from vdd33 that tracks the stage's current density; 2 kohm and 2 pF to a quiet copy | vcas = vdd33 - 0.46 V; vcasdc for the mux and the output sense |
 | Senses | a replica of each stage (1:5 and 1:25) into four rppd units through a pmos mirror | vs1 = 5 I1 R, vs2 = 25 I2 R |
-| Test mux | eight sg13_hv transmission gates with level shifters, each held off while vdd12 is absent, a gate rail from its own tap under vdd33, idle pull-down | one DC node onto tp |
+| Test mux | eight sg13_hv transmission gates with level shifters, each held off once vdd33 has settled while vdd12 is absent (while vdd33 ramps with vdd12 absent, the channels can conduct briefly), a gate rail from its own tap under vdd33, idle pull-down | one DC node onto tp |
 | Controller | rtl/tac.sv, 71 cells (18 flip-flops) after the stock OpenROAD flow | one word per reset selects a channel |
 
 The coils are lumped models with a Q of 10 at 2.4 GHz (ip/coil.spice) and stay off the drawn
@@ -70,6 +70,7 @@ core, as do the matching capacitors.
 | Carrier | 2.3 to 2.5 GHz |
 | Trim | set for each part by the tester's rule from a DC reading at the fixed codes 6/8 (Test access) |
 | Test clock | up to 10 MHz, 1 ns edges through 50 ohm in the benches |
+| Input drive | the kit's ratings are held up to P1dB + 3 dB of input; no higher drive is rated |
 
 The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0 V, 85 and
 -40 C) and ff_cold and ff_hot (1.32/3.6 V, -40 and 85 C), with rppd and MIM at their slow
@@ -127,7 +128,7 @@ The project's own rows:
 | Test-pin error at output codes 0 and 15 | at most 10 mV | 3.03 mV | ff_hot, code 0 | met |
 | Test mux's gate rail at output codes 0 and 15 | at most 3.3 V | 3.189 V | ff_hot, code 15 | met |
 | Test mux's gates at output codes 0 and 15 | at most 3.3 V | 3.202 V | ff_hot, code 15 | met |
-| Mux pass-device drive, vdd33 up and vdd12 at 0 V | at most 0.3 V | 0.19 mV | ff_cold | met |
+| Mux pass-device drive, vdd12 at 0 V, vdd33 settled | at most 0.3 V | 0.19 mV | ff_cold | met |
 | Output-stage current | at least 18 mA | 18.86 mA | ss_cold | met |
 | Output-stage current, 10 mismatch seeds | at least 18 mA | 18.07 mA | ss_cold, seed 8 | met |
 | Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
@@ -144,7 +145,7 @@ The project's own rows:
 
 Per corner, from the same run:
 
-| Corner | S21 (dB) | S11 worst (dB) | S21 peak (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
+| Corner | S21 (dB) | S11 worst (dB) | S21 peak on the sparam bench's 100 MHz grid (dB at GHz) | OP1dB (dBm) | PAE (%) | IMD3 (dBc) | Gain change (dB) | Model IMD3 (dBc) | Model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 24.43 | -13.58 | 26.71 at 1.8 | 14.70 | 24.44 | -50.30 | +0.0116 | -49.05 | 1.25 |
 | ss_hot | 22.19 | -11.48 | 23.46 at 1.7 | 12.76 | 20.20 | -46.86 | -0.0495 | -47.45 | 0.60 |
@@ -155,9 +156,10 @@ Per corner, from the same run:
 The gain change is the output's gain between the imd3 bench's two windows, 2 dB of drive apart,
 less 2 dB: the sign of the residual cubic, positive when it expands.
 
-S21 is not centred on the band: it peaks at 1.7-1.9 GHz at all five corners, by up to 3.11 dB
-over its 2.4 GHz value (26.83 against 23.72 dB at ff_hot, same run). K stays at least 3.17 over
-0.1-10 GHz; the peaking is on the pending list.
+S21 is not centred on the band: it peaks near 1.7-1.9 GHz at all five corners, at ff_hot by at
+least 3.11 dB over its 2.4 GHz value on the sparam bench's 100 MHz grid, which steps over the peak
+(26.83 against 23.72 dB, same run); the table's peak column is read on that grid and is a lower
+bound. K stays at least 3.17 over 0.1-10 GHz; the peaking is on the pending list.
 
 The corner crossings outside the locked set are in doc/crossings.md. p1db ran at all seven on
 the drain feed and low-pass of this circuit: the driver's gate-drain peak reads 1.480 V and its
@@ -170,8 +172,9 @@ changes.
 ![S-parameters](datasheet/sparam.png)
 
 S21, S11 and S22 at the five corners and Rollett K, 100 points from 0.1 to 10 GHz (sparam bench,
-extracted core, CI rehearsal of commit 920ec1b). S21 has two humps, at 1.7-1.9 GHz and near 2.6 GHz;
-the first, over the band, is the gain peak that the pending list holds.
+extracted core, CI rehearsal of commit 920ec1b). S21 has two humps, near 1.7-1.9 GHz and near 2.6 GHz;
+the first, below the band, is the gain peak that the pending list holds (its height on this
+100 MHz grid is a lower bound).
 
 ![Pout and PAE](datasheet/pout_pae.png)
 
@@ -202,7 +205,8 @@ output codes 0, 5, 12 and 14 with driver code 3) and are in the record as failed
 The tester's rule against the fixed codes, from two-tone runs on the extracted core (CI
 rehearsal of 920ec1b: the imd3 bench at the fixed codes 6/8, the trimrule bench at the rule's
 codes), with the model's best driver code at the rule's output code (`make trim-rule` at
-ffeb9c6). The rule's code is the better one at every corner.
+ffeb9c6). The rule's code is the better one at every corner when the part is read at that
+corner's own temperature and supplies.
 
 | Corner | Rule's codes | IMD3 at the rule's codes (dBc) | IMD3 at 6/8 (dBc) | Model's best driver code |
 |---|---|---|---|---|
@@ -254,7 +258,9 @@ change at 2 dBm compressive (codes 6/8).
 The test pin tp carries one DC node at a time, through an sg13_hv transmission gate. With no
 channel selected an idle pull-down holds tp near 0 V. The tester reads tp into 10 Mohm. The
 mux's gate rail is its own tap under vdd33, about 0.08 V under vcas, and each channel's level
-shifter holds the channel off while vdd12 is absent, so no channel conducts during power-up.
+shifter holds the channel off once vdd33 has settled while vdd12 is absent; while vdd33 ramps
+with vdd12 absent, the channels can conduct briefly, since the off-state holds take their gate
+from vg2, which is itself still rising.
 
 | Code | Node | Source impedance | Use |
 |---|---|---|---|
@@ -309,7 +315,10 @@ and every sign-off row but two runs at them. A tester sets both codes for each p
 reading at the fixed codes, by the rule in bench/trim_rule.py:
 
 1. Power the part with the trim pins at 6/8 and let the biases settle (19 us in the trimread
-   bench, with the controller in reset).
+   bench, with the controller in reset). The specification sets the trim once at 27 C; the
+   rule's figures in this datasheet (the trimread and trimrule rows, the table of the rule
+   against the fixed codes) come from parts read at each corner's own temperature and supplies,
+   as the trimread and trimrule benches take them, and the part then runs at that corner.
 2. Read, one word per 4 us slot: idle (the tester's zero), code 5 and code 7 with 30 uA forced
    (R, as above), then codes 0 to 4 (vg1, vg2, vs1, vs2, vcas), each as tp's mean over 0.5 us
    starting 3 us into its slot.
