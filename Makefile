@@ -65,12 +65,14 @@ imd3-schematic: venv tac
 # corners outside the locked set, each block's shortest bench with p1db and imd3, without the
 # mismatch samples that the rows hold at the locked corners (doc/crossings.md); then the tester's
 # rule at tt with rppd at either end, where its quiescent power row holds (signoff sim judges a
-# row at every corner that it runs)
+# row at every corner that it runs), and S-parameters at the rule's codes at the locked corners
+# and the crossings
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_hot_split,tt_res_wcs,tt_res_bcs
 crossings: venv tac layout
 	$(SIGNOFF) sim tools/crossings.toml sparam iq startup biastrim sensecal testpin refcheck p1db imd3 \
 		--corner $(CROSSINGS) --samples 0 -j 8
 	$(SIGNOFF) sim tools/crossings.toml trimread --corner tt_res_wcs,tt_res_bcs --samples 0 -j 2
+	$(SIGNOFF) sim tools/crossings.toml rulesparam --corner $(RULE_CORNERS) --samples 0 -j 6
 
 # model records at the five corners: doc/records/*.csv, then their plots
 model-records: venv tac
