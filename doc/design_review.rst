@@ -298,15 +298,14 @@ names another run.
        4.15 mA at code 8, 3.18 mA at code 15 at tt) and the fixed driver code is the one of
        lowest worst IMD3 over the five corners (make trim: code 6). A tester's rule sets both
        codes from one DC reading at the fixed codes (bench/trim_rule.py): the output code holds
-       the inferred output current, and the driver code is round(22.20 vg2 - 21.31), fitted on
-       the model at every driver code at the five corners and six crossings (make trim-rule,
-       bench/trim_rule.toml). trimread applies the rule and the trimrule bench runs the two-tone
-       transient at its codes; a patch that turns the output ratio upside down is a planted
-       fault that trimread_output catches. The model's best codes run from 2 (tt_res_wcs) to 8
-       (ss_hot), so tt's best (3) is not at mid-scale. At ss_hot_bcs the model could not be
-       built, and the rule's code there is an extrapolation.
-     - Row trimrule_imd3 (signoff sim at 74466e8, extracted core): -51.61 dBc at tt, -53.28 at
-       ss_hot, -47.84 at ss_cold, -57.04 at ff_cold, -59.84 at ff_hot, against -50.30, -46.86,
+       the inferred output current, and the driver code is a line in vg1 and vg2, fitted on the
+       model at every driver code at the five corners and seven crossings (make trim-rule,
+       bench/trim_rule.toml), never under 3 (R39). trimread applies the rule and the trimrule
+       bench runs the two-tone transient at its codes; a patch that turns the output ratio
+       upside down is a planted fault that trimread_output catches. The model's best codes run
+       from 2 (tt_res_wcs) to 11 (ss_hot_bcs), so tt's best (3) is not at mid-scale.
+     - Row trimrule_imd3 (signoff sim at e8a6381, extracted core): -54.35 dBc at tt, -53.28 at
+       ss_hot, -48.47 at ss_cold, -57.04 at ff_cold, -58.62 at ff_hot, against -50.30, -46.86,
        -46.00, -52.02 and -59.01 at the fixed codes (make trim at ddfcf2e). make trim-record is
        built but not run (signoff/pending).
    * - R29
@@ -405,3 +404,8 @@ names another run.
      - low
      - One true copy of each.
      - Reading.
+   * - R39
+     - The rule set driver code 1 or 2 at ff_cold_wcs; S11 read -7.10 and -7.74 dB.
+     - low
+     - No driver code under 3; the fit scores codes 3-15.
+     - Row rule_s11 (tools/crossings.toml): -8.36 dB worst, ff_cold_wcs.

@@ -79,7 +79,9 @@ Figures are from the CI rehearsal of commit 920ec1b (.ci/run in a fresh clone wi
 and PATH holding only the system's folders, 2026-12-25): `signoff run signoff/dablin.toml` at the
 five corners of the specification (tt; ss at 85 and -40 C with 1.08/3.0 V; ff at -40 and 85 C
 with 1.32/3.6 V), the fixed trim codes 6 for the driver and 8 for the output stage, except the
-two rows of the tester's rule, which run at the codes that the rule sets. Every bench runs one
+two rows of the tester's rule, which run at the codes that the rule sets; those two rows come
+from the rule as refitted with the input match's bound (signoff sim of trimread and trimrule at
+e8a6381, extracted core). Every bench runs one
 circuit: dablin_core from its extraction (C only), with the drawn gate straps' resistance beside
 it and the rest of the chain as schematic. The only figure that comes from the model is the
 model's own agreement with the transistors. signoff/core.toml ended SIGNOFF PASS; in
@@ -135,7 +137,7 @@ The project's own rows (same run):
 | Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
 | Output-stage current at the tester rule's codes | at least 18 mA | 21.36 mA | ff_hot | met |
-| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -47.84 dBc | ss_cold | met |
+| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -48.47 dBc | ss_cold | met |
 | Calibrated stage currents | at most 5% | 1.51 % | ff_cold | met |
 | Calibrated stage currents, 10 mismatch seeds | at most 5% | 2.98 % | tt, seed 1 | met |
 | Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
@@ -149,17 +151,21 @@ rehearsal of a183316) and with the re-centred range at code 6 now: tt -48.09 and
 and -46.86, ss_cold -44.18 and -46.00, ff_cold -47.70 and -52.02, ff_hot -59.64 and -59.01; over
 the mismatch seeds -47.06 and -49.17 dBc worst. At the codes that the tester's rule sets from
 each part's DC reading, taken at the corner's own temperature and supplies (row trimrule_imd3,
-same run): tt -51.61, ss_hot -53.28, ss_cold -47.84,
-ff_cold -57.04 and ff_hot -59.84 dBc.
+signoff sim at e8a6381): tt -54.35, ss_hot -53.28, ss_cold -48.47, ff_cold -57.04 and ff_hot
+-58.62 dBc.
 
 The tester's rule (bench/trim_rule.py) reads the part at the fixed codes and sets both. The
 output code holds the output stage's inferred current at its tt reading, 21.57 mA; trimread then
 runs the part at the rule's codes, and its row reads 21.36-21.63 mA at the five corners, where
-the fixed code 8 gives 18.86-23.88 mA. The driver code is round(22.20 vg2 / V - 21.31), a line
-in the output stage's gate bias fitted on the model at every driver code at the five corners and
-six crossings (`make trim-rule`, bench/trim_rule.toml); at ss_hot_bcs the model could not be
-built and the rule's code there is unchecked. With rppd at bcs alone, quiescent power at the
-rule's codes is 89.25 mW, against 99.85 mW at the fixed codes (doc/crossings.md). `make
+the fixed code 8 gives 18.86-23.88 mA (signoff sim at e8a6381). The driver code is
+round(44.10 vg2 / V - 32.97 vg1 / V - 31.97), a line in the two mirrors' gate biases fitted on
+the model at every driver code at the five corners and seven crossings (`make trim-rule`,
+bench/trim_rule.toml), and it is never set under 3: a lower code detunes the input match, and
+with fast transistors, cold, and wcs passives S11 passes -8 dB there. The rulesparam bench
+(tools/crossings.toml) reads each part at its corner and at 27 C with nominal supplies and runs
+S-parameters at the codes of each reading: S11 -8.36 dB at worst (ff_cold_wcs), K at least 2.97,
+at the five corners and seven crossings (doc/crossings.md). With rppd at bcs alone, quiescent
+power at the rule's codes is 89.86 mW, against 99.85 mW at the fixed codes. `make
 trim-record`, which compares the rule with the best code at the corners, crossings and ten
 mismatch samples, is built but has not been run (signoff/pending).
 
@@ -276,7 +282,7 @@ CI prints.
 | `make words` | rewrites the tester's word files bench/tester_*.spice from bench/tester.py |
 | `make layout` | draws dablin_core into build/gds/dablin_core.gds from the sizes in ip/ |
 | `make layout-picture` | doc/core_layout.png from the drawn core |
-| `make crossings` | the shortest bench of each block, p1db and imd3 at six corner crossings (doc/crossings.md) |
+| `make crossings` | the shortest bench of each block, p1db and imd3 at the seven corner crossings; the tester's rule at tt with rppd at either end; S-parameters at the rule's codes at the five corners and seven crossings (doc/crossings.md) |
 | `make imd3-schematic` | imd3 at tt on the core's schematic and on its extraction, side by side |
 | `make twotone-record` | the imd3 bench's two-tone run against 100 ns windows and the earlier 2.39/2.41 GHz tones at tt and ss_hot (doc/records/twotone_windows.csv) |
 | `make ci` | the CI script, .ci/run |

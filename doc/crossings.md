@@ -102,7 +102,7 @@ with the larger drain drop, and stays on the pending list (crossings-pae).
 
 trimread applies the tester's rule at each crossing: the reading at the fixed codes 6/8, both
 codes from it, then a DC run at those codes (signoff sim tools/crossings.toml trimread at
-74466e8, extracted core). The output code holds the output stage's current near 21.4 mA at every
+e8a6381, extracted core). The output code holds the output stage's current near 21.4 mA at every
 crossing. With rppd at either end alone (tt_res_bcs and tt_res_wcs) quiescent power stays
 within the 90 mW of the row trimread_pq_res; at the fixed codes tt_res_bcs drew 99.85 mW
 (signoff sim of trimread at 66d08db). The crossings with vdd33 at 3.6 V draw more, as ff_cold and
@@ -110,13 +110,41 @@ ff_hot do at the locked corners, where the specification holds no power row.
 
 | Corner | Driver code | Output code | Output stage, mA | Quiescent power, mW |
 |---|---|---|---|---|
-| ss_cold_high | 5 | 5 | 21.42 | 95.51 |
-| ff_hot_low | 5 | 11 | 21.30 | 80.61 |
-| ss_hot_bcs | 10 | 15 | 21.18 | 78.76 |
-| ff_cold_wcs | 1 | 2 | 21.31 | 97.51 |
-| ff_hot_split | 5 | 13 | 21.36 | 96.09 |
-| tt_res_wcs | 4 | 3 | 21.65 | 88.39 |
-| tt_res_bcs | 6 | 14 | 21.38 | 89.25 |
+| ss_cold_high | 3 | 5 | 21.42 | 96.92 |
+| ff_hot_low | 6 | 11 | 21.30 | 80.09 |
+| ss_hot_bcs | 11 | 15 | 21.18 | 78.44 |
+| ff_cold_wcs | 3 | 2 | 21.31 | 95.71 |
+| ff_hot_split | 6 | 13 | 21.36 | 95.52 |
+| tt_res_wcs | 3 | 3 | 21.65 | 89.04 |
+| tt_res_bcs | 5 | 14 | 21.38 | 89.86 |
+
+## S-parameters at the rule's codes
+
+The rulesparam bench reads each part twice, at the corner's own temperature and supplies and at
+27 C with 1.2/3.3 V (where the specification sets the trim), applies the rule to each reading,
+and runs S-parameters at the corner at each pair of codes: the band at 10 MHz steps, K over
+0.1-10 GHz. Row rule_s11 holds the worse S11 of the two to -8 dB at the five corners and the
+seven crossings (signoff sim tools/crossings.toml rulesparam at e8a6381, extracted core). The
+rule sets no driver code under 3: a lower code raises the driver's current and gm, which
+detunes the input match, and at ff_cold_wcs S11 reads -7.74 dB at code 2.
+
+| Corner | Codes, read at the corner | Codes, read at 27 C | S11 worst, dB | S21 at 2.4 GHz, dB | K least |
+|---|---|---|---|---|---|
+| tt | 3/8 | 3/8 | -14.40 | 25.56 | 4.13 |
+| ss_hot | 8/4 | 5/5 | -10.94 | 21.89 / 22.78 | 6.52 |
+| ss_cold | 3/3 | 5/5 | -8.94 | 27.32 / 26.35 | 4.12 |
+| ff_cold | 3/12 | 3/12 | -12.55 | 27.71 | 2.97 |
+| ff_hot | 6/13 | 3/12 | -13.18 | 23.31 / 24.42 | 4.19 |
+| ss_cold_high | 3/5 | 5/5 | -9.01 | 27.94 / 27.15 | 3.98 |
+| ff_hot_low | 6/11 | 3/12 | -13.48 | 22.54 / 23.54 | 4.47 |
+| ss_hot_bcs | 11/15 | 8/15 | -11.29 | 20.40 / 21.19 | 5.79 |
+| ff_cold_wcs | 3/2 | 3/2 | -8.36 | 28.53 | 3.52 |
+| ff_hot_split | 6/13 | 3/12 | -13.43 | 22.69 / 23.84 | 4.40 |
+| tt_res_wcs | 3/3 | 3/3 | -13.79 | 25.34 | 4.07 |
+| tt_res_bcs | 5/14 | 5/14 | -14.88 | 25.03 | 4.52 |
+
+S11 is the worse of the two readings' runs (every worst here is the part read at the corner);
+where the readings give different codes, S21 is given for both, and K is the lesser.
 
 Two-tone runs at the rule's codes at the crossings belong to `make trim-record`, which has not
 been run (signoff/pending).

@@ -81,7 +81,8 @@ The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot and ss_cold (1.08/3.0
 The figures below come from the CI rehearsal of commit 920ec1b (`signoff run
 signoff/dablin.toml` and `signoff run signoff/core.toml` in a fresh clone), at the five corners
 with the fixed trim codes 6/8, except the two rows of the tester's rule, which run at the codes
-that it sets. Every bench runs one circuit: dablin_core from its C-only extraction, with the
+that it sets; their figures come from the rule as refitted with the input match's bound
+(signoff sim of trimread and trimrule at e8a6381, extracted core). Every bench runs one circuit: dablin_core from its C-only extraction, with the
 drawn gate straps' resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as
 schematic. No figure in this table comes from the model, except the model's own agreement, which
 missed at ff_hot and stands on the pending list.
@@ -134,7 +135,7 @@ The project's own rows:
 | Driver trim steps | at least 0.25 LSB | 0.42 LSB | ss_cold | met |
 | Output-stage trim steps | at least 0.25 LSB | 0.67 LSB | ss_cold | met |
 | Output-stage current at the tester rule's codes | at least 18 mA | 21.36 mA | ff_hot | met |
-| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -47.84 dBc | ss_cold | met |
+| IMD3 at the tester rule's codes, 2 dBm per tone | at most -45 dBc | -48.47 dBc | ss_cold | met |
 | Calibrated stage currents | at most 5% | 1.51 % | ff_cold | met |
 | Calibrated stage currents, 10 mismatch seeds | at most 5% | 2.98 % | tt, seed 1 | met |
 | Replica drain against its stage | at most 100 mV | 36.2 mV | ff_hot | met |
@@ -202,19 +203,20 @@ the envelope terms are those of codes 3/8). Every code of either trim keeps IMD3
 every corner. At ss_cold five of the 31 code points did not converge in DC (driver code 4 and
 output codes 0, 5, 12 and 14 with driver code 3) and are in the record as failed.
 
-The tester's rule against the fixed codes, from two-tone runs on the extracted core (CI
-rehearsal of 920ec1b: the imd3 bench at the fixed codes 6/8, the trimrule bench at the rule's
-codes), with the model's best driver code at the rule's output code (`make trim-rule` at
-ffeb9c6). The rule's code is the better one at every corner when the part is read at that
-corner's own temperature and supplies.
+The tester's rule against the fixed codes, from two-tone runs on the extracted core (the imd3
+bench at the fixed codes 6/8 in the CI rehearsal of 920ec1b; the trimrule bench at the rule's
+codes, signoff sim at e8a6381), with the model's best driver code from 3 to 15 at the rule's
+output code (`make trim-rule` at 9402f2a). With the part read at each corner's own temperature
+and supplies, the rule's codes read lower IMD3 than the fixed codes at four corners; at ff_hot,
+where both sit near -59 dBc, they read 0.39 dB higher.
 
 | Corner | Rule's codes | IMD3 at the rule's codes (dBc) | IMD3 at 6/8 (dBc) | Model's best driver code |
 |---|---|---|---|---|
-| tt | 5/8 | -51.61 | -50.30 | 3 |
+| tt | 3/8 | -54.35 | -50.30 | 3 |
 | ss_hot | 8/4 | -53.28 | -46.86 | 8 |
-| ss_cold | 5/3 | -47.84 | -46.00 | 4 |
+| ss_cold | 3/3 | -48.47 | -46.00 | 4 |
 | ff_cold | 3/12 | -57.04 | -52.02 | 4 |
-| ff_hot | 5/13 | -59.84 | -59.01 | 6 |
+| ff_hot | 6/13 | -58.62 | -59.01 | 6 |
 
 ## Model
 
@@ -319,6 +321,9 @@ reading at the fixed codes, by the rule in bench/trim_rule.py:
    rule's figures in this datasheet (the trimread and trimrule rows, the table of the rule
    against the fixed codes) come from parts read at each corner's own temperature and supplies,
    as the trimread and trimrule benches take them, and the part then runs at that corner.
+   Read at 27 C with 1.2/3.3 V instead, the rule gives other codes at seven of the twelve corners
+   and crossings; S11 at the rule's codes stays at -8.36 dB or lower for a part read either way
+   (rulesparam, doc/crossings.md).
 2. Read, one word per 4 us slot: idle (the tester's zero), code 5 and code 7 with 30 uA forced
    (R, as above), then codes 0 to 4 (vg1, vg2, vs1, vs2, vcas), each as tp's mean over 0.5 us
    starting 3 us into its slot.
@@ -327,12 +332,17 @@ reading at the fixed codes, by the rule in bench/trim_rule.py:
    output code adds the same width to the mirror's diode, so 1/I2 rises along a line that
    crosses zero 34 codes under code 0 (biastrim at tt on the extracted core, within 0.25% at
    every code).
-4. The driver code follows the output stage's gate bias: c_d = round(22.20 vg2 / V - 21.31),
-   clamped to 0-15 (bench/trim_rule.toml). vg2 carries the output stage's threshold, which
-   moves with process and temperature the way the cancellation's best driver current does.
-   The line is fitted on the model at the five corners and six crossings (`make trim-rule`); it
-   puts the model's IMD3 within 3.19 dB of the model's best code at each of them, or under
-   -55 dBc.
+4. The driver code follows the two mirrors' gate biases: c_d = round(44.10 vg2 / V -
+   32.97 vg1 / V - 31.97), clamped to 3-15 (bench/trim_rule.toml). vg2 carries the output
+   stage's threshold, which moves with process and temperature the way the cancellation's best
+   driver current does, and vg1 the driver's; the pair leaves at least 1 dB less worst excess
+   than any one reading. The line is fitted on the model at the five corners and seven
+   crossings (`make trim-rule` at 9402f2a); it puts the model's IMD3 within 0.42 dB of the
+   model's best code from 3 to 15 at each of them, or under -55 dBc, and within 4.38 dB when
+   each corner is left out of the fit in turn. No code under 3 is set: a lower driver code
+   raises the driver's current and gm, which detunes the input match, and with fast
+   transistors, cold, and wcs passives S11 over the band reads -7.74 dB at code 2 and -8.36 dB
+   at code 3 (output code 2; rulesparam's deck at ff_cold_wcs, extracted core).
 5. Set the trim pins to c_d and c_o.
 
 A part takes 32 us of reading at 10 MHz tck: eight slots of 4 us, each a reset pulse and an

@@ -591,3 +591,19 @@ drive (-58.64 and -59.51 dBc at the bench's two windows), while the model puts a
 2 dBm per tone (-62.24 dBc there, -58.08 dBc read at the windows' drives). At -59 dBc the
 products are about 0.1% of the tones, so a small error in the cancellation's residual moves the
 figure by decibels; at code 14 the same corner read 0.42 dB. The row is on the pending list.
+
+## The tester's rule detuned the input match at fast, cold parts with wcs passives
+The rule set the driver code from vg2 alone, aimed at IMD3, with nothing that bounded it by the
+input match. A lower driver code raises the driver's current and gm, and with them the real part
+of its input. At ff_cold_wcs the rule set code 1 from the part read at its own temperature and
+supplies, and code 2 from the part read at 27 C and 1.2/3.3 V, and S11 over the band read -7.10
+and -7.74 dB against the -8 dB limit (rulesparam at ff_cold_wcs, extracted core, output code 2).
+No bench had run S-parameters at the rule's codes: trimread is a DC run, trimrule a two-tone run,
+and the crossings' sparam ran at the fixed codes. With the same deck, models and extracted
+netlist at ff_cold_wcs, run at each code outside signoff, S11 reads -6.44, -7.10, -7.74,
+-8.36, -8.97 and -9.57 dB at driver codes 0 to 5 (output code 2; 0.1 dB better at output
+code 8). The rule now sets no driver code under 3, and its fit scores only codes
+3 to 15 (make trim-rule at 9402f2a; the pair vg1 and vg2 now fits best, worst excess 0.42 dB).
+The rulesparam bench reads each part both ways and row rule_s11 in tools/crossings.toml holds
+S11 at the rule's codes: -8.36 dB at worst, ff_cold_wcs, over the five corners and seven
+crossings (signoff sim at e8a6381).
