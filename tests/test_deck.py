@@ -91,33 +91,31 @@ def test_command_exits_on_failure(capsys):
 
 
 def test_corner_supplies_win(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib models.lib mos_ss\n.param vdd=1.08\n.param vdd33=3.0\n")
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt cell a b\n.ends\n")
-    bench = tmp_path / "bench.sp"
-    bench.write_text("* bench\n.param vdd=1.2 vdd33=3.3\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    text = deck.compose(str(bench), {"code": 6})
+    bench = signoff_files(tmp_path, monkeypatch, ".lib models.lib mos_ss\n.param vdd=1.08\n.param vdd33=3.0\n",
+                          ".subckt cell a b\n.ends\n",
+                          "* bench\n.param vdd=1.2 vdd33=3.3\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
+    text = deck.compose(bench, {"code": 6})
     control = text.index(".control")
     assert text.rindex(".param vdd=1.08", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
     assert text.rindex(".param vdd33=3.0", 0, control) > text.index(".param vdd=1.2 vdd33=3.3")
     assert text.rindex(".param code=6", 0, control) > text.rindex(".param vdd33=3.0", 0, control)
 
 
-def views(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt core a b\nX0 a b extracted\n.ends\n")
-    bench = tmp_path / "bench.sp"
-    bench.write_text("* bench\n.subckt core a b\nX0 a b drawn\n.ends\nXdut a b core\n.control\nrun\n.endc\n.end\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def signoff_files(tmp_path, monkeypatch, header, netlist, bench):
+    """The corner's header and the netlist as signoff sets them, and a bench; the bench's path."""
+    paths = {name: tmp_path / name for name in ("header.spice", "netlist.spice", "bench.sp")}
+    for path, text in zip(paths.values(), (header, netlist, bench)):
+        path.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(paths["header.spice"]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(paths["netlist.spice"]))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return str(bench)
+    return str(paths["bench.sp"])
+
+
+def views(tmp_path, monkeypatch):
+    return signoff_files(tmp_path, monkeypatch, ".lib models.lib mos_tt\n.param vdd=1.2\n",
+                         ".subckt core a b\nX0 a b extracted\n.ends\n",
+                         "* bench\n.subckt core a b\nX0 a b drawn\n.ends\nXdut a b core\n.control\nrun\n.endc\n.end\n")
 
 
 def test_extracted_view_replaces_the_bench_cell(tmp_path, monkeypatch):
@@ -133,17 +131,9 @@ def test_schematic_view_keeps_the_bench_cell_and_adds_loads(tmp_path, monkeypatc
     assert text.index("Xdut a b core") < loads < text.index(".control")
 
 
-def corner_files(tmp_path, monkeypatch, header_text):
-    header = tmp_path / "header.spice"
-    header.write_text(header_text)
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt cell a b\n.ends\n")
-    bench = tmp_path / "bench.sp"
-    bench.write_text("* bench\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return str(bench)
+def corner_files(tmp_path, monkeypatch, header):
+    return signoff_files(tmp_path, monkeypatch, header, ".subckt cell a b\n.ends\n",
+                         "* bench\nV1 a 0 {vdd33}\n.control\nrun\n.endc\n.end\n")
 
 
 def test_temperature_in_place_of_the_corners(tmp_path, monkeypatch):
