@@ -189,9 +189,8 @@ def excess(imd3, codes, floor=FLOOR_DBC):
 
 def fit(imd3, x, steps=97):
     """Intercept and slopes of code = round(intercept + x . slopes), clamped to the codes that the
-    rule may set, whose
-    worst excess (as excess gives it) over the corners is least (ties: least mean excess, then the flattest
-    slopes).
+    rule may set, whose worst excess (as excess gives it) over the corners is least (ties: least
+    mean excess, then the flattest slopes).
 
     x holds one column per reading, already centred; the slopes are searched on a grid of steps
     points that spans up to 24 codes over each reading's spread, the intercept in

@@ -311,13 +311,14 @@ build/venv/bin first on PATH, so the scripts that signoff starts run there too.
 
 ## Cost
 
-The CI rehearsal of 72b5f1a (fresh clone, empty HOME, PATH holding only the system's folders,
-8 cores, nothing else running; 2026-12-25) ended exit 0 in 4547 s (76 minutes): installation,
-pytest and the layout about three minutes, signoff/core.toml SIGNOFF PASS, the spec check of
-signoff/dablin.toml 4067 s with 48 of 49 rows met and model_imd3 open on the pending list
-(SIGNOFF OPEN), and its four faults caught in 423 s. The run of 920ec1b before it (the same
-circuit and benches, model_imd3 not yet on the pending list) took 4032 s for the spec check of
-signoff/dablin.toml. The tester's benches add five trimrule runs (586-615 s each: the reading,
+The CI rehearsal of d7fdde1 (fresh clone, empty HOME, PATH holding only the system's folders,
+8 cores, nothing else running; 2026-12-26) ended exit 0 in 5758 s (96 minutes): signoff/core.toml
+SIGNOFF PASS, the spec check of signoff/dablin.toml 5132 s with 48 of 49 rows met and
+model_imd3 open on the pending list (SIGNOFF OPEN), and its four faults caught in 550 s. It ran
+the same benches as the rehearsal of 72b5f1a (exit 0 in 4547 s, spec check 4067 s, faults
+423 s), but every run took longer: model 1613-1803 s, p1db 636-911 s, trimrule 824-928 s, imd3
+573-683 s, read from the run folders' file times. The times below are those of 920ec1b, whose
+spec check took 4032 s. The tester's benches add five trimrule runs (586-615 s each: the reading,
 then a two-tone run) and five trimread runs (113-207 s), and the fault of the tester's rule runs
 trimread at the five corners again. The model bench's block runs took 1234-1339 s beside its
 transistor run, against 791-1000 s in the CI run of 09d2b42, and set the run's tail. signoff

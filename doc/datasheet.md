@@ -82,9 +82,9 @@ The figures below come from the CI rehearsal of commit 920ec1b (`signoff run
 signoff/dablin.toml` and `signoff run signoff/core.toml` in a fresh clone), at the five corners
 with the fixed trim codes 6/8, except the two rows of the tester's rule, which run at the codes
 that it sets; their figures come from the rule as refitted with the input match's bound
-(signoff sim of trimread and trimrule at e8a6381, extracted core). Every bench runs one circuit: dablin_core from its C-only extraction, with the
-drawn gate straps' resistance (2.15, 4.36 and 8.71 ohm) beside it and the rest of the chain as
-schematic. No figure in this table comes from the model, except the model's own agreement, which
+(signoff sim of trimread and trimrule at e8a6381, extracted core). Every bench runs one circuit:
+dablin_core from its C-only extraction, with the drawn gate straps' resistance (2.15, 4.36 and
+8.71 ohm) beside it and the rest of the chain as schematic. No figure in this table comes from the model, except the model's own agreement, which
 missed at ff_hot and stands on the pending list.
 
 | Row | Limit | Worst | Corner | Source | Status |
