@@ -8,25 +8,20 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bench.deck import SimulationError, command, compose, nominal_conditions, run, timed  # noqa: E402
-from bench.trimread_run import codes, figures, reading, trim_code  # noqa: E402
+from bench.deck import command, compose, nominal_conditions, run, timed  # noqa: E402
+from bench.trimread_run import CODES, codes, figures_at_codes, reading  # noqa: E402
 
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(FOLDER, "rulesparam.sp")
 # the part read at the corner itself, and at the trim's temperature and supplies
 READS = ("own", "nominal")
 SPARAM = ("s11_max_db", "s21_min_db", "s21_db", "k_min")
-CODES = ("trim_d_code", "trim_o_code")
 
 
 def parse_sparam(output, driver_code, output_code):
     """The band's worst S11, S21 at its lowest and at 2.4 GHz, and K's least over 0.1-10 GHz,
     from a run that must have simulated the given codes."""
-    values = figures(output, SPARAM + CODES)
-    simulated = tuple(trim_code(values.pop(name), name) for name in CODES)
-    if simulated != (driver_code, output_code):
-        raise SimulationError(f"the S-parameter run simulated codes {simulated}, not {(driver_code, output_code)}")
-    return values
+    return figures_at_codes(output, SPARAM, driver_code, output_code, "S-parameter run")
 
 
 def worst_s11(results):

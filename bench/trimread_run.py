@@ -100,11 +100,18 @@ def parse_reading(output):
     return values
 
 
-def parse_quiescent(output, driver_code, output_code):
-    values = figures(output, QUIESCENT + CODES)
+def figures_at_codes(output, names, driver_code, output_code, run):
+    """The named figures of a run that must also print the trim codes it simulated, and those
+    codes must be the given ones."""
+    values = figures(output, names + CODES)
     simulated = tuple(trim_code(values.pop(name), name) for name in CODES)
     if simulated != (driver_code, output_code):
-        raise SimulationError(f"the DC run simulated codes {simulated}, not {(driver_code, output_code)}")
+        raise SimulationError(f"the {run} simulated codes {simulated}, not {(driver_code, output_code)}")
+    return values
+
+
+def parse_quiescent(output, driver_code, output_code):
+    values = figures_at_codes(output, QUIESCENT, driver_code, output_code, "DC run")
     # Each stage's current comes in through its drain coil and each supply delivers power, so a
     # figure at or under zero has been read the wrong way round
     for name in QUIESCENT:
